@@ -1,0 +1,32 @@
+SHELL := bash
+.SHELLFLAGS := -eo pipefail -c
+VENV ?= .venv
+PYTHON ?= $(VENV)/bin/python
+SIGNOFF ?= signoff
+export PDK_ROOT ?= /opt/pdk
+
+.PHONY: views test unit tiles dac venv
+
+views: $(VENV)/ready
+	$(PYTHON) -m spicetiles.build build
+
+test: views unit tiles dac
+
+unit: views
+	$(PYTHON) -m pytest -q tests
+
+tiles: views
+	$(SIGNOFF) run signoff/tiles.toml | tee build/tiles.out
+	tail -n 1 build/tiles.out | grep -Eq '^SIGNOFF (PASS|OPEN)'
+
+dac: views
+	$(SIGNOFF) run signoff/dac.toml | tee build/dac.out
+	tail -n 1 build/dac.out | grep -Eq '^SIGNOFF (PASS|OPEN)'
+
+venv: $(VENV)/ready
+
+$(VENV)/ready: pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e '.[test]'
+	touch $@

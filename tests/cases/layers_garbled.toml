@@ -1,0 +1,5 @@
+[met1]
+gds = 68
+datatype = 20
+purpose = "drawing
+lef = "met1"

@@ -1,0 +1,132 @@
+import itertools
+from fractions import Fraction
+from math import hypot
+
+import pytest
+
+from spicetiles.devices.mos import UP, Mos, Row
+from spicetiles.primitives.diffpair import DiffPair, DiffPairError
+from spicetiles.writers import spice
+
+ACCEPTED = list(itertools.product("np", (1, 2), (2, 4, 6, 8), (0, 1, 2)))
+SIDES = {"G1": "D1", "G2": "D2"}
+
+
+def centroid_offset(rows: list) -> tuple:
+    """Offset of the G1 gate centroid from the G2 one, x in nm and y in row pitches."""
+    sums = {net: [Fraction(0), Fraction(0), 0] for net in SIDES}
+    for k, row in enumerate(rows):
+        for i, net in enumerate(row.gates):
+            if net in sums:
+                sums[net][0] += row.gate_x(i) + Fraction(row.mos.l_nm, 2)
+                sums[net][1] += k
+                sums[net][2] += 1
+    (ax, ay, an), (bx, by, bn) = sums["G1"], sums["G2"]
+    return ax / an - bx / bn, ay / an - by / bn
+
+
+def pair_rows(pair: DiffPair) -> list:
+    return [Row(pair.mos, *pair.row_nets(pattern)) for pattern in pair.patterns()]
+
+
+@pytest.mark.parametrize("flavour, rows, fingers, dummies", ACCEPTED)
+def test_centroid_error_is_zero(flavour, rows, fingers, dummies):
+    pair = DiffPair(flavour, 4, 1, fingers, dummies, rows)
+
+    assert pair.centroid_error() == 0
+    assert centroid_offset(pair_rows(pair)) == (0, 0)
+
+
+def test_centroid_offset_sees_an_unbalanced_row():
+    mos = Mos("n", 4, 1, 1)
+    row = Row(mos, ["G1", "G1", "G2", "G2"], ["S"] * 5, [UP] * 4)
+    pitch = row.gate_x(1) - row.gate_x(0)
+
+    assert centroid_offset([row]) == (-2 * pitch, 0)
+
+
+def test_centroid_error_sees_an_unbalanced_pattern():
+    # ABBAAB keeps every drain column on one side but puts side A a third of a pitch left
+    class Unbalanced(DiffPair):
+        def patterns(self):
+            return ["ABBAAB"]
+
+    pair = Unbalanced("n", 4, 1, 4, 2, 1)
+    rows = pair_rows(pair)
+    pitch = rows[0].gate_x(1) - rows[0].gate_x(0)
+
+    assert centroid_offset(rows) == (Fraction(-pitch, 3), 0)
+    assert pair.centroid_error() == pytest.approx(pitch / 3)
+    assert pair.centroid_error() == pytest.approx(hypot(*centroid_offset(rows)))
+
+
+@pytest.mark.parametrize("flavour, rows, fingers, dummies", ACCEPTED)
+def test_drain_columns_lie_between_gates_of_one_side(flavour, rows, fingers, dummies):
+    pair = DiffPair(flavour, 4, 1, fingers, dummies, rows)
+
+    for pattern in pair.patterns():
+        gates, columns, heads = pair.row_nets(pattern)
+        assert len(columns) == len(gates) + 1 == len(heads) + 1
+        assert gates[:dummies] == gates[len(gates) - dummies:] == ["B"] * dummies
+        drains = 0
+        for j, net in enumerate(columns):
+            if net not in SIDES.values():
+                continue
+            beside = {gates[i] for i in (j - 1, j) if 0 <= i < len(gates)} - {"B"}
+            assert [SIDES[gate] for gate in beside] == [net], f"{pattern}: column {j} is {net} beside {beside}"
+            drains += 1
+        assert drains == len(pattern) // 2 + 1
+
+
+def side_lines(path, gate: str) -> list:
+    lines = []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words and words[0].startswith("X") and words[2] == gate:
+            values = dict(w.split("=", 1) for w in words if "=" in w)
+            lines.append((round(float(values["W"]) * 1000), int(values["nf"])))
+    return lines
+
+
+@pytest.mark.parametrize("flavour, rows, fingers", list(itertools.product("np", (1, 2), (2, 4, 6, 8))))
+def test_spice_sides_carry_all_fingers(flavour, rows, fingers, tmp_path):
+    pair = DiffPair(flavour, 2.5, 1, fingers, 2, rows)
+    path = spice.write(pair.cell("pair"), tmp_path / "pair.spice")
+
+    for gate in SIDES:
+        lines = side_lines(path, gate)
+        assert len(lines) == rows
+        assert sum(nf for _, nf in lines) == fingers
+        assert sum(w for w, _ in lines) == 2500 * fingers
+        for w, nf in lines:
+            assert w == 2500 * nf
+
+
+@pytest.mark.parametrize("fingers", [3, 5])
+def test_odd_fingers_are_refused(fingers):
+    with pytest.raises(DiffPairError, match=f"fingers = {fingers} per side is odd"):
+        DiffPair("n", 4, 1, fingers)
+
+
+@pytest.mark.parametrize("fingers", [1, 0, -2, 4.0])
+def test_too_few_fingers_are_refused(fingers):
+    with pytest.raises(DiffPairError, match="at least two fingers"):
+        DiffPair("n", 4, 1, fingers)
+
+
+@pytest.mark.parametrize("rows", [3, 0])
+def test_row_count_other_than_one_or_two_is_refused(rows):
+    with pytest.raises(DiffPairError, match=f"rows = {rows}"):
+        DiffPair("n", 4, 1, 4, rows=rows)
+
+
+def test_fractional_row_count_is_refused():
+    with pytest.raises(DiffPairError, match="rows"):
+        DiffPair("n", 4, 1, 4, rows=2.0)
+
+
+def test_device_limits_reach_the_pair():
+    with pytest.raises(DiffPairError, match=r"W = 0\.415 um is under the minimum"):
+        DiffPair("n", 0.415, 1, 2)
+    with pytest.raises(DiffPairError, match="dummies"):
+        DiffPair("p", 4, 1, 2, dummies=-1)

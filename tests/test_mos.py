@@ -1,0 +1,129 @@
+import pytest
+
+from spicetiles import tech
+from spicetiles.devices.mos import UP, Mos, MosError, Row, bus_width
+from spicetiles.tech import TechError
+
+MODELS = {"n": "sky130_fd_pr__nfet_g5v0d10v5", "p": "sky130_fd_pr__pfet_g5v0d10v5"}
+
+
+def limit_um(flavour: str, limit: str) -> float:
+    return tech.rules()[f"{MODELS[flavour]}:{limit}"] / 1000
+
+
+def test_length_at_the_minimum_is_accepted():
+    for flavour in "np":
+        assert Mos(flavour, 4, 0.5, 1).l_nm == 500
+
+
+def test_length_under_the_minimum_is_refused():
+    for flavour in "np":
+        with pytest.raises(MosError, match=r"L = 0\.495 um is under the minimum of 0\.5 um"):
+            Mos(flavour, 4, 0.495, 1)
+
+
+@pytest.mark.parametrize("flavour", "np")
+def test_length_over_the_maximum_is_refused(flavour):
+    longest = limit_um(flavour, "lmax")
+
+    assert Mos(flavour, 4, longest, 1).l_nm == round(longest * 1000)
+    with pytest.raises(MosError, match="L = "):
+        Mos(flavour, 4, round(longest + 0.005, 3), 1)
+
+
+@pytest.mark.parametrize("flavour", "np")
+def test_width_limits(flavour):
+    narrowest = limit_um(flavour, "wmin")
+    widest = limit_um(flavour, "wmax")
+
+    # at the limits
+    assert Mos(flavour, narrowest, 1, 1).w_nm == round(narrowest * 1000)
+    assert Mos(flavour, widest, 1, 1).w_nm == round(widest * 1000)
+
+    # one grid step past
+    under = round(narrowest - 0.005, 3)
+    with pytest.raises(MosError) as error:
+        Mos(flavour, under, 1, 1)
+    assert f"W = {under} um" in str(error.value)
+    assert f"minimum of {narrowest} um" in str(error.value)
+    over = round(widest + 0.005, 3)
+    with pytest.raises(MosError) as error:
+        Mos(flavour, over, 1, 1)
+    assert f"W = {over} um" in str(error.value)
+    assert f"maximum of {widest} um" in str(error.value)
+
+
+def test_off_grid_width_is_refused():
+    with pytest.raises(MosError, match=r"W: 4\.002 um is off the 5 nm grid"):
+        Mos("n", 4.002, 1, 1)
+
+
+def test_off_grid_length_is_refused():
+    with pytest.raises(MosError, match=r"L: 0\.502 um is off the 5 nm grid"):
+        Mos("n", 4, 0.502, 1)
+
+
+@pytest.mark.parametrize("fingers", [0, -1, 1.0, True])
+def test_bad_finger_count_is_refused(fingers):
+    with pytest.raises(MosError, match="fingers"):
+        Mos("n", 4, 1, fingers)
+
+
+@pytest.mark.parametrize("dummies", [-1, -2, 1.0])
+def test_bad_dummy_count_is_refused(dummies):
+    with pytest.raises(MosError, match="dummies"):
+        Mos("n", 4, 1, 2, dummies)
+
+
+@pytest.mark.parametrize("flavour", ["x", "N", ""])
+def test_unknown_flavour_is_refused(flavour):
+    with pytest.raises(TechError, match="neither 'n' nor 'p'"):
+        Mos(flavour, 4, 1, 1)
+
+
+def test_unknown_kit_is_refused():
+    with pytest.raises(TechError, match="kit 'nokit' is not supported"):
+        Mos("n", 4, 1, 1, kit="nokit")
+
+
+def test_device_takes_the_model_and_sizes():
+    mos = Mos("p", 2.5, 0.8, 3)
+    device = mos.device("M0", "D", "G", "S", "B")
+
+    assert device.model == MODELS["p"]
+    assert (device.w, device.l, device.fingers) == (2500, 800, 3)
+    assert device.nets == (("d", "D"), ("g", "G"), ("s", "S"), ("b", "B"))
+
+
+def patch_rules(monkeypatch, values: dict):
+    patched = tech.load_rules()
+    patched.table.update(values)
+    monkeypatch.setattr(tech, "rules", lambda: patched)
+
+
+def test_row_end_takes_the_larger_of_poly_and_contact_space(monkeypatch):
+    contact = {"licon.11": 55, "licon.3": 170, "licon.5c": 60}
+    patch_rules(monkeypatch, {"poly.7": 400, **contact})
+    row = Row(Mos("n", 4, 1, 1), ["G"], ["S", "D"], [UP])
+    assert row.pitches()[2] == 400
+
+    patch_rules(monkeypatch, {"poly.7": 200, **contact})
+    row = Row(Mos("n", 4, 1, 1), ["G"], ["S", "D"], [UP])
+    assert row.pitches()[2] == 285
+
+
+def test_bus_width_takes_the_wider_landing(monkeypatch):
+    # via.1a_a + 2 m2.4 against via2.1a_a + 2 via2.4, rounded up to 10 nm
+    patch_rules(monkeypatch, {"via.1a_a": 150, "m2.4": 85, "via2.1a_a": 200, "via2.4": 40})
+    assert bus_width() == 320
+
+    patch_rules(monkeypatch, {"via.1a_a": 150, "m2.4": 55, "via2.1a_a": 200, "via2.4": 63})
+    assert bus_width() == 330
+
+
+@pytest.mark.parametrize("dummies", [0, 2])
+def test_mos_cell_pins_every_port(dummies):
+    cell = Mos("n", 2, 0.5, 2, dummies).cell("mos")
+
+    cell.check_ports()
+    assert {pin.net for pin in cell.pins} == set(cell.ports)

@@ -1,0 +1,40 @@
+# spicetiles
+
+spicetiles is a Python library of typed layout primitives on the SkyWater 130 nm process, drawn on the 3.3 V thick-oxide devices sky130_fd_pr__nfet_g5v0d10v5 and sky130_fd_pr__pfet_g5v0d10v5. Each primitive is a frozen dataclass that checks its parameters when it is built. One Cell object per primitive gives its GDS (gdstk, on the project's layer map), its SPICE subcircuit and its LEF abstract, so the three views come from one source.
+
+The first block is the LO tuning DAC of an impulse-radio receiver, a 4-bit R-2R ladder behind a rail-to-rail class-AB buffer. It is specified in signoff/dac.limits.toml, a copy of the locked specification.
+
+## Set-up
+
+On a fresh machine, two commands build and check everything.
+
+| Command | What it does |
+|---|---|
+| `make views` | makes a virtual environment in .venv if there is none, and writes the GDS, SPICE and LEF of every cell into build/ |
+| `make test` | builds the views, runs the unit tests, and runs `signoff run` on signoff/tiles.toml and signoff/dac.toml |
+
+The project needs these tools on the PATH, with the sky130A kit in PDK_ROOT (default /opt/pdk).
+
+| Tool | Used for |
+|---|---|
+| python3 (3.11) | the library, with gdstk, klayout, numpy and pytest installed into .venv |
+| ngspice | benches and the unit test of the pair mismatch |
+| magic, netgen, klayout | DRC, LVS and extraction, called by signoff |
+| signoff | the project's sign-off |
+
+Only a signoff run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every row of the specification not met yet and, under the key prefix `unbuilt:`, every part of the plan not built yet.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| spicetiles/tech/ | layer map (layers.toml), design rules in nm under the kit's rule names (rules.toml) |
+| spicetiles/geometry.py, cell.py | integer-nm rectangles on the 5 nm grid, pins, instances, devices, the Cell |
+| spicetiles/writers/ | GDS, SPICE and LEF writers |
+| spicetiles/devices/ | multi-finger MOS, tap strips, contacts and vias |
+| spicetiles/primitives/ | DiffPair |
+| spicetiles/tiles.py | the sample cells signed off in signoff/tiles.toml |
+| cells/, lef/ | committed SPICE and LEF views, held equal to the built ones by signoff's rebuilt check |
+| benches/ | ngspice benches |
+| signoff/ | signoff configurations, the locked limits copy and the pending list |
+| docs/ | review table, run times, notes |
