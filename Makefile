@@ -4,23 +4,24 @@ VENV ?= .venv
 PYTHON ?= $(VENV)/bin/python
 SIGNOFF ?= signoff
 export PDK_ROOT ?= /opt/pdk
+export TIMEFORMAT := took %0R s
 
 .PHONY: views test unit tiles dac venv
 
 views: $(VENV)/ready
-	$(PYTHON) -m spicetiles.build build
+	time $(PYTHON) -m spicetiles.build build
 
 test: views unit tiles dac
 
 unit: views
-	$(PYTHON) -m pytest -q tests
+	time $(PYTHON) -m pytest -q tests
 
 tiles: views
-	$(SIGNOFF) run signoff/tiles.toml | tee build/tiles.out
+	time $(SIGNOFF) run signoff/tiles.toml | tee build/tiles.out
 	tail -n 1 build/tiles.out | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
 dac: views
-	$(SIGNOFF) run signoff/dac.toml | tee build/dac.out
+	time $(SIGNOFF) run signoff/dac.toml | tee build/dac.out
 	tail -n 1 build/dac.out | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
 venv: $(VENV)/ready

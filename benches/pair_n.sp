@@ -1,5 +1,5 @@
 pair_n offset: resistively loaded nfet differential stage
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 
 .param vdd=3.3
 .param vcm=1.65

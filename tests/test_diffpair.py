@@ -68,14 +68,14 @@ def test_drain_columns_lie_between_gates_of_one_side(flavour, rows, fingers, dum
         gates, columns, heads = pair.row_nets(pattern)
         assert len(columns) == len(gates) + 1 == len(heads) + 1
         assert gates[:dummies] == gates[len(gates) - dummies:] == ["B"] * dummies
-        drains = 0
         for j, net in enumerate(columns):
             if net not in SIDES.values():
                 continue
             beside = {gates[i] for i in (j - 1, j) if 0 <= i < len(gates)} - {"B"}
             assert [SIDES[gate] for gate in beside] == [net], f"{pattern}: column {j} is {net} beside {beside}"
-            drains += 1
-        assert drains == len(pattern) // 2 + 1
+        for i, gate in enumerate(gates):
+            if gate in SIDES:
+                assert sorted(columns[i:i + 2]) == sorted(["S", SIDES[gate]]), f"{pattern}: gate {i}"
 
 
 def side_lines(path, gate: str) -> list:
@@ -130,3 +130,13 @@ def test_device_limits_reach_the_pair():
         DiffPair("n", 0.415, 1, 2)
     with pytest.raises(DiffPairError, match="dummies"):
         DiffPair("p", 4, 1, 2, dummies=-1)
+
+
+@pytest.mark.parametrize("fingers", [4, 8])
+def test_one_row_in_fours_ends_on_sources(fingers):
+    pair = DiffPair("n", 4, 1, fingers, 2, 1)
+    gates, columns, heads = pair.row_nets(pair.patterns()[0])
+
+    active = columns[2:-2]
+    assert active[0] == active[-1] == "S"
+    assert active.count("D1") == active.count("D2")

@@ -146,7 +146,7 @@ class Row:
             mcons = contacts.column(cell, "mcon", cx, li.y0, li.y1, r["ct.1_a"], r["ct.2"], 0)
             strip = Rect("met1", cx - r["791_m1.4"], mcons[0].y0 - r["m1.5"],
                          cx + contact + r["791_m1.4"], mcons[-1].y1 + r["m1.5"])
-            self.column_strips[j] = cell.add(strip)
+            self.column_strips[j] = cell.add(grown_to_area(strip, r["m1.6"]))
 
         # gates and their heads
         gap = r["licon.14"] if mos.flavour == "n" else r["licon.9 + psdm.5a"]
@@ -236,6 +236,15 @@ class Row:
             cell.rect("met1", start.x0, cy, start.x1, start.y1)
         contacts.via1(cell, cx, cy)
 
+
+
+def grown_to_area(rect: Rect, area: int) -> Rect:
+    """The rectangle lengthened at both ends until it meets a minimum area."""
+    if rect.width * rect.height >= area:
+        return rect
+    height = -(-area // rect.width)
+    extra = -(-(height - rect.height) // 10) * 5
+    return Rect(rect.layer, rect.x0, rect.y0 - extra, rect.x1, rect.y1 + extra)
 
 
 def bus_width() -> int:

@@ -42,6 +42,10 @@ class DiffPair:
         return Mos(self.flavour, self.w, self.l, 1, self.dummies, self.kit)
 
     def patterns(self) -> list:
+        """Gate sides of each row; one row pairs its fingers when it can, so that both ends are sources."""
+        if self.rows == 1 and self.fingers % 4 == 0:
+            units = "".join("ABBA"[i % 4] for i in range(self.fingers))
+            return ["".join(side * 2 for side in units)]
         per_row = 2 * self.fingers // self.rows
         first = "".join("ABBA"[i % 4] for i in range(per_row))
         if self.rows == 1:
@@ -51,8 +55,9 @@ class DiffPair:
     def row_nets(self, pattern: str):
         """Gate nets, column nets and head directions of one row, dummies included."""
         gates, columns, heads = [], [], []
+        source_first = len(pattern) > 1 and pattern[0] == pattern[1]
         for j in range(len(pattern) + 1):
-            if j % 2:
+            if (j % 2 == 0) == source_first:
                 columns.append("S")
                 continue
             sides = {pattern[k] for k in (j - 1, j) if 0 <= k < len(pattern)}

@@ -1,0 +1,151 @@
+import math
+import os
+import re
+import shutil
+import statistics
+import subprocess
+import sys
+import tempfile
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+FLAVOURS = ("n", "p")
+TEMPERATURES = {"tt": 27, "ss": 125, "ff": -40}
+
+# hand calculation
+THRESHOLD_MISMATCH_MV_UM = {"n": 8.2, "p": 12.0}
+FINGERS_PER_SIDE = 4
+FINGER_WIDTH_UM = 4.0
+FINGER_LENGTH_UM = 1.0
+SIDE_AREA_UM2 = FINGERS_PER_SIDE * FINGER_WIDTH_UM * FINGER_LENGTH_UM
+HALF_NORMAL_SPREAD = math.sqrt(1 - 2 / math.pi)
+IMBALANCE_LIMIT_PCT = 0.4
+FAULT_OHMS = 50
+
+# Sign-off seeds its samples 1, 2, 3 and so on, and so does this test. Over 40 samples the spread
+# of the estimate is 13 percent, so the test takes 160 to keep the 30 percent window clear of chance.
+SAMPLES = 160
+
+# as sign-off starts ngspice
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+
+def pair_offset_sigma_mv(flavour):
+    return THRESHOLD_MISMATCH_MV_UM[flavour] * math.sqrt(2 / SIDE_AREA_UM2)
+
+
+def printed_offset_sigma_mv(flavour):
+    """The bench prints the offset's magnitude, and sign-off takes the sample deviation of those."""
+    return pair_offset_sigma_mv(flavour) * HALF_NORMAL_SPREAD
+
+
+def kit_library():
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    root = os.environ.get("PDK_ROOT")
+    assert root, "PDK_ROOT is not set"
+    library = Path(root, "sky130A/libs.tech/combined/sky130.lib.spice")
+    assert library.is_file(), f"{library} does not exist"
+    return library
+
+
+def kit_section(library, section):
+    # Write the section out as includes, as sign-off does. Through a .lib card the same models
+    # take ngspice 45 about 4.5 s a run instead of 0.3 s.
+    body = re.search(rf"(?ms)^\.lib {section}[ \t]*$(.*?)^\.endl", library.read_text())[1]
+    lines = []
+    for line in body.splitlines():
+        if line.startswith(".include"):
+            name = line.split()[1].strip("\"'")
+            lines.append(f".include {library.parent / name}")
+        elif line.startswith("."):
+            lines.append(line)
+    return lines
+
+
+def deck(library, flavour, corner, seed, netlist):
+    title, *body = (ROOT / "benches" / f"pair_{flavour}.sp").read_text().splitlines()
+    section = corner + ("_mm" if seed else "")
+    header = kit_section(library, section)
+    header += [f".option seed={seed or 1}", f".temp {TEMPERATURES[corner]}", f".include {netlist}"]
+    return "\n".join([title, *header, *(line for line in body if not line.lower().startswith(".lib"))]) + "\n"
+
+
+def simulate(library, folder, flavour, corner, seeds, netlist=None):
+    netlist = netlist or CASES / f"pair_{flavour}.spice"
+    folder = Path(folder)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
+
+    def run(seed):
+        path = folder / f"pair_{flavour}_{corner}_{seed or 0}.sp"
+        path.write_text(deck(library, flavour, corner, seed, netlist))
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment, capture_output=True, text=True)
+        figures = {name: float(value) for name, value in re.findall(r"(?m)^(gm_id|imbalance_pct|offset_mv) = (\S+)$", done.stdout)}
+        assert done.returncode == 0 and len(figures) == 3, f"ngspice failed on {path}:\n{done.stdout[-2000:]}{done.stderr[-2000:]}"
+        return figures
+
+    with ThreadPoolExecutor(len(os.sched_getaffinity(0))) as pool:
+        return list(pool.map(run, seeds))
+
+
+def source_fault(netlist, folder):
+    """The cell with a resistor between the D1 side's sources and S."""
+    text = Path(netlist).read_text()
+    text = re.sub(r"(?m)^(X\S+ D1 G1) S ", r"\1 S1 ", text)
+    text = re.sub(r"(?m)^\.ends", f"Rfault S1 S {FAULT_OHMS}\n.ends", text)
+    path = Path(folder, f"fault_{Path(netlist).name}")
+    path.write_text(text)
+    return path
+
+
+@pytest.mark.parametrize("flavour", FLAVOURS)
+def test_offset_sigma_matches_hand_calculation(flavour, tmp_path):
+    library = kit_library()
+    offsets = [run["offset_mv"] for run in simulate(library, tmp_path, flavour, "tt", range(1, SAMPLES + 1))]
+
+    expected = printed_offset_sigma_mv(flavour)
+    measured = statistics.stdev(offsets)
+    assert 0.7 * expected <= measured <= 1.3 * expected, (
+        f"pair_{flavour}: sigma of offset_mv over {SAMPLES} samples is {measured:.3f} mV, hand calculation {expected:.3f} mV")
+
+
+@pytest.mark.parametrize("flavour", FLAVOURS)
+def test_nominal_imbalance_limit(flavour, tmp_path):
+    library = kit_library()
+    for corner in TEMPERATURES:
+        [run] = simulate(library, tmp_path, flavour, corner, [None])
+        assert run["imbalance_pct"] < IMBALANCE_LIMIT_PCT, f"pair_{flavour} at {corner}: {run}"
+
+    fault = source_fault(CASES / f"pair_{flavour}.spice", tmp_path)
+    [run] = simulate(library, tmp_path, flavour, "tt", [None], fault)
+    assert run["imbalance_pct"] > IMBALANCE_LIMIT_PCT, f"pair_{flavour} with {FAULT_OHMS} ohm on one side's sources: {run}"
+
+
+if __name__ == "__main__":
+    count = int(sys.argv[1]) if len(sys.argv) > 1 else 40
+    cells = Path(sys.argv[2]) if len(sys.argv) > 2 else CASES
+    library = kit_library()
+    folder = tempfile.mkdtemp(prefix="pair_mismatch_")
+    for flavour in FLAVOURS:
+        netlist = (cells / f"pair_{flavour}.spice").resolve()
+        for corner in TEMPERATURES:
+            print(f"pair_{flavour} {corner} nominal", simulate(library, folder, flavour, corner, [None], netlist)[0])
+        runs = simulate(library, folder, flavour, "tt", range(1, count + 1), netlist)
+        print(f"pair_{flavour} tt, {count} samples, hand sigma {pair_offset_sigma_mv(flavour):.3f} mV,"
+              f" printed {printed_offset_sigma_mv(flavour):.3f} mV")
+        for name in ("offset_mv", "imbalance_pct", "gm_id"):
+            values = [run[name] for run in runs]
+            root_mean_square = math.sqrt(statistics.fmean(value * value for value in values))
+            print(f"  {name}: mean {statistics.fmean(values):.4g}, sigma {statistics.stdev(values):.4g}, rms {root_mean_square:.4g}")
+        fault = source_fault(netlist, folder)
+        print(f"pair_{flavour} tt with {FAULT_OHMS} ohm source fault", simulate(library, folder, flavour, "tt", [None], fault)[0])
+    shutil.rmtree(folder)
