@@ -23,6 +23,14 @@ def um(value, name: str) -> int:
     return nm
 
 
+def snap(value: int) -> int:
+    return value // GRID * GRID
+
+
+def snap_up(value: int, step: int = GRID) -> int:
+    return -(-value // step) * step
+
+
 def on_grid(value: int, name: str) -> int:
     if not isinstance(value, int) or isinstance(value, bool):
         raise GeometryError(f"{name}: {value!r} is not an integer number of nanometres")

@@ -1,7 +1,8 @@
 import pytest
 
 from spicetiles import tech
-from spicetiles.devices.mos import UP, Mos, MosError, Row, bus_width
+from spicetiles.devices.mos import UP, Mos, MosError, Row, bus_width, grown_to_area
+from spicetiles.geometry import Rect
 from spicetiles.tech import TechError
 
 MODELS = {"n": "sky130_fd_pr__nfet_g5v0d10v5", "p": "sky130_fd_pr__pfet_g5v0d10v5"}
@@ -127,3 +128,19 @@ def test_mos_cell_pins_every_port(dummies):
 
     cell.check_ports()
     assert {pin.net for pin in cell.pins} == set(cell.ports)
+
+
+def test_short_strip_is_lengthened_to_the_minimum_area():
+    area = tech.rules()["m1.6"]
+    for height in (290, 295):
+        strip = grown_to_area(Rect("met1", 0, 0, 230, height), area)
+        assert strip.width * strip.height >= area
+        assert strip.y0 < 0 and strip.y1 > height
+        assert (strip.y0 + strip.y1) // 2 in (height // 2, (height + 1) // 2)
+
+
+def test_strip_at_the_minimum_area_is_kept():
+    area = tech.rules()["m1.6"]
+    height = -(-area // 230)
+    strip = Rect("met1", 0, 0, 230, height + (-height) % 5)
+    assert grown_to_area(strip, area) is strip

@@ -1,5 +1,6 @@
 from spicetiles import tech
 from spicetiles.cell import Cell
+from spicetiles.geometry import snap
 
 
 def count(length: int, size: int, space: int, margin: int) -> int:
@@ -8,7 +9,7 @@ def count(length: int, size: int, space: int, margin: int) -> int:
 
 def centred(start: int, length: int, size: int, space: int, n: int):
     used = n * size + (n - 1) * space
-    first = start + ((length - used) // 2) // 5 * 5
+    first = start + snap((length - used) // 2)
     return [first + i * (size + space) for i in range(n)]
 
 

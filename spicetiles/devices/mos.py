@@ -3,7 +3,7 @@ from dataclasses import dataclass, field
 from spicetiles import tech
 from spicetiles.cell import Cell, Device
 from spicetiles.devices import contacts, tap
-from spicetiles.geometry import GeometryError, Rect, bounding, um
+from spicetiles.geometry import GRID, GeometryError, Rect, bounding, snap, snap_up, um
 
 UP, DOWN = 1, -1
 
@@ -127,8 +127,7 @@ class Row:
         mos = self.mos
         w, l = mos.w_nm, mos.l_nm
         contact = r["licon.3"]
-        cell.rect("diff", x, y, x + self.width, y + w)
-        diff = Rect("diff", x, y, x + self.width, y + w)
+        diff = cell.rect("diff", x, y, x + self.width, y + w)
 
         # implants
         cell.add(diff.grown(r["nsd.5a" if mos.flavour == "n" else "psd.5a"]).on(mos.kind.implant))
@@ -155,7 +154,7 @@ class Row:
         run = {UP: [None, 0], DOWN: [None, 0]}
         for i, (net, head) in enumerate(zip(self.gates, self.heads)):
             gx = self.gate_x(i)
-            cx = gx + (l - contact) // 2 // 5 * 5
+            cx = gx + snap((l - contact) // 2)
             if head == UP:
                 cy = y + w + gap
                 poly = Rect("poly", gx, y - r["poly.8"], gx + l, cy + contact + r["licon.8a"])
@@ -199,22 +198,20 @@ class Row:
         offset = first + k * pitch
         return edge + offset if direction == UP else edge - offset
 
-    def stack(self, cell: Cell, direction: int, nets: list, x0: int = None, x1: int = None) -> dict:
+    def stack(self, cell: Cell, direction: int, nets: list) -> dict:
         """Met2 buses above or below the row, each reached from its columns and gates by met1 and via."""
         r = tech.rules()
         buses = {}
-        x0 = self.x if x0 is None else x0
-        x1 = self.x + self.width if x1 is None else x1
+        half = bus_width() // 2
         for k, net in enumerate(nets):
             cy = self.bus_y(direction, k)
-            half = bus_width() // 2
-            buses[net] = cell.rect("met2", x0, cy - half, x1, cy + half)
+            buses[net] = cell.rect("met2", self.x, cy - half, self.x + self.width, cy + half)
             reached = False
             for j, column_net in enumerate(self.columns):
                 if column_net != net:
                     continue
                 strip = self.column_strips[j]
-                cx = (strip.x0 + strip.x1) // 2 // 5 * 5
+                cx = snap((strip.x0 + strip.x1) // 2)
                 self._riser(cell, strip, cx, cy, direction)
                 reached = True
             for i, gate_net, head, pad in self.gate_pads:
@@ -222,7 +219,7 @@ class Row:
                     cut = pad.x0 + r["791_m1.4"]
                     cell.rect("mcon", cut, pad.y0 + r["m1.5"], cut + r["ct.1_a"], pad.y1 - r["m1.5"])
                     cell.add(pad)
-                    cx = (pad.x0 + pad.x1) // 2 // 5 * 5
+                    cx = snap((pad.x0 + pad.x1) // 2)
                     self._riser(cell, pad, cx, cy, direction)
                     reached = True
             if not reached:
@@ -242,8 +239,8 @@ def grown_to_area(rect: Rect, area: int) -> Rect:
     """The rectangle lengthened at both ends until it meets a minimum area."""
     if rect.width * rect.height >= area:
         return rect
-    height = -(-area // rect.width)
-    extra = -(-(height - rect.height) // 10) * 5
+    needed = -(-area // rect.width) - rect.height
+    extra = snap_up(-(-needed // 2))
     return Rect(rect.layer, rect.x0, rect.y0 - extra, rect.x1, rect.y1 + extra)
 
 
@@ -251,7 +248,7 @@ def bus_width() -> int:
     """Met2 bus wide enough for a via1 and a via2 landing, rounded up to the grid."""
     r = tech.rules()
     width = max(r["via.1a_a"] + 2 * r["m2.4"], r["via2.1a_a"] + 2 * r["via2.4"])
-    return -(-width // 10) * 10
+    return snap_up(width, 2 * GRID)
 
 
 def dummy_devices(mos: Mos, prefix: str, adjacent: str, body: str, count: int) -> list:

@@ -5,7 +5,7 @@ from spicetiles import tech
 from spicetiles.cell import Cell
 from spicetiles.devices import contacts, tap
 from spicetiles.devices.mos import DOWN, UP, Mos, MosError, Row, dummy_devices, mark_wells, tie_body
-from spicetiles.geometry import GeometryError
+from spicetiles.geometry import GeometryError, snap
 
 PORTS = ("D1", "D2", "G1", "G2", "S", "B")
 SIDES = {"A": ("G1", "D1", UP), "B": ("G2", "D2", DOWN)}
@@ -103,7 +103,6 @@ class DiffPair:
         return rows
 
     def cell(self, name: str = "diffpair") -> Cell:
-        r = tech.rules()
         mos = self.mos
         cell = Cell(name, PORTS)
         rows = self._rows(cell)
@@ -120,7 +119,7 @@ class DiffPair:
 
         # rows joined on met3
         if self.rows == 2:
-            self._join(cell, rows, stacks, taps)
+            self._join(cell, stacks, taps)
 
         # wells and markers
         mark_wells(cell, self.flavour)
@@ -147,14 +146,13 @@ class DiffPair:
                 cell.device(device)
         return cell.to_origin()
 
-    def _join(self, cell, rows, stacks, taps):
+    def _join(self, cell, stacks, taps):
+        """Met3 verticals beside the taps, one a net and side, with via2 to each of that net's buses."""
         r = tech.rules()
         width = r["via2.1a_a"] + 2 * r["m3.4"]
         pitch = width + r["m3.2"]
         left = {"G1": 0, "D1": 1, "S": 2}
         right = {"S": 0, "D2": 1, "G2": 2}
-        high = max(b.y1 for top, bottom in stacks for b in top.values())
-        low = min(b.y0 for top, bottom in stacks for b in bottom.values())
         for net in ("D1", "S", "G1", "D2", "G2"):
             for side, slots in (("left", left), ("right", right)):
                 if net not in slots:
@@ -163,7 +161,7 @@ class DiffPair:
                     x0 = taps[0].x0 - (3 - slots[net]) * pitch
                 else:
                     x0 = taps[1].x1 + r["m3.2"] + slots[net] * pitch
-                cx = x0 + width // 2 // 5 * 5
+                cx = x0 + snap(width // 2)
                 buses = [b for top, bottom in stacks for n, b in list(top.items()) + list(bottom.items()) if n == net]
                 ys = [(b.y0 + b.y1) // 2 for b in buses]
                 cell.rect("met3", x0, min(ys) - width // 2, x0 + width, max(ys) + width // 2)

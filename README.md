@@ -2,7 +2,7 @@
 
 spicetiles is a Python library of typed layout primitives on the SkyWater 130 nm process, drawn on the 3.3 V thick-oxide devices sky130_fd_pr__nfet_g5v0d10v5 and sky130_fd_pr__pfet_g5v0d10v5. Each primitive is a frozen dataclass that checks its parameters when it is built. One Cell object per primitive gives its GDS (gdstk, on the project's layer map), its SPICE subcircuit and its LEF abstract, so the three views come from one source.
 
-The first block is the LO tuning DAC of an impulse-radio receiver, a 4-bit R-2R ladder behind a rail-to-rail class-AB buffer. It is specified in signoff/dac.limits.toml, a copy of the locked specification.
+The first block is the LO tuning DAC of an impulse-radio receiver, a 4-bit R-2R ladder behind a rail-to-rail class-AB buffer. It is specified in signoff/dac.limits.toml, an exact copy of the locked specification made by the copy command that `signoff help project` gives. signoff's lock check holds the copy equal to the lock.
 
 ## Set-up
 
@@ -37,4 +37,5 @@ Only a signoff run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN m
 | cells/, lef/ | committed SPICE and LEF views, held equal to the built ones by signoff's rebuilt check |
 | benches/ | ngspice benches |
 | signoff/ | signoff configurations, the locked limits copy and the pending list |
-| docs/ | review table, run times, notes |
+| docs/ | review table, run times, tiles results, pair mismatch note |
+| doc/design_review.rst | cases from the second review of the plan that held |

@@ -61,4 +61,4 @@ The sigma limit is 1.4 times the printed hand value. A pair with twice the misma
 | tests/cases, 40 samples | 1.39 mV | 0.80 | 2.95 mV | 1.15 |
 | tests/cases, 160 samples | 1.72 mV | 0.98 | 2.73 mV | 1.07 |
 
-tests/test_pair_mismatch.py holds the 160-sample sigma of the stand-ins within 0.7 and 1.3 of the hand value, which a factor of two in either direction fails. It also holds the nominal imbalance under 0.4 % at the three corners and the 50 Ohm source fault over it. The sign-off run of signoff/tiles.toml gives the extracted figures, listed in docs/runtime.md with the run that made them.
+tests/test_pair_mismatch.py holds the 160-sample sigma of the stand-ins within 0.7 and 1.3 of the hand value, which a factor of two in either direction fails. It also holds the nominal imbalance under 0.4 % at the three corners and the 50 Ohm source fault over it. The extracted figures of the sign-off run are in docs/tiles.md.
