@@ -1,5 +1,5 @@
 cgs of a 300 um2 input device
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .option num_threads=1
 vd d 0 2.0
 vg g 0 1.65

@@ -11,6 +11,8 @@ signoff/tiles.toml signs off sample instances of the primitives, each with its G
 
 The minimum-size devices carry no bench. They hold the tightest pitches of the MOS generator to DRC and LVS.
 
+signoff's DRC leaves out two groups of rules on these cells, and says so in its notes. Density rules run only on cells marked as finished tiles, and antenna rules are not run at all. Neither is checked elsewhere in the project.
+
 ## Results
 
 The figures below are from `signoff run signoff/tiles.toml` on a fresh clone of this change, which ended SIGNOFF PASS. The benches and their limits are described in docs/pair-mismatch.md.
