@@ -1,6 +1,6 @@
 import pytest
 
-from spicetiles.geometry import GRID, GeometryError, Rect, bounding, on_grid, um
+from spicetiles.geometry import GRID, GeometryError, Rect, bounding, on_grid, snap, snap_up, um
 
 
 @pytest.mark.parametrize("value, nm", [
@@ -91,3 +91,14 @@ def test_bounding_takes_each_extreme_in_either_order():
 def test_bounding_of_nothing_is_refused():
     with pytest.raises(GeometryError, match="no shapes"):
         bounding([])
+
+
+@pytest.mark.parametrize("value, down, up", [(0, 0, 0), (5, 5, 5), (7, 5, 10), (-7, -10, -5), (-5, -5, -5)])
+def test_snap_to_the_grid(value, down, up):
+    assert snap(value) == down
+    assert snap_up(value) == up
+
+
+def test_snap_up_to_a_coarser_step():
+    assert snap_up(275, 10) == 280
+    assert snap_up(280, 10) == 280

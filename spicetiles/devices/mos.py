@@ -64,10 +64,11 @@ class Mos:
         cell = Cell(name, ("D", "G", "S", "B"))
         row = Row(self, gates, columns, [UP] * len(gates))
         row.draw(cell, tap.width() + tech.rules()["diff/tap.15b"], 0)
-        top = row.stack(cell, UP, ["D", "S", "G"])
-        _, strap = tie_body(cell, [row], self.flavour, 3)
+        nets = ["D", "S", "G"]
+        top = row.stack(cell, UP, nets)
+        _, strap = tie_body(cell, [row], self.flavour, len(nets))
         mark_wells(cell, self.flavour)
-        for net in ("D", "S", "G"):
+        for net in nets:
             cell.pin(net, top[net])
         cell.pin("B", strap)
         cell.device(self.device("M0", "D", "G", "S", "B"))

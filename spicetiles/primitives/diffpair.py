@@ -9,6 +9,8 @@ from spicetiles.geometry import GeometryError, snap
 
 PORTS = ("D1", "D2", "G1", "G2", "S", "B")
 SIDES = {"A": ("G1", "D1", UP), "B": ("G2", "D2", DOWN)}
+TOP = ["D1", "S", "G1"]
+BOTTOM = ["D2", "S", "G2"]
 
 
 class DiffPairError(ValueError):
@@ -99,7 +101,8 @@ class DiffPair:
             rows.append(row)
             if len(rows) < self.rows:
                 landing = r["via.1a_a"] // 2 + r["via.5a"]
-                y = row.bus_y(DOWN, 2) - (row.bus_y(UP, 2) - row.y) - 2 * landing - r["m2.2"]
+                last = len(TOP) - 1
+                y = row.bus_y(DOWN, last) - (row.bus_y(UP, last) - row.y) - 2 * landing - r["m2.2"]
         return rows
 
     def cell(self, name: str = "diffpair") -> Cell:
@@ -110,12 +113,12 @@ class DiffPair:
         # buses
         stacks = []
         for row in rows:
-            top = row.stack(cell, UP, ["D1", "S", "G1"])
-            bottom = row.stack(cell, DOWN, ["D2", "S", "G2"])
+            top = row.stack(cell, UP, TOP)
+            bottom = row.stack(cell, DOWN, BOTTOM)
             stacks.append((top, bottom))
 
         # body taps and dummy ties
-        taps, strap = tie_body(cell, rows, self.flavour, 3)
+        taps, strap = tie_body(cell, rows, self.flavour, len(TOP))
 
         # rows joined on met3
         if self.rows == 2:
@@ -158,7 +161,7 @@ class DiffPair:
                 if net not in slots:
                     continue
                 if side == "left":
-                    x0 = taps[0].x0 - (3 - slots[net]) * pitch
+                    x0 = taps[0].x0 - (len(left) - slots[net]) * pitch
                 else:
                     x0 = taps[1].x1 + r["m3.2"] + slots[net] * pitch
                 cx = x0 + snap(width // 2)
