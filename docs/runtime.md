@@ -6,7 +6,7 @@ The table gives the wall time of each step of .ci/run, measured on a fresh clone
 |---|---|---|
 | make venv (fresh virtual environment, packages from PyPI) | 18 s | 18 s |
 | make views | under 1 s | under 1 s |
-| make unit (220 tests, 160-sample pair mismatch test included) | 16 s | 41 s |
+| make unit (the unit tests, the 160-sample pair mismatch test included) | 16 s | 41 s |
 | make tiles (`signoff run signoff/tiles.toml`) | 7 s | 20 s |
 | make dac (`signoff run signoff/dac.toml`) | under 1 s | under 1 s |
 | whole .ci/run | 44 s | 80 s |
