@@ -1,20 +1,94 @@
-Design review cases
-===================
+Design review
+=============
 
-Cases from the second reading of the plan that held for it. Each names the run or calculation that showed it and where the rule now stands.
+Each row is a case from the project's design review, in the project's own words, with its severity, the fix or the reason for none, and the test or run that covers it. A part that does not exist yet is marked not built yet and has its row in signoff/pending. High means a row of the specification fails or sign-off is void, medium means a margin or a schedule is lost, and low means a gap in method.
 
-Ladder resistance in the follower loop
---------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
 
-The ladder drives INP through its output resistance R, about 10 kOhm at every code. At mid codes both input pairs conduct, and the gate capacitance of both INP devices goes to their tail nodes, which follow the feedback at INN. INP then lags the tails through R, which puts a pole near 1/(pi R C) in the follower loop, where C is the summed gate capacitance of the two INP devices. The loop bench drives INP from an ideal source, the stair bench is static and the step bench settles only at the end codes, so no planned bench sees this pole.
-
-An operating point of 300 um2 input devices (W 100 um in 10 fingers, L 3 um, 10 uA) at tt, 27 C, run from tests/cases/input_capacitance.sp, gives Cgg of 0.60 pF for nfet_g5v0d10v5 and 0.43 pF for pfet_g5v0d10v5, of which Cgs is 0.50 pF and 0.35 pF. With C = 0.85 pF and R = 10 kOhm the pole lies near 37 MHz, inside the mid-supply unity-gain frequency of about 40 MHz, so an amplifier that only just meets 55 degrees with an ideal source loses tens of degrees behind the ladder.
-
-The opamp is not built yet. The rule for it is that the loop bench is also run with the ladder's output resistance in series with INP and must hold 55 degrees at every corner and common-mode point, met by the choice of ladder R or a capacitor from INP to VSS. It stands as ``unbuilt:bench:loop_ladder`` in signoff/pending until that bench runs.
-
-Threshold mismatch coefficient of one device
---------------------------------------------
-
-The plan sizes the input pairs for a sigma of at most 1.5 mV in the difference of the two pairs' offsets, from 8.2 mV um for nfet_g5v0d10v5 and 12 mV um for pfet_g5v0d10v5. In the kit's model parameters these values are sw_mm_vth0, the sigma of one device's threshold, which the device subcircuit divides by sqrt(l w mult). The offset of a pair is the difference of two such thresholds and has sqrt(2) times the sigma, so the two values are 11.6 mV um and 17.0 mV um as coefficients of a pair's offset. A sizing that takes 8.2 and 12 as pair coefficients comes out sqrt(2) optimistic in sigma, which moves a 40-sample THD worst case by about 3 dB.
-
-The pair benches of the tiles show it. Over 160 mismatch samples at tt, the stand-in pairs of 16 um2 a side give offset sigmas within 10 percent of the one-device convention (docs/pair-mismatch.md, tests/test_pair_mismatch.py). The sizing script is not built yet. Its rule is to take the kit's value as one device's sigma, and it stands as ``unbuilt:script:sizing`` in signoff/pending.
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - The follower's offset changes from the PMOS pair's to the NMOS pair's as the THD sine crosses the takeover region. Loop gain cannot remove this step, and a 6 mV step gives THD near -59 dB.
+     - high
+     - Size the input devices for a sigma of the offset difference of at most 1.5 mV, summing mirrors included.
+     - not built yet (sizing figure for the offset difference, thd bench over 40 samples)
+   * - R2
+     - A leg driver fed by the bit itself sends a high bit to VSS, so the ladder counts down and INL is 15 LSB at code 0.
+     - high
+     - Feed each leg driver from the complement of its bit.
+     - not built yet (stair bench monotonic figure and a code 1 sign test)
+   * - R3
+     - Switch resistance does not cancel in an R-2R ladder. A 2.5 kOhm switch at ss_hot with R = 10 kOhm gives 0.51 LSB DNL at the 7 to 8 carry.
+     - high
+     - Size both switch devices for at most 1 percent of 2R at ss_hot, and compute the ladder's INL and DNL from the on-resistance at every corner.
+     - not built yet (sizing ladder figures against the stair bench at ss_hot)
+   * - R4
+     - Slew rate and bandwidth are tied through gm/Id. A low gm/Id for 10 MHz opens a common-mode gap between the pairs at ss_cold, so codes 7 and 8 fail.
+     - high
+     - Take the targets from the settling equation at ss_hot (about 25 V/us and 20 MHz), and refuse a sizing with a gap at ss_cold.
+     - not built yet (sizing overlap figure, 0 to 3.3 V follower sweep at ss_cold)
+   * - R5
+     - Two diode-connected PMOS devices from VDD, with body effect at ss_cold, leave about 0.27 V for a cascoded sink, which drops out.
+     - high
+     - Put the PMOS stack devices in their own n-wells tied to their sources, feed both stacks by simple sinks, and print every stack's headroom.
+     - not built yet (sizing headroom figure, operating point at ss_cold, a ring on a well's own net)
+   * - R6
+     - At code 0 the follower sinks 165 uA from the load. A VOL of 120 mV at ss_hot gives 0.58 LSB INL.
+     - high
+     - Budget VOL at most 50 mV sinking 165 uA and 3.094 V sourcing 144 uA at ss_hot.
+     - not built yet (sizing end-code figures, swing bench at ss_hot)
+   * - R7
+     - The output_shrunk fault named two rows, divided widths off grid, and could time out in a THD run, which is no catch.
+     - medium
+     - One row (settling), finger count divided, factor shown on the patched copy, settle_ns always finite, build = "make views".
+     - not built yet (fault entry in signoff/dac.toml)
+   * - R8
+     - A ring check that takes its expectations from the generator's manifest passes a ring the generator forgot.
+     - high
+     - Take what must be guarded from the GDS, and use the manifest only for ring names and nets.
+     - not built yet (ring check tests and the ring_skipped fault)
+   * - R9
+     - 470 bench runs took about 85 minutes on two cores, over CI's 60.
+     - medium
+     - Static stair bench, two 400 ns step halves, THD from the operating point with one coherent period, 10 AC points a decade.
+     - docs/runtime.md holds each CI step's measured time; the bench table comes with the first extracted opamp
+   * - R10
+     - The opamp layout with both DRC decks, LVS and six rows over corners and samples did not fit one issue.
+     - medium
+     - Fourteen steps in the plan's order of work, each fault with its part.
+     - the plan's order of work
+   * - R11
+     - After three recorded attempts the project cannot mark a locked row out of reach.
+     - low
+     - The lead adds out_of_reach to the locked row, naming the attempt records.
+     - no row is out of reach yet
+   * - R12
+     - The ladder drives INP through R, and the gate capacitance of both INP devices goes to the tails, which follow INN. For 300 um2 devices at tt (Cgs 0.50 pF n, 0.35 pF p) and R = 10 kOhm this is a pole near 37 MHz against a unity-gain frequency near 40 MHz. No planned bench drove INP through R.
+     - high
+     - A loop_ladder bench with R in series with INP and a row of at least 55 degrees at every corner and common-mode point. R comes from the sizing script, with a capacitor from INP to VSS as the fallback.
+     - Cgs from tests/cases/input_capacitance.sp; not built yet (unbuilt:bench:loop_ladder)
+   * - R13
+     - The kit's sw_mm_vth0 (8.2 mV um n, 12 mV um p) is one device's threshold sigma. Taking it as a pair's offset coefficient makes the sizing sqrt(2) optimistic and moves a 40-sample THD worst case by about 3 dB.
+     - medium
+     - Pair coefficients of 11.6 and 17.0 mV um in the sizing, input devices near 300 um2.
+     - tests/test_pair_mismatch.py (160 samples within 0.7 to 1.3 of the one-device reading); not built yet (unbuilt:script:sizing)
+   * - R14
+     - pyproject.toml allowed only Python 3.11, so make views stopped in pip on a machine whose python3 is 3.13.
+     - high
+     - Any python3 of 3.11 or later.
+     - .ci/run on 3.11 and on 3.13, recorded in docs/runtime.md
+   * - R15
+     - Neither deck that signoff runs checks implant or thick-oxide enclosure of diffusion and tap, or the MV well spacings. pair_n with hvi or nsdm shrunk by 60 nm passes signoff's drc.
+     - high
+     - make feol runs the kit's sky130A.lydrc with its front-end rules on, on every cell with a layout. The generator draws hvdifftap.18, .20 and .24 (430 nm), and the tiles diff_by_well and tap_by_well draw them at their limit.
+     - tests/test_feol.py, make feol, and the pending row check:feol
+   * - R16
+     - Nine of 24 random mutants of the library passed the unit tests and the tiles sign-off. Five loosened a rule that no tile draws at its limit, and four moved shapes within slack.
+     - medium
+     - Each survivor caught by a new case or shown equivalent.
+     - docs/misses.md

@@ -73,13 +73,16 @@ class Cell:
         self.instances.append(instance)
         return instance
 
-    def merge(self, other: "Cell", dx: int = 0, dy: int = 0, prefix: str = "", nets=None):
+    def merge(self, other: "Cell", dx: int = 0, dy: int = 0, prefix: str = "", nets=None) -> dict:
+        """Copy the shapes and devices of other; returns each copied shape under the id of its original."""
         nets = nets or {}
+        moved = {}
         for r in other.shapes:
-            self.add(r.moved(dx, dy))
+            moved[id(r)] = self.add(r.moved(dx, dy))
         for d in other.devices:
             mapped = tuple((t, nets.get(n, n)) for t, n in d.nets)
             self.device(Device(prefix + d.name, d.model, mapped, d.w, d.l, d.fingers))
+        return moved
 
     def to_origin(self) -> "Cell":
         """Move every shape so that the lower left corner of the cell is at (0, 0)."""

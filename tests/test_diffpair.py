@@ -4,8 +4,9 @@ from math import hypot
 
 import pytest
 
+from spicetiles.cell import Cell
 from spicetiles.devices.mos import UP, Mos, Row
-from spicetiles.primitives.diffpair import DiffPair, DiffPairError
+from spicetiles.primitives.diffpair import PORTS, DiffPair, DiffPairError
 from spicetiles.writers import spice
 
 ACCEPTED = list(itertools.product("np", (1, 2), (2, 4, 6, 8), (0, 1, 2)))
@@ -140,3 +141,35 @@ def test_one_row_in_fours_ends_on_sources(fingers):
     active = columns[2:-2]
     assert active[0] == active[-1] == "S"
     assert active.count("D1") == active.count("D2")
+
+
+def licons_per_column(pair: DiffPair) -> dict:
+    """Diffusion contacts of each source column of the first row, keyed by its active fingers."""
+    cell = Cell("count", PORTS)
+    row = pair._rows(cell)[0]
+    cuts = [s for s in cell.shapes if s.layer == "licon1" and row.y <= s.y0 and s.y1 <= row.y + row.mos.w_nm]
+    counts = {}
+    for j, net in enumerate(row.columns):
+        if net != "S":
+            continue
+        x = row.column_x(j)
+        active = sum(row.gates[i] in ("G1", "G2") for i in (j - 1, j) if 0 <= i < len(row.gates))
+        counts.setdefault(active, set()).add(sum(1 for c in cuts if c.x0 == x))
+    return counts
+
+
+@pytest.mark.parametrize("flavour", "np")
+@pytest.mark.parametrize("fingers", [4, 8])
+def test_source_column_beside_one_finger_has_about_half_the_contacts(flavour, fingers):
+    counts = licons_per_column(DiffPair(flavour, 4, 1, fingers, 2, 1))
+
+    (shared,), (single,) = counts[2], counts[1]
+    assert shared == 11
+    assert single == 6
+    assert abs(single - shared / 2) <= 1
+
+
+def test_two_row_pair_keeps_full_source_columns():
+    counts = licons_per_column(DiffPair("p", 4, 1, 4, 2, 2))
+
+    assert set(counts) == {2}

@@ -144,3 +144,29 @@ def test_strip_at_the_minimum_area_is_kept():
     height = -(-area // 230)
     strip = Rect("met1", 0, 0, 230, height + (-height) % 5)
     assert grown_to_area(strip, area) is strip
+
+
+@pytest.mark.parametrize("taps", ["top", "", None, "Left"])
+def test_unknown_tap_side_is_refused(taps):
+    with pytest.raises(MosError, match="taps = "):
+        Mos("n", 4, 1, 2, taps=taps)
+
+
+@pytest.mark.parametrize("taps", ["left", "right"])
+def test_one_sided_taps_refuse_dummies(taps):
+    assert Mos("n", 4, 1, 2, 0, taps=taps).taps == taps
+    with pytest.raises(MosError, match="no tap to tie to"):
+        Mos("n", 4, 1, 2, 1, taps=taps)
+
+
+@pytest.mark.parametrize("taps, count", [("both", 2), ("left", 1), ("right", 1)])
+def test_taps_are_drawn_only_at_the_named_ends(taps, count):
+    cell = Mos("n", 4, 1, 2, 0, taps=taps).cell()
+    diffusion = cell.layer_shapes("diff")[0]
+    strips = cell.layer_shapes("tap")
+
+    assert len(strips) == count
+    if taps == "left":
+        assert all(s.x1 < diffusion.x0 for s in strips)
+    if taps == "right":
+        assert all(s.x0 > diffusion.x1 for s in strips)

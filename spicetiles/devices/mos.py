@@ -6,6 +6,7 @@ from spicetiles.devices import contacts, tap
 from spicetiles.geometry import GRID, GeometryError, Rect, bounding, snap, snap_up, um
 
 UP, DOWN = 1, -1
+SIDES = ("both", "left", "right")
 
 
 class MosError(ValueError):
@@ -20,6 +21,7 @@ class Mos:
     fingers: int
     dummies: int = 0
     kit: str = "sky130"
+    taps: str = "both"
 
     def __post_init__(self):
         tech.check_kit(self.kit)
@@ -40,6 +42,11 @@ class Mos:
             raise MosError(f"fingers = {self.fingers!r}; at least one finger is needed")
         if not isinstance(self.dummies, int) or isinstance(self.dummies, bool) or self.dummies < 0:
             raise MosError(f"dummies = {self.dummies!r}; dummies per end must be a whole number, zero or more")
+        if self.taps not in SIDES:
+            raise MosError(f"taps = {self.taps!r}; body taps go at {', '.join(SIDES)} ends")
+        if self.taps != "both" and self.dummies:
+            raise MosError(f"taps = {self.taps!r} with {self.dummies} dummies; the dummies at the open end "
+                           "would have no tap to tie to")
 
     @property
     def kind(self) -> tech.Flavour:
@@ -52,6 +59,10 @@ class Mos:
     @property
     def l_nm(self) -> int:
         return um(self.l, "L")
+
+    @property
+    def tapped_sides(self) -> tuple:
+        return ("left", "right") if self.taps == "both" else (self.taps,)
 
     def device(self, name: str, d: str, g: str, s: str, b: str, fingers: int = None) -> Device:
         return Device(name, self.kind.model, (("d", d), ("g", g), ("s", s), ("b", b)),
@@ -66,7 +77,7 @@ class Mos:
         row.draw(cell, tap.width() + tech.rules()["diff/tap.15b"], 0)
         nets = ["D", "S", "G"]
         top = row.stack(cell, UP, nets)
-        _, strap = tie_body(cell, [row], self.flavour, len(nets))
+        _, strap = tie_body(cell, [row], self.flavour, len(nets), self.tapped_sides)
         mark_wells(cell, self.flavour)
         for net in nets:
             cell.pin(net, top[net])
@@ -86,6 +97,7 @@ class Row:
     gates: list
     columns: list
     heads: list
+    thinned: frozenset = frozenset()
     x: int = 0
     y: int = 0
     column_strips: dict = field(default_factory=dict)
@@ -138,12 +150,19 @@ class Row:
         # source and drain columns
         for j, net in enumerate(self.columns):
             cx = self.column_x(j)
-            cuts = contacts.column(cell, "licon1", cx, y, y + w, contact, r["licon.2"], r["licon.5c"])
+
+            # A thinned column takes its cuts at twice the pitch. A source column beside one active
+            # finger carries half the current of a shared one, and half the cuts give its finger the
+            # same contact drop.
+            stride = 2 if j in self.thinned else 1
+            space = stride * (contact + r["licon.2"]) - contact
+            cuts = contacts.column(cell, "licon1", cx, y, y + w, contact, space, r["licon.5c"])
             if not cuts:
                 raise GeometryError(f"W = {w} nm leaves no room for a diffusion contact")
             li = cell.rect("li1", cx, cuts[0].y0 - r["li.5"], cx + contact, cuts[-1].y1 + r["li.5"])
             self.column_li[j] = li
-            mcons = contacts.column(cell, "mcon", cx, li.y0, li.y1, r["ct.1_a"], r["ct.2"], 0)
+            space = stride * (r["ct.1_a"] + r["ct.2"]) - r["ct.1_a"]
+            mcons = contacts.column(cell, "mcon", cx, li.y0, li.y1, r["ct.1_a"], space, 0)
             strip = Rect("met1", cx - r["791_m1.4"], mcons[0].y0 - r["m1.5"],
                          cx + contact + r["791_m1.4"], mcons[-1].y1 + r["m1.5"])
             self.column_strips[j] = cell.add(grown_to_area(strip, r["m1.6"]))
@@ -262,15 +281,16 @@ def dummy_devices(mos: Mos, prefix: str, adjacent: str, body: str, count: int) -
     return devices
 
 
-def tie_body(cell: Cell, rows: list, flavour: str, slot: int):
-    """Tap strips at both ends of the rows, tied to the dummies and joined by a met1 strap above bus slot."""
+def tie_body(cell: Cell, rows: list, flavour: str, slot: int, sides: tuple = ("left", "right")):
+    """Tap strips at the ends of the rows, tied to the dummies and joined by a met1 strap above bus slot."""
     r = tech.rules()
     low = min(row.extent[DOWN] for row in rows)
     high = max(row.extent[UP] for row in rows)
     left_x = rows[0].x - r["diff/tap.15b"] - tap.width()
     right_x = rows[0].x + rows[0].width + r["diff/tap.15b"]
     kind = "p" if flavour == "n" else "n"
-    taps = [tap.vertical(cell, kind, left_x, low, high), tap.vertical(cell, kind, right_x, low, high)]
+    taps = [tap.vertical(cell, kind, x, low, high) for side, x in (("left", left_x), ("right", right_x))
+            if side in sides]
     for row in rows:
         for j, net in enumerate(row.columns):
             if net != "B":
@@ -285,10 +305,12 @@ def tie_body(cell: Cell, rows: list, flavour: str, slot: int):
             if bar.x0 < row.x + row.width // 2:
                 cell.rect("li1", taps[0].x0 + r["791_m1.4"], bar.y0, bar.x1, bar.y1)
             else:
-                cell.rect("li1", bar.x0, bar.y0, taps[1].x1 - r["791_m1.4"], bar.y1)
+                cell.rect("li1", bar.x0, bar.y0, taps[-1].x1 - r["791_m1.4"], bar.y1)
     strap_y = rows[0].bus_y(UP, slot)
     half = bus_width() // 2
-    strap = Rect("met1", taps[0].x0, strap_y - half, taps[1].x1, strap_y + half)
+    x0 = min([t.x0 for t in taps] + [rows[0].x])
+    x1 = max([t.x1 for t in taps] + [rows[0].x + rows[0].width])
+    strap = Rect("met1", x0, strap_y - half, x1, strap_y + half)
     for t in taps:
         cell.rect("met1", t.x0, t.y0, t.x1, strap.y1)
     return taps, strap

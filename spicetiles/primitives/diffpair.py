@@ -76,6 +76,13 @@ class DiffPair:
         columns = ["B"] * d + columns + ["B"] * d
         return gates, columns, heads
 
+    @staticmethod
+    def single_sources(gates: list, columns: list) -> frozenset:
+        """Source columns beside one active finger; the row thins their contacts."""
+        active = [gate in ("G1", "G2") for gate in gates]
+        return frozenset(j for j, net in enumerate(columns)
+                         if net == "S" and sum(active[i] for i in (j - 1, j) if 0 <= i < len(gates)) == 1)
+
     def centroid_error(self) -> float:
         """Distance in nm between the gate centroids of the two sides, from the drawn rows."""
         rows = self._rows(Cell("centroid", PORTS))
@@ -96,7 +103,7 @@ class DiffPair:
         y = 0
         for pattern in self.patterns():
             gates, columns, heads = self.row_nets(pattern)
-            row = Row(self.mos, gates, columns, heads)
+            row = Row(self.mos, gates, columns, heads, self.single_sources(gates, columns))
             row.draw(cell, x, y)
             rows.append(row)
             if len(rows) < self.rows:

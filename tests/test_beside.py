@@ -1,0 +1,72 @@
+import pytest
+
+from spicetiles import tech, tiles
+from spicetiles.devices.beside import BesideWell, BesideWellError, well_offset
+from spicetiles.devices.mos import Mos
+
+
+def gap(cell, left_layer, right_layer):
+    """Distance from the rightmost left_layer shape left of the n-well to the leftmost right_layer shape in it."""
+    well = min(s.x0 for s in cell.layer_shapes("nwell"))
+    left = max(s.x1 for s in cell.layer_shapes(left_layer) if s.x1 <= well)
+    right = min(s.x0 for s in cell.layer_shapes(right_layer) if s.x0 >= well) if right_layer != "nwell" else well
+    return right - left
+
+
+def test_diffusion_faces_the_well_at_the_mv_spacing():
+    cell = tiles.SAMPLES["diff_by_well"].cell("diff_by_well")
+    r = tech.rules()
+
+    assert gap(cell, "diff", "nwell") == r["hvdifftap.24"] == 430
+    assert gap(cell, "diff", "nwell") > r["diff/tap.9"]
+    assert gap(cell, "tap", "nwell") > r["hvdifftap.20"]
+
+
+def test_tap_faces_the_well_at_the_mv_spacing():
+    cell = tiles.SAMPLES["tap_by_well"].cell("tap_by_well")
+    r = tech.rules()
+
+    assert gap(cell, "tap", "nwell") == r["hvdifftap.20"] == 430
+    assert gap(cell, "tap", "tap") == r["diff/tap.20 + diff/tap.17,19"]
+    assert gap(cell, "diff", "nwell") > r["hvdifftap.24"]
+
+
+def test_offset_follows_the_largest_rule(monkeypatch):
+    nmos = Mos("n", 0.42, 0.5, 2, taps="left").cell("n")
+    pmos = Mos("p", 0.42, 0.5, 2).cell("p")
+    base = well_offset(nmos, pmos)
+    table = dict(tech.rules().table)
+
+    # a wider MV rule moves the well, a wider thin-oxide rule under it does not
+    for name, extra, moved in (("hvdifftap.24", 100, 100), ("diff/tap.9", 50, 0)):
+        wider = dict(table, **{name: table[name] + extra})
+        monkeypatch.setattr(tech.rules(), "table", wider)
+        assert well_offset(nmos, pmos) == base + moved
+    monkeypatch.setattr(tech.rules(), "table", table)
+
+
+def test_one_thick_oxide_marker_covers_both_devices():
+    cell = tiles.SAMPLES["diff_by_well"].cell("diff_by_well")
+    markers = cell.layer_shapes("hvi")
+    box = cell.bbox()
+    covering = [m for m in markers if all(m.x0 <= s.x0 and s.x1 <= m.x1 for s in cell.layer_shapes("diff"))]
+
+    assert covering
+    assert covering[0].x0 >= box.x0 and covering[0].x1 <= box.x1
+
+
+def test_both_devices_keep_their_own_nets():
+    cell = tiles.SAMPLES["tap_by_well"].cell("tap_by_well")
+
+    assert [(d.name, dict(d.nets)["b"]) for d in cell.devices] == [("NM0", "NB"), ("PM0", "PB")]
+    assert sorted(p.net for p in cell.pins) == sorted(cell.ports)
+
+
+@pytest.mark.parametrize("nmos, pmos", [
+    (Mos("p", 0.42, 0.5, 2), Mos("p", 0.42, 0.5, 2)),
+    (Mos("n", 0.42, 0.5, 2), Mos("n", 0.42, 0.5, 2)),
+    ("n", Mos("p", 0.42, 0.5, 2)),
+])
+def test_wrong_flavours_are_refused(nmos, pmos):
+    with pytest.raises(BesideWellError):
+        BesideWell(nmos, pmos)

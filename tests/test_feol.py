@@ -1,0 +1,198 @@
+import klayout.db as db
+import pytest
+
+from spicetiles import tech, tiles
+from spicetiles.checks import feol
+from spicetiles.checks.feol import FeolError
+from spicetiles.writers import gds
+
+RULES_TOML = """\
+[library]
+cells = ["pair_n", "pair_p"]
+layout = "build/gds/{cell}.gds"
+
+[[cell]]
+name = "pair_p"
+layout = ""
+
+[[cell]]
+name = "ladder"
+layout = "other/ladder.gds"
+"""
+
+
+@pytest.fixture(scope="module")
+def run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("feol")
+    return folder, feol.write_deck(feol.kit_deck(), folder)
+
+
+@pytest.fixture(scope="module")
+def pair_n(tmp_path_factory):
+    return gds.write(tiles.SAMPLES["pair_n"].cell("pair_n"), tmp_path_factory.mktemp("gds") / "pair_n.gds")
+
+
+def shrunk(source, target, layer: str, by: int):
+    entry = tech.layers()[layer]
+    layout = db.Layout()
+    layout.read(str(source))
+    index = layout.layer(entry.gds, entry.datatype)
+    for cell in layout.each_cell():
+        region = db.Region(cell.shapes(index))
+        cell.shapes(index).clear()
+        cell.shapes(index).insert(region.sized(-by))
+    layout.write(str(target))
+    return target
+
+
+def test_clean_cell_passes(run, pair_n):
+    folder, deck = run
+
+    result = feol.check("pair_n", pair_n, deck, folder)
+
+    assert result.passed, result.line()
+    assert result.line().endswith("clean")
+
+
+@pytest.mark.parametrize("layer, rule", [("hvi", "hvdifftap.22"), ("nsdm", "n/psdm.5a")])
+def test_shrunk_enclosure_fails_and_names_the_rule(run, pair_n, tmp_path, layer, rule):
+    folder, deck = run
+    copy = shrunk(pair_n, tmp_path / "pair_n.gds", layer, 60)
+
+    result = feol.check("pair_n", copy, deck, folder)
+
+    assert not result.passed
+    assert result.violations[rule] > 0
+    assert rule in result.line()
+
+
+def test_deck_copy_turns_front_end_on_and_back_end_off(run):
+    _, deck = run
+    lines = deck.read_text().splitlines()
+
+    assert "FEOL    = true # front-end-of-line checks" in lines
+    assert "BEOL    = false # back-end-of-line checks" in lines
+    assert "threads(1)" in lines
+    assert not any(line.startswith(("FEOL    = false", "BEOL    = true", "threads(4)")) for line in lines)
+
+
+def test_deck_without_a_switch_is_refused(tmp_path):
+    source = tmp_path / "kit.lydrc"
+    source.write_text("FEOL    = false\nthreads(4)\n")
+
+    with pytest.raises(FeolError, match="BEOL    = true.*found 0"):
+        feol.write_deck(source, tmp_path / "run")
+
+
+def test_missing_deck_is_refused(tmp_path):
+    with pytest.raises(FeolError, match="not found"):
+        feol.write_deck(tmp_path / "absent.lydrc", tmp_path / "run")
+
+
+def test_missing_deck_at_run_time_fails(tmp_path, pair_n):
+    result = feol.check("pair_n", pair_n, tmp_path / "absent.lydrc", tmp_path)
+
+    assert not result.passed
+    assert "no deck" in result.line()
+
+
+def test_missing_gds_fails(run, tmp_path):
+    folder, deck = run
+
+    result = feol.check("pair_n", tmp_path / "absent.gds", deck, folder)
+
+    assert not result.passed
+    assert "no GDS" in result.line()
+
+
+def test_missing_klayout_fails(run, pair_n):
+    folder, deck = run
+
+    result = feol.check("pair_n", pair_n, deck, folder, klayout="klayout-absent")
+
+    assert not result.passed
+    assert "not on the PATH" in result.line()
+
+
+@pytest.mark.parametrize("text, fault", [
+    ("<report-database><top-cell>pair_n</top-cell><categories/><items><item>", "cannot be parsed"),
+    ("", "cannot be parsed"),
+    ("<other/>", "not a KLayout report database"),
+    ("<report-database><top-cell>pair_n</top-cell><categories/></report-database>", "no categories or no items"),
+    ("<report-database><top-cell>pair_p</top-cell><categories/><items/></report-database>", "top cell 'pair_p'"),
+    ("<report-database><top-cell>pair_n</top-cell><categories/><items><item><category/></item></items>"
+     "</report-database>", "item with no rule"),
+])
+def test_garbled_report_fails(tmp_path, text, fault):
+    report = tmp_path / "pair_n.lyrdb"
+    report.write_text(text)
+
+    with pytest.raises(FeolError, match=fault):
+        feol.read_report(report, "pair_n")
+
+
+def test_report_counts_each_rule():
+    report = ("<report-database><top-cell>pair_n</top-cell><categories/><items>"
+              "<item><category>'n/psdm.5a'</category></item>"
+              "<item><category>'hvdifftap.22'</category></item>"
+              "<item><category>'n/psdm.5a'</category></item>"
+              "</items></report-database>")
+
+    violations = feol.read_report_text(report, "pair_n")
+
+    assert violations == {"n/psdm.5a": 2, "hvdifftap.22": 1}
+
+
+def test_missing_report_fails(tmp_path):
+    with pytest.raises(FeolError, match="no report"):
+        feol.read_report(tmp_path / "absent.lyrdb", "pair_n")
+
+
+def test_cells_with_a_layout_come_from_the_configurations(tmp_path):
+    config = tmp_path / "tiles.toml"
+    config.write_text(RULES_TOML)
+    empty = tmp_path / "dac.toml"
+    empty.write_text('[library]\ncells = ["opamp"]\nlayout = ""\n')
+
+    found = feol.layouts([config, empty])
+
+    assert {name: str(path) for name, path in found.items()} == {
+        "pair_n": "build/gds/pair_n.gds", "ladder": "other/ladder.gds"}
+
+
+@pytest.mark.parametrize("text, fault", [
+    ("[library\ncells = 1", "not valid TOML"),
+    ('[[cell]]\nlayout = "a.gds"\n', "has no name"),
+    ('[library]\ncells = ["opamp"]\nlayout = "build/opamp.mag"\n', "not a GDS file"),
+])
+def test_broken_configuration_is_refused(tmp_path, text, fault):
+    config = tmp_path / "broken.toml"
+    config.write_text(text)
+
+    with pytest.raises(FeolError, match=fault):
+        feol.layouts([config])
+
+
+def test_missing_configuration_is_refused(tmp_path):
+    with pytest.raises(FeolError, match="file not found"):
+        feol.layouts([tmp_path / "absent.toml"])
+    with pytest.raises(FeolError, match="no sign-off configuration"):
+        feol.layouts([])
+
+
+def test_main_fails_when_no_cell_has_a_layout(tmp_path, capsys):
+    config = tmp_path / "dac.toml"
+    config.write_text('[library]\ncells = ["opamp"]\nlayout = ""\n')
+
+    assert feol.main([str(config), "--run", str(tmp_path / "run")]) == 1
+    assert "no configuration gives a cell a layout" in capsys.readouterr().out
+
+
+def test_main_fails_on_a_missing_gds(tmp_path, capsys):
+    config = tmp_path / "tiles.toml"
+    config.write_text(f'[library]\ncells = ["pair_n"]\nlayout = "{tmp_path}/{{cell}}.gds"\n')
+
+    assert feol.main([str(config), "--run", str(tmp_path / "run")]) == 1
+    out = capsys.readouterr().out
+    assert "pair_n" in out and "no GDS" in out
+    assert "0 of 1 cells clean" in out

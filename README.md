@@ -11,16 +11,18 @@ On a fresh machine, two commands build and check everything.
 | Command | What it does |
 |---|---|
 | `make views` | makes a virtual environment in .venv if there is none, and writes the GDS, SPICE and LEF of every cell into build/ |
-| `make test` | builds the views, runs the unit tests, and runs `signoff run` on signoff/tiles.toml and signoff/dac.toml |
+| `make test` | builds the views, runs the unit tests and the front-end rule check, and runs `signoff run` on signoff/tiles.toml and signoff/dac.toml |
 
 The project needs these tools on the PATH, with the sky130A kit in PDK_ROOT (default /opt/pdk).
 
 | Tool | Used for |
 |---|---|
-| python3 (3.11) | the library, with gdstk, klayout, numpy and pytest installed into .venv |
+| python3 (3.11 or later) | the library, with gdstk, klayout, numpy and pytest installed into .venv |
 | ngspice | benches and the unit test of the pair mismatch |
-| magic, netgen, klayout | DRC, LVS and extraction, called by signoff |
+| magic, netgen, klayout | DRC, LVS and extraction, called by signoff, and klayout for `make feol` |
 | signoff | the project's sign-off |
+
+`make feol` runs the kit's older KLayout deck, sky130A.lydrc, with its front-end rules switched on, on every cell that a configuration in signoff/ gives a layout. Neither deck that signoff runs checks implant and thick-oxide enclosures or the MV well spacings, so this check stands in for them and keeps its row in signoff/pending. It writes its copy of the deck and one report a cell into build/feol/, and fails on any violation, a missing GDS or deck, and a report it cannot read.
 
 Only a signoff run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every row of the specification not met yet and, under the key prefix `unbuilt:`, every part of the plan not built yet.
 
@@ -31,11 +33,12 @@ Only a signoff run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN m
 | spicetiles/tech/ | layer map (layers.toml), design rules in nm under the kit's rule names (rules.toml) |
 | spicetiles/geometry.py, cell.py | integer-nm rectangles on the 5 nm grid, pins, instances, devices, the Cell |
 | spicetiles/writers/ | GDS, SPICE and LEF writers |
-| spicetiles/devices/ | multi-finger MOS, tap strips, contacts and vias |
+| spicetiles/devices/ | multi-finger MOS, tap strips, contacts and vias, an NMOS beside a PMOS well |
 | spicetiles/primitives/ | DiffPair |
+| spicetiles/checks/ | the front-end rule check (`make feol`) |
 | spicetiles/tiles.py | the sample cells signed off in signoff/tiles.toml |
 | cells/, lef/ | committed SPICE and LEF views, held equal to the built ones by signoff's rebuilt check |
 | benches/ | ngspice benches |
 | signoff/ | signoff configurations, the locked limits copy and the pending list |
-| docs/ | review table, run times, tiles results, pair mismatch note |
-| doc/design_review.rst | cases from the second review of the plan that held |
+| docs/ | run times, tiles results, pair mismatch note, known misses |
+| doc/design_review.rst | the design review table, each case with its severity, fix and cover |

@@ -8,20 +8,41 @@ signoff/tiles.toml signs off sample instances of the primitives, each with its G
 | pair_p | DiffPair | pfet_g5v0d10v5, W 4 um, L 1 um, 4 fingers a side, 2 dummies at each end, two rows |
 | mos_n_min | Mos | nfet_g5v0d10v5, W 0.42 um, L 0.5 um, 2 fingers, 1 dummy at each end |
 | mos_p_min | Mos | pfet_g5v0d10v5, W 0.42 um, L 0.5 um, 2 fingers, 1 dummy at each end |
+| diff_by_well | BesideWell | an nfet of W 0.42 um, L 0.5 um, 2 fingers, body tap on the left only, beside the n-well of a pfet of the same size |
+| tap_by_well | BesideWell | the same pair with the nfet's body taps at both ends |
 
 The minimum-size devices carry no bench. They hold the tightest pitches of the MOS generator to DRC and LVS.
 
-signoff's DRC leaves out two groups of rules on these cells, and says so in its notes. Density rules run only on cells marked as finished tiles, and antenna rules are not run at all. Neither is checked elsewhere in the project.
+The two BesideWell tiles place an NMOS device to the left of a PMOS device's n-well at the smallest spacing that the rules allow. In diff_by_well the nfet's n+ diffusion faces the well at 430 nm (hvdifftap.24), and in tap_by_well its p-tap faces the well at 430 nm (hvdifftap.20), which also puts the two taps 760 nm apart. Magic asks only 340 nm and 130 nm for these two spacings. With the MV rules set to Magic's values in the table, diff_by_well was drawn at 340 nm, passed signoff's drc and failed `make feol` on hvdifftap.18 and hvdifftap.24. tap_by_well did not move, because the 760 nm between the taps (Magic's diff/tap.20 with diff/tap.17 and .19) gives the same 430 nm. Neither tile has dummies, so the vias at the ends of their buses rely on their own met2 pads for the m2.5 enclosure.
+
+signoff's DRC leaves out two groups of rules on these cells, and says so in its notes. Density rules run only on cells marked as finished tiles, and antenna rules are not run at all. Neither is checked elsewhere in the project. Its decks also leave out implant and thick-oxide enclosures and the MV well spacings without a note. `make feol` checks these on every tile with the kit's sky130A.lydrc deck, front-end rules on, and every tile is clean there.
 
 ## Results
 
-The figures below are from `signoff run signoff/tiles.toml` on a fresh clone of this change, which ended SIGNOFF PASS. The benches and their limits are described in docs/pair-mismatch.md.
+The figures below are from `signoff run signoff/tiles.toml` on this change, which ended SIGNOFF PASS. The benches and their limits are described in docs/pair-mismatch.md.
 
-| Figure | pair_n | pair_p | mos_n_min | mos_p_min |
-|---|---|---|---|---|
-| area | 141.97 um2 | 252.39 um2 | 15.94 um2 | 17.93 um2 |
-| wiring capacitance | 22.56 fF | 59.83 fF | 2.96 fF | 4.96 fF |
-| worst nominal imbalance over tt, ss and ff (limit 0.4 %) | 0.068 % | 0.00004 % | | |
-| sigma of offset_mv over 40 samples at tt | 1.38 mV (limit 2.45 mV) | 2.35 mV (limit 3.58 mV) | | |
+| Figure | pair_n | pair_p | mos_n_min | mos_p_min | diff_by_well | tap_by_well |
+|---|---|---|---|---|---|---|
+| area | 141.97 um2 | 252.39 um2 | 15.94 um2 | 17.93 um2 | 23.28 um2 | 25.77 um2 |
+| wiring capacitance | 22.57 fF | 59.83 fF | 2.96 fF | 4.96 fF | 6.01 fF | 6.16 fF |
+| worst nominal imbalance over tt, ss and ff (limit 0.4 %) | 0.0063 % | 0.00004 % | | | | |
+| sigma of offset_mv over 40 samples at tt (limit 2.45 mV and 3.58 mV) | 1.37 mV | 2.35 mV | | | | |
 
-The nominal imbalance of pair_n comes from the extracted wiring, since its schematic reads below 1e-9 %. The likely cause is that its one row places the A fingers at both ends of the source bus and the B fingers in the middle. This was not traced further. pair_p has an A and a B finger in every column of its two rows and reads almost nothing.
+## Nominal imbalance of pair_n
+
+The schematic of pair_n reads below 1e-9 %, so its nominal imbalance comes from the extracted wiring. The one row AABBBBAA ends on two source columns that each sit between an A finger and a dummy. They carry half the current of the three inner source columns, and both belong to side A. Each source column has about 18 Ohm of its own in its diffusion contacts and mcons, against about 1 Ohm shared through the met2 bus. The sources of side A therefore sit lower than those of side B, and side A draws more current. The position of the S pin plays almost no part. The source resistance seen by each finger differs by only 0.6 Ohm along the bus, and with the opposite sign.
+
+A network solve of the resistors of the extracted netlist at tt, run by a script outside the repository, puts the sources of side A 29.4 uV below those of side B. With gmb/gm of 0.29 from the operating point, this is 37.8 uV at the input, or 0.0545 % with the bench's gm/Id of 14.4, against 0.0544 % printed. Merging the S net of the extracted netlist into one node removes the offset, while merging D1 and D2, the gates or the body leaves it unchanged.
+
+A source column beside one active finger now takes its contacts at twice the pitch, 6 cuts and 5 mcons in place of 11 and 10, so that each finger sees the same contact drop. The two-row pattern of pair_p has no such column and is unchanged.
+
+The figures before are from `signoff run signoff/tiles.toml` on the parent of this change, and those after from the same command on this change.
+
+| Figure | Before | After |
+|---|---|---|
+| pair_n imbalance at tt | 0.0544 % | 0.0051 % |
+| pair_n imbalance at ss_hot | 0.0420 % | 0.0040 % |
+| pair_n imbalance at ff_cold | 0.0682 % | 0.0063 % |
+| pair_n offset sigma over 40 samples | 1.378 mV | 1.374 mV |
+
+The remaining 0.005 % is there because 11 cuts cannot be halved exactly. Five cuts would overshoot to about -7 uV.
