@@ -65,7 +65,7 @@ Each row is a case from the project's design review, in the project's own words,
    * - R11
      - After three recorded attempts the project cannot mark a locked row out of reach.
      - low
-     - The lead adds out_of_reach to the locked row, naming the attempt records.
+     - out_of_reach is added to the row in the lock itself, naming the attempt records, and the project copies the lock again.
      - no row is out of reach yet
    * - R12
      - The ladder drives INP through R, and the gate capacitance of both INP devices goes to the tails, which follow INN. For 300 um2 devices at tt (Cgs 0.50 pF n, 0.35 pF p) and R = 10 kOhm this is a pole near 37 MHz against a unity-gain frequency near 40 MHz. No planned bench drove INP through R.

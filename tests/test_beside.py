@@ -37,8 +37,8 @@ def test_offset_follows_the_largest_rule(monkeypatch):
     base = well_offset(nmos, pmos)
     table = dict(tech.rules().table)
 
-    # a wider MV rule moves the well, a wider thin-oxide rule under it does not
-    for name, extra, moved in (("hvdifftap.24", 100, 100), ("diff/tap.9", 50, 0)):
+    # whichever of the thin-oxide and MV rules is larger moves the well
+    for name, extra, moved in (("hvdifftap.24", 100, 100), ("diff/tap.9", 50, 0), ("diff/tap.9", 140, 50)):
         wider = dict(table, **{name: table[name] + extra})
         monkeypatch.setattr(tech.rules(), "table", wider)
         assert well_offset(nmos, pmos) == base + moved

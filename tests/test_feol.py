@@ -66,6 +66,28 @@ def test_shrunk_enclosure_fails_and_names_the_rule(run, pair_n, tmp_path, layer,
     assert rule in result.line()
 
 
+def test_enclosure_one_grid_step_short_fails(run, pair_n, tmp_path):
+    folder, deck = run
+    copy = shrunk(pair_n, tmp_path / "pair_n.gds", "hvi", 5)
+
+    result = feol.check("pair_n", copy, deck, folder)
+
+    assert set(result.violations) == {"hvdifftap.22"}
+
+
+def test_well_spacing_one_grid_step_short_fails(run, tmp_path, monkeypatch):
+    folder, deck = run
+    table = dict(tech.rules().table)
+    for name in ("hvdifftap.18", "hvdifftap.24"):
+        table[name] -= 5
+    monkeypatch.setattr(tech.rules(), "table", table)
+    close = gds.write(tiles.SAMPLES["diff_by_well"].cell("diff_by_well"), tmp_path / "diff_by_well.gds")
+
+    result = feol.check("diff_by_well", close, deck, folder)
+
+    assert set(result.violations) == {"hvdifftap.18", "hvdifftap.24"}
+
+
 def test_deck_copy_turns_front_end_on_and_back_end_off(run):
     _, deck = run
     lines = deck.read_text().splitlines()
