@@ -1,3 +1,4 @@
+import klayout.db as db
 import pytest
 
 from spicetiles import tech, tiles
@@ -6,10 +7,10 @@ from spicetiles.devices.mos import Mos
 
 
 def gap(cell, left_layer, right_layer):
-    """Distance from the rightmost left_layer shape left of the n-well to the leftmost right_layer shape in it."""
+    """Distance from the last left_layer shape outside the n-well to the first right_layer shape at or in it."""
     well = min(s.x0 for s in cell.layer_shapes("nwell"))
     left = max(s.x1 for s in cell.layer_shapes(left_layer) if s.x1 <= well)
-    right = min(s.x0 for s in cell.layer_shapes(right_layer) if s.x0 >= well) if right_layer != "nwell" else well
+    right = min(s.x0 for s in cell.layer_shapes(right_layer) if s.x0 >= well)
     return right - left
 
 
@@ -42,17 +43,15 @@ def test_offset_follows_the_largest_rule(monkeypatch):
         wider = dict(table, **{name: table[name] + extra})
         monkeypatch.setattr(tech.rules(), "table", wider)
         assert well_offset(nmos, pmos) == base + moved
-    monkeypatch.setattr(tech.rules(), "table", table)
 
 
 def test_one_thick_oxide_marker_covers_both_devices():
     cell = tiles.SAMPLES["diff_by_well"].cell("diff_by_well")
-    markers = cell.layer_shapes("hvi")
-    box = cell.bbox()
-    covering = [m for m in markers if all(m.x0 <= s.x0 and s.x1 <= m.x1 for s in cell.layer_shapes("diff"))]
+    marker = db.Region([db.Box(s.x0, s.y0, s.x1, s.y1) for s in cell.layer_shapes("hvi")]).merged()
+    devices = db.Region([db.Box(s.x0, s.y0, s.x1, s.y1) for s in cell.shapes if s.layer in ("diff", "tap")])
 
-    assert covering
-    assert covering[0].x0 >= box.x0 and covering[0].x1 <= box.x1
+    assert marker.count() == 1
+    assert (devices - marker).is_empty()
 
 
 def test_both_devices_keep_their_own_nets():

@@ -98,6 +98,16 @@ def test_deck_copy_turns_front_end_on_and_back_end_off(run):
     assert not any(line.startswith(("FEOL    = false", "BEOL    = true", "threads(4)")) for line in lines)
 
 
+def test_switch_text_inside_another_line_is_left_alone(tmp_path):
+    source = tmp_path / "kit.lydrc"
+    source.write_text("# default FEOL    = false\nFEOL    = false\nBEOL    = true\nthreads(4)\n")
+
+    deck = feol.write_deck(source, tmp_path / "run")
+
+    assert deck.read_text().splitlines() == [
+        "# default FEOL    = false", "FEOL    = true", "BEOL    = false", "threads(1)"]
+
+
 def test_deck_without_a_switch_is_refused(tmp_path):
     source = tmp_path / "kit.lydrc"
     source.write_text("FEOL    = false\nthreads(4)\n")

@@ -54,14 +54,15 @@ def write_deck(source: Path, folder: Path) -> Path:
         text = source.read_text()
     except FileNotFoundError:
         raise FeolError(f"deck {source} not found") from None
+    lines = text.splitlines()
     for old, new in SWITCHES:
-        lines = [line for line in text.splitlines() if line.startswith(old)]
-        if len(lines) != 1:
-            raise FeolError(f"deck {source}: expected one line starting {old!r}, found {len(lines)}")
-        text = text.replace(lines[0], new + lines[0][len(old):], 1)
+        found = [index for index, line in enumerate(lines) if line.startswith(old)]
+        if len(found) != 1:
+            raise FeolError(f"deck {source}: expected one line starting {old!r}, found {len(found)}")
+        lines[found[0]] = new + lines[found[0]][len(old):]
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "sky130A_feol.lydrc"
-    deck.write_text(text)
+    deck.write_text("\n".join(lines) + "\n")
     return deck
 
 

@@ -39,7 +39,11 @@ def edges(cell: Cell, layer: str):
 
 
 def well_offset(nmos: Cell, pmos: Cell) -> int:
-    """Smallest shift of the PMOS cell to the right of the NMOS cell that keeps every spacing."""
+    """Shift of the PMOS cell to the right of the NMOS cell that keeps every listed spacing.
+
+    Each layer's extent is taken over the whole cell height, so the shift is exact where the
+    binding shapes face each other and larger than needed elsewhere.
+    """
     r = tech.rules()
     offset = None
     for left_layer, right_layer, names in SPACINGS:
