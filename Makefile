@@ -6,18 +6,21 @@ SIGNOFF ?= signoff
 export PDK_ROOT ?= /opt/pdk
 export TIMEFORMAT := took %0R s
 
-.PHONY: views test unit feol tiles dac venv
+.PHONY: views test unit feol check-rings tiles dac venv
 
 views: $(VENV)/ready
 	time $(PYTHON) -m spicetiles.build build
 
-test: views unit feol tiles dac
+test: views unit feol check-rings tiles dac
 
 unit: views
 	time $(PYTHON) -m pytest -q tests
 
 feol: views
 	time $(PYTHON) -m spicetiles.checks.feol
+
+check-rings: views
+	time $(PYTHON) -m spicetiles.checks.rings
 
 tiles: views
 	time $(SIGNOFF) run signoff/tiles.toml | tee build/tiles.out

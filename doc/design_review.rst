@@ -36,7 +36,7 @@ Each row is a case from the project's design review, in the project's own words,
      - Two diode-connected PMOS devices from VDD, with body effect at ss_cold, leave about 0.27 V for a cascoded sink, which drops out.
      - high
      - Put the PMOS stack devices in their own n-wells tied to their sources, feed both stacks by simple sinks, and print every stack's headroom.
-     - not built yet (sizing headroom figure, operating point at ss_cold, a ring on a well's own net)
+     - not built yet (sizing headroom figure, operating point at ss_cold); the ring on a well's own net is the mos_p_own_well tile, held by the ring check
    * - R6
      - At code 0 the follower sinks 165 uA from the load. A VOL of 120 mV at ss_hot gives 0.58 LSB INL.
      - high
@@ -51,12 +51,12 @@ Each row is a case from the project's design review, in the project's own words,
      - A ring check that takes its expectations from the generator's manifest passes a ring the generator forgot.
      - high
      - Take what must be guarded from the GDS, and use the manifest only for ring names and nets.
-     - not built yet (ring check tests and the ring_skipped fault)
+     - tests/test_rings.py (a gate outside every ring, an open tap loop, contact gaps one step either side of the rule, a ring on the wrong net, a manifest missing either side), the ring_skipped and ring_contact_open faults in signoff/tiles.toml, and `make check-rings` on every tile
    * - R9
      - 470 bench runs took about 85 minutes on two cores, over CI's 60.
      - medium
      - Static stair bench, two 400 ns step halves, THD from the operating point with one coherent period, 10 AC points a decade.
-     - docs/runtime.md holds each CI step's measured time; the bench table comes with the first extracted opamp
+     - the measured time of each CI step in Run times; the bench table comes with the first extracted opamp
    * - R10
      - The opamp layout with both DRC decks, LVS and six rows over corners and samples did not fit one issue.
      - medium
@@ -81,7 +81,7 @@ Each row is a case from the project's design review, in the project's own words,
      - pyproject.toml allowed only Python 3.11, so make views stopped in pip on a machine whose python3 is 3.13.
      - high
      - Any python3 of 3.11 or later.
-     - .ci/run on 3.11 and on 3.13, recorded in docs/runtime.md
+     - .ci/run on 3.11 and on 3.13, recorded in Run times
    * - R15
      - Neither deck that signoff runs checks implant or thick-oxide enclosure of diffusion and tap, or the MV well spacings. pair_n with hvi or nsdm shrunk by 60 nm passes signoff's drc.
      - high
@@ -91,4 +91,4 @@ Each row is a case from the project's design review, in the project's own words,
      - Nine of 24 random mutants of the library passed the unit tests and the tiles sign-off. Five loosened a rule that no tile draws at its limit, and four moved shapes within slack.
      - medium
      - Each survivor caught by a new case or shown equivalent.
-     - docs/misses.md
+     - the mutation draw in Known misses

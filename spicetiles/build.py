@@ -1,3 +1,4 @@
+import json
 import sys
 from pathlib import Path
 
@@ -11,7 +12,15 @@ def build(out: Path) -> list:
         written.append(gds.write(cell, out / "gds" / f"{cell.name}.gds"))
         written.append(spice.write(cell, out / "spice" / f"{cell.name}.spice"))
         written.append(lef.write(cell, out / "lef" / f"{cell.name}.lef"))
+        written.append(write_rings(cell, out / "rings" / f"{cell.name}.json"))
     return written
+
+
+def write_rings(cell, path: Path) -> Path:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    rings = [{"name": ring.name, "net": ring.net} for ring in cell.rings]
+    path.write_text(json.dumps({"cell": cell.name, "rings": rings}, indent=2) + "\n")
+    return path
 
 
 def main(argv=None) -> int:

@@ -23,6 +23,12 @@ class Device:
 
 
 @dataclass(frozen=True)
+class Ring:
+    name: str
+    net: str
+
+
+@dataclass(frozen=True)
 class Instance:
     name: str
     cell: "Cell"
@@ -42,6 +48,7 @@ class Cell:
     pins: list = field(default_factory=list)
     devices: list = field(default_factory=list)
     instances: list = field(default_factory=list)
+    rings: list = field(default_factory=list)
 
     def add(self, rect: Rect) -> Rect:
         self.shapes.append(rect)
@@ -65,6 +72,13 @@ class Cell:
         self.devices.append(device)
         return device
 
+    def ring(self, name: str, net: str) -> Ring:
+        if any(r.name == name for r in self.rings):
+            raise GeometryError(f"{self.name}: ring {name} twice")
+        ring = Ring(name, net)
+        self.rings.append(ring)
+        return ring
+
     def place(self, name: str, cell: "Cell", x: int, y: int, nets: dict) -> Instance:
         missing = set(cell.ports) - set(nets)
         if missing:
@@ -82,6 +96,8 @@ class Cell:
         for d in other.devices:
             mapped = tuple((t, nets.get(n, n)) for t, n in d.nets)
             self.device(Device(prefix + d.name, d.model, mapped, d.w, d.l, d.fingers))
+        for ring in other.rings:
+            self.ring(ring.name, nets.get(ring.net, ring.net))
         return moved
 
     def to_origin(self) -> "Cell":

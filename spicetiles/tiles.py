@@ -1,12 +1,14 @@
 from spicetiles.devices.beside import BesideWell
 from spicetiles.devices.mos import Mos
 from spicetiles.primitives.diffpair import DiffPair
+from spicetiles.primitives.guardring import Guarded
 
 SAMPLES = {
-    "pair_n": DiffPair("n", w=4, l=1, fingers=4, dummies=2, rows=1),
-    "pair_p": DiffPair("p", w=4, l=1, fingers=4, dummies=2, rows=2),
-    "mos_n_min": Mos("n", w=0.42, l=0.5, fingers=2, dummies=1),
-    "mos_p_min": Mos("p", w=0.42, l=0.5, fingers=2, dummies=1),
+    "pair_n": Guarded(DiffPair("n", w=4, l=1, fingers=4, dummies=2, rows=1), "p", "VSS"),
+    "pair_p": Guarded(DiffPair("p", w=4, l=1, fingers=4, dummies=2, rows=2), "n", "VDD"),
+    "mos_n_min": Guarded(Mos("n", w=0.42, l=0.5, fingers=2, dummies=1), "p", "VSS"),
+    "mos_p_min": Guarded(Mos("p", w=0.42, l=0.5, fingers=2, dummies=1), "n", "VDD"),
+    "mos_p_own_well": Guarded(Mos("p", w=0.42, l=0.5, fingers=2, dummies=1), "n", "S"),
     "diff_by_well": BesideWell(Mos("n", w=0.42, l=0.5, fingers=2, taps="left"), Mos("p", w=0.42, l=0.5, fingers=2)),
     "tap_by_well": BesideWell(Mos("n", w=0.42, l=0.5, fingers=2), Mos("p", w=0.42, l=0.5, fingers=2)),
 }

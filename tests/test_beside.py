@@ -54,10 +54,11 @@ def test_one_thick_oxide_marker_covers_both_devices():
     assert (devices - marker).is_empty()
 
 
-def test_both_devices_keep_their_own_nets():
+def test_both_devices_keep_their_own_nets_and_rings():
     cell = tiles.SAMPLES["tap_by_well"].cell("tap_by_well")
 
-    assert [(d.name, dict(d.nets)["b"]) for d in cell.devices] == [("NM0", "NB"), ("PM0", "PB")]
+    assert [(d.name, dict(d.nets)["b"]) for d in cell.devices] == [("NM0", "VSS"), ("PM0", "VDD")]
+    assert [(r.name, r.net) for r in cell.rings] == [("well", "VDD"), ("guard", "VSS")]
     assert sorted(p.net for p in cell.pins) == sorted(cell.ports)
 
 

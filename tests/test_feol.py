@@ -2,7 +2,8 @@ import klayout.db as db
 import pytest
 
 from spicetiles import tech, tiles
-from spicetiles.checks import feol
+from spicetiles.checks import configs, feol
+from spicetiles.checks.configs import ConfigError
 from spicetiles.checks.feol import FeolError
 from spicetiles.writers import gds
 
@@ -186,7 +187,7 @@ def test_cells_with_a_layout_come_from_the_configurations(tmp_path):
     empty = tmp_path / "dac.toml"
     empty.write_text('[library]\ncells = ["opamp"]\nlayout = ""\n')
 
-    found = feol.layouts([config, empty])
+    found = configs.layouts([config, empty])
 
     assert {name: str(path) for name, path in found.items()} == {
         "pair_n": "build/gds/pair_n.gds", "ladder": "other/ladder.gds"}
@@ -201,15 +202,15 @@ def test_broken_configuration_is_refused(tmp_path, text, fault):
     config = tmp_path / "broken.toml"
     config.write_text(text)
 
-    with pytest.raises(FeolError, match=fault):
-        feol.layouts([config])
+    with pytest.raises(ConfigError, match=fault):
+        configs.layouts([config])
 
 
 def test_missing_configuration_is_refused(tmp_path):
-    with pytest.raises(FeolError, match="file not found"):
-        feol.layouts([tmp_path / "absent.toml"])
-    with pytest.raises(FeolError, match="no sign-off configuration"):
-        feol.layouts([])
+    with pytest.raises(ConfigError, match="file not found"):
+        configs.layouts([tmp_path / "absent.toml"])
+    with pytest.raises(ConfigError, match="no sign-off configuration"):
+        configs.layouts([])
 
 
 def test_main_fails_when_no_cell_has_a_layout(tmp_path, capsys):

@@ -388,7 +388,7 @@ def plan(table: dict, elsewhere: dict = ELSEWHERE) -> tuple[list[Check], list[st
     problems = []
     for rule, entry in table.items():
         deck = entry.get("deck") if isinstance(entry, dict) else None
-        if deck == "model":
+        if deck in ("model", "own"):
             left_out.append(rule)
             continue
         if deck not in DECKS:
@@ -513,6 +513,7 @@ EXCERPT_TABLE = {
     "via2.1a_a": {"nm": 200, "deck": "both", "magic": "via2.1a + 2 * via2.4"},
     "via2.4": {"nm": 40, "deck": "klayout"},
     "lmin": {"nm": 500, "deck": "model"},
+    "ring.gap": {"nm": 1000, "deck": "own"},
 }
 
 
@@ -547,7 +548,7 @@ def test_excerpt_table_plans_its_checks():
     checks, left_out, problems = plan(EXCERPT_TABLE, elsewhere={})
 
     assert problems == []
-    assert left_out == ["lmin"]
+    assert left_out == ["lmin", "ring.gap"]
     assert {check.id for check in checks} == {
         "m1.1:klayout", "m3.1:klayout", "m3.1:magic:met3.1", "m3.6:klayout", "m3.6:magic:met3.6",
         "ct.1_b:klayout", "ct.4:klayout", "li.5:klayout", "npc.1:feol", "diff/tap.9:magic",

@@ -2,13 +2,13 @@ import argparse
 import shutil
 import subprocess
 import sys
-import tomllib
 import xml.etree.ElementTree as ElementTree
 from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from spicetiles import tech
+from spicetiles.checks.configs import ConfigError, layouts
 
 DECK = Path("libs.tech/klayout/drc/sky130A.lydrc")
 
@@ -64,35 +64,6 @@ def write_deck(source: Path, folder: Path) -> Path:
     deck = folder / "sky130A_feol.lydrc"
     deck.write_text("\n".join(lines) + "\n")
     return deck
-
-
-def layouts(configs: list) -> dict:
-    """Cell name to GDS path, for every cell that a sign-off configuration gives a layout."""
-    if not configs:
-        raise FeolError("no sign-off configuration given")
-    found = {}
-    for config in configs:
-        try:
-            with open(config, "rb") as handle:
-                table = tomllib.load(handle)
-        except FileNotFoundError:
-            raise FeolError(f"{config}: file not found") from None
-        except tomllib.TOMLDecodeError as error:
-            raise FeolError(f"{config}: not valid TOML ({error})") from None
-        library = table.get("library", {})
-        default = library.get("layout", "")
-        cells = {name: default for name in library.get("cells", [])}
-        for entry in table.get("cell", []):
-            if "name" not in entry:
-                raise FeolError(f"{config}: a [[cell]] entry has no name")
-            cells[entry["name"]] = entry.get("layout", cells.get(entry["name"], default))
-        for name, layout in cells.items():
-            if not layout:
-                continue
-            if not layout.endswith(".gds"):
-                raise FeolError(f"{config}: cell {name} has layout {layout!r}, which is not a GDS file")
-            found[name] = Path(layout.replace("{cell}", name))
-    return found
 
 
 def read_report(path: Path, cell: str) -> Counter:
@@ -160,7 +131,7 @@ def main(argv=None) -> int:
     try:
         cells = layouts(configs)
         deck = write_deck(kit_deck(), args.run)
-    except (FeolError, tech.TechError) as error:
+    except (ConfigError, FeolError, tech.TechError) as error:
         print(f"feol: {error}")
         return 1
     if not cells:

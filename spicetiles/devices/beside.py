@@ -4,8 +4,9 @@ from spicetiles import tech
 from spicetiles.cell import Cell
 from spicetiles.devices.mos import Mos
 from spicetiles.geometry import GeometryError, bounding, snap_up
+from spicetiles.primitives.guardring import guard
 
-PORTS = ("ND", "NG", "NS", "NB", "PD", "PG", "PS", "PB")
+PORTS = ("ND", "NG", "NS", "VSS", "PD", "PG", "PS", "VDD")
 
 # Spacings from the NMOS cell on the left to the PMOS cell on the right; the
 # largest rule of each row applies. The MV rules hvdifftap.18, .20 and .24 are
@@ -60,7 +61,10 @@ def well_offset(nmos: Cell, pmos: Cell) -> int:
 
 @dataclass(frozen=True)
 class BesideWell:
-    """An NMOS device to the left of a PMOS device's n-well, at the smallest spacing the rules allow."""
+    """An NMOS device to the left of a PMOS device's n-well, at the smallest spacing the rules allow.
+
+    The PMOS sits in an n-tap ring on VDD inside its well, and both sit in a p-tap ring on VSS.
+    """
     nmos: Mos
     pmos: Mos
 
@@ -72,22 +76,22 @@ class BesideWell:
 
     def cell(self, name: str = "beside_well") -> Cell:
         left = self.nmos.cell(f"{name}_n")
-        right = self.pmos.cell(f"{name}_p")
+        right = guard(self.pmos.cell(f"{name}_p"), "n", "VDD", ring="well")
 
         # diffusion rows level, well at its smallest spacing
         dy = lowest(left, "diff") - lowest(right, "diff")
         dx = well_offset(left, right)
 
-        cell = Cell(name, PORTS)
+        cell = Cell(name, tuple("NB" if p == "VSS" else p for p in PORTS))
         for prefix, part, x, y in (("N", left, 0, 0), ("P", right, dx, dy)):
-            nets = {port: prefix + port for port in part.ports}
+            nets = {port: port if port == "VDD" else prefix + port for port in part.ports}
             moved = cell.merge(part, x, y, prefix=prefix, nets=nets)
             for pin in part.pins:
-                cell.pin(prefix + pin.net, moved[id(pin.rect)])
+                cell.pin(nets[pin.net], moved[id(pin.rect)])
 
         # one thick-oxide marker over both, since the gap is under the hvi spacing
         cell.add(bounding(cell.layer_shapes("hvi"), "hvi"))
-        return cell.to_origin()
+        return guard(cell, "p", "VSS", body="NB")
 
 
 def lowest(cell: Cell, layer: str) -> int:

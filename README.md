@@ -10,8 +10,8 @@ On a fresh machine, two commands build and check everything.
 
 | Command | What it does |
 |---|---|
-| `make views` | makes a virtual environment in .venv if there is none, and writes the GDS, SPICE and LEF of every cell into build/ |
-| `make test` | builds the views, runs the unit tests and the front-end rule check, and runs `signoff run` on signoff/tiles.toml and signoff/dac.toml |
+| `make views` | makes a virtual environment in .venv if there is none, and writes the GDS, SPICE, LEF and ring manifest of every cell into build/ |
+| `make test` | builds the views, runs the unit tests, the front-end rule check and the ring check, and runs `signoff run` on signoff/tiles.toml and signoff/dac.toml |
 
 The project needs these tools on the PATH, with the sky130A kit in PDK_ROOT (default /opt/pdk).
 
@@ -24,6 +24,8 @@ The project needs these tools on the PATH, with the sky130A kit in PDK_ROOT (def
 
 `make feol` runs the kit's older KLayout deck, sky130A.lydrc, with its front-end rules switched on, on every cell that a configuration in signoff/ gives a layout. Neither deck that signoff runs checks implant and thick-oxide enclosures or the MV well spacings, so this check stands in for them and keeps its row in signoff/pending. It writes its copy of the deck and one report a cell into build/feol/, and fails on any violation, a missing GDS or deck, and a report it cannot read.
 
+`make check-rings` is the library's own guard-ring check. Extraction gives only R and C, so a missing or broken ring shows in no simulation. The check reads each GDS that a configuration in signoff/ names, works out from the layout which gates need a ring, and fails on a gate outside a closed ring on the right net, a ring with a gap in its contacts, li or met1, and a ring that the manifest in build/rings/ does not name. Guard rings describes it.
+
 Only a signoff run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every row of the specification not met yet and, under the key prefix `unbuilt:`, every part of the plan not built yet.
 
 ## Layout of the repository
@@ -34,11 +36,12 @@ Only a signoff run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN m
 | spicetiles/geometry.py, cell.py | integer-nm rectangles on the 5 nm grid, pins, instances, devices, the Cell |
 | spicetiles/writers/ | GDS, SPICE and LEF writers |
 | spicetiles/devices/ | multi-finger MOS, tap strips, contacts and vias, an NMOS beside a PMOS well |
-| spicetiles/primitives/ | DiffPair |
-| spicetiles/checks/ | the front-end rule check (`make feol`) |
+| spicetiles/primitives/ | DiffPair, GuardRing |
+| spicetiles/checks/ | the front-end rule check (`make feol`) and the ring check (`make check-rings`) |
 | spicetiles/tiles.py | the sample cells signed off in signoff/tiles.toml |
 | cells/, lef/ | committed SPICE and LEF views, held equal to the built ones by signoff's rebuilt check |
 | benches/ | ngspice benches |
+| tests/faults/ | the patches that plant the faults listed in signoff/tiles.toml |
 | signoff/ | signoff configurations, the locked limits copy and the pending list |
-| docs/ | run times, tiles results, pair mismatch note, known misses |
+| docs/ | run times, tiles results, guard rings, pair mismatch note, known misses |
 | doc/design_review.rst | the design review table, each case with its severity, fix and cover |

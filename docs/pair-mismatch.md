@@ -1,13 +1,13 @@
 # Differential pair benches
 
-The sample cells pair_n and pair_p are DiffPair primitives of sky130_fd_pr__nfet_g5v0d10v5 and sky130_fd_pr__pfet_g5v0d10v5. Each side has four fingers of W = 4 um and L = 1 um, 16 um2 of gate. pair_n is one row of two-finger units in ABBA order with source columns at both ends. pair_p is two rows, ABBA over BAAB. Two dummy fingers at each end have their gates on B.
+The sample cells pair_n and pair_p are DiffPair primitives of sky130_fd_pr__nfet_g5v0d10v5 and sky130_fd_pr__pfet_g5v0d10v5. Each side has four fingers of W = 4 um and L = 1 um, 16 um2 of gate. pair_n is one row of two-finger units in ABBA order with source columns at both ends. pair_p is two rows, ABBA over BAAB. Two dummy fingers at each end have their gates on the body net. pair_n sits in a p-tap ring on VSS and pair_p in an n-tap ring on VDD.
 
 | Port | Description |
 |---|---|
 | D1, D2 | drains of the two sides |
 | G1, G2 | gates of the two sides |
 | S | common source |
-| B | body, the substrate for pair_n and the n-well for pair_p |
+| VSS (pair_n), VDD (pair_p) | body and guard ring, the substrate for pair_n and the n-well for pair_p |
 
 ## Benches
 

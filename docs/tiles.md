@@ -4,29 +4,34 @@ signoff/tiles.toml signs off sample instances of the primitives, each with its G
 
 | Cell | Primitive | Parameters |
 |---|---|---|
-| pair_n | DiffPair | nfet_g5v0d10v5, W 4 um, L 1 um, 4 fingers a side, 2 dummies at each end, one row |
-| pair_p | DiffPair | pfet_g5v0d10v5, W 4 um, L 1 um, 4 fingers a side, 2 dummies at each end, two rows |
-| mos_n_min | Mos | nfet_g5v0d10v5, W 0.42 um, L 0.5 um, 2 fingers, 1 dummy at each end |
-| mos_p_min | Mos | pfet_g5v0d10v5, W 0.42 um, L 0.5 um, 2 fingers, 1 dummy at each end |
+| pair_n | DiffPair in a p-tap ring on VSS | nfet_g5v0d10v5, W 4 um, L 1 um, 4 fingers a side, 2 dummies at each end, one row |
+| pair_p | DiffPair in an n-tap ring on VDD | pfet_g5v0d10v5, W 4 um, L 1 um, 4 fingers a side, 2 dummies at each end, two rows |
+| mos_n_min | Mos in a p-tap ring on VSS | nfet_g5v0d10v5, W 0.42 um, L 0.5 um, 2 fingers, 1 dummy at each end |
+| mos_p_min | Mos in an n-tap ring on VDD | pfet_g5v0d10v5, W 0.42 um, L 0.5 um, 2 fingers, 1 dummy at each end |
+| mos_p_own_well | Mos in an n-tap ring on its source | the pfet of mos_p_min in its own n-well, body and ring on S |
 | diff_by_well | BesideWell | an nfet of W 0.42 um, L 0.5 um, 2 fingers, body tap on the left only, beside the n-well of a pfet of the same size |
 | tap_by_well | BesideWell | the same pair with the nfet's body taps at both ends |
 
+Every tile with a MOS device sits in a guard ring, and the body port of a ringed device takes the ring's net. The rings and the ring check are described in Guard rings.
+
 The minimum-size devices carry no bench. They hold the tightest pitches of the MOS generator to DRC and LVS.
 
-The two BesideWell tiles place an NMOS device to the left of a PMOS device's n-well at the smallest spacing that the rules allow. In diff_by_well the nfet's n+ diffusion faces the well at 430 nm (hvdifftap.24), and in tap_by_well its p-tap faces the well at 430 nm (hvdifftap.20), which also puts the two taps 760 nm apart. Magic asks only 340 nm and 130 nm for these two spacings. With the MV rules set to Magic's values in the table, diff_by_well was drawn at 340 nm, passed signoff's drc and failed `make feol` on hvdifftap.18 and hvdifftap.24. tap_by_well did not move, because the 760 nm between the taps (Magic's diff/tap.20 with diff/tap.17 and .19) gives the same 430 nm. Neither tile has dummies, so the vias at the ends of their buses rely on their own met2 pads for the m2.5 enclosure.
+The two BesideWell tiles place an NMOS device to the left of a PMOS device's n-well at the smallest spacing that the rules allow. The pfet has an n-tap ring on VDD in its well, and a p-tap ring on VSS surrounds both. In diff_by_well the nfet's n+ diffusion faces the well at 430 nm (hvdifftap.24), and in tap_by_well its p-tap faces the well at 430 nm (hvdifftap.20), which also puts the two taps 760 nm apart. Magic asks only 340 nm and 130 nm for these two spacings. With the MV rules set to Magic's values in the table, diff_by_well was drawn at 340 nm, passed signoff's drc and failed `make feol` on hvdifftap.18 and hvdifftap.24. tap_by_well did not move, because the 760 nm between the taps (Magic's diff/tap.20 with diff/tap.17 and .19) gives the same 430 nm. Neither tile has dummies, so the vias at the ends of their buses rely on their own met2 pads for the m2.5 enclosure.
 
 signoff's DRC leaves out two groups of rules on these cells, and says so in its notes. Density rules run only on cells marked as finished tiles, and antenna rules are not run at all. Neither is checked elsewhere in the project. Its decks also leave out implant and thick-oxide enclosures and the MV well spacings without a note. `make feol` checks these on every tile with the kit's sky130A.lydrc deck, front-end rules on, and every tile is clean there.
 
 ## Results
 
-The figures below are from `signoff run signoff/tiles.toml` on this change, which ended SIGNOFF PASS. The benches and their limits are described in docs/pair-mismatch.md.
+The figures below are from `signoff run signoff/tiles.toml` on this change, which ended SIGNOFF PASS with both ring faults caught. The benches and their limits are described in Differential pair benches.
 
-| Figure | pair_n | pair_p | mos_n_min | mos_p_min | diff_by_well | tap_by_well |
-|---|---|---|---|---|---|---|
-| area | 141.97 um2 | 252.39 um2 | 15.94 um2 | 17.93 um2 | 23.28 um2 | 25.77 um2 |
-| wiring capacitance | 22.57 fF | 59.83 fF | 2.96 fF | 4.96 fF | 6.01 fF | 6.16 fF |
-| worst nominal imbalance over tt, ss and ff (limit 0.4 %) | 0.0063 % | 0.00004 % | | | | |
-| sigma of offset_mv over 40 samples at tt (limit 2.45 mV and 3.58 mV) | 1.37 mV | 2.35 mV | | | | |
+| Figure | pair_n | pair_p | mos_n_min | mos_p_min | mos_p_own_well | diff_by_well | tap_by_well |
+|---|---|---|---|---|---|---|---|
+| area | 185.10 um2 | 278.11 um2 | 34.83 um2 | 38.90 um2 | 38.90 um2 | 81.12 um2 | 86.65 um2 |
+| wiring capacitance | 23.64 fF | 72.76 fF | 3.04 fF | 8.88 fF | 8.47 fF | 9.94 fF | 10.09 fF |
+| worst nominal imbalance over tt, ss and ff (limit 0.4 %) | 0.0067 % | 0.00004 % | | | | | |
+| sigma of offset_mv over 40 samples at tt (limit 2.45 mV and 3.58 mV) | 1.53 mV | 3.09 mV | | | | | |
+
+The rings moved the sigma of offset_mv from 1.37 mV to 1.53 mV for pair_n and from 2.35 mV to 3.09 mV for pair_p, against printed hand values of 1.75 mV and 2.56 mV. The extracted netlists before and after, from the same command on the parent of this change and on this change, hold the same devices with the same sizes, numbered in another order, in both pairs. Each mismatch sample therefore puts its draws on other devices, and a sample sigma over 40 samples spreads by about 13 percent.
 
 ## Nominal imbalance of pair_n
 
