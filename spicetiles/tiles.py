@@ -1,5 +1,5 @@
-from spicetiles.devices.beside import BesideWell
 from spicetiles.devices.mos import Mos
+from spicetiles.primitives.beside import BesideWell
 from spicetiles.primitives.diffpair import DiffPair
 from spicetiles.primitives.guardring import Guarded
 

@@ -2,7 +2,7 @@ import klayout.db as db
 import pytest
 
 from spicetiles import tech, tiles
-from spicetiles.devices.beside import BesideWell, BesideWellError, well_offset
+from spicetiles.primitives.beside import BesideWell, BesideWellError, well_offset
 from spicetiles.devices.mos import Mos
 
 

@@ -429,3 +429,11 @@ def test_tap_ring_with_the_other_implant_guards_nothing():
     assert p_report.problems[0].startswith("PMOS gate at (5.000, 4.000) um lies in no closed n-tap ring")
     assert [ring.problems for ring in n_report.rings] == [["no closed ring on VSS in the layout"]]
     assert [ring.problems for ring in p_report.rings] == [["no closed ring on VDD in the layout"]]
+
+
+@pytest.mark.parametrize("order", [(700, 900), (900, 700)])
+def test_summary_gives_the_worst_gap_over_cells(order):
+    reports = [rings.Report(f"cell{index}", rings=[rings.Ring("guard", "VSS", "p-tap", {"licon": gap, "mcon": 200})])
+               for index, gap in enumerate(order)]
+
+    assert rings.summary(reports) == "rings: 2 of 2 cells pass, 2 rings, worst licon gap 900 nm, worst mcon gap 200 nm"

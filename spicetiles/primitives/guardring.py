@@ -9,6 +9,13 @@ KINDS = {"p": ("psdm", "psd.5b", "psdm.1"), "n": ("nsdm", "nsd.5b", "nsdm.1")}
 
 # Spacings from the inner cell to the ring, by the layer of each. An empty
 # tuple means the two layers may abut but not overlap.
+CONTACT_SPACINGS = (
+    ("npc", "licon1", ("licon.4",)),
+    ("licon1", "licon1", ("licon.2",)),
+    ("li1", "li1", ("li.3",)),
+    ("mcon", "mcon", ("ct.2",)),
+    ("met1", "met1", ("m1.2",)),
+)
 SPACINGS = {
     "p": (
         ("diff", "tap", ("diff/tap.15b",)),
@@ -18,24 +25,14 @@ SPACINGS = {
         ("hvntm", "tap", ("hvntm.3",)),
         ("psdm", "psdm", ("psdm.1",)),
         ("nsdm", "psdm", ()),
-        ("npc", "licon1", ("licon.4",)),
-        ("licon1", "licon1", ("licon.2",)),
-        ("li1", "li1", ("li.3",)),
-        ("mcon", "mcon", ("ct.2",)),
-        ("met1", "met1", ("m1.2",)),
-    ),
+    ) + CONTACT_SPACINGS,
     "n": (
         ("diff", "tap", ("difftap.3",)),
         ("tap", "tap", ("difftap.3",)),
         ("poly", "tap", ("poly.5",)),
         ("nsdm", "nsdm", ("nsdm.1",)),
         ("psdm", "nsdm", ()),
-        ("npc", "licon1", ("licon.4",)),
-        ("licon1", "licon1", ("licon.2",)),
-        ("li1", "li1", ("li.3",)),
-        ("mcon", "mcon", ("ct.2",)),
-        ("met1", "met1", ("m1.2",)),
-    ),
+    ) + CONTACT_SPACINGS,
 }
 
 
@@ -52,6 +49,20 @@ def least_side(kind: str) -> int:
     r = tech.rules()
     _, enclosure, spacing = KINDS[kind]
     return 2 * r[enclosure] + r[spacing]
+
+
+def inset(width: int) -> int:
+    """Distance from the outer edge of the tap to the li ring, which centres the cuts."""
+    return snap((width - tech.rules()["licon.3"]) // 2)
+
+
+def offsets(kind: str, width: int) -> dict:
+    """How far each ring layer's inner edge lies outside the box; negative inside it."""
+    r = tech.rules()
+    implant, enclosure, _ = KINDS[kind]
+    band = width - inset(width) - r["licon.3"]
+    return {"tap": 0, implant: -r[enclosure], "licon1": band, "li1": band, "mcon": band,
+            "met1": band - r["m1.5"]}
 
 
 @dataclass(frozen=True)
@@ -101,21 +112,9 @@ class GuardRing:
     def width_nm(self) -> int:
         return um(self.width, "width")
 
-    def offsets(self) -> dict:
-        """How far each ring layer's inner edge lies outside the box; negative inside it."""
-        r = tech.rules()
-        implant, enclosure, _ = KINDS[self.kind]
-        size = r["licon.3"]
-        inset = snap((self.width_nm - size) // 2)
-        band = self.width_nm - inset - size
-        return {"tap": 0, implant: -r[enclosure], "licon1": band, "li1": band, "mcon": band,
-                "met1": band - r["m1.5"]}
-
     def contact_band(self) -> Rect:
         """Outer edge of the li ring, which carries the licon and mcon cuts."""
-        r = tech.rules()
-        inset = snap((self.width_nm - r["licon.3"]) // 2)
-        return self.inner.grown(self.width_nm - inset).on("li1")
+        return self.inner.grown(self.width_nm - inset(self.width_nm)).on("li1")
 
     def metal(self) -> dict:
         """The four met1 sides of the ring."""
@@ -183,15 +182,14 @@ def sides(outer: Rect, inner: Rect) -> dict:
 def box_around(inner: Cell, kind: str, width: int) -> Rect:
     """The smallest hole that keeps every listed spacing from the inner cell to the ring."""
     r = tech.rules()
-    probe = GuardRing(kind, (0, 0, 1, 1), "probe", width / 1000)
-    offsets = probe.offsets()
+    reaches = offsets(kind, width)
     left, bottom, right, top = [], [], [], []
     for inner_layer, ring_layer, names in SPACINGS[kind]:
         shapes = inner.layer_shapes(inner_layer)
         if not shapes:
             continue
         space = max((r[name] for name in names), default=0)
-        reach = space - offsets[ring_layer]
+        reach = space - reaches[ring_layer]
         left.append(min(s.x0 for s in shapes) - reach)
         bottom.append(min(s.y0 for s in shapes) - reach)
         right.append(max(s.x1 for s in shapes) + reach)

@@ -35,8 +35,8 @@ Only a signoff run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN m
 | spicetiles/tech/ | layer map (layers.toml), design rules in nm under the kit's rule names (rules.toml) |
 | spicetiles/geometry.py, cell.py | integer-nm rectangles on the 5 nm grid, pins, instances, devices, the Cell |
 | spicetiles/writers/ | GDS, SPICE and LEF writers |
-| spicetiles/devices/ | multi-finger MOS, tap strips, contacts and vias, an NMOS beside a PMOS well |
-| spicetiles/primitives/ | DiffPair, GuardRing |
+| spicetiles/devices/ | multi-finger MOS, tap strips, contacts and vias |
+| spicetiles/primitives/ | DiffPair, GuardRing, and BesideWell, an NMOS beside a PMOS well |
 | spicetiles/checks/ | the front-end rule check (`make feol`) and the ring check (`make check-rings`) |
 | spicetiles/tiles.py | the sample cells signed off in signoff/tiles.toml |
 | cells/, lef/ | committed SPICE and LEF views, held equal to the built ones by signoff's rebuilt check |
