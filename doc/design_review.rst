@@ -92,3 +92,8 @@ Each row is a case from the project's design review, in the project's own words,
      - medium
      - Each survivor caught by a new case or shown equivalent.
      - the mutation draw in Known misses
+   * - R17
+     - The kit shifts a device's threshold at a process corner by an amount that depends on the instance's total width. The schematic writes a branch as one instance of its total width, while the extracted netlist holds one device a finger. The 1:2 output of mirror_n reads 0.50 % at ss_hot and -0.65 % at ff_cold on the schematic and under 0.1 % extracted, so a schematic sign-off of the amplifier would judge ratio errors that its layout does not have.
+     - medium
+     - None in this change. The tiles are judged on their extracted netlists. The SPICE writer is to write one instance a finger before the amplifier is signed off on its schematic.
+     - tests/test_mirror_mismatch.py, a failing case listed in Known misses

@@ -2,6 +2,7 @@ from spicetiles.devices.mos import Mos
 from spicetiles.primitives.beside import BesideWell
 from spicetiles.primitives.diffpair import DiffPair
 from spicetiles.primitives.guardring import Guarded
+from spicetiles.primitives.mirror import CascodeMirror
 
 SAMPLES = {
     "pair_n": Guarded(DiffPair("n", w=4, l=1, fingers=4, dummies=2, rows=1), "p", "VSS"),
@@ -11,6 +12,8 @@ SAMPLES = {
     "mos_p_own_well": Guarded(Mos("p", w=0.42, l=0.5, fingers=2, dummies=1), "n", "S"),
     "diff_by_well": BesideWell(Mos("n", w=0.42, l=0.5, fingers=2, taps="left"), Mos("p", w=0.42, l=0.5, fingers=2)),
     "tap_by_well": BesideWell(Mos("n", w=0.42, l=0.5, fingers=2), Mos("p", w=0.42, l=0.5, fingers=2)),
+    "mirror_n": Guarded(CascodeMirror("n", w=4, l=2, cascode_w=4, cascode_l=1, ratios=(1, 1, 2)), "p", "VSS"),
+    "mirror_p": Guarded(CascodeMirror("p", w=4, l=2, cascode_w=4, cascode_l=1, ratios=(1, 2, 2)), "n", "VDD"),
 }
 
 

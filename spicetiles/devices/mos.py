@@ -281,13 +281,17 @@ def dummy_devices(mos: Mos, prefix: str, adjacent: str, body: str, count: int) -
     return devices
 
 
-def tie_body(cell: Cell, rows: list, flavour: str, slot: int, sides: tuple = ("left", "right")):
-    """Tap strips at the ends of the rows, tied to the dummies and joined by a met1 strap above bus slot."""
+def tie_body(cell: Cell, rows: list, flavour: str, slot: int, sides: tuple = ("left", "right"),
+             margins: tuple = (0, 0)):
+    """Tap strips beyond both ends of the widest row, tied to the dummies and joined by a met1 strap above
+    bus slot of the first row. The margins widen the gap between the rows and each tap."""
     r = tech.rules()
     low = min(row.extent[DOWN] for row in rows)
     high = max(row.extent[UP] for row in rows)
-    left_x = rows[0].x - r["diff/tap.15b"] - tap.width()
-    right_x = rows[0].x + rows[0].width + r["diff/tap.15b"]
+    start = min(row.x for row in rows)
+    end = max(row.x + row.width for row in rows)
+    left_x = start - r["diff/tap.15b"] - tap.width() - margins[0]
+    right_x = end + r["diff/tap.15b"] + margins[1]
     kind = "p" if flavour == "n" else "n"
     taps = [tap.vertical(cell, kind, x, low, high) for side, x in (("left", left_x), ("right", right_x))
             if side in sides]
@@ -302,14 +306,18 @@ def tie_body(cell: Cell, rows: list, flavour: str, slot: int, sides: tuple = ("l
         for net, head, bar in row.bars:
             if net != "B":
                 continue
-            if bar.x0 < row.x + row.width // 2:
+
+            # A bar that spans the centre, where the active gates all head the other way, goes to
+            # both taps, since the outer dummy columns reach it only through these runs.
+            centre = row.x + row.width // 2
+            if bar.x0 < centre:
                 cell.rect("li1", taps[0].x0 + r["791_m1.4"], bar.y0, bar.x1, bar.y1)
-            else:
+            if bar.x1 > centre:
                 cell.rect("li1", bar.x0, bar.y0, taps[-1].x1 - r["791_m1.4"], bar.y1)
     strap_y = rows[0].bus_y(UP, slot)
     half = bus_width() // 2
-    x0 = min([t.x0 for t in taps] + [rows[0].x])
-    x1 = max([t.x1 for t in taps] + [rows[0].x + rows[0].width])
+    x0 = min([t.x0 for t in taps] + [start])
+    x1 = max([t.x1 for t in taps] + [end])
     strap = Rect("met1", x0, strap_y - half, x1, strap_y + half)
     for t in taps:
         cell.rect("met1", t.x0, t.y0, t.x1, strap.y1)

@@ -1,0 +1,110 @@
+import math
+import os
+import re
+import statistics
+import subprocess
+import sys
+import tempfile
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from test_pair_mismatch import SPICEINIT, kit_library, kit_section
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS = ROOT / "cells"
+FIGURES = ("gm_id", "error1_pct", "error2_pct", "error_pct")
+TEMPERATURES = {"tt": 27, "ss": 125, "ff": -40}
+RATIO_ERROR_LIMIT_PCT = {"mirror_n": 0.2, "mirror_p": 0.17}
+
+# hand calculation
+THRESHOLD_MISMATCH_MV_UM = {"mirror_n": 8.2, "mirror_p": 12.0}
+UNIT_AREA_UM2 = 4.0 * 2.0
+RATIOS = {"mirror_n": (1, 1, 2), "mirror_p": (1, 2, 2)}
+
+# Over 160 samples the sample sigma spreads by about 6 percent, so a 30 percent window is clear of chance.
+SAMPLES = 160
+
+
+def error_sigma_pct(cell, output, gm_id):
+    """Sigma of the signed ratio error of one output: the threshold difference of the input's and the
+    output's mirror devices, times gm/Id."""
+    ratios = RATIOS[cell]
+    threshold_mv = THRESHOLD_MISMATCH_MV_UM[cell] * math.sqrt(1 / (ratios[0] * UNIT_AREA_UM2)
+                                                             + 1 / (ratios[output] * UNIT_AREA_UM2))
+    return gm_id * threshold_mv / 10
+
+
+def deck(library, cell, seed, netlist, corner="tt"):
+    title, *body = (ROOT / "benches" / f"{cell}.sp").read_text().splitlines()
+    header = kit_section(library, corner + ("_mm" if seed else ""))
+    header += [f".option seed={seed or 1}", f".temp {TEMPERATURES[corner]}", f".include {netlist}"]
+    return "\n".join([title, *header, *(line for line in body if not line.lower().startswith(".lib"))]) + "\n"
+
+
+def simulate(library, folder, cell, seeds, netlist=None, corner="tt"):
+    netlist = netlist or CELLS / f"{cell}.spice"
+    folder = Path(folder)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
+
+    def run(seed):
+        path = folder / f"{cell}_{corner}_{seed or 0}.sp"
+        path.write_text(deck(library, cell, seed, netlist, corner))
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment, capture_output=True, text=True)
+        figures = {name: float(value) for name, value in re.findall(rf"(?m)^({'|'.join(FIGURES)}) = (\S+)$", done.stdout)}
+        assert done.returncode == 0 and len(figures) == len(FIGURES), (
+            f"ngspice failed on {path}:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+        return figures
+
+    with ThreadPoolExecutor(len(os.sched_getaffinity(0))) as pool:
+        return list(pool.map(run, seeds))
+
+
+@pytest.mark.parametrize("cell", sorted(RATIOS))
+def test_error_sigma_matches_hand_calculation(cell, tmp_path):
+    library = kit_library()
+    runs = simulate(library, tmp_path, cell, range(1, SAMPLES + 1))
+    gm_id = statistics.fmean(run["gm_id"] for run in runs)
+
+    for output in (1, 2):
+        expected = error_sigma_pct(cell, output, gm_id)
+        measured = statistics.stdev(run[f"error{output}_pct"] for run in runs)
+        assert 0.7 * expected <= measured <= 1.3 * expected, (
+            f"{cell} OUT{output}: sigma over {SAMPLES} samples is {measured:.3f} %, hand calculation {expected:.3f} %")
+
+
+# The kit shifts each instance's threshold at a corner by an amount that depends on its total
+# width. The schematic writes a branch as one instance of its total width, while the extracted
+# netlist holds one device a finger, so mirror_n's 1:2 output reads 0.5 % at ss and -0.65 % at ff
+# on the schematic against under 0.1 % extracted.
+@pytest.mark.parametrize("cell", [
+    pytest.param("mirror_n", marks=pytest.mark.xfail(strict=True, reason="known miss: schematic instances of unequal width")),
+    "mirror_p",
+])
+def test_schematic_ratio_error_at_the_corners_is_within_the_row(cell, tmp_path):
+    library = kit_library()
+    for corner in TEMPERATURES:
+        [run] = simulate(library, tmp_path, cell, [None], corner=corner)
+        assert run["error_pct"] <= RATIO_ERROR_LIMIT_PCT[cell], f"{cell} at {corner}: {run}"
+
+
+def test_hand_calculation_sees_the_ratio_and_the_flavour():
+    assert error_sigma_pct("mirror_n", 1, 5.0) == pytest.approx(5.0 * 8.2 * 0.5 / 10)
+    assert error_sigma_pct("mirror_n", 2, 5.0) < error_sigma_pct("mirror_n", 1, 5.0)
+    assert error_sigma_pct("mirror_p", 1, 5.0) == error_sigma_pct("mirror_p", 2, 5.0)
+
+
+if __name__ == "__main__":
+    count = int(sys.argv[1]) if len(sys.argv) > 1 else 40
+    library = kit_library()
+    folder = tempfile.mkdtemp(prefix="mirror_mismatch_")
+    for cell in sorted(RATIOS):
+        [nominal] = simulate(library, folder, cell, [None])
+        runs = simulate(library, folder, cell, range(1, count + 1))
+        print(f"{cell} tt nominal {nominal}")
+        for output in (1, 2):
+            values = [run[f"error{output}_pct"] for run in runs]
+            print(f"  OUT{output}: {count} samples, mean {statistics.fmean(values):.4g} %, sigma {statistics.stdev(values):.4g} %,"
+                  f" hand {error_sigma_pct(cell, output, nominal['gm_id']):.4g} %")
