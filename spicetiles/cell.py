@@ -1,4 +1,4 @@
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 from spicetiles.geometry import GeometryError, Rect, bounding
 
@@ -17,6 +17,7 @@ class Device:
     w: int
     l: int
     fingers: int = 1
+    kind: str = "mos"
 
     def net(self, terminal: str) -> str:
         return dict(self.nets)[terminal]
@@ -95,7 +96,7 @@ class Cell:
             moved[id(r)] = self.add(r.moved(dx, dy))
         for d in other.devices:
             mapped = tuple((t, nets.get(n, n)) for t, n in d.nets)
-            self.device(Device(prefix + d.name, d.model, mapped, d.w, d.l, d.fingers))
+            self.device(replace(d, name=prefix + d.name, nets=mapped))
         for ring in other.rings:
             self.ring(ring.name, nets.get(ring.net, ring.net))
         return moved

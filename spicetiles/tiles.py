@@ -1,5 +1,6 @@
 from spicetiles.devices.mos import Mos
 from spicetiles.primitives.beside import BesideWell
+from spicetiles.primitives.capacitor import MimCapacitor
 from spicetiles.primitives.diffpair import DiffPair
 from spicetiles.primitives.guardring import Guarded
 
@@ -11,6 +12,7 @@ SAMPLES = {
     "mos_p_own_well": Guarded(Mos("p", w=0.42, l=0.5, fingers=2, dummies=1), "n", "S"),
     "diff_by_well": BesideWell(Mos("n", w=0.42, l=0.5, fingers=2, taps="left"), Mos("p", w=0.42, l=0.5, fingers=2)),
     "tap_by_well": BesideWell(Mos("n", w=0.42, l=0.5, fingers=2), Mos("p", w=0.42, l=0.5, fingers=2)),
+    "cap_1p": MimCapacitor(capacitance=1, units=4),
 }
 
 

@@ -137,7 +137,8 @@ def test_spice_devices_equal_the_cell(name, tmp_path):
         assert line["model"] == device.model
         assert nm(line["L"]) == device.l
         assert nm(line["W"]) == device.w * device.fingers
-        assert int(line["nf"]) == device.fingers
+        assert int(line.get("nf", 1)) == device.fingers
+        assert ("nf" in line) == (device.kind == "mos")
 
 
 @pytest.mark.parametrize("name", SAMPLES)

@@ -1,4 +1,5 @@
 import os
+import re
 import tomllib
 from dataclasses import dataclass
 from functools import lru_cache
@@ -143,3 +144,49 @@ def check_kit(kit: str) -> str:
     if kit not in KITS:
         raise TechError(f"kit {kit!r} is not supported; spicetiles draws on {sorted(KITS)}")
     return kit
+
+
+@dataclass(frozen=True)
+class MimModel:
+    """Coefficients of the kit's MIM capacitor model, C = ca (w + dw) (l + dw) for w and l in um."""
+    ca: float
+    dw: float
+
+    def capacitance(self, w_um: float, l_um: float) -> float:
+        """Capacitance of one unit in F."""
+        return self.ca * (w_um + self.dw) * (l_um + self.dw)
+
+
+MIM_CORNERS = ("nom", "high", "low")
+MIM_LINE = re.compile(r"\.param\s+(\w+)\s*=\s*\{\s*([-+\d.eE]+)\s*\+\s*corner_factor\s*\*\s*([-+\d.eE]+)\s*\}")
+
+
+@lru_cache(maxsize=None)
+def mim_model(kit: str = "sky130", corner: str = "nom") -> MimModel:
+    """The MIM coefficients of one of the kit's capacitance corners."""
+    if corner not in MIM_CORNERS:
+        raise TechError(f"capacitance corner {corner!r} is not one of {MIM_CORNERS}")
+    return read_mim_model(kit_root(kit) / f"libs.tech/combined/continuous/parameters_cap_{corner}.spice")
+
+
+def read_mim_model(path: Path) -> MimModel:
+    """Every .lib section of the kit sets corner_factor to 1, so a value is its base plus its corner step."""
+    try:
+        lines = path.read_text().splitlines()
+    except FileNotFoundError:
+        raise TechError(f"{path}: file not found") from None
+    values = {}
+    for name in ("sw_cap_mim_ca", "sw_cap_mim_dw"):
+        found = [(number, line) for number, line in enumerate(lines, start=1)
+                 if re.match(rf"\.param\s+{name}\s*=", line)]
+        if len(found) != 1:
+            raise TechError(f"{path}: {len(found)} lines set {name}, expected one")
+        number, line = found[0]
+        match = MIM_LINE.match(line)
+        try:
+            values[name] = float(match.group(2)) + float(match.group(3))
+        except (AttributeError, ValueError):
+            raise TechError(f"{path}:{number}: cannot read {name} from {line.strip()!r}") from None
+
+    # the kit gives dw in metres and its model scales it to um
+    return MimModel(values["sw_cap_mim_ca"], values["sw_cap_mim_dw"] * 1e6)

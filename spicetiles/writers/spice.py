@@ -12,6 +12,8 @@ def _number(nm: int) -> str:
 
 def device_line(device) -> str:
     nets = " ".join(net for _, net in device.nets)
+    if device.kind == "mim":
+        return f"X{device.name} {nets} {device.model} W={_number(device.w)} L={_number(device.l)}"
     return (f"X{device.name} {nets} {device.model} "
             f"L={_number(device.l)} W={_number(device.w * device.fingers)} nf={device.fingers}")
 
