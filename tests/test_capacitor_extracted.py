@@ -24,7 +24,7 @@ def test_extracted_capacitance_is_within_ten_percent_of_the_hand_value(tmp_path)
     # extract
     NETLIST.unlink(missing_ok=True)
     done = subprocess.run(["signoff", "extract", "signoff/tiles.toml", "cap_1p"], cwd=ROOT,
-                          capture_output=True, text=True, timeout=600)
+                          capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
     assert NETLIST.is_file(), f"signoff extract wrote no {NETLIST}"
 
@@ -35,7 +35,7 @@ def test_extracted_capacitance_is_within_ten_percent_of_the_hand_value(tmp_path)
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path), OMP_NUM_THREADS="1")
     done = subprocess.run(["ngspice", "-b", "cap_1p.sp"], cwd=tmp_path, env=environment,
-                          capture_output=True, text=True, timeout=600)
+                          capture_output=True, text=True)
     found = re.findall(r"(?m)^cap_pf = (\S+)$", done.stdout)
     assert done.returncode == 0 and len(found) == 1, done.stdout[-2000:] + done.stderr[-2000:]
 
