@@ -97,3 +97,8 @@ Each row is a case from the project's design review, in the project's own words,
      - medium
      - None in this change. The tiles are judged on their extracted netlists. The SPICE writer is to write one instance a finger before the amplifier is signed off on its schematic.
      - tests/test_mirror_mismatch.py, a failing case listed in Known misses
+   * - R18
+     - Magic's extraction counts met4 over met3 as wiring capacitance although the capm between them is on the top plate's net. cap_1p reads 46.29 fF between its plates with or without capm and via3, so every extracted MIM capacitor reads about 4.6 % over the kit's model, and the amplifier's compensation would be simulated with that excess.
+     - low
+     - None in the layout yet. A top plate with less met4 over the capm would cut the excess. The case stands in signoff/pending as check:mim_extraction.
+     - tests/test_capacitor_extracted.py (extracted value within 10 % of the hand value from sw_cap_mim_ca)

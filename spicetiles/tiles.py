@@ -1,5 +1,6 @@
 from spicetiles.devices.mos import Mos
 from spicetiles.primitives.beside import BesideWell
+from spicetiles.primitives.capacitor import MimCapacitor
 from spicetiles.primitives.diffpair import DiffPair
 from spicetiles.primitives.guardring import Guarded
 from spicetiles.primitives.mirror import CascodeMirror
@@ -14,6 +15,7 @@ SAMPLES = {
     "tap_by_well": BesideWell(Mos("n", w=0.42, l=0.5, fingers=2), Mos("p", w=0.42, l=0.5, fingers=2)),
     "mirror_n": Guarded(CascodeMirror("n", w=4, l=2, cascode_w=4, cascode_l=1, ratios=(1, 1, 2)), "p", "VSS"),
     "mirror_p": Guarded(CascodeMirror("p", w=4, l=2, cascode_w=4, cascode_l=1, ratios=(1, 2, 2)), "n", "VDD"),
+    "cap_1p": MimCapacitor(capacitance=1, units=4),
 }
 
 

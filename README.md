@@ -18,7 +18,7 @@ The project needs these tools on the PATH, with the sky130A kit in PDK_ROOT (def
 | Tool | Used for |
 |---|---|
 | python3 (3.11 or later) | the library, with gdstk, klayout, numpy and pytest installed into .venv |
-| ngspice | benches and the unit test of the pair mismatch |
+| ngspice | benches, and the unit tests of the pair and mirror mismatch and of the extracted capacitance |
 | magic, netgen, klayout | DRC, LVS and extraction, called by signoff, and klayout for `make feol` |
 | signoff | the project's sign-off |
 
@@ -36,12 +36,12 @@ Only a signoff run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN m
 | spicetiles/geometry.py, cell.py | integer-nm rectangles on the 5 nm grid, pins, instances, devices, the Cell |
 | spicetiles/writers/ | GDS, SPICE and LEF writers |
 | spicetiles/devices/ | multi-finger MOS, tap strips, contacts and vias |
-| spicetiles/primitives/ | DiffPair, GuardRing, and BesideWell, an NMOS beside a PMOS well |
+| spicetiles/primitives/ | DiffPair, CascodeMirror, MimCapacitor, GuardRing, and BesideWell, an NMOS beside a PMOS well |
 | spicetiles/checks/ | the front-end rule check (`make feol`) and the ring check (`make check-rings`) |
 | spicetiles/tiles.py | the sample cells signed off in signoff/tiles.toml |
 | cells/, lef/ | committed SPICE and LEF views, held equal to the built ones by signoff's rebuilt check |
 | benches/ | ngspice benches |
 | tests/faults/ | the patches that plant the faults listed in signoff/tiles.toml |
 | signoff/ | signoff configurations, the locked limits copy and the pending list |
-| docs/ | run times, tiles results, guard rings, pair mismatch note, known misses |
+| docs/ | run times, tiles results, guard rings, pair, mirror and capacitor notes, known misses |
 | doc/design_review.rst | the design review table, each case with its severity, fix and cover |

@@ -1,6 +1,6 @@
 # Tiles
 
-signoff/tiles.toml signs off sample instances of the primitives, each with its GDS, SPICE and LEF from `make views`. Each cell passes the kit's DRC in KLayout and Magic, LVS by netgen against the committed schematic in cells/, extraction with resistance and capacitance, and the LEF check. The committed views in cells/ and lef/ are held equal to the built ones.
+signoff/tiles.toml signs off sample instances of the primitives, each with its GDS, SPICE and LEF from `make views`. Each cell passes the kit's DRC in KLayout and Magic, LVS by netgen against the committed schematic in cells/, extraction with resistance and capacitance (capacitance alone for cap_1p), and the LEF check. The committed views in cells/ and lef/ are held equal to the built ones.
 
 | Cell | Primitive | Parameters |
 |---|---|---|
@@ -11,8 +11,11 @@ signoff/tiles.toml signs off sample instances of the primitives, each with its G
 | mos_p_own_well | Mos in an n-tap ring on its source | the pfet of mos_p_min in its own n-well, body and ring on S |
 | diff_by_well | BesideWell | an nfet of W 0.42 um, L 0.5 um, 2 fingers, body tap on the left only, beside the n-well of a pfet of the same size |
 | tap_by_well | BesideWell | the same pair with the nfet's body taps at both ends |
+| mirror_n | CascodeMirror in a p-tap ring on VSS | nfet, unit 4 um by 2 um, cascode 4 um by 1 um, ratios [1, 1, 2] |
+| mirror_p | CascodeMirror in an n-tap ring on VDD | pfet, unit 4 um by 2 um, cascode 4 um by 1 um, ratios [1, 2, 2] |
+| cap_1p | MimCapacitor | 1 pF as four units of 11.03 um by 11.03 um |
 
-Every tile with a MOS device sits in a guard ring, and the body port of a ringed device takes the ring's net. The rings and the ring check are described in Guard rings.
+Every tile with a MOS device sits in a guard ring, and the body port of a ringed device takes the ring's net. cap_1p has no MOS device and no ring, and keeps parasitics = "c" because Magic's resistance extraction can fail on a cell without one. The rings and the ring check are described in Guard rings.
 
 The minimum-size devices carry no bench. They hold the tightest pitches of the MOS generator to DRC and LVS.
 
@@ -22,16 +25,22 @@ signoff's DRC leaves out two groups of rules on these cells, and says so in its 
 
 ## Results
 
-The figures below are from `signoff run signoff/tiles.toml` on this change, which ended SIGNOFF PASS with both ring faults caught. The benches and their limits are described in Differential pair benches.
+The figures below are from `signoff run signoff/tiles.toml` on the change that added mirror_n, mirror_p and cap_1p, which ended SIGNOFF PASS with both ring faults caught. The benches, their limits and their hand calculations are described in Differential pair benches, Cascoded mirrors and MIM capacitors.
 
-| Figure | pair_n | pair_p | mos_n_min | mos_p_min | mos_p_own_well | diff_by_well | tap_by_well |
-|---|---|---|---|---|---|---|---|
-| area | 185.10 um2 | 278.11 um2 | 34.83 um2 | 38.90 um2 | 38.90 um2 | 81.12 um2 | 86.65 um2 |
-| wiring capacitance | 23.64 fF | 72.76 fF | 3.04 fF | 8.88 fF | 8.47 fF | 9.94 fF | 10.09 fF |
-| worst nominal imbalance over tt, ss and ff (limit 0.4 %) | 0.0067 % | 0.00004 % | | | | | |
-| sigma of offset_mv over 40 samples at tt (limit 2.45 mV and 3.58 mV) | 1.53 mV | 3.09 mV | | | | | |
+| Cell | Area | Wiring capacitance | Bench rows, worst case against the limit |
+|---|---|---|---|
+| pair_n | 185.10 um2 | 23.64 fF | imbalance 0.0067 % (0.4 %), offset sigma 1.53 mV (2.45 mV) |
+| pair_p | 278.11 um2 | 72.76 fF | imbalance 0.00004 % (0.4 %), offset sigma 3.09 mV (3.58 mV) |
+| mos_n_min | 34.83 um2 | 3.04 fF | |
+| mos_p_min | 38.90 um2 | 8.88 fF | |
+| mos_p_own_well | 38.90 um2 | 8.47 fF | |
+| diff_by_well | 81.12 um2 | 9.94 fF | |
+| tap_by_well | 86.65 um2 | 10.09 fF | |
+| mirror_n | 671.49 um2 | 76.10 fF | ratio error 0.094 % (0.2 %), sigma of OUT1 1.81 % (3.23 %), sigma of OUT2 1.89 % (2.79 %) |
+| mirror_p | 560.79 um2 | 136.49 fF | ratio error 0.087 % (0.17 %), sigma of OUT1 1.55 % (2.45 %), sigma of OUT2 1.93 % (2.45 %) |
+| cap_1p | 560.49 um2 | 60.23 fF | capacitance 0.921 to 1.180 pF (0.85 to 1.25 pF) |
 
-The rings moved the sigma of offset_mv from 1.37 mV to 1.53 mV for pair_n and from 2.35 mV to 3.09 mV for pair_p, against printed hand values of 1.75 mV and 2.56 mV. The extracted netlists before and after, from the same command on the parent of this change and on this change, hold the same devices with the same sizes, numbered in another order, in both pairs. Each mismatch sample therefore puts its draws on other devices, and a sample sigma over 40 samples spreads by about 13 percent.
+The change that added the guard rings moved the sigma of offset_mv from 1.37 mV to 1.53 mV for pair_n and from 2.35 mV to 3.09 mV for pair_p, against printed hand values of 1.75 mV and 2.56 mV. The extracted netlists before and after the rings hold the same devices with the same sizes, numbered in another order, in both pairs. Each mismatch sample therefore puts its draws on other devices, and a sample sigma over 40 samples spreads by about 13 percent. The mirrors and the capacitor left the pair figures unchanged.
 
 ## Nominal imbalance of pair_n
 
