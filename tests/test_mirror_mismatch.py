@@ -1,21 +1,17 @@
 import math
-import os
-import re
 import statistics
-import subprocess
 import sys
 import tempfile
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
-from test_pair_mismatch import SPICEINIT, kit_library, kit_section
+from test_pair_mismatch import kit_library, run_bench
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ROOT / "cells"
 FIGURES = ("gm_id", "error1_pct", "error2_pct", "error_pct")
-TEMPERATURES = {"tt": 27, "ss": 125, "ff": -40}
+CORNERS = ("tt", "ss", "ff")
 RATIO_ERROR_LIMIT_PCT = {"mirror_n": 0.2, "mirror_p": 0.17}
 
 # hand calculation
@@ -36,30 +32,8 @@ def error_sigma_pct(cell, output, gm_id):
     return gm_id * threshold_mv / 10
 
 
-def deck(library, cell, seed, netlist, corner="tt"):
-    title, *body = (ROOT / "benches" / f"{cell}.sp").read_text().splitlines()
-    header = kit_section(library, corner + ("_mm" if seed else ""))
-    header += [f".option seed={seed or 1}", f".temp {TEMPERATURES[corner]}", f".include {netlist}"]
-    return "\n".join([title, *header, *(line for line in body if not line.lower().startswith(".lib"))]) + "\n"
-
-
-def simulate(library, folder, cell, seeds, netlist=None, corner="tt"):
-    netlist = netlist or CELLS / f"{cell}.spice"
-    folder = Path(folder)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
-
-    def run(seed):
-        path = folder / f"{cell}_{corner}_{seed or 0}.sp"
-        path.write_text(deck(library, cell, seed, netlist, corner))
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment, capture_output=True, text=True)
-        figures = {name: float(value) for name, value in re.findall(rf"(?m)^({'|'.join(FIGURES)}) = (\S+)$", done.stdout)}
-        assert done.returncode == 0 and len(figures) == len(FIGURES), (
-            f"ngspice failed on {path}:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
-        return figures
-
-    with ThreadPoolExecutor(len(os.sched_getaffinity(0))) as pool:
-        return list(pool.map(run, seeds))
+def simulate(library, folder, cell, seeds, corner="tt"):
+    return run_bench(library, folder, cell, corner, seeds, CELLS / f"{cell}.spice", FIGURES)
 
 
 @pytest.mark.parametrize("cell", sorted(RATIOS))
@@ -85,7 +59,7 @@ def test_error_sigma_matches_hand_calculation(cell, tmp_path):
 ])
 def test_schematic_ratio_error_at_the_corners_is_within_the_row(cell, tmp_path):
     library = kit_library()
-    for corner in TEMPERATURES:
+    for corner in CORNERS:
         [run] = simulate(library, tmp_path, cell, [None], corner=corner)
         assert run["error_pct"] <= RATIO_ERROR_LIMIT_PCT[cell], f"{cell} at {corner}: {run}"
 

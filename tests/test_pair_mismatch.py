@@ -71,30 +71,36 @@ def kit_section(library, section):
     return lines
 
 
-def deck(library, flavour, corner, seed, netlist):
-    title, *body = (ROOT / "benches" / f"pair_{flavour}.sp").read_text().splitlines()
+def deck(library, bench, corner, seed, netlist):
+    title, *body = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
     section = corner + ("_mm" if seed else "")
     header = kit_section(library, section)
     header += [f".option seed={seed or 1}", f".temp {TEMPERATURES[corner]}", f".include {netlist}"]
     return "\n".join([title, *header, *(line for line in body if not line.lower().startswith(".lib"))]) + "\n"
 
 
-def simulate(library, folder, flavour, corner, seeds, netlist=None):
-    netlist = netlist or CASES / f"pair_{flavour}.spice"
+def run_bench(library, folder, bench, corner, seeds, netlist, figures):
+    """Figures printed by one bench over the seeds, a run a thread, with None for no mismatch."""
     folder = Path(folder)
     (folder / ".spiceinit").write_text(SPICEINIT)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
 
     def run(seed):
-        path = folder / f"pair_{flavour}_{corner}_{seed or 0}.sp"
-        path.write_text(deck(library, flavour, corner, seed, netlist))
+        path = folder / f"{bench}_{corner}_{seed or 0}.sp"
+        path.write_text(deck(library, bench, corner, seed, netlist))
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment, capture_output=True, text=True)
-        figures = {name: float(value) for name, value in re.findall(r"(?m)^(gm_id|imbalance_pct|offset_mv) = (\S+)$", done.stdout)}
-        assert done.returncode == 0 and len(figures) == 3, f"ngspice failed on {path}:\n{done.stdout[-2000:]}{done.stderr[-2000:]}"
-        return figures
+        found = {name: float(value) for name, value in re.findall(rf"(?m)^({'|'.join(figures)}) = (\S+)$", done.stdout)}
+        assert done.returncode == 0 and len(found) == len(figures), (
+            f"ngspice failed on {path}:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+        return found
 
     with ThreadPoolExecutor(len(os.sched_getaffinity(0))) as pool:
         return list(pool.map(run, seeds))
+
+
+def simulate(library, folder, flavour, corner, seeds, netlist=None):
+    netlist = netlist or CASES / f"pair_{flavour}.spice"
+    return run_bench(library, folder, f"pair_{flavour}", corner, seeds, netlist, ("gm_id", "imbalance_pct", "offset_mv"))
 
 
 def source_fault(netlist, folder):
