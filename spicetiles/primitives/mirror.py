@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 
 from spicetiles import tech
-from spicetiles.cell import Cell, Device
+from spicetiles.cell import Cell
 from spicetiles.devices import contacts, tap
 from spicetiles.devices.mos import DOWN, UP, Mos, MosError, Row, dummy_devices, mark_wells, tie_body
 from spicetiles.geometry import GRID, GeometryError, snap, um
