@@ -1,4 +1,5 @@
 import math
+import re
 import statistics
 import sys
 import tempfile
@@ -47,6 +48,31 @@ def test_error_sigma_matches_hand_calculation(cell, tmp_path):
         measured = statistics.stdev(run[f"error{output}_pct"] for run in runs)
         assert 0.7 * expected <= measured <= 1.3 * expected, (
             f"{cell} OUT{output}: sigma over {SAMPLES} samples is {measured:.3f} %, hand calculation {expected:.3f} %")
+
+
+def gate_offset(folder, offsets):
+    """mirror_n with a source in series with the gate of each named output's mirror device."""
+    text = (CELLS / "mirror_n.spice").read_text()
+    for output, volts in offsets.items():
+        text = re.sub(rf"(?m)^(XMM{output} X{output}) IN ", rf"\1 IN{output} ", text)
+        text = re.sub(r"(?m)^\.ends", f"VOFFSET{output} IN{output} IN {volts}\n.ends", text)
+    path = Path(folder, "mirror_n_offset_" + "_".join(map(str, offsets)) + ".spice")
+    path.write_text(text)
+    return path
+
+
+@pytest.mark.parametrize("offsets, worst", [({1: 1e-3, 2: -0.5e-3}, 1), ({1: 0.5e-3, 2: -2e-3}, 2)])
+def test_bench_reads_a_gate_offset_as_gm_id_times_the_offset(offsets, worst, tmp_path):
+    library = kit_library()
+    [nominal] = simulate(library, tmp_path, "mirror_n", [None])
+    [run] = run_bench(library, tmp_path, "mirror_n", "tt", [None], gate_offset(tmp_path, offsets), FIGURES)
+
+    for output, volts in offsets.items():
+        expected = 100 * nominal["gm_id"] * volts
+        measured = run[f"error{output}_pct"] - nominal[f"error{output}_pct"]
+        assert measured == pytest.approx(expected, rel=0.1), f"OUT{output}: {measured:.4f} %, hand {expected:.4f} %"
+    assert run["error_pct"] == pytest.approx(abs(run[f"error{worst}_pct"]), rel=1e-8)
+    assert run["error_pct"] > abs(run[f"error{3 - worst}_pct"])
 
 
 # The kit shifts each instance's threshold at a corner by an amount that depends on its total

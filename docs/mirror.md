@@ -31,6 +31,17 @@ The cascodes sit in a second row above, each unit two fingers of cascode_w/2 aro
 
 Construction also refuses a ratio that is not a positive whole number, a list with fewer than two entries, and every size that the MOS device refuses.
 
+Besides the two tiles, six more mirrors were drawn in guard rings and passed `signoff run --only drc,lvs,lef` on a configuration outside the repository, and `make feol` and the ring check on the same GDS.
+
+| Flavour | Unit W by L | Cascode W by L | Ratios | Dummies |
+|---|---|---|---|---|
+| n | 0.84 by 0.5 um | 0.84 by 0.5 um | [1, 2, 2] | 1 |
+| p | 1.68 by 0.5 um, split | 0.84 by 0.5 um | [1, 1, 2] | 1 |
+| n | 6 by 4 um | 2 by 2 um | [2, 1] | 2 |
+| p | 2 by 1 um, split | 2 by 1 um | [1, 1, 1] | 0 |
+| n | 4 by 1 um | 4 by 1 um | [1, 2, 4, 4] | 2 |
+| p | 4 by 2 um, split | 4 by 1 um | [3, 1, 2] | 2 |
+
 ## Sample tiles
 
 | Cell | Parameters | Ring |
@@ -80,6 +91,8 @@ The printed figure is signed, so sign-off's sample sigma compares with this dire
 | mirror_n OUT2 | 2.19 % | 1.99 % | 1.10 |
 | mirror_p OUT1 | 2.08 % | 1.75 % | 1.19 |
 | mirror_p OUT2 | 1.97 % | 1.75 % | 1.13 |
+
+The same test puts a voltage source in series with the gate of an output's mirror device in a copy of cells/mirror_n.spice and holds the change of that output's error within 10 % of 100 gm_id times the offset. At tt, 1 mV on OUT1 moved error1_pct by 0.563 % against 0.562 % by hand, and -2 mV on OUT2 moved error2_pct by -1.122 % against -1.124 %. The two cases have the larger magnitude on OUT1 and on OUT2, and error_pct takes the larger one in both.
 
 ## Schematic and extracted netlist at the corners
 
