@@ -271,6 +271,14 @@ def bus_width() -> int:
     return snap_up(width, 2 * GRID)
 
 
+def single_sources(gates: list, columns: list, source: str) -> frozenset:
+    """Source columns beside one active finger, where a dummy or a row end is the other neighbour.
+    The row thins their contacts."""
+    active = [gate != "B" for gate in gates]
+    return frozenset(j for j, net in enumerate(columns)
+                     if net == source and sum(active[i] for i in (j - 1, j) if 0 <= i < len(gates)) == 1)
+
+
 def dummy_devices(mos: Mos, prefix: str, adjacent: str, body: str, count: int) -> list:
     """Dummies at one end: the one beside the active fingers shares their end column."""
     if count == 0:

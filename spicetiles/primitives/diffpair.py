@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from spicetiles import tech
 from spicetiles.cell import Cell
 from spicetiles.devices import contacts, tap
-from spicetiles.devices.mos import DOWN, UP, Mos, MosError, Row, dummy_devices, mark_wells, tie_body
+from spicetiles.devices.mos import DOWN, UP, Mos, MosError, Row, dummy_devices, mark_wells, single_sources, tie_body
 from spicetiles.geometry import GeometryError, snap
 
 PORTS = ("D1", "D2", "G1", "G2", "S", "B")
@@ -76,13 +76,6 @@ class DiffPair:
         columns = ["B"] * d + columns + ["B"] * d
         return gates, columns, heads
 
-    @staticmethod
-    def single_sources(gates: list, columns: list) -> frozenset:
-        """Source columns beside one active finger; the row thins their contacts."""
-        active = [gate in ("G1", "G2") for gate in gates]
-        return frozenset(j for j, net in enumerate(columns)
-                         if net == "S" and sum(active[i] for i in (j - 1, j) if 0 <= i < len(gates)) == 1)
-
     def centroid_error(self) -> float:
         """Distance in nm between the gate centroids of the two sides, from the drawn rows."""
         rows = self._rows(Cell("centroid", PORTS))
@@ -103,7 +96,7 @@ class DiffPair:
         y = 0
         for pattern in self.patterns():
             gates, columns, heads = self.row_nets(pattern)
-            row = Row(self.mos, gates, columns, heads, self.single_sources(gates, columns))
+            row = Row(self.mos, gates, columns, heads, single_sources(gates, columns, "S"))
             row.draw(cell, x, y)
             rows.append(row)
             if len(rows) < self.rows:

@@ -3,7 +3,7 @@ from dataclasses import dataclass
 from spicetiles import tech
 from spicetiles.cell import Cell
 from spicetiles.devices import contacts, tap
-from spicetiles.devices.mos import DOWN, UP, Mos, MosError, Row, dummy_devices, mark_wells, tie_body
+from spicetiles.devices.mos import DOWN, UP, Mos, MosError, Row, dummy_devices, mark_wells, single_sources, tie_body
 from spicetiles.geometry import GRID, GeometryError, snap, um
 
 RAILS = {"n": "VSS", "p": "VDD"}
@@ -160,7 +160,8 @@ class CascodeMirror:
         """The cascode row above the mirror row, both centred on one axis, with the buses between them
         at the pitch of either row's buses."""
         r = tech.rules()
-        mirror = Row(self.mirror, *self.mirror_nets(), thinned=single_sources(*self.mirror_nets()[:2], self.rail))
+        gates, columns, heads = self.mirror_nets()
+        mirror = Row(self.mirror, gates, columns, heads, single_sources(gates, columns, self.rail))
         cascode = Row(self.cascode, *self.cascode_nets())
         start = tap.width() + r["diff/tap.15b"]
         widest = max(mirror.width, cascode.width)
@@ -222,13 +223,6 @@ class CascodeMirror:
             for device in dummy_devices(row.mos, f"MDR{k}", row.columns[-d - 1], "B", d):
                 cell.device(device)
         return cell.to_origin()
-
-
-def single_sources(gates: list, columns: list, source: str) -> frozenset:
-    """Source columns beside one active finger; the row thins their contacts."""
-    active = [gate != "B" for gate in gates]
-    return frozenset(j for j, net in enumerate(columns)
-                     if net == source and sum(active[i] for i in (j - 1, j) if 0 <= i < len(gates)) == 1)
 
 
 def join(cell: Cell, joins: list, rows: list) -> tuple:
