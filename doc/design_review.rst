@@ -16,7 +16,7 @@ Each row is a case from the project's design review, in the project's own words,
      - The follower's offset changes from the PMOS pair's to the NMOS pair's as the THD sine crosses the takeover region. Loop gain cannot remove this step, and a 6 mV step gives THD near -59 dB.
      - high
      - Size the input devices for a sigma of the offset difference of at most 1.5 mV, summing mirrors included.
-     - not built yet (sizing figure for the offset difference, thd bench over 40 samples)
+     - the sizing script's offset-difference figure at tt, held at most 1.5 mV by tests/test_sizing.py (Amplifier sizing); not built yet (thd bench over 40 samples)
    * - R2
      - A leg driver fed by the bit itself sends a high bit to VSS, so the ladder counts down and INL is 15 LSB at code 0.
      - high
@@ -26,22 +26,22 @@ Each row is a case from the project's design review, in the project's own words,
      - Switch resistance does not cancel in an R-2R ladder. A 2.5 kOhm switch at ss_hot with R = 10 kOhm gives 0.51 LSB DNL at the 7 to 8 carry.
      - high
      - Size both switch devices for at most 1 percent of 2R at ss_hot, and compute the ladder's INL and DNL from the on-resistance at every corner.
-     - not built yet (sizing ladder figures against the stair bench at ss_hot)
+     - the sizing script's ladder table, switch share of 2R at ss_hot and DNL at the 7 to 8 carry at every tabulated corner, with the carry DNL held to a nodal hand value by tests/test_sizing.py; not built yet (the same figures against the stair bench at ss_hot)
    * - R4
      - Slew rate and bandwidth are tied through gm/Id. A low gm/Id for 10 MHz opens a common-mode gap between the pairs at ss_cold, so codes 7 and 8 fail.
      - high
      - Take the targets from the settling equation at ss_hot (about 25 V/us and 20 MHz), and refuse a sizing with a gap at ss_cold.
-     - not built yet (sizing overlap figure, 0 to 3.3 V follower sweep at ss_cold)
+     - the sizing script's overlap at every tabulated corner, which refuses a gap (tests/test_sizing.py, a 5 mV gap refused and a 5 mV overlap accepted); not built yet (0 to 3.3 V follower sweep at ss_cold)
    * - R5
      - Two diode-connected PMOS devices from VDD, with body effect at ss_cold, leave about 0.27 V for a cascoded sink, which drops out.
      - high
      - Put the PMOS stack devices in their own n-wells tied to their sources, feed both stacks by simple sinks, and print every stack's headroom.
-     - not built yet (sizing headroom figure, operating point at ss_cold); the ring on a well's own net is the mos_p_own_well tile, held by the ring check
+     - the sizing script's headroom table of every stack and cascode at every tabulated corner, which refuses a device short of saturation (tests/test_sizing.py); not built yet (operating point at ss_cold); the ring on a well's own net is the mos_p_own_well tile, held by the ring check
    * - R6
      - At code 0 the follower sinks 165 uA from the load. A VOL of 120 mV at ss_hot gives 0.58 LSB INL.
      - high
      - Budget VOL at most 50 mV sinking 165 uA and 3.094 V sourcing 144 uA at ss_hot.
-     - not built yet (sizing end-code figures, swing bench at ss_hot)
+     - the sizing script's end-code table at ss_hot, which sizes the output devices; not built yet (swing bench at ss_hot)
    * - R7
      - The output_shrunk fault named two rows, divided widths off grid, and could time out in a THD run, which is no catch.
      - medium
@@ -71,12 +71,12 @@ Each row is a case from the project's design review, in the project's own words,
      - The ladder drives INP through R, and the gate capacitance of both INP devices goes to the tails, which follow INN. For 300 um2 devices at tt (Cgs 0.50 pF n, 0.35 pF p) and R = 10 kOhm this is a pole near 37 MHz against a unity-gain frequency near 40 MHz. No planned bench drove INP through R.
      - high
      - A loop_ladder bench with R in series with INP and a row of at least 55 degrees at every corner and common-mode point. R comes from the sizing script, with a capacitor from INP to VSS as the fallback.
-     - Cgs from tests/cases/input_capacitance.sp; not built yet (unbuilt:bench:loop_ladder)
+     - Cgs of the tables held to tests/cases/input_capacitance.sp by tests/test_sizing_tables.py; the sizing script's loop model behind the ladder unit at every tabulated corner, which chose the INP capacitor; not built yet (unbuilt:bench:loop_ladder)
    * - R13
      - The kit's sw_mm_vth0 (8.2 mV um n, 12 mV um p) is one device's threshold sigma. Taking it as a pair's offset coefficient makes the sizing sqrt(2) optimistic and moves a 40-sample THD worst case by about 3 dB.
      - medium
      - Pair coefficients of 11.6 and 17.0 mV um in the sizing, input devices near 300 um2.
-     - tests/test_pair_mismatch.py (160 samples within 0.7 to 1.3 of the one-device reading); not built yet (unbuilt:script:sizing)
+     - tests/test_pair_mismatch.py (160 samples within 0.7 to 1.3 of the one-device reading); the sizing script reads sw_mm_vth0 from the kit as one device's sigma, held by tests/test_sizing.py
    * - R14
      - pyproject.toml allowed only Python 3.11, so make views stopped in pip on a machine whose python3 is 3.13.
      - high
@@ -102,3 +102,28 @@ Each row is a case from the project's design review, in the project's own words,
      - low
      - None in the layout yet. A top plate with less met4 over the capm would cut the excess. The case stands in signoff/pending as check:mim_extraction.
      - tests/test_capacitor_extracted.py (extracted value within 10 % of the hand value from sw_cap_mim_ca)
+   * - R19
+     - The 6-bit ladder's LSB is 51.6 mV. At ss_hot, code 0 at 50 mV while sinking 165 uA is 0.97 LSB, and code 63 must reach 3.248 V sourcing 160 uA, beyond the 4-bit output budget.
+     - medium
+     - Size the output devices before layout for at most 15 mV sinking 165 uA and at least 3.235 V sourcing 160 uA at ss_hot, beside the 4-bit budget.
+     - the 6-bit row of the sizing script's end-code table; not built yet (swing bench, stair6)
+   * - R20
+     - A PMOS in its own well on an internal net has no label, so the ring check finds its ring on no net. Two rings that share a side merge into one tap with two holes, which the check cannot measure.
+     - medium
+     - The block generator labels every ring net that is not a port, on the label purpose. Rings stay apart, or the check splits a tap with several holes into one loop a hole.
+     - not built yet (a block tile with a PMOS in its own well on an internal net, router tests)
+   * - R21
+     - The router's keep-out is one spacing a layer, but the rule depends on the neighbour. A met3 track 400 nm from a MIM bottom plate fails capm.2b_a, and a met1 track at m1.2 beside a 3 um rail fails m1.3ab.
+     - medium
+     - Keep-outs by neighbour from rules.toml, the wide-metal spacings and capm.2b_a from a bottom plate.
+     - not built yet (router tests with a plate and a wide rail, ota5 with its MIM load)
+   * - R22
+     - loop_ladder judged a fixed resistor, while one res_high_po unit of the ladder moves by 22 % over the corners and the loop pole moves with it.
+     - high
+     - The series element of loop_ladder is the ladder's own res_high_po unit from the kit's model, and the sizing script computes the pole with R at every corner.
+     - the sizing script's resistance table of res_high_po at every tabulated corner, used for the loop behind the ladder; not built yet (loop_ladder with the kit's unit)
+   * - R23
+     - At tt the NMOS pair alone slews at about half the rate of both pairs, so one slew figure cannot be held to one transient slope.
+     - low
+     - Every slew figure names its window. The sizing script prints the rate of both pairs, below the takeover voltage, and of the NMOS pair alone, above it.
+     - the sizing script's settling table; not built yet (transient slopes of the amplifier and DAC work)

@@ -1,0 +1,651 @@
+import math
+from dataclasses import dataclass, field
+from functools import lru_cache
+
+import numpy as np
+
+from spicetiles import tech
+from spicetiles.sizing import tables
+from spicetiles.sizing.tables import CORNERS
+from spicetiles.tech import spice as kit
+
+# current budget
+IBIAS = 5e-6
+TAIL = 20e-6
+TOP = 20e-6
+BIAS_BRANCH = 5e-6
+OUTPUT_QUIESCENT = 100e-6
+
+# loads and targets
+LOAD_C = 2e-12
+STEP = 3.3 * 15 / 16
+HALF_LSB = 3.3 / 32
+OFFSET_DIFFERENCE_TARGET = 1.5e-3
+NMOS_UNITY_GAIN_TARGET = 20e6
+PHASE_MARGIN_TARGET = 60.0
+CASCODE_MARGIN = 0.15
+FINGER_MAX = 5.0
+
+# The gates of the output devices stop this far short of the summing devices' edge of saturation,
+# the drop across the class-AB device that passes the whole branch current.
+CLASS_AB_DROP = 0.05
+
+# The output devices are sized for this share of each end-code budget, because the triode table at 50 mV
+# reads the on-resistance a little low at the 65 mV of the 6-bit high code.
+END_CODE_SHARE = 0.8
+
+# end codes at ss_hot
+END_CODES = {
+    "4-bit": {"sink": 165e-6, "vol": 0.050, "source": 144e-6, "voh": 3.3 * 15 / 16 + 0.050},
+    "6-bit": {"sink": 165e-6, "vol": 0.015, "source": 160e-6, "voh": 3.235},
+}
+
+# lengths and gm/Id, chosen by hand
+LENGTH = {"input": 2.0, "sink": 4.0, "source": 4.0, "mirror": 4.0, "cascode": 1.0, "class_ab": 1.0,
+          "output": 1.0, "bias": 4.0}
+GM_ID = {"sink": 8.0, "source": 8.0, "mirror": 8.0, "cascode": 14.0, "class_ab": 14.0}
+
+REGIONS = (0.3, 1.65, 3.0)
+TRIODE = 0.05
+SATURATED = 1.65
+LOW = 0.5
+
+
+class SizingError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    flavour: str
+    w: float
+    l: float
+    fingers: int
+    role: str
+    body: str = "rail"
+
+    @property
+    def finger_w(self) -> float:
+        return round(self.w / self.fingers, 3)
+
+    @property
+    def area(self) -> float:
+        return self.w * self.l
+
+
+def fingered(name: str, flavour: str, w: float, l: float, role: str, body: str = "rail") -> Device:
+    """A device of at least w um, in equal fingers of at most FINGER_MAX um on a 10 nm step."""
+    minimum = tech.flavour(flavour).w_min / 1000
+    count = max(1, math.ceil(w / FINGER_MAX - 1e-9))
+    finger = max(minimum, math.ceil(w / count * 100 - 1e-6) / 100)
+    return Device(name, flavour, round(finger * count, 3), l, count, role, body)
+
+
+def scaled(name: str, unit: Device, ratio: int, role: str) -> Device:
+    return Device(name, unit.flavour, round(unit.w * ratio, 3), unit.l, unit.fingers * ratio, role, unit.body)
+
+
+@dataclass(frozen=True)
+class OpampSizing:
+    devices: tuple
+    miller: float
+    kit: str = "sky130"
+
+    def __post_init__(self):
+        tech.check_kit(self.kit)
+
+    def __getitem__(self, name: str) -> Device:
+        for device in self.devices:
+            if device.name == name:
+                return device
+        raise KeyError(name)
+
+
+def tables_at(corner: str) -> tuple:
+    return tables.table("n", corner), tables.table("p", corner)
+
+
+def corner_vdd(corner: str) -> float:
+    tables.check_corner(corner)
+    known = kit.read_corners()
+    if corner not in known:
+        raise SizingError(f"corner {corner} is not in {kit.LIMITS}")
+    return known[corner].vdd
+
+
+def point(table, device: Device, current: float, vds: float = SATURATED, vsb: float = 0.0) -> tables.Point:
+    return table.bias(device.l, vds, vsb, current / device.w)
+
+
+def with_body(table, device: Device, current: float, source, vds: float = SATURATED) -> tables.Point:
+    """The point of a device whose source-bulk voltage depends on its own gate-source voltage."""
+    vsb = 0.0
+    for _ in range(30):
+        found = point(table, device, current, vds, vsb)
+        following = source(found.vgs)
+        if not 0 <= following <= tables.BIASES[-1][1]:
+            raise SizingError(f"{device.name}: source-bulk voltage {following:.3f} V at {table.corner} is outside the tables")
+        if abs(following - vsb) < 1e-5:
+            break
+        vsb = following
+    return found
+
+
+@lru_cache(maxsize=None)
+def pair_point(table, device: Device, current: float, vcm: float, vdd: float) -> tables.Point:
+    """One side of an input pair at a common mode, the NMOS body on VSS and the PMOS body on VDD."""
+    if device.flavour == "n":
+        return with_body(table, device, current, lambda vgs: vcm - vgs)
+    return with_body(table, device, current, lambda vgs: vdd - vcm - vgs)
+
+
+@lru_cache(maxsize=None)
+def size_opamp(kit_name: str = "sky130") -> OpampSizing:
+    """Every device of the amplifier, sized at tt from the tables and the current budget."""
+    tech.check_kit(kit_name)
+    n, p = tables_at("tt")
+    devices = {}
+
+    def add(device):
+        devices[device.name] = device
+        return device
+
+    # bias units and the mirrors copied from them
+    sink = add(fingered("MB1", "n", IBIAS / n.efficiency(LENGTH["sink"], LOW, 0, GM_ID["sink"]).id_w,
+                        LENGTH["sink"], "IBIAS diode, unit of every NMOS sink"))
+    source = add(fingered("MB3", "p", IBIAS / p.efficiency(LENGTH["source"], LOW, 0, GM_ID["source"]).id_w,
+                          LENGTH["source"], "PMOS bias diode, unit of every PMOS source"))
+    units = lambda current: round(current / IBIAS)
+    add(scaled("MB2", sink, 1, "sink feeding MB3"))
+    add(scaled("MTN", sink, units(TAIL), "NMOS pair tail"))
+    add(scaled("MTP", source, units(TAIL), "PMOS pair tail"))
+    add(scaled("M5", source, units(TOP), "top summing source, left"))
+    add(scaled("M6", source, units(TOP), "top summing source, right"))
+    add(scaled("MSNS", source, units(BIAS_BRANCH), "source feeding the NMOS class-AB stack"))
+    add(scaled("MSPS", sink, units(BIAS_BRANCH), "sink feeding the PMOS class-AB stack"))
+    add(scaled("MBCNS", source, units(BIAS_BRANCH), "source feeding the NMOS cascode bias"))
+    add(scaled("MBCPS", sink, units(BIAS_BRANCH), "sink feeding the PMOS cascode bias"))
+
+    # summing mirror and cascodes, at the mid-supply currents
+    branch = TOP - TAIL / 2
+    add(fingered("M9", "n", (branch + TAIL / 2) / n.efficiency(LENGTH["mirror"], LOW, 0, GM_ID["mirror"]).id_w,
+                 LENGTH["mirror"], "bottom summing mirror, input"))
+    add(scaled("M10", devices["M9"], 1, "bottom summing mirror, output"))
+    cascode_n = n.efficiency(LENGTH["cascode"], SATURATED, LOW, GM_ID["cascode"])
+    cascode_p = p.efficiency(LENGTH["cascode"], SATURATED, LOW, GM_ID["cascode"])
+    add(fingered("M7", "p", branch / cascode_p.id_w, LENGTH["cascode"], "top cascode, left"))
+    add(fingered("M8", "p", branch / cascode_p.id_w, LENGTH["cascode"], "top cascode, right"))
+    add(fingered("M11", "n", branch / cascode_n.id_w, LENGTH["cascode"], "bottom cascode, left"))
+    add(fingered("M12", "n", branch / cascode_n.id_w, LENGTH["cascode"], "bottom cascode, right"))
+
+    # cascode bias diodes, which hold each mirror device CASCODE_MARGIN above its saturation voltage
+    drain = point(n, devices["M9"], TOP + TAIL / 2, LOW).vdsat + CASCODE_MARGIN
+    gate = point(n, devices["M11"], TOP, SATURATED, drain).vgs + drain
+    add(fingered("MBCN", "n", BIAS_BRANCH / n.at(LENGTH["bias"], SATURATED, 0, gate).id_w, LENGTH["bias"],
+                 "NMOS cascode bias diode"))
+    drain = point(p, devices["M5"], TOP, LOW).vdsat + CASCODE_MARGIN
+    gate = point(p, devices["M7"], TOP, SATURATED, drain).vgs + drain
+    add(fingered("MBCP", "p", BIAS_BRANCH / p.at(LENGTH["bias"], SATURATED, 0, gate).id_w, LENGTH["bias"],
+                 "PMOS cascode bias diode"))
+
+    # class-AB pair and its replica, the floating source of the left branch
+    ab_n = n.efficiency(LENGTH["class_ab"], SATURATED, 1.0, GM_ID["class_ab"])
+    ab_p = p.efficiency(LENGTH["class_ab"], SATURATED, 0, GM_ID["class_ab"])
+    add(fingered("MABN", "n", branch / 2 / ab_n.id_w, LENGTH["class_ab"], "class-AB control, NMOS"))
+    add(fingered("MABP", "p", branch / 2 / ab_p.id_w, LENGTH["class_ab"], "class-AB control, PMOS", "source"))
+    add(scaled("MFN", devices["MABN"], 1, "floating source, NMOS"))
+    add(scaled("MFP", devices["MABP"], 1, "floating source, PMOS"))
+
+    # output devices for both end-code budgets at ss_hot
+    width_n, width_p = output_widths(devices)
+    add(fingered("MON", "n", width_n, LENGTH["output"], "output, NMOS"))
+    add(fingered("MOP", "p", width_p, LENGTH["output"], "output, PMOS"))
+
+    # class-AB stacks at the densities of the devices they copy
+    add(fingered("MSN1", "n", devices["MON"].w * BIAS_BRANCH / OUTPUT_QUIESCENT, LENGTH["output"], "NMOS stack, lower"))
+    add(fingered("MSN2", "n", devices["MABN"].w * BIAS_BRANCH / (branch / 2), LENGTH["class_ab"], "NMOS stack, upper"))
+    add(fingered("MSP1", "p", devices["MOP"].w * BIAS_BRANCH / OUTPUT_QUIESCENT, LENGTH["output"], "PMOS stack, upper",
+                 "source"))
+    add(fingered("MSP2", "p", devices["MABP"].w * BIAS_BRANCH / (branch / 2), LENGTH["class_ab"], "PMOS stack, lower",
+                 "source"))
+
+    # input pairs and compensation
+    count_n, count_p = input_fingers(devices)
+    add(Device("MIN", "n", count_n * FINGER_MAX, LENGTH["input"], count_n, "NMOS input pair, each side"))
+    add(Device("MIP", "p", count_p * FINGER_MAX, LENGTH["input"], count_p, "PMOS input pair, each side"))
+    hot, _ = tables_at("ss_hot")
+    gm = TAIL / 2 * pair_point(hot, devices["MIN"], TAIL / 2, REGIONS[-1], corner_vdd("ss_hot")).gm_id
+    miller = gm / (2 * math.pi * NMOS_UNITY_GAIN_TARGET) / 2
+    return check(OpampSizing(tuple(devices.values()), float(f"{miller:.3g}"), kit_name))
+
+
+def drive_limits(devices, corner: str) -> tuple:
+    """Highest NMOS and lowest PMOS output gate voltage, with the summing devices at the edge of saturation."""
+    n, p = tables_at(corner)
+    vdd = corner_vdd(corner)
+    top = point(p, devices["M6"], TOP, LOW).vdsat + point(p, devices["M8"], TOP).vdsat
+    bottom = point(n, devices["M10"], TOP + TAIL / 2, LOW).vdsat + point(n, devices["M12"], TOP).vdsat
+    return vdd - top - CLASS_AB_DROP, bottom + CLASS_AB_DROP
+
+
+def on_resistance(table, device_l: float, width: float, vgs: float) -> float:
+    """Triode resistance from the table at 50 mV, which reads a little high at smaller drops."""
+    return TRIODE / table.at(device_l, TRIODE, 0, vgs).id_w / width
+
+
+def output_widths(devices) -> tuple:
+    """Output widths that hold every end-code budget at ss_hot."""
+    n, p = tables_at("ss_hot")
+    vdd = corner_vdd("ss_hot")
+    gate_n, gate_p = drive_limits(devices, "ss_hot")
+    width_n = max(on_resistance(n, LENGTH["output"], 1, gate_n) * budget["sink"] / (END_CODE_SHARE * budget["vol"])
+                  for budget in END_CODES.values())
+    width_p = max(on_resistance(p, LENGTH["output"], 1, vdd - gate_p) * budget["source"]
+                  / (END_CODE_SHARE * (vdd - budget["voh"])) for budget in END_CODES.values())
+    return width_n, width_p
+
+
+def end_codes(sizing: OpampSizing, corner: str = "ss_hot") -> dict:
+    """Output levels at the end codes, with each budget's load current."""
+    n, p = tables_at(corner)
+    vdd = corner_vdd(corner)
+    gate_n, gate_p = drive_limits(sizing, corner)
+    found = {}
+    for name, budget in END_CODES.items():
+        vol = budget["sink"] * on_resistance(n, sizing["MON"].l, sizing["MON"].w, gate_n)
+        voh = vdd - budget["source"] * on_resistance(p, sizing["MOP"].l, sizing["MOP"].w, vdd - gate_p)
+        found[name] = {"vol": vol, "voh": voh, "meets": vol <= budget["vol"] and voh >= budget["voh"]}
+    return found
+
+
+def device_sigma(device: Device) -> float:
+    return kit.threshold_mismatch(tech.flavour(device.flavour).model) / math.sqrt(device.area)
+
+
+def offset_terms(devices, pair_n: Device, pair_p: Device) -> dict:
+    """Sigma of each group's part of the offset difference between the two pairs at tt, in V.
+
+    A current error in the summing circuit is read through the NMOS pair's gm near the top rail and the
+    PMOS pair's near the bottom, at the currents of each region, so only what differs between them counts.
+    Cascode, class-AB and floating-source errors move no branch current to first order and are left out.
+    """
+    n, p = tables_at("tt")
+    vdd = corner_vdd("tt")
+    gm_n = TAIL / 2 * pair_point(n, pair_n, TAIL / 2, REGIONS[-1], vdd).gm_id
+    gm_p = TAIL / 2 * pair_point(p, pair_p, TAIL / 2, REGIONS[0], vdd).gm_id
+    top = TOP * point(p, devices["M5"], TOP, LOW).gm_id
+    high, low = TOP - TAIL / 2, TOP + TAIL / 2
+    bottom_high = high * point(n, devices["M9"], high, LOW).gm_id
+    bottom_low = low * point(n, devices["M9"], low, LOW).gm_id
+    return {
+        "NMOS pair": math.sqrt(2) * device_sigma(pair_n),
+        "PMOS pair": math.sqrt(2) * device_sigma(pair_p),
+        "top sources M5 and M6": math.sqrt(2) * device_sigma(devices["M5"]) * top * abs(1 / gm_n - 1 / gm_p),
+        "bottom mirror M9 and M10": math.sqrt(2) * device_sigma(devices["M9"]) * abs(bottom_high / gm_n - bottom_low / gm_p),
+    }
+
+
+def offset_difference(terms: dict) -> float:
+    return math.sqrt(sum(value * value for value in terms.values()))
+
+
+def input_capacitance(pair_n: Device, pair_p: Device, corner: str = "tt") -> tuple:
+    """Cgs of one INP device of each pair, at half the tail current and mid-supply."""
+    n, p = tables_at(corner)
+    vdd = corner_vdd(corner)
+    return (pair_point(n, pair_n, TAIL / 2, REGIONS[1], vdd).cgs_w * pair_n.w,
+            pair_point(p, pair_p, TAIL / 2, REGIONS[1], vdd).cgs_w * pair_p.w)
+
+
+def input_fingers(devices) -> tuple:
+    """Even finger counts of the two pairs with the least input capacitance that meet the offset target."""
+    best = None
+    for count_n in range(2, 81, 2):
+        for count_p in range(2, 81, 2):
+            pair_n = Device("MIN", "n", count_n * FINGER_MAX, LENGTH["input"], count_n, "")
+            pair_p = Device("MIP", "p", count_p * FINGER_MAX, LENGTH["input"], count_p, "")
+            if offset_difference(offset_terms(devices, pair_n, pair_p)) > OFFSET_DIFFERENCE_TARGET:
+                continue
+            capacitance = sum(input_capacitance(pair_n, pair_p))
+            if best is None or capacitance < best[0]:
+                best = (capacitance, count_n, count_p)
+    if best is None:
+        raise SizingError(f"no pair of up to 80 fingers a side meets the offset target of {OFFSET_DIFFERENCE_TARGET * 1e3} mV")
+    return best[1], best[2]
+
+
+def common_mode_limits(sizing: OpampSizing, corner: str) -> tuple:
+    """Lowest common mode of the NMOS pair and highest of the PMOS pair, each with its tail at saturation."""
+    n, p = tables_at(corner)
+    vdd = corner_vdd(corner)
+    tail_n = point(n, sizing["MTN"], TAIL, LOW).vdsat
+    tail_p = point(p, sizing["MTP"], TAIL, LOW).vdsat
+    gate_n = point(n, sizing["MIN"], TAIL / 2, SATURATED, tail_n).vgs
+    gate_p = point(p, sizing["MIP"], TAIL / 2, SATURATED, tail_p).vgs
+    return gate_n + tail_n, vdd - gate_p - tail_p
+
+
+def overlap(sizing: OpampSizing, corner: str = "ss_cold") -> float:
+    low, high = common_mode_limits(sizing, corner)
+    return check_overlap(high - low, corner)
+
+
+def check_overlap(value: float, corner: str) -> float:
+    if value < 0:
+        raise SizingError(f"the pairs leave a common-mode gap of {-value * 1e3:.0f} mV at {corner}, "
+                          "where neither conducts; raise the pairs' gm/Id or lower the tails' saturation voltage")
+    return value
+
+
+@dataclass
+class Bias:
+    corner: str
+    vcm: float
+    points: dict = field(default_factory=dict)
+    currents: dict = field(default_factory=dict)
+    nodes: dict = field(default_factory=dict)
+    headroom: dict = field(default_factory=dict)
+    supply: float = 0.0
+
+    def gm(self, name: str) -> float:
+        return self.points[name].gm_id * self.currents[name]
+
+    def gds(self, name: str) -> float:
+        return self.points[name].gds_id * self.currents[name]
+
+
+@lru_cache(maxsize=None)
+def operating_point(sizing: OpampSizing, corner: str, vcm: float) -> Bias:
+    """Currents, small-signal figures, node voltages and headroom at a corner and common mode. Callers must not change it."""
+    n, p = tables_at(corner)
+    vdd = corner_vdd(corner)
+    bias = Bias(corner, vcm)
+    low, high = common_mode_limits(sizing, corner)
+    tail_n = TAIL if vcm >= low else 0.0
+    tail_p = TAIL if vcm <= high else 0.0
+    branch = TOP - tail_n / 2
+    bottom = branch + tail_p / 2
+
+    def put(name, table, current, found):
+        bias.currents[name], bias.points[name] = current, found
+        return found
+
+    # stacks, cascode bias and the fixed sources
+    lower = put("MSN1", n, BIAS_BRANCH, point(n, sizing["MSN1"], BIAS_BRANCH))
+    upper = put("MSN2", n, BIAS_BRANCH, point(n, sizing["MSN2"], BIAS_BRANCH, SATURATED, lower.vgs))
+    nodes = bias.nodes
+    nodes["VABN"] = lower.vgs + upper.vgs
+    upper = put("MSP1", p, BIAS_BRANCH, point(p, sizing["MSP1"], BIAS_BRANCH))
+    lower = put("MSP2", p, BIAS_BRANCH, point(p, sizing["MSP2"], BIAS_BRANCH))
+    nodes["VABP"] = vdd - upper.vgs - lower.vgs
+    nodes["VCN"] = put("MBCN", n, BIAS_BRANCH, point(n, sizing["MBCN"], BIAS_BRANCH)).vgs
+    nodes["VCP"] = vdd - put("MBCP", p, BIAS_BRANCH, point(p, sizing["MBCP"], BIAS_BRANCH)).vgs
+    for name in ("MSNS", "MBCNS"):
+        put(name, p, BIAS_BRANCH, point(p, sizing[name], BIAS_BRANCH, LOW))
+    for name in ("MSPS", "MBCPS"):
+        put(name, n, BIAS_BRANCH, point(n, sizing[name], BIAS_BRANCH, LOW))
+    for name in ("M5", "M6"):
+        put(name, p, TOP, point(p, sizing[name], TOP, LOW))
+
+    # input pairs and tails
+    if tail_n:
+        found = put("MIN", n, tail_n / 2, pair_point(n, sizing["MIN"], tail_n / 2, vcm, vdd))
+        put("MTN", n, tail_n, point(n, sizing["MTN"], tail_n, LOW))
+        bias.headroom["NMOS tail"] = vcm - found.vgs - bias.points["MTN"].vdsat
+    if tail_p:
+        found = put("MIP", p, tail_p / 2, pair_point(p, sizing["MIP"], tail_p / 2, vcm, vdd))
+        put("MTP", p, tail_p, point(p, sizing["MTP"], tail_p, LOW))
+        bias.headroom["PMOS tail"] = vdd - vcm - found.vgs - bias.points["MTP"].vdsat
+
+    # summing cascodes
+    top = nodes["VCP"] + put("M8", p, branch, with_body(p, sizing["M8"], branch, lambda vgs: vdd - nodes["VCP"] - vgs)).vgs
+    put("M7", p, branch, bias.points["M8"])
+    nodes["ST"] = top
+    m9 = put("M9", n, bottom, point(n, sizing["M9"], bottom, LOW))
+    put("M10", n, bottom, m9)
+    found = put("M12", n, branch, with_body(n, sizing["M12"], branch, lambda vgs: nodes["VCN"] - vgs))
+    put("M11", n, branch, found)
+    nodes["SB"] = nodes["VCN"] - found.vgs
+    nodes["BL"] = m9.vgs
+
+    # output quiescent current from both translinear loops
+    split = class_ab_split(sizing, bias, n, p, vdd, branch)
+    nodes["GN"], nodes["GP"] = split["GN"], split["GP"]
+
+    # floating source of the left branch
+    current_n = sizing["MFN"].w * n.at(sizing["MFN"].l, SATURATED, nodes["BL"], max(nodes["VABN"] - nodes["BL"], 0)).id_w
+    current_n = min(current_n, branch * 0.999)
+    put("MFN", n, current_n, point(n, sizing["MFN"], current_n, SATURATED, nodes["BL"]))
+    found = put("MFP", p, branch - current_n, point(p, sizing["MFP"], branch - current_n))
+    nodes["TL"] = nodes["VABP"] + found.vgs
+
+    # headroom
+    points = bias.points
+    room = bias.headroom
+    room["NMOS stack and MSNS"] = vdd - nodes["VABN"] - points["MSNS"].vdsat
+    room["PMOS stack and MSPS"] = nodes["VABP"] - points["MSPS"].vdsat
+    room["M5 and M6"] = vdd - nodes["ST"] - points["M6"].vdsat
+    room["M7"] = nodes["ST"] - nodes["TL"] - points["M7"].vdsat
+    room["M8"] = nodes["ST"] - nodes["GP"] - points["M8"].vdsat
+    room["M9 and M10"] = nodes["SB"] - points["M9"].vdsat
+    room["M11"] = nodes["BL"] - nodes["SB"] - points["M11"].vdsat
+    room["M12"] = nodes["GN"] - nodes["SB"] - points["M12"].vdsat
+    room["MABN and MABP"] = nodes["GP"] - nodes["GN"] - max(points["MABN"].vdsat, points["MABP"].vdsat)
+    room["MFN and MFP"] = nodes["TL"] - nodes["BL"] - max(points["MFN"].vdsat, points["MFP"].vdsat)
+
+    bias.supply = 2 * IBIAS + tail_p + 2 * TOP + 4 * BIAS_BRANCH + bias.currents["MOP"]
+    return bias
+
+
+def class_ab_split(sizing, bias, n, p, vdd, branch) -> dict:
+    """The split of the branch current between MABN and MABP at which both output devices carry one current."""
+    vabn, vabp = bias.nodes["VABN"], bias.nodes["VABP"]
+
+    def currents(part):
+        ab_n = with_body(n, sizing["MABN"], part, lambda vgs: vabn - vgs)
+        gate_n = vabn - ab_n.vgs
+        ab_p = point(p, sizing["MABP"], branch - part)
+        gate_p = vabp + ab_p.vgs
+        output_n = sizing["MON"].w * n.at(sizing["MON"].l, SATURATED, 0, max(gate_n, 0)).id_w
+        output_p = sizing["MOP"].w * p.at(sizing["MOP"].l, SATURATED, 0, max(vdd - gate_p, 0)).id_w
+        return output_n, output_p, ab_n, ab_p, gate_n, gate_p
+
+    low, high = branch * 1e-3, branch * (1 - 1e-3)
+    for _ in range(60):
+        middle = math.sqrt(low * high)
+        output_n, output_p, *_ = currents(middle)
+        if output_n > output_p:
+            low = middle
+        else:
+            high = middle
+    output_n, output_p, ab_n, ab_p, gate_n, gate_p = currents(middle)
+    quiescent = math.sqrt(output_n * output_p)
+    for name, table, current, found in (("MABN", n, middle, ab_n), ("MABP", p, branch - middle, ab_p)):
+        bias.currents[name], bias.points[name] = current, found
+    bias.currents["MON"] = bias.currents["MOP"] = quiescent
+    bias.points["MON"] = point(n, sizing["MON"], quiescent)
+    bias.points["MOP"] = point(p, sizing["MOP"], quiescent)
+    return {"GN": gate_n, "GP": gate_p}
+
+
+@dataclass(frozen=True)
+class Loop:
+    gain_db: float
+    ugf: float
+    phase_margin: float
+    non_dominant: float
+
+
+def node_matrices(sizing: OpampSizing, bias: Bias, load_r: float = math.inf) -> tuple:
+    """Conductance and capacitance matrices of the output branch and the input current vector, per volt of vd.
+
+    Nodes are OUT, GP, GN, ST (top cascode source), SB (bottom cascode source) and BL (mirror gate).
+    Junction capacitance and body transconductance are left out.
+    """
+    gm, gds = bias.gm, bias.gds
+    cgs = lambda name: bias.points[name].cgs_w * sizing[name].w
+    out, gp, gn, st, sb, bl = range(6)
+    g = np.zeros((6, 6))
+    c = np.zeros((6, 6))
+    drive = np.zeros(6)
+
+    def stamp(matrix, a, b, value):
+        matrix[a, a] += value
+        if b is not None:
+            matrix[b, b] += value
+            matrix[a, b] -= value
+            matrix[b, a] -= value
+
+    conductance = lambda a, b, value: stamp(g, a, b, value)
+    capacitance = lambda a, b, value: stamp(c, a, b, value)
+
+    def transconductance(into, out_of, control, value):
+        # a current of value times v(control) flows from node out_of to node into
+        if out_of is not None:
+            g[out_of, control] += value
+        if into is not None:
+            g[into, control] -= value
+
+    gm_n = gm("MIN") if "MIN" in bias.currents else 0.0
+    gm_p = gm("MIP") if "MIP" in bias.currents else 0.0
+
+    # top cascode and source
+    conductance(st, None, gds("M6") + (gds("MIN") if gm_n else 0.0))
+    transconductance(gp, st, st, gm("M8"))
+    conductance(st, gp, gds("M8"))
+    capacitance(st, None, cgs("M8"))
+    drive[st] -= gm_n / 2
+
+    # class-AB pair between the output gates
+    transconductance(gn, gp, gp, gm("MABP"))
+    transconductance(gp, gn, gn, gm("MABN"))
+    conductance(gp, gn, gds("MABP") + gds("MABN"))
+    capacitance(gp, None, cgs("MOP") + cgs("MABP"))
+    capacitance(gn, None, cgs("MON") + cgs("MABN"))
+
+    # bottom cascode and mirror
+    transconductance(sb, gn, sb, -gm("M12"))
+    conductance(gn, sb, gds("M12"))
+    capacitance(sb, None, cgs("M12"))
+    transconductance(None, sb, bl, gm("M10"))
+    conductance(sb, None, gds("M10") + (gds("MIP") if gm_p else 0.0))
+    drive[sb] -= gm_p / 2
+    conductance(bl, None, gm("M9"))
+    capacitance(bl, None, cgs("M9") + cgs("M10"))
+    drive[bl] += (gm_n + gm_p) / 2
+
+    # output stage, compensation and load
+    transconductance(out, None, gp, -gm("MOP"))
+    transconductance(None, out, gn, gm("MON"))
+    conductance(out, None, gds("MOP") + gds("MON") + 1 / load_r)
+    capacitance(out, st, sizing.miller)
+    capacitance(out, sb, sizing.miller)
+    capacitance(out, None, LOAD_C)
+    return g, c, drive
+
+
+def open_loop(sizing: OpampSizing, bias: Bias, frequencies: np.ndarray) -> np.ndarray:
+    g, c, drive = node_matrices(sizing, bias)
+    matrices = g[None, :, :] + 2j * math.pi * frequencies[:, None, None] * c[None, :, :]
+    return np.linalg.solve(matrices, np.broadcast_to(drive, (len(frequencies), 6))[..., None])[:, 0, 0]
+
+
+def ladder_factor(frequencies: np.ndarray, resistance: float, gate: float, shunt: float = 0.0) -> np.ndarray:
+    """The part of the follower's feedback that reaches the pairs when INP is driven through a resistance.
+
+    The INP gates couple INP to the tails, which follow INN, so INP itself moves with the feedback.
+    """
+    s = 2j * math.pi * frequencies
+    return (1 + s * resistance * shunt) / (1 + s * resistance * (gate / 2 + shunt))
+
+
+def loop_figures(frequencies: np.ndarray, gain: np.ndarray, bias: Bias) -> Loop:
+    """Gain, unity-gain frequency and phase margin, and the one non-dominant pole that gives that margin."""
+    magnitude = np.abs(gain)
+    phase = np.unwrap(np.angle(gain))
+    crossing = np.flatnonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))
+    if not len(crossing):
+        raise SizingError(f"the loop gain at {bias.corner}, {bias.vcm} V never falls through unity")
+    k = crossing[0]
+    fraction = math.log(magnitude[k]) / math.log(magnitude[k] / magnitude[k + 1])
+    ugf = math.exp(math.log(frequencies[k]) + fraction * math.log(frequencies[k + 1] / frequencies[k]))
+    margin = 180 + math.degrees(phase[k] + fraction * (phase[k + 1] - phase[k]))
+    return Loop(20 * math.log10(magnitude[0]), ugf, margin, ugf * math.tan(math.radians(min(margin, 89.9))))
+
+
+FREQUENCIES = np.logspace(0, 10, 2001)
+
+
+@lru_cache(maxsize=None)
+def loop(sizing: OpampSizing, corner: str, vcm: float, resistance: float = 0.0, shunt: float = 0.0) -> Loop:
+    """Loop gain of the follower with 2 pF, alone or behind the ladder's output resistance."""
+    bias = operating_point(sizing, corner, vcm)
+    gain = open_loop(sizing, bias, FREQUENCIES)
+    if resistance:
+        gates = input_gates(sizing, bias)
+        gain = gain * ladder_factor(FREQUENCIES, resistance, gates, shunt)
+    return loop_figures(FREQUENCIES, gain, bias)
+
+
+def input_gates(sizing: OpampSizing, bias: Bias) -> float:
+    """Cgs of the INP devices of the pairs that conduct."""
+    return sum(bias.points[name].cgs_w * sizing[name].w for name in ("MIN", "MIP") if name in bias.currents)
+
+
+@dataclass(frozen=True)
+class Slew:
+    both: float
+    single: float
+    takeover: float
+    settling: float
+    slewing: float
+    linear: float
+
+
+def slew(sizing: OpampSizing, corner: str = "ss_hot") -> Slew:
+    """Slew rates and the settling time of the 0 to 15 code step.
+
+    Both pairs slew until the output passes the PMOS pair's upper limit, where its tail runs out of room
+    with the whole tail current in one device, and the NMOS pair slews alone above it. Slewing ends within
+    x = SR / omega_u of the final value, and linear settling takes tau ln(x / eps) from there.
+    """
+    n, p = tables_at(corner)
+    vdd = corner_vdd(corner)
+    compensation = 2 * sizing.miller
+    both = 2 * TAIL / compensation
+    single = TAIL / compensation
+    tail = point(p, sizing["MTP"], TAIL, LOW).vdsat
+    takeover = vdd - tail - with_body(p, sizing["MIP"], TAIL, lambda vgs: tail).vgs
+    high = operating_point(sizing, corner, max(REGIONS))
+    gm_n = high.gm("MIN")
+    reach = TAIL / gm_n
+    tau = compensation / gm_n
+    first = min(takeover, STEP - reach)
+    slewing = first / both + max(STEP - reach - first, 0) / single
+    linear = tau * max(math.log(reach / HALF_LSB), 0)
+    return Slew(both, single, takeover, slewing + linear, slewing, linear)
+
+
+def worst(figures: dict, lowest: bool = True) -> tuple:
+    """The key and value of the least figure, or of the greatest."""
+    if not figures:
+        raise SizingError("no figures to take the worst of")
+    key = (min if lowest else max)(figures, key=figures.__getitem__)
+    return key, figures[key]
+
+
+def check_headroom(room: dict, corner: str, vcm: float) -> dict:
+    for name, value in room.items():
+        if value < 0:
+            raise SizingError(f"{name} at {corner}, {vcm} V common mode is {-value * 1e3:.0f} mV short of saturation")
+    return room
+
+
+def check(sizing: OpampSizing) -> OpampSizing:
+    """Refuses a sizing with a common-mode gap or a device out of saturation at any tabulated corner."""
+    for corner in CORNERS:
+        overlap(sizing, corner)
+        for vcm in REGIONS:
+            check_headroom(operating_point(sizing, corner, vcm).headroom, corner, vcm)
+    return sizing

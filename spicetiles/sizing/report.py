@@ -1,0 +1,143 @@
+import math
+
+from spicetiles.sizing import ladder, opamp, tables
+from spicetiles.sizing.opamp import CORNERS, REGIONS, worst
+
+
+def table(header: list, rows: list) -> list:
+    lines = ["| " + " | ".join(header) + " |", "|" + "|".join("---" for _ in header) + "|"]
+    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
+    return lines + [""]
+
+
+def devices(sizing, lad) -> list:
+    bias = opamp.operating_point(sizing, "tt", REGIONS[1])
+    rows = []
+    for device in sizing.devices:
+        current = bias.currents.get(device.name)
+        rows.append([device.name, device.flavour, f"{device.w:g}", f"{device.l:g}", device.fingers, f"{device.finger_w:g}",
+                     "source" if device.body == "source" else "rail", f"{current * 1e6:.1f}" if current else "", device.role])
+    for device in (lad.switch_n, lad.switch_p):
+        rows.append([device.name, device.flavour, f"{device.w:g}", f"{device.l:g}", device.fingers, f"{device.finger_w:g}",
+                     "rail", "", device.role])
+    header = ["Device", "Type", "W (um)", "L (um)", "Fingers", "Finger W (um)", "Body", "Current at tt (uA)", "Role"]
+    lines = ["Devices, sized at tt. Currents at 1.65 V common mode; the pairs' current is one side's.", ""]
+    lines += table(header, rows)
+    lines += [f"Miller capacitors CM1 and CM2: {sizing.miller * 1e12:.3g} pF each.", ""]
+    return lines
+
+
+def corners(sizing, lad) -> list:
+    rows = {name: [] for name in (
+        "DC gain, least of the three points (dB)", "Unity gain, PMOS pair alone at 0.3 V (MHz)",
+        "Unity gain, both pairs at 1.65 V (MHz)", "Unity gain, NMOS pair alone at 3.0 V (MHz)",
+        "Non-dominant pole at 1.65 V, unity gain times tan(PM) (MHz)", "Phase margin, least of the three points (deg)",
+        "Phase margin behind the ladder, least (deg)", "Phase margin behind the ladder without the INP capacitor, least (deg)", "Quiescent current from VDD, greatest (uA)",
+        "Output quiescent current at 1.65 V (uA)", "Slew rate, both pairs (V/us)", "Slew rate, NMOS pair alone (V/us)",
+        "Common-mode overlap of the pairs (mV)", "Pairs' gate voltages and tails' saturation voltages, summed (V)",
+        "Least headroom (mV)")}
+    for corner in CORNERS:
+        loops = {vcm: opamp.loop(sizing, corner, vcm) for vcm in REGIONS}
+        behind = {vcm: opamp.loop(sizing, corner, vcm, lad.unit(corner), lad.shunt) for vcm in REGIONS}
+        bare = {vcm: opamp.loop(sizing, corner, vcm, lad.unit(corner)) for vcm in REGIONS}
+        biases = {vcm: opamp.operating_point(sizing, corner, vcm) for vcm in REGIONS}
+        room = {(name, vcm): value for vcm, bias in biases.items() for name, value in bias.headroom.items()}
+        (name, vcm), least = worst(room)
+        rate = opamp.slew(sizing, corner)
+        values = [
+            f"{worst({vcm: found.gain_db for vcm, found in loops.items()})[1]:.1f}",
+            f"{loops[0.3].ugf / 1e6:.1f}", f"{loops[1.65].ugf / 1e6:.1f}", f"{loops[3.0].ugf / 1e6:.1f}",
+            f"{loops[1.65].non_dominant / 1e6:.0f}",
+            f"{worst({vcm: found.phase_margin for vcm, found in loops.items()})[1]:.1f}",
+            f"{worst({vcm: found.phase_margin for vcm, found in behind.items()})[1]:.1f}",
+            f"{worst({vcm: found.phase_margin for vcm, found in bare.items()})[1]:.1f}",
+            f"{worst({vcm: bias.supply for vcm, bias in biases.items()}, lowest=False)[1] * 1e6:.0f}",
+            f"{biases[1.65].currents['MON'] * 1e6:.0f}",
+            f"{rate.both / 1e6:.1f}", f"{rate.single / 1e6:.1f}",
+            f"{opamp.overlap(sizing, corner) * 1e3:.0f}",
+            f"{opamp.corner_vdd(corner) - opamp.overlap(sizing, corner):.2f}",
+            f"{least * 1e3:.0f} ({name} at {vcm} V)",
+        ]
+        for row, value in zip(rows.values(), values):
+            row.append(value)
+    return ["Figures at each tabulated corner, with 2 pF on OUT.", ""] + table(
+        ["Figure", *CORNERS], [[name, *values] for name, values in rows.items()])
+
+
+def headroom(sizing) -> list:
+    names = list(opamp.operating_point(sizing, "tt", REGIONS[1]).headroom)
+    rows = []
+    for name in names:
+        row = [name]
+        for corner in CORNERS:
+            found = {vcm: opamp.operating_point(sizing, corner, vcm).headroom.get(name) for vcm in REGIONS}
+            row.append(f"{worst({vcm: value for vcm, value in found.items() if value is not None})[1] * 1e3:.0f}")
+        rows.append(row)
+    return ["Headroom above saturation in mV, least of the three common-mode points where the device conducts.", ""] + table(
+        ["Stack or device", *CORNERS], rows)
+
+
+def settling(sizing, lad) -> list:
+    rate = opamp.slew(sizing, "ss_hot")
+    node = lad.unit("ss_hot") * (lad.shunt + sum(opamp.input_capacitance(sizing["MIN"], sizing["MIP"], "ss_hot")))
+    ladder_time = node * math.log(opamp.STEP / opamp.HALF_LSB)
+    rows = [
+        ["Slew rate, both pairs, output below the takeover (V/us)", f"{rate.both / 1e6:.1f}"],
+        ["Slew rate, NMOS pair alone, output above the takeover (V/us)", f"{rate.single / 1e6:.1f}"],
+        ["Takeover, where the PMOS pair's tail runs out of room (V)", f"{rate.takeover:.2f}"],
+        ["Slewing time (ns)", f"{rate.slewing * 1e9:.0f}"],
+        ["Linear settling to 0.5 LSB (ns)", f"{rate.linear * 1e9:.1f}"],
+        ["Amplifier settling after the 0 to 15 code step (ns)", f"{rate.settling * 1e9:.0f}"],
+        ["INP node time constant, unit R times INP capacitance (ns)", f"{node * 1e9:.1f}"],
+        ["INP settling to 0.5 LSB, alone (ns)", f"{ladder_time * 1e9:.0f}"],
+    ]
+    return ["Settling at ss_hot, step from 0 to 3.094 V.", ""] + table(["Figure", "Value"], rows)
+
+
+def offset(sizing) -> list:
+    terms = opamp.offset_terms({device.name: device for device in sizing.devices}, sizing["MIN"], sizing["MIP"])
+    rows = [[name, f"{value * 1e3:.3f}"] for name, value in terms.items()]
+    rows.append(["Offset difference, NMOS pair alone minus PMOS pair alone", f"{opamp.offset_difference(terms) * 1e3:.3f}"])
+    return ["Sigma of the offset difference at tt, from the kit's sw_mm_vth0 as one device's sigma.", ""] + table(
+        ["Part", "Sigma (mV)"], rows)
+
+
+def end_codes(sizing) -> list:
+    found = opamp.end_codes(sizing)
+    rows = []
+    for name, budget in opamp.END_CODES.items():
+        rows.append([name, f"{budget['sink'] * 1e6:.0f}", f"{found[name]['vol'] * 1e3:.1f}", f"{budget['vol'] * 1e3:.0f}",
+                     f"{budget['source'] * 1e6:.0f}", f"{found[name]['voh']:.3f}", f"{budget['voh']:.3f}",
+                     "yes" if found[name]["meets"] else "no"])
+    return ["Output at the end codes at ss_hot.", ""] + table(
+        ["Ladder", "Sink (uA)", "VOL (mV)", "VOL budget (mV)", "Source (uA)", "VOH (V)", "VOH budget (V)", "Meets"], rows)
+
+
+def ladder_figures(sizing, lad) -> list:
+    rows = []
+    for corner in CORNERS:
+        unit = lad.unit(corner)
+        on_n, on_p = ladder.on_resistance(lad.switch_n, corner), ladder.on_resistance(lad.switch_p, corner)
+        vdd = opamp.corner_vdd(corner)
+        levels = ladder.outputs(unit, on_n, on_p, vdd)
+        inl, dnl = ladder.linearity(levels, vdd)
+        bias = opamp.operating_point(sizing, corner, REGIONS[1])
+        gates = opamp.input_gates(sizing, bias)
+        pole = 1 / (2 * math.pi * unit * gates / 2)
+        rows.append([corner, f"{unit / 1e3:.2f}", f"{on_n:.0f}", f"{on_p:.0f}", f"{100 * max(on_n, on_p) / (2 * unit):.2f}",
+                     f"{ladder.carry_dnl(levels, vdd):+.3f}", f"{inl:.3f}", f"{dnl:.3f}", f"{pole / 1e6:.0f}",
+                     f"{ladder.ladder_current(unit, on_n, on_p, vdd) * 1e6:.0f}"])
+    lines = [f"Ladder unit: res_high_po {lad.unit_w:g} um wide and {lad.unit_l:g} um long; R is one unit and 2R two in series.",
+             f"Leg switches {lad.switch_n.name} and {lad.switch_p.name} are in the device table. "
+             f"INP capacitor to VSS: {lad.shunt * 1e12:.2f} pF.", ""]
+    return lines + table(["Corner", "R (kOhm)", "NMOS switch (Ohm)", "PMOS switch (Ohm)", "Switch share of 2R (%)",
+                          "DNL at 7 to 8 (LSB)", "INL (LSB)", "DNL (LSB)", "Pole of R and INP gates (MHz)",
+                          "VREF current, greatest (uA)"], rows)
+
+
+def report(kit: str = "sky130") -> str:
+    sizing = opamp.size_opamp(kit)
+    lad = ladder.size_ladder(sizing, kit)
+    lines = devices(sizing, lad) + corners(sizing, lad) + headroom(sizing) + settling(sizing, lad)
+    lines += offset(sizing) + end_codes(sizing) + ladder_figures(sizing, lad)
+    return "\n".join(lines)

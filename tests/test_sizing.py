@@ -1,0 +1,252 @@
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from spicetiles.sizing import ladder, opamp, tables
+from spicetiles.sizing.opamp import CORNERS, REGIONS, SizingError
+from spicetiles.sizing.tables import TableError
+from spicetiles.tech import TechError
+from spicetiles.tech import spice as kit
+
+ROOT = Path(__file__).resolve().parent.parent
+MODELS = {"n": "sky130_fd_pr__nfet_g5v0d10v5", "p": "sky130_fd_pr__pfet_g5v0d10v5"}
+VREF = 3.3
+LSB = VREF / 16
+CODES = np.arange(16)
+UNIT = 10e3
+
+REPORT_PHRASES = (
+    "DC gain", "Unity gain, both pairs", "Unity gain, NMOS pair alone", "Non-dominant pole", "Phase margin",
+    "Slew rate, both pairs", "Slew rate, NMOS pair alone", "settling", "Quiescent current", "Common-mode overlap",
+    "Headroom", "Offset difference", "VOL", "VOH", "6-bit", "Ladder unit", "DNL at 7 to 8", "INP capacitor",
+)
+
+
+@pytest.fixture(scope="module")
+def sizing():
+    return opamp.size_opamp()
+
+
+@pytest.fixture(scope="module")
+def lad(sizing):
+    return ladder.size_ladder(sizing)
+
+
+def ideal_levels():
+    return VREF * CODES / 16
+
+
+def levels_with(errors):
+    levels = ideal_levels()
+    for code, error in errors:
+        levels[code] += error * LSB
+    return levels
+
+
+def test_common_mode_gap_refused():
+    with pytest.raises(SizingError) as refused:
+        opamp.check_overlap(-0.005, "ss_cold")
+    assert "gap" in str(refused.value)
+    assert "5 mV" in str(refused.value)
+    assert opamp.check_overlap(0.005, "ss_cold") == 0.005
+
+
+def test_headroom_shortfall_refused():
+    with pytest.raises(SizingError) as refused:
+        opamp.check_headroom({"M9 and M10": -0.001}, "ss_cold", 0.3)
+    message = str(refused.value)
+    assert "M9 and M10" in message
+    assert "ss_cold" in message
+    assert "1 mV" in message
+
+    room = {"M9 and M10": 0.001}
+    assert opamp.check_headroom(room, "ss_cold", 0.3) == room
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_pairs_overlap(sizing, corner):
+    assert opamp.overlap(sizing, corner) > 0
+
+
+def test_unknown_kit_refused(sizing):
+    with pytest.raises(TechError, match="nokit"):
+        opamp.size_opamp("nokit")
+    with pytest.raises(TechError, match="nokit"):
+        ladder.size_ladder(sizing, "nokit")
+    with pytest.raises(TechError, match="nokit"):
+        opamp.OpampSizing(sizing.devices, sizing.miller, kit="nokit")
+
+
+@pytest.mark.parametrize("corner", ["ff_hot", "nonsense"])
+def test_untabulated_corner_refused(sizing, corner):
+    with pytest.raises((TableError, SizingError), match=corner):
+        opamp.operating_point(sizing, corner, 1.65)
+    with pytest.raises((TableError, SizingError), match=corner):
+        opamp.corner_vdd(corner)
+
+
+@pytest.mark.parametrize("figures", [{"a": 1.0, "b": 2.0}, {"b": 2.0, "a": 1.0}], ids=["a first", "b first"])
+def test_worst_picks_least_or_greatest(figures):
+    assert opamp.worst(figures) == ("a", 1.0)
+    assert opamp.worst(figures, lowest=False) == ("b", 2.0)
+
+
+def test_worst_of_nothing_refused():
+    with pytest.raises(SizingError):
+        opamp.worst({})
+
+
+def test_ideal_levels_are_linear():
+    inl, dnl = ladder.linearity(ideal_levels(), VREF)
+    assert inl == pytest.approx(0, abs=1e-12)
+    assert dnl == pytest.approx(0, abs=1e-12)
+
+
+@pytest.mark.parametrize("errors", [
+    ((3, 0.3),),
+    ((2, 0.2), (12, 0.35)),
+    ((2, 0.35), (12, 0.2)),
+], ids=["one level", "larger last", "larger first"])
+def test_linearity_reads_largest_error(errors):
+    largest = max(error for _, error in errors)
+    inl, dnl = ladder.linearity(levels_with(errors), VREF)
+    assert inl == pytest.approx(largest, abs=1e-12)
+    assert dnl == pytest.approx(largest, abs=1e-12)
+
+
+def test_linearity_at_half_lsb_limit():
+    inl, dnl = ladder.linearity(levels_with(((3, 0.5),)), VREF)
+    assert inl == pytest.approx(0.5, abs=1e-12)
+    assert dnl == pytest.approx(0.5, abs=1e-12)
+
+    inl, dnl = ladder.linearity(levels_with(((3, 0.51),)), VREF)
+    assert inl > 0.5
+    assert dnl > 0.5
+
+
+@pytest.mark.parametrize("levels", [
+    np.where(CODES == 5, np.nan, VREF * CODES / 16),
+    [1.65],
+    (VREF * CODES / 16).reshape(4, 4),
+    1.65,
+], ids=["nan level", "single level", "2-D array", "bare number"])
+def test_garbled_levels_refused(levels):
+    with pytest.raises(SizingError):
+        ladder.linearity(levels, VREF)
+
+
+def test_ideal_ladder_outputs():
+    levels = ladder.outputs(UNIT, 0, 0, VREF)
+    np.testing.assert_allclose(levels, VREF * CODES / 16, rtol=0, atol=1e-12)
+
+
+# The design review's nodal solve gives a carry DNL of -4.33 Ron / 2R for equal switches on every leg.
+@pytest.mark.parametrize("switch", [100.0, 250.0])
+def test_carry_dnl_against_design_review(switch):
+    levels = ladder.outputs(UNIT, switch, switch, VREF)
+    assert ladder.carry_dnl(levels, VREF) == pytest.approx(-4.33 * switch / (2 * UNIT), rel=0.1)
+
+
+def test_carry_dnl_falls_with_switch_resistance():
+    small, large = (ladder.carry_dnl(ladder.outputs(UNIT, switch, switch, VREF), VREF) for switch in (100.0, 250.0))
+    assert large < small < 0
+
+
+@pytest.mark.parametrize("vcm, pair, idle", [(3.0, "MIN", "MIP"), (0.3, "MIP", "MIN")])
+def test_unity_gain_near_one_pole_hand_value(sizing, vcm, pair, idle):
+    bias = opamp.operating_point(sizing, "tt", vcm)
+    assert idle not in bias.currents
+
+    hand = bias.gm(pair) / (2 * math.pi * 2 * sizing.miller)
+    assert opamp.loop(sizing, "tt", vcm).ugf == pytest.approx(hand, rel=0.3)
+
+
+def test_slew_rates_and_settling(sizing):
+    rate = opamp.slew(sizing, "ss_hot")
+    assert rate.single == opamp.TAIL / (2 * sizing.miller)
+    assert rate.both == 2 * opamp.TAIL / (2 * sizing.miller)
+    assert rate.settling == rate.slewing + rate.linear
+
+
+def test_six_bit_end_codes(sizing):
+    found = opamp.end_codes(sizing)["6-bit"]
+    gate, _ = opamp.drive_limits(sizing, "ss_hot")
+    output = sizing["MON"]
+    resistance = opamp.on_resistance(tables.table("n", "ss_hot"), output.l, output.w, gate)
+    assert found["vol"] == pytest.approx(165e-6 * resistance, rel=1e-12)
+
+    # the plan's budget for the 6-bit ladder
+    assert found["vol"] <= 0.015
+    assert found["voh"] >= 3.235
+
+
+def test_threshold_mismatch_of_kit():
+    assert kit.threshold_mismatch(MODELS["n"]) == 8.2e-3
+    assert kit.threshold_mismatch(MODELS["p"]) == 12e-3
+
+
+def test_offset(sizing):
+    devices = {device.name: device for device in sizing.devices}
+    terms = opamp.offset_terms(devices, sizing["MIN"], sizing["MIP"])
+    pair = sizing["MIN"]
+    assert terms["NMOS pair"] == pytest.approx(math.sqrt(2) * 8.2e-3 / math.sqrt(pair.w * pair.l), rel=1e-9)
+    assert opamp.offset_difference(terms) <= 1.5e-3
+
+
+def test_sizing_not_refused():
+    assert isinstance(opamp.size_opamp(), opamp.OpampSizing)
+
+
+def test_phase_margin(sizing):
+    margins = {(corner, vcm): opamp.loop(sizing, corner, vcm).phase_margin for corner in CORNERS for vcm in REGIONS}
+    where, least = opamp.worst(margins)
+    assert least >= opamp.PHASE_MARGIN_TARGET, where
+
+
+def test_phase_margin_behind_ladder(sizing, lad):
+    margins = {(corner, vcm): opamp.loop(sizing, corner, vcm, lad.unit(corner), lad.shunt).phase_margin
+               for corner in CORNERS for vcm in REGIONS}
+    where, least = opamp.worst(margins)
+    assert least >= opamp.PHASE_MARGIN_TARGET, where
+
+
+def test_settling(sizing):
+    assert opamp.slew(sizing, "ss_hot").settling <= 200e-9
+
+
+def test_quiescent_current(sizing):
+    supplies = {(corner, vcm): opamp.operating_point(sizing, corner, vcm).supply for corner in CORNERS for vcm in REGIONS}
+    where, greatest = opamp.worst(supplies, lowest=False)
+    assert greatest <= 350e-6, where
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_ladder_linearity(lad, corner):
+    vdd = opamp.corner_vdd(corner)
+    on_n = ladder.on_resistance(lad.switch_n, corner)
+    on_p = ladder.on_resistance(lad.switch_p, corner)
+    inl, dnl = ladder.linearity(ladder.outputs(lad.unit(corner), on_n, on_p, vdd), vdd)
+    assert inl < 0.1
+    assert dnl < 0.1
+
+
+def test_switch_share_of_leg(lad):
+    limit = 0.01 * 2 * lad.unit("ss_hot")
+    assert ladder.on_resistance(lad.switch_n, "ss_hot") <= limit
+    assert ladder.on_resistance(lad.switch_p, "ss_hot") <= limit
+
+
+def test_report_command():
+    done = subprocess.run([sys.executable, "-m", "spicetiles.sizing"], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    missing = [phrase for phrase in REPORT_PHRASES if phrase not in done.stdout]
+    assert not missing, missing
+
+
+def test_missing_tables_refused(tmp_path):
+    with pytest.raises(TableError, match="not found"):
+        tables.read_table("n", "tt", tmp_path)

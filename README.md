@@ -18,7 +18,7 @@ The project needs these tools on the PATH, with the sky130A kit in PDK_ROOT (def
 | Tool | Used for |
 |---|---|
 | python3 (3.11 or later) | the library, with gdstk, klayout, numpy and pytest installed into .venv |
-| ngspice | benches, and the unit tests of the pair and mirror mismatch and of the extracted capacitance |
+| ngspice | benches, the sizing tables, and the unit tests of the tables, the pair and mirror mismatch and the extracted capacitance |
 | magic, netgen, klayout | DRC, LVS and extraction, called by signoff, and klayout for `make feol` |
 | signoff | the project's sign-off |
 
@@ -26,22 +26,25 @@ The project needs these tools on the PATH, with the sky130A kit in PDK_ROOT (def
 
 `make check-rings` is the library's own guard-ring check. Extraction gives only R and C, so a missing or broken ring shows in no simulation. The check reads each GDS that a configuration in signoff/ names, works out from the layout which gates need a ring, and fails on a gate outside a closed ring on the right net, a ring with a gap in its contacts, li or met1, and a ring that the manifest in build/rings/ does not name. Guard rings describes it.
 
+The amplifier and the ladder are sized as code before they are drawn. `.venv/bin/python -m spicetiles.sizing` prints every device size and the predicted figures at four corners, from gm/Id tables of the two devices that `.venv/bin/python -m spicetiles.sizing.tables` sweeps in ngspice and writes into spicetiles/sizing/tables/. Amplifier sizing describes both.
+
 Only a signoff run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every row of the specification not met yet and, under the key prefix `unbuilt:`, every part of the plan not built yet.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| spicetiles/tech/ | layer map (layers.toml), design rules in nm under the kit's rule names (rules.toml) |
+| spicetiles/tech/ | layer map (layers.toml), design rules in nm under the kit's rule names (rules.toml), the kit's model sections and corners |
 | spicetiles/geometry.py, cell.py | integer-nm rectangles on the 5 nm grid, pins, instances, devices, the Cell |
 | spicetiles/writers/ | GDS, SPICE and LEF writers |
 | spicetiles/devices/ | multi-finger MOS, tap strips, contacts and vias |
 | spicetiles/primitives/ | DiffPair, CascodeMirror, MimCapacitor, GuardRing, and BesideWell, an NMOS beside a PMOS well |
 | spicetiles/checks/ | the front-end rule check (`make feol`) and the ring check (`make check-rings`) |
+| spicetiles/sizing/ | gm/Id and resistance tables, and the hand analysis that sizes the amplifier and the ladder |
 | spicetiles/tiles.py | the sample cells signed off in signoff/tiles.toml |
 | cells/, lef/ | committed SPICE and LEF views, held equal to the built ones by signoff's rebuilt check |
 | benches/ | ngspice benches |
 | tests/faults/ | the patches that plant the faults listed in signoff/tiles.toml |
 | signoff/ | signoff configurations, the locked limits copy and the pending list |
-| docs/ | run times, tiles results, guard rings, pair, mirror and capacitor notes, known misses |
+| docs/ | run times, tiles results, guard rings, pair, mirror and capacitor notes, amplifier sizing, known misses |
 | doc/design_review.rst | the design review table, each case with its severity, fix and cover |
