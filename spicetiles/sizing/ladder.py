@@ -69,9 +69,16 @@ def shunt_for(sizing: opamp.OpampSizing, unit_l: float, kit: str = "sky130") -> 
         shunt = step * SHUNT_STEP
         margins = {(corner, vcm): opamp.loop(sizing, corner, vcm, tables.resistor(corner, kit).ohms(UNIT_W, unit_l), shunt).phase_margin
                    for corner in tables.CORNERS for vcm in opamp.REGIONS}
-        if min(margins.values()) >= opamp.PHASE_MARGIN_TARGET:
+        if opamp.worst(margins)[1] >= opamp.PHASE_MARGIN_TARGET:
             return shunt, margins
     raise SizingError(f"no INP capacitor up to {SHUNT_MAX * 1e12:g} pF keeps {opamp.PHASE_MARGIN_TARGET} deg behind the ladder")
+
+
+def bare_margin(sizing: opamp.OpampSizing, unit_l: float, kit: str = "sky130") -> float:
+    """The least phase margin behind a unit of this length with no INP capacitor, over corners and common modes."""
+    margins = {(corner, vcm): opamp.loop(sizing, corner, vcm, tables.resistor(corner, kit).ohms(UNIT_W, unit_l)).phase_margin
+               for corner in tables.CORNERS for vcm in opamp.REGIONS}
+    return opamp.worst(margins)[1]
 
 
 @lru_cache(maxsize=None)

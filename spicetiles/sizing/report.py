@@ -135,9 +135,23 @@ def ladder_figures(sizing, lad) -> list:
                           "VREF current, greatest (uA)"], rows)
 
 
+def unit_choice(sizing, lad) -> list:
+    rows = []
+    for length in sorted({lad.unit_l, 20.0, 10.0, 5.0}, reverse=True):
+        unit = tables.resistor("tt").ohms(lad.unit_w, length)
+        switch_n, switch_p = ladder.switches(tables.resistor("ss_hot").ohms(lad.unit_w, length))
+        on_n, on_p = ladder.on_resistance(switch_n, "tt"), ladder.on_resistance(switch_p, "tt")
+        rows.append([f"{length:g}", f"{unit / 1e3:.2f}", f"{ladder.bare_margin(sizing, length):.1f}",
+                     f"{switch_n.w:g}", f"{switch_p.w:g}", f"{ladder.ladder_current(unit, on_n, on_p, 3.3) * 1e6:.0f}"])
+    return [f"Units of {lad.unit_w:g} um width, without the INP capacitor. The phase margin is the least over the corners "
+            "and common-mode points.", ""] + table(
+        ["Unit length (um)", "R at tt (kOhm)", "Phase margin behind the ladder (deg)", "NMOS switch W (um)",
+         "PMOS switch W (um)", "VREF current at tt, greatest (uA)"], rows)
+
+
 def report(kit: str = "sky130") -> str:
     sizing = opamp.size_opamp(kit)
     lad = ladder.size_ladder(sizing, kit)
     lines = devices(sizing, lad) + corners(sizing, lad) + headroom(sizing) + settling(sizing, lad)
-    lines += offset(sizing) + end_codes(sizing) + ladder_figures(sizing, lad)
+    lines += offset(sizing) + end_codes(sizing) + ladder_figures(sizing, lad) + [""] + unit_choice(sizing, lad)
     return "\n".join(lines)
