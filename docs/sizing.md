@@ -1,0 +1,223 @@
+# Amplifier sizing
+
+The rail-to-rail amplifier and the 4-bit ladder are sized as code in spicetiles/sizing/, before either is drawn. The sizing reads gm/Id tables of the two 3.3 V devices and a resistance table of res_high_po, sizes every device at tt from the current budget, and then predicts each figure at the four tabulated corners from the same sizes. `size_opamp()` returns an OpampSizing and `size_ladder()` a LadderSizing, the frozen objects that the block generators take. `python -m spicetiles.sizing` prints the report at the end of this page and exits non-zero when the sizing is refused.
+
+## Tables
+
+`python -m spicetiles.sizing.tables` sweeps both devices with the kit's models at tt (27 C), ss_cold, ss_hot and ff_cold, the corners of the same names in the specification, with the passive corner swapped in as signoff does. Each corner of each device is one ngspice run on one thread, and the whole set takes about one second. The device is one finger 5 um wide (nf = 1), because the kit shifts a device's threshold at a corner by an amount that depends on the instance width, and the extracted netlist gives every finger its own instance (R17). The lengths are 0.5, 1, 2 and 4 um, and the gate-source voltage runs from 0 to 3.3 V in 50 mV steps at these biases.
+
+| vds (V) | vsb (V) | Used for |
+|---|---|---|
+| 0.05 | 0 | on-resistance of the output devices at the end codes and of the ladder switches |
+| 0.5 | 0 | current sources and mirrors under a cascode |
+| 1.65 | 0, 0.5, 1.0, 2.0, 2.5 | saturated devices, among them the input pairs and stacked devices with body effect |
+
+Each row holds the current density id/W in A/um, gm/Id and gds/Id in 1/V, the threshold and the saturation voltage in V, and Cgs/W in F/um. Voltages and currents are magnitudes, so a pfet table reads like an nfet table. res_high_po.csv holds one unit of 1.41 and of 2.85 um width and 5 to 80 um length at each corner. A lookup interpolates the logarithm of the current and every other figure linearly in vgs, and the length in log L. A length, bias or current outside a table, a corner without a table and a kit other than sky130 are refused.
+
+## Circuit
+
+| Group | Devices | Connection |
+|---|---|---|
+| Bias | MB1, MB2, MB3 | MB1 is the diode that sinks IBIAS and the unit of every NMOS sink. MB2 feeds MB3, the unit of every PMOS source. |
+| Input pairs | MIN with tail MTN, MIP with tail MTP | The NMOS pair's drains go to ST, the drains of M5 and M6, and the PMOS pair's drains to SB, the drains of M9 and M10. The INP device of each pair drives the right-hand branch. |
+| Top summing circuit | M5, M6 with cascodes M7, M8 | M8's drain is GP, the gate of MOP. |
+| Bottom summing mirror | M9, M10 with cascodes M11, M12 | M9 and M10 take their gates from BL, the drain of M11, and M12's drain is GN, the gate of MON. |
+| Class-AB control | MABN, MABP | between GP and GN, gates on VABN and VABP |
+| Floating source | MFN, MFP | replica of the class-AB pair in the left branch |
+| Class-AB stacks | MSN1 and MSN2 fed by MSNS, MSP1 and MSP2 fed by MSPS | VABN is two NMOS gate-source voltages above VSS, VABP two PMOS ones below VDD |
+| Cascode bias | MBCN fed by MBCNS, MBCP fed by MBCPS | diodes that set VCN and VCP |
+| Output | MON, MOP | |
+| Compensation | CM1 from OUT to ST, CM2 from OUT to SB | cascoded Miller compensation |
+| Ladder | MLN, MLP, res_high_po units, and a capacitor from INP to VSS | leg switches to VSS and VREF |
+
+MABP, MFP, MSP1 and MSP2 sit in n-wells tied to their sources, so the PMOS translinear loop has no body effect and the PMOS stack keeps its headroom at ss_cold (R5). Every other body is on its rail.
+
+## Method
+
+Each current source and mirror is sized at tt for a chosen gm/Id and length, and every width is a whole number of fingers of at most 5 um on a 10 nm step. The choices are constants at the top of spicetiles/sizing/opamp.py.
+
+| Devices | L (um) | gm/Id at tt (1/V) | Current |
+|---|---|---|---|
+| NMOS sinks and PMOS sources, units of MB1 and MB3 | 4 | 8 | 5 uA a unit |
+| M9, M10 | 4 | 8 | 20 uA at mid-supply |
+| Cascodes | 1 | 14 | 10 uA at mid-supply |
+| Class-AB pair and floating source | 1 | 14 | 5 uA each at mid-supply |
+| Output devices and the stack devices that copy them | 1 | from the end codes | 100 uA at tt |
+| Input pairs | 2 | from the offset target | 10 uA a side |
+
+The figures follow from these relations.
+
+- The offset difference between the NMOS pair alone (3.0 V) and the PMOS pair alone (0.3 V) has the variance 2 sn^2 / (W L)_n + 2 sp^2 / (W L)_p of the two pairs, plus, for each summing device k, (gm_k,n / gm_n - gm_k,p / gm_p)^2 times its own threshold variance. sn and sp are the kit's sw_mm_vth0, one device's sigma (R13). A summing device's error current is read through the pair that conducts, at that region's currents, so a current that stays the same in both regions and meets equal pair gm adds nothing. The input pairs are the even finger counts of least input capacitance that keep the difference at 1.5 mV or less (R1).
+- The NMOS pair conducts above Vgs(MIN) + Vdsat(MTN) and the PMOS pair below VDD - Vsg(MIP) - Vdsat(MTP), each with its source-bulk voltage set by its tail. A corner where the second is below the first is refused as a common-mode gap (R4). The report also prints the plan's sum of the four voltages, which is to stay under 3.0 V at ss_cold.
+- The output current solves Vgs(MON) + Vgs(MABN) = Vgs(MSN1) + Vgs(MSN2) and Vsg(MOP) + Vsg(MABP) = Vsg(MSP1) + Vsg(MSP2) for the split of the branch current between MABN and MABP at which MON and MOP carry one current.
+- Every stack, cascode, tail and class-AB device has its headroom above its saturation voltage at every corner and common-mode point where it conducts, and a negative one is refused (R5).
+- The loop gain of the follower is a six-node small-signal model (OUT, GP, GN, ST, SB, BL) with 2 pF on OUT and the gm, gds and Cgs of the tables at each operating point. It leaves out junction capacitance and body transconductance. The non-dominant pole is given as the one pole that would give the same margin, unity gain times tan(PM).
+- Behind the ladder, the loop gain is multiplied by (1 + sRCx) / (1 + sR(Cg/2 + Cx)), where R is the unit at the corner, Cx the INP capacitor and Cg the Cgs of the conducting INP devices. The INP gates couple INP to the tails, which follow INN, so INP moves with the feedback (R12, R22).
+- Both pairs slew at 2 Itail / (CM1 + CM2) until the output passes the takeover, where the PMOS pair's tail runs out of room with the whole tail current in one device, and the NMOS pair alone slews at half that above it (R23). Slewing ends within x = Itail / gm_n of the final value, and linear settling to 0.5 LSB takes (CM1 + CM2) / gm_n times ln(x / 0.5 LSB).
+- VOL and VOH at the end codes at ss_hot use the on-resistance of the triode table at 50 mV, with the gate at the limit where the summing devices leave saturation less 50 mV across the class-AB device. The output devices are sized for 80 % of each budget, 4-bit (R6) and 6-bit (R19), because the table reads a little low at the 65 mV of the 6-bit high code.
+- The ladder's levels come from a nodal solve of the R-2R network with the switch on-resistances. The unit is the longest 1.41 um unit on a 0.5 um step that stays at 10 kOhm or less at tt, the switches are sized for 1 % of 2R at ss_hot (R3), and the INP capacitor is the least multiple of 0.25 pF that keeps 60 degrees behind the ladder at every corner and common-mode point.
+
+## Where the plan moved
+
+The budget is 190 uA from VDD at every corner, against about 235 uA in the plan. It counts IBIAS, MB2, the three 5 uA bias branches and two stacks' worth of 5 uA, the 20 uA PMOS tail, the two 20 uA top sources, which also carry the NMOS tail, and 100 uA in the output. The mirrors are taken as ideal here, so the schematic will differ.
+
+The NMOS pair alone slews at 18.8 V/us, against about 25 V/us in the plan, and both pairs at 37.7 V/us. The slew rate is x times the unity-gain frequency, and the input pairs run at gm/Id near 13 at ss_hot, so x is fixed near 0.15 V. A faster slew would raise the mid-supply unity-gain frequency, which is twice that of one pair, further towards the pole of the ladder. The predicted settling at ss_hot is 107 ns against the 200 ns row, and the unity-gain frequency of one pair at ss_hot is 18.8 and 19.6 MHz, near the plan's 20 MHz.
+
+No unit of the allowed range holds 60 degrees behind the ladder without a capacitor, as the last table of the report shows. Even the 5 um unit of 1.43 kOhm, which draws 1.26 mA from VREF and needs a 273 um PMOS switch, stays under 60 degrees. The sizing therefore uses the plan's fallback, a 0.75 pF capacitor from INP to VSS, with a unit of 1.41 by 42 um, 9.95 kOhm at tt. The same tables give 10.30 kOhm at tt, 12.33 kOhm at ss_hot and 8.60 kOhm at ff_cold for the design review's unit of 1.41 by 43.5 um, within 1.3 % of the figures of R22.
+
+The input pairs are 140 um2 (NMOS, 70 by 2 um) and 360 um2 (PMOS, 180 by 2 um) a device rather than about 300 um2 each, because the PMOS mismatch coefficient is larger and its Cgs per area smaller. The summing mirror adds 0.69 mV to the offset difference, so the total is 1.498 mV against the 1.5 mV target.
+
+## Checks
+
+| Check | Test | Result on commit 5e62fa5 |
+|---|---|---|
+| gm/Id of the tables against a separate operating point, nfet at ss_hot and pfet at tt | tests/test_sizing_tables.py | ratios 1.000002 and 0.99998, held within 5 % |
+| Cgs of a 300 um2 input device against tests/cases/input_capacitance.sp at tt | tests/test_sizing_tables.py | ratios 1.043 (nfet) and 1.069 (pfet), held within 20 % |
+| Regenerated nfet tt and resistance tables against the committed ones | tests/test_sizing_tables.py | equal line for line |
+| Unity-gain frequency of one pair at tt against gm / 2 pi (CM1 + CM2) | tests/test_sizing.py | within 30 % |
+| DNL at the 7 to 8 carry against -4.33 Ron / 2R of the design review | tests/test_sizing.py | within 10 % at 100 and 250 Ohm |
+| Output quiescent current against an ngspice operating point of the stacks, the class-AB pair and the output devices with ideal branch sources, at tt and ss_hot | tests/test_sizing_simulated.py | within 10 % |
+| VOL and VOH of the 6-bit end codes at ss_hot against an ngspice operating point of each output device | tests/test_sizing_simulated.py | within 15 % |
+
+The figures of the last two rows are in the table below, from a run of the same decks on commit 5e62fa5.
+
+| Figure | Sizing | ngspice |
+|---|---|---|
+| Output current at tt, 1.65 V (uA) | 99.7 | 102.8 |
+| Output current at ss_hot, 1.65 V (uA) | 99.7 | 105.9 |
+| VOL at ss_hot, sinking 165 uA (mV) | 11.98 | 11.80 |
+| VOH at ss_hot, sourcing 160 uA (V) | 3.2480 | 3.2478 |
+
+The model leaves out what the schematic benches will show. Its DC gain, above 127 dB, takes every output conductance from the tables at the tabulated drain voltage, and the supply current takes every mirror as ideal. The next step compares the unity-gain frequency and slew rate with the schematic within 30 % and the gain within 3 dB.
+
+## Report
+
+Printed by `python -m spicetiles.sizing` on commit 5e62fa5.
+
+Devices, sized at tt. Currents at 1.65 V common mode; the pairs' current is one side's.
+
+| Device | Type | W (um) | L (um) | Fingers | Finger W (um) | Body | Current at tt (uA) | Role |
+|---|---|---|---|---|---|---|---|---|
+| MB1 | n | 7.36 | 4 | 2 | 3.68 | rail |  | IBIAS diode, unit of every NMOS sink |
+| MB3 | p | 18.8 | 4 | 4 | 4.7 | rail |  | PMOS bias diode, unit of every PMOS source |
+| MB2 | n | 7.36 | 4 | 2 | 3.68 | rail |  | sink feeding MB3 |
+| MTN | n | 29.44 | 4 | 8 | 3.68 | rail | 20.0 | NMOS pair tail |
+| MTP | p | 75.2 | 4 | 16 | 4.7 | rail | 20.0 | PMOS pair tail |
+| M5 | p | 75.2 | 4 | 16 | 4.7 | rail | 20.0 | top summing source, left |
+| M6 | p | 75.2 | 4 | 16 | 4.7 | rail | 20.0 | top summing source, right |
+| MSNS | p | 18.8 | 4 | 4 | 4.7 | rail | 5.0 | source feeding the NMOS class-AB stack |
+| MSPS | n | 7.36 | 4 | 2 | 3.68 | rail | 5.0 | sink feeding the PMOS class-AB stack |
+| MBCNS | p | 18.8 | 4 | 4 | 4.7 | rail | 5.0 | source feeding the NMOS cascode bias |
+| MBCPS | n | 7.36 | 4 | 2 | 3.68 | rail | 5.0 | sink feeding the PMOS cascode bias |
+| M9 | n | 29.4 | 4 | 6 | 4.9 | rail | 20.0 | bottom summing mirror, input |
+| M10 | n | 29.4 | 4 | 6 | 4.9 | rail | 20.0 | bottom summing mirror, output |
+| M7 | p | 28.26 | 1 | 6 | 4.71 | rail | 10.0 | top cascode, left |
+| M8 | p | 28.26 | 1 | 6 | 4.71 | rail | 10.0 | top cascode, right |
+| M11 | n | 12.06 | 1 | 3 | 4.02 | rail | 10.0 | bottom cascode, left |
+| M12 | n | 12.06 | 1 | 3 | 4.02 | rail | 10.0 | bottom cascode, right |
+| MBCN | n | 0.9 | 4 | 1 | 0.9 | rail | 5.0 | NMOS cascode bias diode |
+| MBCP | p | 2.94 | 4 | 1 | 2.94 | rail | 5.0 | PMOS cascode bias diode |
+| MABN | n | 5.54 | 1 | 2 | 2.77 | rail | 5.0 | class-AB control, NMOS |
+| MABP | p | 15.24 | 1 | 4 | 3.81 | source | 5.0 | class-AB control, PMOS |
+| MFN | n | 5.54 | 1 | 2 | 2.77 | rail | 0.4 | floating source, NMOS |
+| MFP | p | 15.24 | 1 | 4 | 3.81 | source | 9.6 | floating source, PMOS |
+| MON | n | 102.48 | 1 | 21 | 4.88 | rail | 99.7 | output, NMOS |
+| MOP | p | 70.05 | 1 | 15 | 4.67 | rail | 99.7 | output, PMOS |
+| MSN1 | n | 5.14 | 1 | 2 | 2.57 | rail | 5.0 | NMOS stack, lower |
+| MSN2 | n | 5.54 | 1 | 2 | 2.77 | rail | 5.0 | NMOS stack, upper |
+| MSP1 | p | 3.51 | 1 | 1 | 3.51 | source | 5.0 | PMOS stack, upper |
+| MSP2 | p | 15.24 | 1 | 4 | 3.81 | source | 5.0 | PMOS stack, lower |
+| MIN | n | 70 | 2 | 14 | 5 | rail | 10.0 | NMOS input pair, each side |
+| MIP | p | 180 | 2 | 36 | 5 | rail | 10.0 | PMOS input pair, each side |
+| MLN | n | 12.93 | 0.5 | 3 | 4.31 | rail |  | leg switch to VSS |
+| MLP | p | 38.8 | 0.5 | 8 | 4.85 | rail |  | leg switch to VREF |
+
+Miller capacitors CM1 and CM2: 0.531 pF each.
+
+Figures at each tabulated corner, with 2 pF on OUT.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| DC gain, least of the three points (dB) | 132.8 | 136.8 | 127.3 | 135.7 |
+| Unity gain, PMOS pair alone at 0.3 V (MHz) | 22.9 | 25.7 | 19.6 | 25.9 |
+| Unity gain, both pairs at 1.65 V (MHz) | 48.7 | 60.1 | 38.6 | 59.3 |
+| Unity gain, NMOS pair alone at 3.0 V (MHz) | 23.8 | 28.2 | 18.8 | 29.0 |
+| Non-dominant pole at 1.65 V, unity gain times tan(PM) (MHz) | 112 | 135 | 87 | 137 |
+| Phase margin, least of the three points (deg) | 66.4 | 66.0 | 66.2 | 66.6 |
+| Phase margin behind the ladder, least (deg) | 63.8 | 65.3 | 63.1 | 64.2 |
+| Phase margin behind the ladder without the INP capacitor, least (deg) | 35.1 | 30.2 | 35.6 | 35.0 |
+| Quiescent current from VDD, greatest (uA) | 190 | 190 | 190 | 190 |
+| Output quiescent current at 1.65 V (uA) | 100 | 100 | 100 | 100 |
+| Slew rate, both pairs (V/us) | 37.7 | 37.7 | 37.7 | 37.7 |
+| Slew rate, NMOS pair alone (V/us) | 18.8 | 18.8 | 18.8 | 18.8 |
+| Common-mode overlap of the pairs (mV) | 853 | 675 | 934 | 825 |
+| Pairs' gate voltages and tails' saturation voltages, summed (V) | 2.45 | 2.63 | 2.37 | 2.48 |
+| Least headroom (mV) | 148 (M9 and M10 at 0.3 V) | 109 (M9 and M10 at 0.3 V) | 109 (M12 at 0.3 V) | 124 (M5 and M6 at 0.3 V) |
+
+Headroom above saturation in mV, least of the three common-mode points where the device conducts.
+
+| Stack or device | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| NMOS tail | 401 | 358 | 412 | 401 |
+| PMOS tail | 250 | 153 | 300 | 226 |
+| NMOS stack and MSNS | 990 | 801 | 1074 | 963 |
+| PMOS stack and MSPS | 780 | 518 | 928 | 709 |
+| M5 and M6 | 150 | 120 | 182 | 124 |
+| M7 | 553 | 797 | 319 | 710 |
+| M8 | 618 | 854 | 397 | 766 |
+| M9 and M10 | 148 | 109 | 183 | 127 |
+| M11 | 395 | 590 | 181 | 530 |
+| M12 | 326 | 543 | 109 | 459 |
+| MABN and MABP | 1039 | 820 | 1152 | 990 |
+| MFN and MFP | 906 | 721 | 1001 | 870 |
+
+Settling at ss_hot, step from 0 to 3.094 V.
+
+| Figure | Value |
+|---|---|
+| Slew rate, both pairs, output below the takeover (V/us) | 37.7 |
+| Slew rate, NMOS pair alone, output above the takeover (V/us) | 18.8 |
+| Takeover, where the PMOS pair's tail runs out of room (V) | 1.98 |
+| Slewing time (ns) | 104 |
+| Linear settling to 0.5 LSB (ns) | 3.0 |
+| Amplifier settling after the 0 to 15 code step (ns) | 107 |
+| INP node time constant, unit R times INP capacitance (ns) | 15.6 |
+| INP settling to 0.5 LSB, alone (ns) | 53 |
+
+Sigma of the offset difference at tt, from the kit's sw_mm_vth0 as one device's sigma.
+
+| Part | Sigma (mV) |
+|---|---|
+| NMOS pair | 0.980 |
+| PMOS pair | 0.894 |
+| top sources M5 and M6 | 0.089 |
+| bottom mirror M9 and M10 | 0.690 |
+| Offset difference, NMOS pair alone minus PMOS pair alone | 1.498 |
+
+Output at the end codes at ss_hot.
+
+| Ladder | Sink (uA) | VOL (mV) | VOL budget (mV) | Source (uA) | VOH (V) | VOH budget (V) | Meets |
+|---|---|---|---|---|---|---|---|
+| 4-bit | 165 | 12.0 | 50 | 144 | 3.253 | 3.144 | yes |
+| 6-bit | 165 | 12.0 | 15 | 160 | 3.248 | 3.235 | yes |
+
+Ladder unit: res_high_po 1.41 um wide and 42 um long; R is one unit and 2R two in series.
+Leg switches MLN and MLP are in the device table. INP capacitor to VSS: 0.75 pF.
+
+| Corner | R (kOhm) | NMOS switch (Ohm) | PMOS switch (Ohm) | Switch share of 2R (%) | DNL at 7 to 8 (LSB) | INL (LSB) | DNL (LSB) | Pole of R and INP gates (MHz) | VREF current, greatest (uA) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 9.95 | 168 | 181 | 0.91 | -0.038 | 0.025 | 0.038 | 57 | 181 |
+| ss_cold | 10.92 | 140 | 157 | 0.72 | -0.029 | 0.020 | 0.029 | 51 | 165 |
+| ss_hot | 11.91 | 238 | 238 | 1.00 | -0.043 | 0.026 | 0.043 | 48 | 151 |
+| ff_cold | 8.31 | 130 | 141 | 0.85 | -0.035 | 0.023 | 0.035 | 67 | 217 |
+
+
+Units of 1.41 um width, without the INP capacitor. The phase margin is the least over the corners and common-mode points.
+
+| Unit length (um) | R at tt (kOhm) | Phase margin behind the ladder (deg) | NMOS switch W (um) | PMOS switch W (um) | VREF current at tt, greatest (uA) |
+|---|---|---|---|---|---|
+| 42 | 9.95 | 30.2 | 12.93 | 38.8 | 181 |
+| 20 | 4.88 | 41.2 | 26.4 | 79.2 | 369 |
+| 10 | 2.58 | 50.5 | 50.05 | 150.35 | 699 |
+| 5 | 1.43 | 56.8 | 90.82 | 272.8 | 1261 |
+
