@@ -172,16 +172,23 @@ def test_slew_rates_and_settling(sizing):
     assert rate.settling == rate.slewing + rate.linear
 
 
-def test_six_bit_end_codes(sizing):
-    found = opamp.end_codes(sizing)["6-bit"]
+def test_end_codes(sizing):
+    found = opamp.end_codes(sizing)
     gate, _ = opamp.drive_limits(sizing, "ss_hot")
     output = sizing["MON"]
     resistance = opamp.on_resistance(tables.table("n", "ss_hot"), output.l, output.w, gate)
-    assert found["vol"] == pytest.approx(165e-6 * resistance, rel=1e-12)
+    assert found["4-bit"]["vol"] == pytest.approx(165e-6 * resistance, rel=1e-12)
 
-    # the plan's budget for the 6-bit ladder
-    assert found["vol"] <= 0.015
-    assert found["voh"] >= 3.235
+    # the plan's budgets, met for the 4-bit ladder and printed for the 6-bit one
+    assert found["4-bit"]["vol"] <= 0.050
+    assert found["4-bit"]["voh"] >= 3.144
+    assert found["4-bit"]["meets"]
+    assert not found["6-bit"]["meets"]
+
+
+def test_six_bit_output_devices_refused_at_the_chosen_length():
+    with pytest.raises(SizingError, match="M12"):
+        opamp.size_opamp("sky130", tuple(opamp.END_CODES), opamp.LENGTH["output"])
 
 
 def test_threshold_mismatch_of_kit():

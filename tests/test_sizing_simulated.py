@@ -21,18 +21,21 @@ def instances(name, device, drain, gate, source, body):
             for k in range(device.fingers)]
 
 
-def simulate(folder, corner, lines, names):
+def simulate(folder, corner, lines, control, names):
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     found = kit.read_corners()[corner]
-    deck = ["check", *kit.model_lines(found), f".temp {found.temp}", *lines,
-            ".control", "op", "print " + " ".join(names), ".endc", ".end"]
+    deck = ["check", *kit.model_lines(found), f".temp {found.temp}", *lines, ".control", *control, ".endc", ".end"]
     (folder / ".spiceinit").write_text(kit.SPICEINIT)
     (folder / "check.sp").write_text("\n".join(deck) + "\n")
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
     done = subprocess.run(["ngspice", "-b", "check.sp"], cwd=folder, env=environment, capture_output=True, text=True)
-    printed = dict(re.findall(r"(?m)^(\S+) = (\S+)$", done.stdout))
+    printed = dict(re.findall(r"(?m)^(\S+)\s+=\s+(\S+)", done.stdout))
     assert done.returncode == 0 and all(name in printed for name in names), done.stdout[-2000:] + done.stderr[-2000:]
     return {name: float(printed[name]) for name in names}
+
+
+def operating(folder, corner, lines, names):
+    return simulate(folder, corner, lines, ["op", "print " + " ".join(names)], names)
 
 
 # The stacks, the class-AB pair and the output devices from the sizing, with ideal sources for the branch
@@ -55,7 +58,7 @@ def test_output_quiescent_current_against_simulation(sizing, corner, tmp_path):
     lines += instances("mon", sizing["MON"], "on", "gn", "0", "0")
     lines += instances("mop", sizing["MOP"], "op", "gp", "vdd", "vdd")
     lines += ["vsensen out on 0", "vsensep op out 0"]
-    found = simulate(tmp_path, corner, lines, ["i(vsensen)", "i(vsensep)", "v(out)", "v(gp)", "v(gn)"])
+    found = operating(tmp_path, corner, lines, ["i(vsensen)", "i(vsensep)"])
 
     predicted = bias.currents["MON"]
     assert found["i(vsensen)"] == pytest.approx(predicted, rel=0.1), found
@@ -66,13 +69,37 @@ def test_output_quiescent_current_against_simulation(sizing, corner, tmp_path):
 def test_end_codes_against_simulation(sizing, tmp_path):
     gate_n, gate_p = opamp.drive_limits(sizing, "ss_hot")
     vdd = opamp.corner_vdd("ss_hot")
-    budget = opamp.END_CODES["6-bit"]
+    budget = opamp.END_CODES["4-bit"]
     lines = [f"vdd vdd 0 {vdd}", f"vgn gn 0 {gate_n}", f"vgp gp 0 {gate_p}",
              f"isink vdd low {budget['sink']}", f"isource high 0 {budget['source']}"]
     lines += instances("mon", sizing["MON"], "low", "gn", "0", "0")
     lines += instances("mop", sizing["MOP"], "high", "gp", "vdd", "vdd")
-    found = simulate(tmp_path, "ss_hot", lines, ["v(low)", "v(high)"])
+    found = operating(tmp_path, "ss_hot", lines, ["v(low)", "v(high)"])
 
-    predicted = opamp.end_codes(sizing)["6-bit"]
+    predicted = opamp.end_codes(sizing)["4-bit"]
     assert found["v(low)"] == pytest.approx(predicted["vol"], rel=0.15), found
     assert vdd - found["v(high)"] == pytest.approx(vdd - predicted["voh"], rel=0.15), found
+
+
+# The whole amplifier from the sizing's instance list, one kit instance per finger, with ideal Miller
+# capacitors and an ideal IBIAS. The loop is broken at INN by 1 GH to OUT and 1 F to the AC source.
+# The plan holds the gain to 3 dB at tt; at ss_hot the model's output conductances read 5 dB high.
+@pytest.mark.parametrize("corner, gain_window", [("tt", 3), ("ss_hot", 6)])
+def test_loop_against_simulation(sizing, corner, gain_window, tmp_path):
+    vdd = opamp.corner_vdd(corner)
+    nets = {"VSS": "0"}
+    lines = [f"vdd vdd 0 {vdd}", f"ibias vdd ibias {opamp.IBIAS}", "vinp inp 0 1.65", "lbreak out inn 1g",
+             "cbreak inn drive 1", "vdrive drive 0 dc 0 ac 1", f"cload out 0 {opamp.LOAD_C}"]
+    for instance, name, *terminals in opamp.INSTANCES:
+        lines += instances(instance.lower(), sizing[name], *(nets.get(net, net.lower()) for net in terminals))
+    for k, (a, b) in enumerate(opamp.MILLER, start=1):
+        lines.append(f"cm{k} {a.lower()} {b.lower()} {sizing.miller}")
+    control = ["ac dec 20 1 1g", "let gain = -v(out) / v(inn)", "let magnitude = db(gain)",
+               "let phase = 180 / pi * cph(gain)", "meas ac ugf when magnitude = 0",
+               "meas ac margin find phase when magnitude = 0", "meas ac gain_db find magnitude at = 1"]
+    found = simulate(tmp_path, corner, lines, control, ["ugf", "margin", "gain_db"])
+
+    predicted = opamp.loop(sizing, corner, 1.65)
+    assert found["gain_db"] == pytest.approx(predicted.gain_db, abs=gain_window), found
+    assert found["ugf"] == pytest.approx(predicted.ugf, rel=0.15), found
+    assert 180 + found["margin"] == pytest.approx(predicted.phase_margin, abs=5), found

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from spicetiles.sizing.tables import BIASES, TableError, generate, read_resistor, read_table, resistor, table
+from spicetiles.sizing.tables import BIASES, FIGURES, TableError, generate, read_resistor, read_table, resistor, table
 from spicetiles.tech import TechError
 from spicetiles.tech import spice as kit
 
@@ -14,7 +14,6 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 COMMITTED = ROOT / "spicetiles" / "sizing" / "tables"
 MODELS = {"n": "sky130_fd_pr__nfet_g5v0d10v5", "p": "sky130_fd_pr__pfet_g5v0d10v5"}
-FIGURES = ("id_w", "gm_id", "gds_id", "vth", "vdsat", "cgs_w")
 DEEPEST_VSB = max(vsb for vds, vsb in BIASES if vds == 1.65)
 
 POINT_DECK = """gm/Id of one finger of {model} at {corner}
@@ -247,7 +246,7 @@ def test_input_capacitance_matches_case(tmp_path):
         sign = 1 if flavour == "n" else -1
         vsb = sign * (volts[source] - volts[bulk])
         simulated = abs(shown[device]["cgs"])
-        predicted = table(flavour, "tt").bias(3, 1.65, vsb, abs(shown[device]["id"]) / 100).cgs_w * 100
+        predicted = -table(flavour, "tt").bias(3, 1.65, vsb, abs(shown[device]["id"]) / 100).cgs_w * 100
         assert simulated == pytest.approx(predicted, rel=0.2), (
             f"{flavour}fet at vsb {vsb:.3f} V: table {predicted:.4g} F, op {simulated:.4g} F")
 

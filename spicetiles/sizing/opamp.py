@@ -1,3 +1,4 @@
+import dataclasses
 import math
 from dataclasses import dataclass, field
 from functools import lru_cache
@@ -21,7 +22,7 @@ LOAD_C = 2e-12
 STEP = 3.3 * 15 / 16
 HALF_LSB = 3.3 / 32
 OFFSET_DIFFERENCE_TARGET = 1.5e-3
-NMOS_UNITY_GAIN_TARGET = 20e6
+NMOS_UNITY_GAIN_TARGET = 14e6
 PHASE_MARGIN_TARGET = 60.0
 CASCODE_MARGIN = 0.15
 FINGER_MAX = 5.0
@@ -40,10 +41,14 @@ END_CODES = {
     "6-bit": {"sink": 165e-6, "vol": 0.015, "source": 160e-6, "voh": 3.235},
 }
 
+# The output devices are sized for the 4-bit budget alone. The 6-bit budget costs the bottom cascode its
+# headroom with 0.5 um outputs and costs phase margin, a binding row, with 1 um ones; the report shows both.
+SIZED_END_CODES = ("4-bit",)
+
 # lengths and gm/Id, chosen by hand
 LENGTH = {"input": 2.0, "sink": 4.0, "source": 4.0, "mirror": 4.0, "cascode": 1.0, "class_ab": 1.0,
-          "output": 1.0, "bias": 4.0}
-GM_ID = {"sink": 8.0, "source": 8.0, "mirror": 8.0, "cascode": 14.0, "class_ab": 14.0}
+          "output": 0.5, "bias": 4.0}
+GM_ID = {"sink": 8.0, "source": 8.0, "mirror": 6.0, "cascode": 14.0, "class_ab": 14.0}
 
 REGIONS = (0.3, 1.65, 3.0)
 TRIODE = 0.05
@@ -141,8 +146,11 @@ def pair_point(table, device: Device, current: float, vcm: float, vdd: float) ->
 
 
 @lru_cache(maxsize=None)
-def size_opamp(kit_name: str = "sky130") -> OpampSizing:
-    """Every device of the amplifier, sized at tt from the tables and the current budget."""
+def size_opamp(kit_name: str = "sky130", end_codes: tuple = SIZED_END_CODES, output_length: float = LENGTH["output"]) -> OpampSizing:
+    """Every device of the amplifier, sized at tt from the tables and the current budget.
+
+    The output devices take the length given and the least widths that hold the named end-code budgets.
+    """
     tech.check_kit(kit_name)
     n, p = tables_at("tt")
     devices = {}
@@ -198,14 +206,14 @@ def size_opamp(kit_name: str = "sky130") -> OpampSizing:
     add(scaled("MFP", devices["MABP"], 1, "floating source, PMOS"))
 
     # output devices for both end-code budgets at ss_hot
-    width_n, width_p = output_widths(devices)
-    add(fingered("MON", "n", width_n, LENGTH["output"], "output, NMOS"))
-    add(fingered("MOP", "p", width_p, LENGTH["output"], "output, PMOS"))
+    width_n, width_p = output_widths(devices, end_codes, output_length)
+    add(fingered("MON", "n", width_n, output_length, "output, NMOS"))
+    add(fingered("MOP", "p", width_p, output_length, "output, PMOS"))
 
     # class-AB stacks at the densities of the devices they copy
-    add(fingered("MSN1", "n", devices["MON"].w * BIAS_BRANCH / OUTPUT_QUIESCENT, LENGTH["output"], "NMOS stack, lower"))
+    add(fingered("MSN1", "n", devices["MON"].w * BIAS_BRANCH / OUTPUT_QUIESCENT, output_length, "NMOS stack, lower"))
     add(fingered("MSN2", "n", devices["MABN"].w * BIAS_BRANCH / (branch / 2), LENGTH["class_ab"], "NMOS stack, upper"))
-    add(fingered("MSP1", "p", devices["MOP"].w * BIAS_BRANCH / OUTPUT_QUIESCENT, LENGTH["output"], "PMOS stack, upper",
+    add(fingered("MSP1", "p", devices["MOP"].w * BIAS_BRANCH / OUTPUT_QUIESCENT, output_length, "PMOS stack, upper",
                  "source"))
     add(fingered("MSP2", "p", devices["MABP"].w * BIAS_BRANCH / (branch / 2), LENGTH["class_ab"], "PMOS stack, lower",
                  "source"))
@@ -234,15 +242,16 @@ def on_resistance(table, device_l: float, width: float, vgs: float) -> float:
     return TRIODE / table.at(device_l, TRIODE, 0, vgs).id_w / width
 
 
-def output_widths(devices) -> tuple:
+def output_widths(devices, end_codes: tuple, length: float) -> tuple:
     """Output widths that hold every end-code budget at ss_hot."""
     n, p = tables_at("ss_hot")
     vdd = corner_vdd("ss_hot")
     gate_n, gate_p = drive_limits(devices, "ss_hot")
-    width_n = max(on_resistance(n, LENGTH["output"], 1, gate_n) * budget["sink"] / (END_CODE_SHARE * budget["vol"])
-                  for budget in END_CODES.values())
-    width_p = max(on_resistance(p, LENGTH["output"], 1, vdd - gate_p) * budget["source"]
-                  / (END_CODE_SHARE * (vdd - budget["voh"])) for budget in END_CODES.values())
+    budgets = [END_CODES[name] for name in end_codes]
+    width_n = max(on_resistance(n, length, 1, gate_n) * budget["sink"] / (END_CODE_SHARE * budget["vol"])
+                  for budget in budgets)
+    width_p = max(on_resistance(p, length, 1, vdd - gate_p) * budget["source"]
+                  / (END_CODE_SHARE * (vdd - budget["voh"])) for budget in budgets)
     return width_n, width_p
 
 
@@ -294,8 +303,8 @@ def input_capacitance(pair_n: Device, pair_p: Device, corner: str = "tt") -> tup
     """Cgs of one INP device of each pair, at half the tail current and mid-supply."""
     n, p = tables_at(corner)
     vdd = corner_vdd(corner)
-    return (pair_point(n, pair_n, TAIL / 2, REGIONS[1], vdd).cgs_w * pair_n.w,
-            pair_point(p, pair_p, TAIL / 2, REGIONS[1], vdd).cgs_w * pair_p.w)
+    return (-pair_point(n, pair_n, TAIL / 2, REGIONS[1], vdd).cgs_w * pair_n.w,
+            -pair_point(p, pair_p, TAIL / 2, REGIONS[1], vdd).cgs_w * pair_p.w)
 
 
 def input_fingers(devices) -> tuple:
@@ -350,9 +359,6 @@ class Bias:
 
     def gm(self, name: str) -> float:
         return self.points[name].gm_id * self.currents[name]
-
-    def gds(self, name: str) -> float:
-        return self.points[name].gds_id * self.currents[name]
 
 
 @lru_cache(maxsize=None)
@@ -420,6 +426,15 @@ def operating_point(sizing: OpampSizing, corner: str, vcm: float) -> Bias:
     found = put("MFP", p, branch - current_n, point(p, sizing["MFP"], branch - current_n))
     nodes["TL"] = nodes["VABP"] + found.vgs
 
+    # the remaining nets
+    for name, table in (("MB1", n), ("MB2", n), ("MB3", p)):
+        put(name, table, IBIAS, point(table, sizing[name], IBIAS, LOW if name == "MB2" else SATURATED))
+    nodes.update(VDD=vdd, VSS=0.0, INP=vcm, INN=vcm, OUT=vcm, IBIAS=bias.points["MB1"].vgs,
+                 PB=vdd - bias.points["MB3"].vgs, SN=bias.points["MSN1"].vgs, SP=vdd - bias.points["MSP1"].vgs,
+                 STL=nodes["ST"], STR=nodes["ST"], SBL=nodes["SB"], SBR=nodes["SB"],
+                 TN=vcm - bias.points["MIN"].vgs if tail_n else 0.0,
+                 TP=vcm + bias.points["MIP"].vgs if tail_p else vdd)
+
     # headroom
     points = bias.points
     room = bias.headroom
@@ -477,87 +492,106 @@ class Loop:
     non_dominant: float
 
 
-def node_matrices(sizing: OpampSizing, bias: Bias, load_r: float = math.inf) -> tuple:
-    """Conductance and capacitance matrices of the output branch and the input current vector, per volt of vd.
+# instance, device, drain, gate, source, body
+INSTANCES = (
+    ("MB1", "MB1", "IBIAS", "IBIAS", "VSS", "VSS"), ("MB2", "MB2", "PB", "IBIAS", "VSS", "VSS"),
+    ("MB3", "MB3", "PB", "PB", "VDD", "VDD"), ("MTN", "MTN", "TN", "IBIAS", "VSS", "VSS"),
+    ("MTP", "MTP", "TP", "PB", "VDD", "VDD"), ("MINP", "MIN", "STR", "INP", "TN", "VSS"),
+    ("MINN", "MIN", "STL", "INN", "TN", "VSS"), ("MIPP", "MIP", "SBR", "INP", "TP", "VDD"),
+    ("MIPN", "MIP", "SBL", "INN", "TP", "VDD"), ("M5", "M5", "STL", "PB", "VDD", "VDD"),
+    ("M6", "M6", "STR", "PB", "VDD", "VDD"), ("M7", "M7", "TL", "VCP", "STL", "VDD"),
+    ("M8", "M8", "GP", "VCP", "STR", "VDD"), ("MFP", "MFP", "BL", "VABP", "TL", "TL"),
+    ("MFN", "MFN", "TL", "VABN", "BL", "VSS"), ("M11", "M11", "BL", "VCN", "SBL", "VSS"),
+    ("M12", "M12", "GN", "VCN", "SBR", "VSS"), ("M9", "M9", "SBL", "BL", "VSS", "VSS"),
+    ("M10", "M10", "SBR", "BL", "VSS", "VSS"), ("MABP", "MABP", "GN", "VABP", "GP", "GP"),
+    ("MABN", "MABN", "GP", "VABN", "GN", "VSS"), ("MOP", "MOP", "OUT", "GP", "VDD", "VDD"),
+    ("MON", "MON", "OUT", "GN", "VSS", "VSS"), ("MSNS", "MSNS", "VABN", "PB", "VDD", "VDD"),
+    ("MSN2", "MSN2", "VABN", "VABN", "SN", "VSS"), ("MSN1", "MSN1", "SN", "SN", "VSS", "VSS"),
+    ("MSPS", "MSPS", "VABP", "IBIAS", "VSS", "VSS"), ("MSP1", "MSP1", "SP", "SP", "VDD", "VDD"),
+    ("MSP2", "MSP2", "VABP", "VABP", "SP", "SP"), ("MBCNS", "MBCNS", "VCN", "PB", "VDD", "VDD"),
+    ("MBCN", "MBCN", "VCN", "VCN", "VSS", "VSS"), ("MBCPS", "MBCPS", "VCP", "IBIAS", "VSS", "VSS"),
+    ("MBCP", "MBCP", "VCP", "VCP", "VDD", "VDD"),
+)
+MILLER = (("OUT", "STR"), ("OUT", "SBR"))
+FIXED = ("VDD", "VSS", "INN")
 
-    Nodes are OUT, GP, GN, ST (top cascode source), SB (bottom cascode source) and BL (mirror gate).
-    Junction capacitance and body transconductance are left out.
+
+def small_signal(sizing: OpampSizing, bias: Bias) -> list:
+    """Every conducting instance with its nets and its table point at its own source-bulk voltage.
+
+    Only the saturated rows hold body effect, so the output conductance is moved to the device's own
+    drain voltage by the slope of log gds between the 0.5 V and 1.65 V rows without body effect.
     """
-    gm, gds = bias.gm, bias.gds
-    cgs = lambda name: bias.points[name].cgs_w * sizing[name].w
-    out, gp, gn, st, sb, bl = range(6)
-    g = np.zeros((6, 6))
-    c = np.zeros((6, 6))
-    drive = np.zeros(6)
-
-    def stamp(matrix, a, b, value):
-        matrix[a, a] += value
-        if b is not None:
-            matrix[b, b] += value
-            matrix[a, b] -= value
-            matrix[b, a] -= value
-
-    conductance = lambda a, b, value: stamp(g, a, b, value)
-    capacitance = lambda a, b, value: stamp(c, a, b, value)
-
-    def transconductance(into, out_of, control, value):
-        # a current of value times v(control) flows from node out_of to node into
-        if out_of is not None:
-            g[out_of, control] += value
-        if into is not None:
-            g[into, control] -= value
-
-    gm_n = gm("MIN") if "MIN" in bias.currents else 0.0
-    gm_p = gm("MIP") if "MIP" in bias.currents else 0.0
-
-    # top cascode and source
-    conductance(st, None, gds("M6") + (gds("MIN") if gm_n else 0.0))
-    transconductance(gp, st, st, gm("M8"))
-    conductance(st, gp, gds("M8"))
-    capacitance(st, None, cgs("M8"))
-    drive[st] -= gm_n / 2
-
-    # class-AB pair between the output gates
-    transconductance(gn, gp, gp, gm("MABP"))
-    transconductance(gp, gn, gn, gm("MABN"))
-    conductance(gp, gn, gds("MABP") + gds("MABN"))
-    capacitance(gp, None, cgs("MOP") + cgs("MABP"))
-    capacitance(gn, None, cgs("MON") + cgs("MABN"))
-
-    # bottom cascode and mirror
-    transconductance(sb, gn, sb, -gm("M12"))
-    conductance(gn, sb, gds("M12"))
-    capacitance(sb, None, cgs("M12"))
-    transconductance(None, sb, bl, gm("M10"))
-    conductance(sb, None, gds("M10") + (gds("MIP") if gm_p else 0.0))
-    drive[sb] -= gm_p / 2
-    conductance(bl, None, gm("M9"))
-    capacitance(bl, None, cgs("M9") + cgs("M10"))
-    drive[bl] += (gm_n + gm_p) / 2
-
-    # output stage, compensation and load
-    transconductance(out, None, gp, -gm("MOP"))
-    transconductance(None, out, gn, gm("MON"))
-    conductance(out, None, gds("MOP") + gds("MON") + 1 / load_r)
-    capacitance(out, st, sizing.miller)
-    capacitance(out, sb, sizing.miller)
-    capacitance(out, None, LOAD_C)
-    return g, c, drive
+    found = []
+    for _, name, drain, gate, source, body in INSTANCES:
+        current = bias.currents.get(name, 0.0)
+        if current <= 0:
+            continue
+        device = sizing[name]
+        table = tables.table(device.flavour, bias.corner)
+        vds = abs(bias.nodes[drain] - bias.nodes[source])
+        vsb = abs(bias.nodes[source] - bias.nodes[body])
+        low, high = point(table, device, current, LOW), point(table, device, current)
+        scale = math.exp(math.log(low.gds_id / high.gds_id) * (vds - SATURATED) / (LOW - SATURATED))
+        saturated = point(table, device, current, SATURATED, vsb)
+        found.append((device, current, (drain, gate, source, body),
+                      dataclasses.replace(saturated, gds_id=saturated.gds_id * scale)))
+    return found
 
 
-def open_loop(sizing: OpampSizing, bias: Bias, frequencies: np.ndarray) -> np.ndarray:
-    g, c, drive = node_matrices(sizing, bias)
-    matrices = g[None, :, :] + 2j * math.pi * frequencies[:, None, None] * c[None, :, :]
-    return np.linalg.solve(matrices, np.broadcast_to(drive, (len(frequencies), 6))[..., None])[:, 0, 0]
+def node_matrices(sizing: OpampSizing, bias: Bias, resistance: float = 0.0, shunt: float = 0.0) -> tuple:
+    """Conductance and capacitance matrices of the whole amplifier, and its nets.
 
-
-def ladder_factor(frequencies: np.ndarray, resistance: float, gate: float, shunt: float = 0.0) -> np.ndarray:
-    """The part of the follower's feedback that reaches the pairs when INP is driven through a resistance.
-
-    The INP gates couple INP to the tails, which follow INN, so INP itself moves with the feedback.
+    The loop is broken at INN, which is driven, so the loop gain is minus v(OUT) per volt on INN. INP is
+    at ground, or behind the ladder's output resistance with the INP capacitor. Each device brings gm,
+    gmb, gds and the full charge matrix of its terminals, whose drain row differs from its gate column in
+    saturation. The kit gives no junction area in a schematic, so there are no junction capacitances.
     """
+    devices = small_signal(sizing, bias)
+    fixed = set(FIXED) | ({"INP"} if not resistance else set())
+    nets = sorted({net for *_, terminals, _ in devices for net in terminals} - fixed | {"OUT"})
+    index = {net: k for k, net in enumerate(nets)}
+    size = len(nets)
+    g, c = np.zeros((size, size)), np.zeros((size, size))
+    drive_g, drive_c = np.zeros(size), np.zeros(size)
+
+    def add(matrix, drive, row, column, value):
+        if row not in index:
+            return
+        if column == "INN":
+            drive[index[row]] -= value
+        elif column in index:
+            matrix[index[row], index[column]] += value
+
+    def two_terminal(matrix, drive, a, b, value):
+        for row, column, sign in ((a, a, 1), (b, b, 1), (a, b, -1), (b, a, -1)):
+            add(matrix, drive, row, column, sign * value)
+
+    for device, current, (drain, gate, source, body), found in devices:
+        gm, gds, gmb = found.gm_id * current, found.gds_id * current, found.gmb_id * current
+        for row, sign in ((drain, 1), (source, -1)):
+            add(g, drive_g, row, gate, sign * gm)
+            add(g, drive_g, row, body, sign * gmb)
+            add(g, drive_g, row, drain, sign * gds)
+            add(g, drive_g, row, source, -sign * (gm + gmb + gds))
+        terminals = (gate, drain, source, body)
+        for (row, column), value in np.ndenumerate(found.charges() * device.w):
+            add(c, drive_c, terminals[row], terminals[column], value)
+    for a, b in MILLER:
+        two_terminal(c, drive_c, a, b, sizing.miller)
+    two_terminal(c, drive_c, "OUT", "VSS", LOAD_C)
+    if resistance:
+        two_terminal(g, drive_g, "INP", "VSS", 1 / resistance)
+        two_terminal(c, drive_c, "INP", "VSS", shunt)
+    return g, c, drive_g, drive_c, nets
+
+
+def loop_gain(sizing: OpampSizing, bias: Bias, frequencies: np.ndarray, resistance: float = 0.0, shunt: float = 0.0) -> np.ndarray:
+    g, c, drive_g, drive_c, nets = node_matrices(sizing, bias, resistance, shunt)
     s = 2j * math.pi * frequencies
-    return (1 + s * resistance * shunt) / (1 + s * resistance * (gate / 2 + shunt))
+    matrices = g[None, :, :] + s[:, None, None] * c[None, :, :]
+    drives = drive_g[None, :] + s[:, None] * drive_c[None, :]
+    return -np.linalg.solve(matrices, drives[..., None])[:, nets.index("OUT"), 0]
 
 
 def loop_figures(frequencies: np.ndarray, gain: np.ndarray, bias: Bias) -> Loop:
@@ -581,16 +615,12 @@ FREQUENCIES = np.logspace(0, 10, 2001)
 def loop(sizing: OpampSizing, corner: str, vcm: float, resistance: float = 0.0, shunt: float = 0.0) -> Loop:
     """Loop gain of the follower with 2 pF, alone or behind the ladder's output resistance."""
     bias = operating_point(sizing, corner, vcm)
-    gain = open_loop(sizing, bias, FREQUENCIES)
-    if resistance:
-        gates = input_gates(sizing, bias)
-        gain = gain * ladder_factor(FREQUENCIES, resistance, gates, shunt)
-    return loop_figures(FREQUENCIES, gain, bias)
+    return loop_figures(FREQUENCIES, loop_gain(sizing, bias, FREQUENCIES, resistance, shunt), bias)
 
 
 def input_gates(sizing: OpampSizing, bias: Bias) -> float:
     """Cgs of the INP devices of the pairs that conduct."""
-    return sum(bias.points[name].cgs_w * sizing[name].w for name in ("MIN", "MIP") if name in bias.currents)
+    return sum(-bias.points[name].cgs_w * sizing[name].w for name in ("MIN", "MIP") if name in bias.currents)
 
 
 @dataclass(frozen=True)

@@ -149,9 +149,24 @@ def unit_choice(sizing, lad) -> list:
          "PMOS switch W (um)", "VREF current at tt, greatest (uA)"], rows)
 
 
+def end_code_choice(sizing) -> list:
+    rows = []
+    for length in (opamp.LENGTH["output"], 1.0):
+        try:
+            other = opamp.size_opamp(sizing.kit, tuple(opamp.END_CODES), length)
+        except opamp.SizingError as error:
+            rows.append([f"{length:g}", "", "", f"refused: {error}"])
+            continue
+        margin = worst({(corner, vcm): opamp.loop(other, corner, vcm).phase_margin for corner in CORNERS for vcm in REGIONS})[1]
+        rows.append([f"{length:g}", f"{other['MON'].w:g}", f"{other['MOP'].w:g}", f"least phase margin {margin:.1f} deg"])
+    return ["Output devices sized for the 6-bit end codes as well as the 4-bit ones.", ""] + table(
+        ["Output L (um)", "MON W (um)", "MOP W (um)", "Outcome"], rows)
+
+
 def report(kit: str = "sky130") -> str:
     sizing = opamp.size_opamp(kit)
     lad = ladder.size_ladder(sizing, kit)
     lines = devices(sizing, lad) + corners(sizing, lad) + headroom(sizing) + settling(sizing, lad)
-    lines += offset(sizing) + end_codes(sizing) + ladder_figures(sizing, lad) + [""] + unit_choice(sizing, lad)
+    lines += offset(sizing) + end_codes(sizing) + end_code_choice(sizing) + ladder_figures(sizing, lad) + [""]
+    lines += unit_choice(sizing, lad)
     return "\n".join(lines)

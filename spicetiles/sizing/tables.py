@@ -25,9 +25,13 @@ LENGTHS_UM = (0.5, 1.0, 2.0, 4.0)
 VGS_STEP = 0.05
 VGS_POINTS = 67
 BIASES = ((0.05, 0.0), (0.5, 0.0), (1.65, 0.0), (1.65, 0.5), (1.65, 1.0), (1.65, 2.0), (1.65, 2.5))
-COLUMNS = ("l_um", "vds", "vsb", "vgs", "id_w", "gm_id", "gds_id", "vth", "vdsat", "cgs_w")
-FIGURES = ("id_w", "gm_id", "gds_id", "vth", "vdsat", "cgs_w")
-PARAMETERS = ("id", "gm", "gds", "vth", "vdsat", "cgs")
+CAPACITANCES = ("cgg", "cgd", "cgs", "cdg", "cdd", "cds", "csg", "csd", "css")
+COLUMNS = ("l_um", "vds", "vsb", "vgs", "id_w", "gm_id", "gds_id", "gmb_id", "vth", "vdsat",
+           *(f"{name}_w" for name in CAPACITANCES))
+FIGURES = COLUMNS[4:]
+PARAMETERS = ("id", "gm", "gds", "gmbs", "vth", "vdsat")
+TERMINALS = ("g", "d", "s")
+CHARGE_FREQUENCY = 1e6
 
 # Below this density the kit's current is leakage and its gm/Id means nothing, so no search starts there.
 FLOOR = 1e-15
@@ -68,14 +72,35 @@ def vgs_grid() -> np.ndarray:
 
 @dataclass(frozen=True)
 class Point:
-    """One device's small-signal figures at one bias, per um of width where they scale with it."""
+    """One device's small-signal figures at one bias, per um of width where they scale with it.
+
+    Capacitances are the model's charge derivatives with their signs: cgd is dQg/dVd, so a
+    capacitance between two terminals reads negative, and cdg differs from cgd in saturation.
+    """
     vgs: float
     id_w: float
     gm_id: float
     gds_id: float
+    gmb_id: float
     vth: float
     vdsat: float
+    cgg_w: float
+    cgd_w: float
     cgs_w: float
+    cdg_w: float
+    cdd_w: float
+    cds_w: float
+    csg_w: float
+    csd_w: float
+    css_w: float
+
+    def charges(self) -> np.ndarray:
+        """dQ/dV per um of width among gate, drain, source and body, completed by charge conservation."""
+        matrix = np.zeros((4, 4))
+        matrix[:3, :3] = np.reshape([getattr(self, f"{name}_w") for name in CAPACITANCES], (3, 3))
+        matrix[:3, 3] = -matrix[:3, :3].sum(axis=1)
+        matrix[3] = -matrix[:3].sum(axis=0)
+        return matrix
 
 
 class Table:
@@ -262,24 +287,56 @@ def resistor(corner: str, kit_name: str = "sky130") -> Resistor:
 
 
 def device_deck(flavour: str, corner: kit.Corner) -> tuple:
-    """A deck that sweeps vgs at every length and bias, and the names of the files it writes."""
+    """A deck that sweeps vgs at every length and bias, and the names of the files it writes.
+
+    The operating-point capacitances of the kit's BSIM4 model leave out the overlap capacitances, so
+    the charge matrix is measured instead, by an AC run at every gate voltage on three copies of each
+    device, each copy driven on its gate, drain or source.
+    """
     name = model(flavour)
     sign = 1 if flavour == "n" else -1
     lines = [f"gm/Id table of {name} at {corner.name}", *kit.model_lines(corner), f".temp {corner.temp}",
-             "vd d 0 0", "vg g 0 0", "vb b 0 0"]
-    vectors = []
+             "vd d 0 0", "vg g 0 0", "vb b 0 0", "vgdc gdc 0 0", "vddc ddc 0 0", "vbdc bdc 0 0"]
+    vectors, probes = [], []
     for index, length in enumerate(LENGTHS_UM):
         lines.append(f"xl{index} d g 0 b {name} W={WIDTH_UM:g} L={length:g} nf=1")
         vectors += [f"@m.xl{index}.m{name}[{parameter}]" for parameter in PARAMETERS]
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(vectors)]
+        for driven in TERMINALS:
+            for terminal, bias in zip(TERMINALS, ("gdc", "ddc", "0")):
+                probes.append(f"v{terminal}{index}{driven}")
+                lines.append(f"{probes[-1]} {terminal}{index}{driven} {bias} dc 0" + (" ac 1" if terminal == driven else ""))
+            lines.append(f"xc{index}{driven} d{index}{driven} g{index}{driven} s{index}{driven} bdc {name} "
+                         f"W={WIDTH_UM:g} L={length:g} nf=1")
+    lines += [".control", "set wr_singlescale", "set wr_vecnames",
+              "save " + " ".join(vectors) + " " + " ".join(f"{probe}#branch" for probe in probes)]
     files = []
     for index, (vds, vsb) in enumerate(BIASES):
-        files.append(f"bias{index}.txt")
+        files.append((f"bias{index}.txt", f"charge{index}.txt"))
         lines += [f"alter vd dc = {sign * vds:g}", f"alter vb dc = {-sign * vsb:g}",
                   f"dc vg 0 {sign * (VGS_POINTS - 1) * VGS_STEP:.2f} {sign * VGS_STEP:g}",
-                  f"wrdata {files[-1]} " + " ".join(vectors)]
+                  f"wrdata {files[-1][0]} " + " ".join(vectors),
+                  f"alter vddc dc = {sign * vds:g}", f"alter vbdc dc = {-sign * vsb:g}",
+                  "set appendwrite", "unset wr_vecnames",
+                  "foreach gate " + " ".join(f"{sign * vgs:g}" for vgs in vgs_grid()), "alter vgdc dc = $gate",
+                  f"ac lin 1 {CHARGE_FREQUENCY:g} {CHARGE_FREQUENCY:g}",
+                  f"wrdata {files[-1][1]} " + " ".join(f"i({probe})" for probe in probes),
+                  "end", "unset appendwrite", "set wr_vecnames"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", files
+
+
+def charges(path: Path, points: int) -> np.ndarray:
+    """dQ/dV among gate, drain and source of every length at every gate voltage, from the AC currents.
+
+    Each probe's current flows out of its device terminal, so the terminal current is its negative.
+    """
+    data = np.array([[float(word) for word in line.split()] for line in path.read_text().split("\n") if line.strip()])
+    count = len(LENGTHS_UM) * len(TERMINALS) ** 2
+    if data.shape != (points, 1 + 2 * count):
+        raise TableError(f"{path}: {data.shape} values, expected {points} rows of {1 + 2 * count}")
+    imaginary = -data[:, 2::2].reshape(points, len(LENGTHS_UM), len(TERMINALS), len(TERMINALS))
+    # the probe order is driven terminal, then measured terminal, so swap to measured by driven
+    return np.swapaxes(imaginary, 2, 3) / (2 * math.pi * CHARGE_FREQUENCY)
 
 
 def resistor_deck(corner: kit.Corner) -> str:
@@ -302,7 +359,7 @@ def ngspice(deck: str, folder: Path, name: str) -> str:
     (folder / f"{name}.sp").write_text(deck)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
     done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment, capture_output=True, text=True)
-    if done.returncode != 0 or ERRORS.search(done.stdout):
+    if done.returncode != 0 or ERRORS.search(done.stdout) or ERRORS.search(done.stderr):
         raise TableError(f"ngspice failed on {folder / name}.sp:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
     return done.stdout
 
@@ -313,7 +370,8 @@ def sweep_device(flavour: str, corner: kit.Corner, folder: Path) -> list:
     ngspice(deck, folder, "sweep")
     grid = vgs_grid()
     rows = []
-    for (vds, vsb), name in zip(BIASES, files):
+    for (vds, vsb), (name, charge_name) in zip(BIASES, files):
+        matrices = charges(folder / charge_name, len(grid))
         lines = (folder / name).read_text().split("\n")
         header = lines[0].split()
         data = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
@@ -324,9 +382,10 @@ def sweep_device(flavour: str, corner: kit.Corner, folder: Path) -> list:
                       for parameter in PARAMETERS}
             current = np.maximum(column["id"], 1e-30)
             for k, vgs in enumerate(grid):
-                rows.append([length, vds, vsb, vgs, current[k] / WIDTH_UM, column["gm"][k] / current[k],
-                             column["gds"][k] / current[k], column["vth"][k], column["vdsat"][k],
-                             column["cgs"][k] / WIDTH_UM])
+                rows.append([length, vds, vsb, vgs, current[k] / WIDTH_UM,
+                             *(column[name][k] / current[k] for name in ("gm", "gds", "gmbs")),
+                             column["vth"][k], column["vdsat"][k],
+                             *(matrices[k, index].ravel() / WIDTH_UM)])
     return rows
 
 
@@ -353,7 +412,7 @@ def write_csv(path: Path, description: str, columns: tuple, rows: list, digits: 
 
 def describe(flavour: str, corner: kit.Corner) -> str:
     return (f"device = {model(flavour)}, corner = {corner.name}, process = {corner.process}, temp = {corner.temp:g} C, "
-            f"W = {WIDTH_UM:g} um, one finger, magnitudes of id/W in A/um, cgs/W in F/um")
+            f"W = {WIDTH_UM:g} um, one finger, magnitudes of id/W in A/um, charge derivatives dQ/dV per W in F/um")
 
 
 def generate(folder: Path = FOLDER, corners: tuple = CORNERS, flavours: tuple = FLAVOURS) -> list:
