@@ -240,8 +240,9 @@ def test_input_capacitance_matches_case(tmp_path):
                                       re.findall(r"(?m)^\s+(cgs|id)\s+(\S+)$", block)}
     volts = {node: float(value) for node, value in re.findall(r"(?m)^v\((\w+)\) = (\S+)$", stdout)}
 
-    # The table holds vds 1.65 V and one 5 um finger, while the case has 10 um fingers at
-    # vds of about 1.4 V (n) and 1.9 V (p), so the window is wide.
+    # The table holds vds 1.65 V and one 5 um finger, and its Cgs, measured by AC, includes the overlap
+    # capacitance that the operating point leaves out. The case has 10 um fingers at vds of about 1.4 V
+    # (n) and 1.9 V (p), so the window is wide.
     for flavour, device, source, bulk in [("n", "xm1", "s", "b"), ("p", "xm2", "sp", "bp")]:
         sign = 1 if flavour == "n" else -1
         vsb = sign * (volts[source] - volts[bulk])

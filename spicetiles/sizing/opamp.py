@@ -146,10 +146,12 @@ def pair_point(table, device: Device, current: float, vcm: float, vdd: float) ->
 
 
 @lru_cache(maxsize=None)
-def size_opamp(kit_name: str = "sky130", end_codes: tuple = SIZED_END_CODES, output_length: float = LENGTH["output"]) -> OpampSizing:
+def size_opamp(kit_name: str = "sky130", end_codes: tuple = SIZED_END_CODES, output_length: float = LENGTH["output"],
+               unity_gain: float = NMOS_UNITY_GAIN_TARGET) -> OpampSizing:
     """Every device of the amplifier, sized at tt from the tables and the current budget.
 
     The output devices take the length given and the least widths that hold the named end-code budgets.
+    The Miller capacitors give the NMOS pair alone the unity-gain frequency given, at ss_hot.
     """
     tech.check_kit(kit_name)
     n, p = tables_at("tt")
@@ -224,7 +226,7 @@ def size_opamp(kit_name: str = "sky130", end_codes: tuple = SIZED_END_CODES, out
     add(Device("MIP", "p", count_p * FINGER_MAX, LENGTH["input"], count_p, "PMOS input pair, each side"))
     hot, _ = tables_at("ss_hot")
     gm = TAIL / 2 * pair_point(hot, devices["MIN"], TAIL / 2, REGIONS[-1], corner_vdd("ss_hot")).gm_id
-    miller = gm / (2 * math.pi * NMOS_UNITY_GAIN_TARGET) / 2
+    miller = gm / (2 * math.pi * unity_gain) / 2
     return check(OpampSizing(tuple(devices.values()), float(f"{miller:.3g}"), kit_name))
 
 

@@ -149,6 +149,18 @@ def unit_choice(sizing, lad) -> list:
          "PMOS switch W (um)", "VREF current at tt, greatest (uA)"], rows)
 
 
+def compensation_choice(sizing) -> list:
+    rows = []
+    for target in (20e6, 17e6, opamp.NMOS_UNITY_GAIN_TARGET):
+        other = opamp.size_opamp(sizing.kit, opamp.SIZED_END_CODES, opamp.LENGTH["output"], target)
+        margins = {(corner, vcm): opamp.loop(other, corner, vcm).phase_margin for corner in CORNERS for vcm in REGIONS}
+        (corner, vcm), least = worst(margins)
+        rows.append([f"{target / 1e6:g}", f"{other.miller * 1e12:.3g}", f"{least:.1f} ({corner} at {vcm} V)",
+                     f"{opamp.slew(other).settling * 1e9:.0f}"])
+    return ["Miller capacitors for other unity-gain frequencies of the NMOS pair alone at ss_hot.", ""] + table(
+        ["Unity gain (MHz)", "CM1 and CM2 (pF)", "Least phase margin (deg)", "Settling at ss_hot (ns)"], rows)
+
+
 def end_code_choice(sizing) -> list:
     rows = []
     for length in (opamp.LENGTH["output"], 1.0):
@@ -166,7 +178,8 @@ def end_code_choice(sizing) -> list:
 def report(kit: str = "sky130") -> str:
     sizing = opamp.size_opamp(kit)
     lad = ladder.size_ladder(sizing, kit)
-    lines = devices(sizing, lad) + corners(sizing, lad) + headroom(sizing) + settling(sizing, lad)
+    lines = devices(sizing, lad) + corners(sizing, lad) + compensation_choice(sizing) + headroom(sizing)
+    lines += settling(sizing, lad)
     lines += offset(sizing) + end_codes(sizing) + end_code_choice(sizing) + ladder_figures(sizing, lad) + [""]
     lines += unit_choice(sizing, lad)
     return "\n".join(lines)
