@@ -105,8 +105,8 @@ Each row is a case from the project's design review, in the project's own words,
    * - R19
      - The 6-bit ladder's LSB is 51.6 mV. At ss_hot, code 0 at 50 mV while sinking 165 uA is 0.97 LSB, and code 63 must reach 3.248 V sourcing 160 uA, beyond the 4-bit output budget.
      - medium
-     - Size the output devices before layout for at most 15 mV sinking 165 uA and at least 3.235 V sourcing 160 uA at ss_hot, beside the 4-bit budget.
-     - the 6-bit row of the sizing script's end-code table; not built yet (swing bench, stair6)
+     - None yet. Output devices wide enough for the 6-bit budget leave the bottom cascode short of saturation at ss_hot with L = 0.5 um, and cost phase margin, a binding row, with L = 1 um, so the output devices hold the 4-bit budget alone (Amplifier sizing, Where the plan moved). The 6-bit end codes stay open with the stretch rows of dac6.
+     - the sizing script's end-code tables, which print the 6-bit budget as not met and both 6-bit sizings; not built yet (swing bench, stair6)
    * - R20
      - A PMOS in its own well on an internal net has no label, so the ring check finds its ring on no net. Two rings that share a side merge into one tap with two holes, which the check cannot measure.
      - medium

@@ -5,7 +5,7 @@ import subprocess
 
 import pytest
 
-from spicetiles.sizing import opamp
+from spicetiles.sizing import ladder, opamp
 from spicetiles.tech import spice as kit
 
 
@@ -84,12 +84,21 @@ def test_end_codes_against_simulation(sizing, tmp_path):
 # The whole amplifier from the sizing's instance list, one kit instance per finger, with ideal Miller
 # capacitors and an ideal IBIAS. The loop is broken at INN by 1 GH to OUT and 1 F to the AC source.
 # The plan holds the gain to 3 dB at tt; at ss_hot the model's output conductances read 5 dB high.
-@pytest.mark.parametrize("corner, gain_window", [("tt", 3), ("ss_hot", 6)])
-def test_loop_against_simulation(sizing, corner, gain_window, tmp_path):
+# Behind the ladder, INP is driven through the ladder unit's resistance at the corner, with the INP capacitor.
+@pytest.mark.parametrize("corner, gain_window, behind",
+                         [("tt", 3, False), ("ss_hot", 6, False), ("tt", 3, True), ("ss_hot", 6, True)])
+def test_loop_against_simulation(sizing, corner, gain_window, behind, tmp_path):
     vdd = opamp.corner_vdd(corner)
     nets = {"VSS": "0"}
-    lines = [f"vdd vdd 0 {vdd}", f"ibias vdd ibias {opamp.IBIAS}", "vinp inp 0 1.65", "lbreak out inn 1g",
+    lines = [f"vdd vdd 0 {vdd}", f"ibias vdd ibias {opamp.IBIAS}", "lbreak out inn 1g",
              "cbreak inn drive 1", "vdrive drive 0 dc 0 ac 1", f"cload out 0 {opamp.LOAD_C}"]
+    resistance = shunt = 0.0
+    if behind:
+        lad = ladder.size_ladder(sizing)
+        resistance, shunt = lad.unit(corner), lad.shunt
+        lines += ["vladder ladder 0 1.65", f"rladder ladder inp {resistance}", f"cinp inp 0 {shunt}"]
+    else:
+        lines.append("vinp inp 0 1.65")
     for instance, name, *terminals in opamp.INSTANCES:
         lines += instances(instance.lower(), sizing[name], *(nets.get(net, net.lower()) for net in terminals))
     for k, (a, b) in enumerate(opamp.MILLER, start=1):
@@ -99,7 +108,7 @@ def test_loop_against_simulation(sizing, corner, gain_window, tmp_path):
                "meas ac margin find phase when magnitude = 0", "meas ac gain_db find magnitude at = 1"]
     found = simulate(tmp_path, corner, lines, control, ["ugf", "margin", "gain_db"])
 
-    predicted = opamp.loop(sizing, corner, 1.65)
+    predicted = opamp.loop(sizing, corner, 1.65, resistance, shunt)
     assert found["gain_db"] == pytest.approx(predicted.gain_db, abs=gain_window), found
     assert found["ugf"] == pytest.approx(predicted.ugf, rel=0.15), found
     assert 180 + found["margin"] == pytest.approx(predicted.phase_margin, abs=5), found

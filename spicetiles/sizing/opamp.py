@@ -32,7 +32,7 @@ FINGER_MAX = 5.0
 CLASS_AB_DROP = 0.05
 
 # The output devices are sized for this share of each end-code budget, because the triode table at 50 mV
-# reads the on-resistance a little low at the 65 mV of the 6-bit high code.
+# reads the on-resistance low at the larger drops of the high code.
 END_CODE_SHARE = 0.8
 
 # end codes at ss_hot
@@ -207,7 +207,7 @@ def size_opamp(kit_name: str = "sky130", end_codes: tuple = SIZED_END_CODES, out
     add(scaled("MFN", devices["MABN"], 1, "floating source, NMOS"))
     add(scaled("MFP", devices["MABP"], 1, "floating source, PMOS"))
 
-    # output devices for both end-code budgets at ss_hot
+    # output devices for the end-code budgets at ss_hot
     width_n, width_p = output_widths(devices, end_codes, output_length)
     add(fingered("MON", "n", width_n, output_length, "output, NMOS"))
     add(fingered("MOP", "p", width_p, output_length, "output, PMOS"))
