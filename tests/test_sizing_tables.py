@@ -117,6 +117,15 @@ def test_missing_grid_row_is_refused(tmp_path):
     assert "missing" in str(error.value)
 
 
+def test_repeated_grid_row_is_refused(tmp_path):
+    path = copy_table(tmp_path, "nfet_tt.csv")
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines + [lines[199]]) + "\n")
+
+    with pytest.raises(TableError, match=f"{len(lines) + 1}: repeats"):
+        read_table("n", "tt", tmp_path)
+
+
 @pytest.mark.parametrize("corner", ["ff_hot", "nonsense"])
 def test_corner_outside_tables_is_refused(corner):
     with pytest.raises(TableError, match=corner):
@@ -260,3 +269,18 @@ def test_regeneration_matches_committed_tables(tmp_path):
     committed = (COMMITTED / "res_high_po.csv").read_text().splitlines()
     expected = committed[:3] + [line for line in committed[3:] if line.startswith("tt,")]
     assert (tmp_path / "res_high_po.csv").read_text().splitlines() == expected
+
+
+def test_charges_are_conserved():
+    matrix = table("n", "tt").at(1, 1.65, 0.5, 1.2).charges()
+    assert abs(matrix.sum(axis=0)).max() < 1e-27
+    assert abs(matrix.sum(axis=1)).max() < 1e-27
+    assert matrix[0, 0] > 0
+
+
+# The kit's model card gives nfet_g5v0d10v5 an overlap capacitance cgdo of 2.754679e-10 F/m at nominal
+# oxide. In saturation the intrinsic part of dQg/dVd is nearly nil, so the table's cgd is the overlap.
+def test_gate_drain_charge_is_the_overlap():
+    point = table("n", "tt").at(1, 1.65, 0, 1.2)
+    assert point.cgd_w < 0
+    assert -point.cgd_w == pytest.approx(2.754679e-10 * 1e-6, rel=0.2)
