@@ -45,7 +45,7 @@ END_CODES = {
 # headroom with 0.5 um outputs and costs phase margin, a binding row, with 1 um ones; the report shows both.
 SIZED_END_CODES = ("4-bit",)
 
-# lengths and gm/Id, chosen by hand
+# lengths and gm/Id, design choices
 LENGTH = {"input": 2.0, "sink": 4.0, "source": 4.0, "mirror": 4.0, "cascode": 1.0, "class_ab": 1.0,
           "output": 0.5, "bias": 4.0}
 GM_ID = {"sink": 8.0, "source": 8.0, "mirror": 6.0, "cascode": 14.0, "class_ab": 14.0}
