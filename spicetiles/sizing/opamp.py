@@ -14,7 +14,7 @@ from spicetiles.tech import spice as kit
 IBIAS = 5e-6
 TAIL = 20e-6
 TOP = 20e-6
-BIAS_BRANCH = 5e-6
+BIAS_BRANCH = 20e-6
 OUTPUT_QUIESCENT = 100e-6
 
 # loads and targets
@@ -123,6 +123,10 @@ def point(table, device: Device, current: float, vds: float = SATURATED, vsb: fl
     return table.bias(device.l, vds, vsb, current / device.w)
 
 
+def diode(table, device: Device, current: float) -> tables.Point:
+    return table.diode(device.l, current / device.w)
+
+
 def with_body(table, device: Device, current: float, source, vds: float = SATURATED) -> tables.Point:
     """The point of a device whose source-bulk voltage depends on its own gate-source voltage."""
     vsb = 0.0
@@ -212,11 +216,15 @@ def size_opamp(kit_name: str = "sky130", end_codes: tuple = SIZED_END_CODES, out
     add(fingered("MON", "n", width_n, output_length, "output, NMOS"))
     add(fingered("MOP", "p", width_p, output_length, "output, PMOS"))
 
-    # class-AB stacks at the densities of the devices they copy
-    add(fingered("MSN1", "n", devices["MON"].w * BIAS_BRANCH / OUTPUT_QUIESCENT, output_length, "NMOS stack, lower"))
+    # Class-AB stacks at the densities of the devices they copy. The lower diodes sit at their own gate
+    # voltage, well under the 1.65 V of the output devices, so at 0.5 um they are sized for the output's gate.
+    gate_n = point(n, devices["MON"], OUTPUT_QUIESCENT).vgs
+    gate_p = point(p, devices["MOP"], OUTPUT_QUIESCENT).vgs
+    add(fingered("MSN1", "n", BIAS_BRANCH / n.drain_current(output_length, gate_n, gate_n), output_length,
+                 "NMOS stack, lower"))
     add(fingered("MSN2", "n", devices["MABN"].w * BIAS_BRANCH / (branch / 2), LENGTH["class_ab"], "NMOS stack, upper"))
-    add(fingered("MSP1", "p", devices["MOP"].w * BIAS_BRANCH / OUTPUT_QUIESCENT, output_length, "PMOS stack, upper",
-                 "source"))
+    add(fingered("MSP1", "p", BIAS_BRANCH / p.drain_current(output_length, gate_p, gate_p), output_length,
+                 "PMOS stack, upper", "source"))
     add(fingered("MSP2", "p", devices["MABP"].w * BIAS_BRANCH / (branch / 2), LENGTH["class_ab"], "PMOS stack, lower",
                  "source"))
 
@@ -380,15 +388,15 @@ def operating_point(sizing: OpampSizing, corner: str, vcm: float) -> Bias:
         return found
 
     # stacks, cascode bias and the fixed sources
-    lower = put("MSN1", n, BIAS_BRANCH, point(n, sizing["MSN1"], BIAS_BRANCH))
+    lower = put("MSN1", n, BIAS_BRANCH, diode(n, sizing["MSN1"], BIAS_BRANCH))
     upper = put("MSN2", n, BIAS_BRANCH, point(n, sizing["MSN2"], BIAS_BRANCH, SATURATED, lower.vgs))
     nodes = bias.nodes
     nodes["VABN"] = lower.vgs + upper.vgs
-    upper = put("MSP1", p, BIAS_BRANCH, point(p, sizing["MSP1"], BIAS_BRANCH))
-    lower = put("MSP2", p, BIAS_BRANCH, point(p, sizing["MSP2"], BIAS_BRANCH))
+    upper = put("MSP1", p, BIAS_BRANCH, diode(p, sizing["MSP1"], BIAS_BRANCH))
+    lower = put("MSP2", p, BIAS_BRANCH, diode(p, sizing["MSP2"], BIAS_BRANCH))
     nodes["VABP"] = vdd - upper.vgs - lower.vgs
-    nodes["VCN"] = put("MBCN", n, BIAS_BRANCH, point(n, sizing["MBCN"], BIAS_BRANCH)).vgs
-    nodes["VCP"] = vdd - put("MBCP", p, BIAS_BRANCH, point(p, sizing["MBCP"], BIAS_BRANCH)).vgs
+    nodes["VCN"] = put("MBCN", n, BIAS_BRANCH, diode(n, sizing["MBCN"], BIAS_BRANCH)).vgs
+    nodes["VCP"] = vdd - put("MBCP", p, BIAS_BRANCH, diode(p, sizing["MBCP"], BIAS_BRANCH)).vgs
     for name in ("MSNS", "MBCNS"):
         put(name, p, BIAS_BRANCH, point(p, sizing[name], BIAS_BRANCH, LOW))
     for name in ("MSPS", "MBCPS"):
@@ -429,8 +437,9 @@ def operating_point(sizing: OpampSizing, corner: str, vcm: float) -> Bias:
     nodes["TL"] = nodes["VABP"] + found.vgs
 
     # the remaining nets
-    for name, table in (("MB1", n), ("MB2", n), ("MB3", p)):
-        put(name, table, IBIAS, point(table, sizing[name], IBIAS, LOW if name == "MB2" else SATURATED))
+    put("MB1", n, IBIAS, diode(n, sizing["MB1"], IBIAS))
+    put("MB2", n, IBIAS, point(n, sizing["MB2"], IBIAS, LOW))
+    put("MB3", p, IBIAS, diode(p, sizing["MB3"], IBIAS))
     nodes.update(VDD=vdd, VSS=0.0, INP=vcm, INN=vcm, OUT=vcm, IBIAS=bias.points["MB1"].vgs,
                  PB=vdd - bias.points["MB3"].vgs, SN=bias.points["MSN1"].vgs, SP=vdd - bias.points["MSP1"].vgs,
                  STL=nodes["ST"], STR=nodes["ST"], SBL=nodes["SB"], SBR=nodes["SB"],
@@ -464,8 +473,8 @@ def class_ab_split(sizing, bias, n, p, vdd, branch) -> dict:
         gate_n = vabn - ab_n.vgs
         ab_p = point(p, sizing["MABP"], branch - part)
         gate_p = vabp + ab_p.vgs
-        output_n = sizing["MON"].w * n.at(sizing["MON"].l, SATURATED, 0, max(gate_n, 0)).id_w
-        output_p = sizing["MOP"].w * p.at(sizing["MOP"].l, SATURATED, 0, max(vdd - gate_p, 0)).id_w
+        output_n = sizing["MON"].w * n.drain_current(sizing["MON"].l, bias.vcm, max(gate_n, 0))
+        output_p = sizing["MOP"].w * p.drain_current(sizing["MOP"].l, vdd - bias.vcm, max(vdd - gate_p, 0))
         return output_n, output_p, ab_n, ab_p, gate_n, gate_p
 
     low, high = branch * 1e-3, branch * (1 - 1e-3)

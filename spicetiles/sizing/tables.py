@@ -32,6 +32,8 @@ FIGURES = COLUMNS[4:]
 PARAMETERS = ("id", "gm", "gds", "gmbs", "vth", "vdsat")
 TERMINALS = ("g", "d", "s")
 CHARGE_FREQUENCY = 1e6
+DRAIN_ROWS = (0.5, 1.65)
+SATURATED_ROW = 1.65
 
 # Below this density the kit's current is leakage and its gm/Id means nothing, so no search starts there.
 FLOOR = 1e-15
@@ -177,6 +179,29 @@ class Table:
         vgs = float(np.interp(target, logged[start:], grid[start:]))
         return self.at(l_um, vds, vsb, vgs)
 
+
+    def drain_current(self, l_um: float, vds: float, vgs: float) -> float:
+        """Current density in A/um at any drain voltage in saturation, without body effect.
+
+        The logarithm of the current is linear in vds between the 0.5 V and 1.65 V rows, and beyond them.
+        """
+        low, high = (self.at(l_um, row, 0, vgs).id_w for row in DRAIN_ROWS)
+        slope = math.log(high / low) / (DRAIN_ROWS[1] - DRAIN_ROWS[0])
+        return low * math.exp(slope * (vds - DRAIN_ROWS[0]))
+
+    def diode(self, l_um: float, id_w: float) -> Point:
+        """The point of a diode-connected device, whose drain voltage is its gate voltage."""
+        grid = vgs_grid()
+        low, high = grid[1], grid[-1]
+        if not self.drain_current(l_um, low, low) <= id_w <= self.drain_current(l_um, high, high):
+            raise TableError(f"{self.path}: a diode of L = {l_um} um cannot carry {id_w:.4g} A/um within the table")
+        for _ in range(60):
+            middle = (low + high) / 2
+            if self.drain_current(l_um, middle, middle) < id_w:
+                low = middle
+            else:
+                high = middle
+        return self.bias(l_um, SATURATED_ROW, 0, self.drain_current(l_um, SATURATED_ROW, middle))
 
     def efficiency(self, l_um: float, vds: float, vsb: float, gm_id: float) -> Point:
         """The figures where gm/Id falls to a value, above the weak-inversion plateau."""
