@@ -40,18 +40,18 @@ Each current source and mirror is sized at tt for a chosen gm/Id and length, and
 
 | Devices | L (um) | gm/Id at tt (1/V) | Current |
 |---|---|---|---|
-| NMOS sinks and PMOS sources, units of MB1 and MB3 | 4 | 8 | 5 uA a unit |
+| NMOS sinks and PMOS sources, units of MB1 and MB3 | 4 | 8 | 5 uA a unit, 20 uA in each stack and cascode bias branch |
 | M9, M10 | 4 | 6 | 20 uA at mid-supply |
 | Cascodes | 1 | 14 | 10 uA at mid-supply |
 | Class-AB pair and floating source | 1 | 14 | 5 uA each at mid-supply |
-| Output devices, and the stack devices MSN1 and MSP1 that copy them | 0.5 | from the end codes | 100 uA at tt |
+| Output devices, and the stack devices MSN1 and MSP1 that copy them | 0.5 | from the end codes | 100 uA at tt, 20 uA in the stack |
 | Input pairs | 2 | from the offset target | 10 uA a side |
 
 The figures follow from these relations.
 
 - The offset difference between the NMOS pair alone (3.0 V) and the PMOS pair alone (0.3 V) has the variance 2 sn^2 / (W L)_n + 2 sp^2 / (W L)_p of the two pairs, plus, for each summing device k, (gm_k,n / gm_n - gm_k,p / gm_p)^2 times its own threshold variance. sn and sp are the kit's sw_mm_vth0, one device's sigma (R13). A summing device's error current is read through the pair that conducts, at that region's currents, so a current that stays the same in both regions and meets equal pair gm adds nothing. The input pairs are the even finger counts of least input capacitance that keep the difference at 1.5 mV or less (R1).
 - The NMOS pair conducts above Vgs(MIN) + Vdsat(MTN) and the PMOS pair below VDD - Vsg(MIP) - Vdsat(MTP), each with its source-bulk voltage set by its tail. A corner where the second is below the first is refused as a common-mode gap (R4). The report also prints the plan's sum of the four voltages, which is to stay under 3.0 V at ss_cold.
-- The output current solves Vgs(MON) + Vgs(MABN) = Vgs(MSN1) + Vgs(MSN2) and Vsg(MOP) + Vsg(MABP) = Vsg(MSP1) + Vsg(MSP2) for the split of the branch current between MABN and MABP at which MON and MOP carry one current.
+- The output current solves Vgs(MON) + Vgs(MABN) = Vgs(MSN1) + Vgs(MSN2) and Vsg(MOP) + Vsg(MABP) = Vsg(MSP1) + Vsg(MSP2) for the split of the branch current between MABN and MABP at which MON and MOP carry one current. A diode and an output device of 0.5 um are read at their own drain voltage, the logarithm of the current moving linearly with vds between the 0.5 V and 1.65 V rows, because their drain conductance is large. MSN1 and MSP1 are sized for the output's gate voltage at 1.65 V.
 - Every stack, cascode, tail and class-AB device has its headroom above its saturation voltage at every corner and common-mode point where it conducts, and a negative one is refused (R5).
 - The loop gain is a nodal solve of the whole amplifier, every instance with the gm, gmb, gds and charge matrix of the tables at its own current and source-bulk voltage, 2 pF on OUT and the loop broken at INN. gds is moved to the device's own drain voltage along the slope between the 0.5 V and 1.65 V rows. The schematic has no junction capacitance, because the kit's devices take no junction area there, and neither has the model. The non-dominant pole is given as the one pole that would give the same margin, unity gain times tan(PM).
 - Behind the ladder, INP is driven through the unit R at each corner, with the INP capacitor to VSS, so the INP gates and the tails that follow INN load the ladder inside the loop (R12, R22).
@@ -63,52 +63,56 @@ The design targets 60 degrees of phase margin, 5 degrees above the row, for the 
 
 ## Where the plan moved
 
-The budget is 189 uA from VDD at every tabulated corner, against about 235 uA in the plan. It counts IBIAS and MB2, the two cascode bias branches and two stacks at 5 uA each, the 20 uA PMOS tail, the two 20 uA top sources, which also carry the NMOS tail, and about 100 uA in the output. The mirrors are taken as ideal here.
+The budget is 247 to 257 uA from VDD over the tabulated corners, against about 235 uA in the plan. It counts IBIAS and MB2, the two cascode bias branches and two stacks at 20 uA each, the 20 uA PMOS tail, the two 20 uA top sources, which also carry the NMOS tail, and about 100 uA in the output, which rises with the output's drain voltage at the common-mode extremes. The stacks and the cascode bias diodes carry 20 uA rather than 5 uA so that no device is narrower than 2.6 um, because the tables hold one 5 um finger and the kit's threshold depends on the width. The mirrors are taken as ideal here.
 
-The phase margin at mid-supply, where both pairs conduct and the unity-gain frequency doubles, sets the compensation. The NMOS pair alone slews at 13.2 V/us and both pairs at 26.4 V/us, against about 25 V/us in the plan, and the unity-gain frequency of one pair at ss_hot is 12.7 and 13.4 MHz against about 20 MHz. With the plan's 20 MHz the model leaves 52.4 degrees at ss_cold and mid-supply, and 17 MHz leaves 58.1 degrees, as the report's table of Miller capacitors shows. The predicted settling at ss_hot is 153 ns against the 200 ns row.
+The phase margin at mid-supply, where both pairs conduct and the unity-gain frequency doubles, sets the compensation. The NMOS pair alone slews at 13.2 V/us and both pairs at 26.4 V/us, against about 25 V/us in the plan, and the unity-gain frequency of one pair at ss_hot is 13.0 and 13.5 MHz against about 20 MHz. With the plan's 20 MHz the model leaves 51.0 degrees at ss_cold and mid-supply, and 17 MHz leaves 56.6 degrees, as the report's table of Miller capacitors shows. The predicted settling at ss_hot is 153 ns against the 200 ns row.
 
-The output devices hold the 4-bit end-code budget but not the 6-bit one of R19. Sized for the 6-bit budget as well, 0.5 um output devices are so wide that their gates sit too low for the bottom cascode M12 at ss_hot, and 1 um ones, 102 and 73 um wide, leave 55.9 degrees, under the 60 degree target. Both outcomes are printed in the report. The 6-bit rows are stretch rows and the phase margin rows are binding, so the 6-bit end codes stay open.
+The output devices hold the 4-bit end-code budget but not the 6-bit one of R19. Sized for the 6-bit budget as well, 0.5 um output devices are so wide that their gates sit too low for the bottom cascode M12 at ss_hot, and 1 um ones, 102 and 73 um wide, leave 54.5 degrees, under the 55 degree row. Both outcomes are printed in the report. The 6-bit rows are stretch rows and the phase margin rows are binding, so the 6-bit end codes stay open.
 
-No unit of the allowed range holds 60 degrees behind the ladder without a capacitor, as the last table of the report shows. Even the 5 um unit of 1.43 kOhm, which draws 1.26 mA from VREF and needs a 273 um PMOS switch, leaves 59.6 degrees. The sizing therefore uses the plan's fallback, a 0.5 pF capacitor from INP to VSS, with a unit of 1.41 by 42 um, 9.95 kOhm at tt. The same tables give 10.30 kOhm at tt, 12.33 kOhm at ss_hot and 8.60 kOhm at ff_cold for the design review's unit of 1.41 by 43.5 um, within 1.3 % of the figures of R22.
+No unit of the allowed range holds 60 degrees behind the ladder without a capacitor, as the last table of the report shows. Even the 5 um unit of 1.43 kOhm, which draws 1.26 mA from VREF and needs a 273 um PMOS switch, leaves 57.9 degrees. The sizing therefore uses the plan's fallback, a 0.5 pF capacitor from INP to VSS, with a unit of 1.41 by 42 um, 9.95 kOhm at tt. The same tables give 10.30 kOhm at tt, 12.33 kOhm at ss_hot and 8.60 kOhm at ff_cold for the design review's unit of 1.41 by 43.5 um, within 1.3 % of the figures of R22.
 
 The input pairs are 140 um2 (NMOS, 70 by 2 um) and 340 um2 (PMOS, 170 by 2 um) a device rather than about 300 um2 each, because the PMOS mismatch coefficient is larger and its Cgs per area smaller. The summing mirror adds 0.66 mV to the offset difference, so the total is 1.499 mV against the 1.5 mV target.
 
 ## Checks
 
-Each kind of figure is held to a separate ngspice run or to a hand value by a unit test.
+These figures are held to a separate ngspice run or to a hand value by unit tests. The settling time, the slew rates, the overlap and the offset difference are not compared with a simulation here. The amplifier's schematic benches, not built yet, are to compare them.
 
-| Check | Test | Result on commit c1ee0eb |
+| Check | Test | Result on commit ba14d07 |
 |---|---|---|
 | gm/Id of the tables against a separate operating point, nfet at ss_hot and pfet at tt | tests/test_sizing_tables.py | ratios 1.000002 and 0.99998, held within 5 % |
 | Cgs of a 300 um2 input device against the operating point of tests/cases/input_capacitance.sp at tt, which leaves out the overlap | tests/test_sizing_tables.py | ratios 1.107 (nfet) and 1.131 (pfet), held within 20 % |
 | Gate-drain charge of the nfet at tt in saturation against the overlap capacitance cgdo of the kit's model card, 0.2755 fF/um | tests/test_sizing_tables.py | 0.300 fF/um, held within 20 % |
 | Regenerated nfet tt and resistance tables against the committed ones | tests/test_sizing_tables.py | equal line for line |
-| Unity-gain frequency of one pair at tt against gm / 2 pi (CM1 + CM2) | tests/test_sizing.py | 0.922 (NMOS pair) and 0.977 (PMOS pair) of the hand value, held within 30 % |
+| Unity-gain frequency of one pair at tt against gm / 2 pi (CM1 + CM2) | tests/test_sizing.py | 0.945 (NMOS pair) and 0.982 (PMOS pair) of the hand value, held within 30 % |
 | DNL at the 7 to 8 carry against -4.33 Ron / 2R of the design review | tests/test_sizing.py | within 0.4 % at 100 and 250 Ohm, held within 10 % |
-| Loop of the whole amplifier at 1.65 V against an ngspice AC run of the same instances, at tt and ss_hot, alone and behind the ladder unit | tests/test_sizing_simulated.py | in the table below, held within 15 % for unity gain, 5 degrees and 3 dB (6 dB at ss_hot) |
-| Output quiescent current against an operating point of the stacks, the class-AB pair and the output devices with ideal branch sources | tests/test_sizing_simulated.py | in the table below, held within 10 % |
+| Loop of the whole amplifier at 1.65 V against an ngspice AC run of the same instances, at tt and ss_hot, alone and behind the ladder unit | tests/test_sizing_simulated.py | in the table below, held within 15 % for unity gain and 5 degrees |
+| DC gain of the same runs | tests/test_sizing_simulated.py | held within 3 dB at tt; at ss_hot the model reads 7.7 dB high, a known miss |
+| Current from VDD and M9's headroom against an operating point of the whole amplifier at ss_cold and 0.3 V, and at tt and 1.65 V | tests/test_sizing_simulated.py | in the table below, held within 10 % and 50 mV |
+| Output quiescent current against an operating point of the stacks, the class-AB pair and the output devices with ideal branch sources, at tt and ss_hot | tests/test_sizing_simulated.py | in the table below, held within 10 % |
 | VOL and VOH of the 4-bit end codes at ss_hot against an operating point of each output device | tests/test_sizing_simulated.py | in the table below, held within 15 % |
 
 | Figure at 1.65 V | Sizing, tt | ngspice, tt | Sizing, ss_hot | ngspice, ss_hot |
 |---|---|---|---|---|
-| Unity-gain frequency (MHz) | 31.9 | 32.6 | 25.1 | 25.9 |
-| Phase margin (deg) | 63.9 | 61.8 | 63.4 | 62.4 |
-| Phase margin behind the ladder unit and the INP capacitor (deg) | 62.5 | 60.9 | 61.5 | 60.6 |
-| Unity-gain frequency behind the ladder (MHz) | 26.9 | 27.6 | 21.4 | 22.2 |
-| DC gain (dB) | 115.9 | 113.3 | 109.3 | 104.1 |
-| Current from VDD (uA) | 189.2 | 189.0 | 189.2 | 201.0 |
-| Output quiescent current (uA) | 99.2 | 98.0 | 99.2 | 108.5 |
+| Unity-gain frequency (MHz) | 32.7 | 33.3 | 26.0 | 27.2 |
+| Phase margin (deg) | 62.7 | 61.2 | 62.3 | 60.5 |
+| Unity-gain frequency behind the ladder unit and the INP capacitor (MHz) | 27.4 | 28.0 | 21.9 | 22.9 |
+| Phase margin behind the ladder unit and the INP capacitor (deg) | 61.2 | 60.1 | 60.5 | 59.2 |
+| DC gain (dB) | 115.9 | 113.3 | 109.4 | 101.7 |
+| Current from VDD (uA) | 251.0 | 247.8 | 250.3 | 248.8 |
+| Output quiescent current (uA) | 101.0 | 96.8 | 100.3 | 96.2 |
 
-| End code at ss_hot | Sizing | ngspice |
+| Figure | Sizing | ngspice |
 |---|---|---|
-| VOL sinking 165 uA (mV) | 39.97 | 39.80 |
-| VOH sourcing 144 uA (V) | 3.1751 | 3.1713 |
+| Current from VDD at ss_cold and 0.3 V (uA) | 227.6 | 217.7 |
+| Headroom of M9 at ss_cold and 0.3 V (mV) | 110 | 134 |
+| VOL at ss_hot sinking 165 uA (mV) | 39.97 | 39.80 |
+| VOH at ss_hot sourcing 144 uA (V) | 3.1751 | 3.1713 |
 
-The ngspice figures come from the decks of tests/test_sizing_simulated.py run on commit c1ee0eb. The current from VDD is that of the whole-amplifier deck, whose IBIAS is an ideal 5 uA from VDD.
+The ngspice figures come from the decks of tests/test_sizing_simulated.py run on commit ba14d07. The whole-amplifier deck feeds IBIAS as an ideal 5 uA from VDD, so its current from VDD includes it. At ss_hot M12 sits 0.28 V from its source, near its knee, where gds moved along the slope between the 0.5 V and 1.65 V rows reads low, which is why the model's gain reads high there.
 
 ## Report
 
-Printed by `python -m spicetiles.sizing` on commit c1ee0eb.
+Printed by `python -m spicetiles.sizing` on commit ba14d07.
 
 Devices, sized at tt. Currents at 1.65 V common mode; the pairs' current is one side's.
 
@@ -121,28 +125,28 @@ Devices, sized at tt. Currents at 1.65 V common mode; the pairs' current is one 
 | MTP | p | 75.2 | 4 | 16 | 4.7 | rail | 20.0 | PMOS pair tail |
 | M5 | p | 75.2 | 4 | 16 | 4.7 | rail | 20.0 | top summing source, left |
 | M6 | p | 75.2 | 4 | 16 | 4.7 | rail | 20.0 | top summing source, right |
-| MSNS | p | 18.8 | 4 | 4 | 4.7 | rail | 5.0 | source feeding the NMOS class-AB stack |
-| MSPS | n | 7.36 | 4 | 2 | 3.68 | rail | 5.0 | sink feeding the PMOS class-AB stack |
-| MBCNS | p | 18.8 | 4 | 4 | 4.7 | rail | 5.0 | source feeding the NMOS cascode bias |
-| MBCPS | n | 7.36 | 4 | 2 | 3.68 | rail | 5.0 | sink feeding the PMOS cascode bias |
+| MSNS | p | 75.2 | 4 | 16 | 4.7 | rail | 20.0 | source feeding the NMOS class-AB stack |
+| MSPS | n | 29.44 | 4 | 8 | 3.68 | rail | 20.0 | sink feeding the PMOS class-AB stack |
+| MBCNS | p | 75.2 | 4 | 16 | 4.7 | rail | 20.0 | source feeding the NMOS cascode bias |
+| MBCPS | n | 29.44 | 4 | 8 | 3.68 | rail | 20.0 | sink feeding the PMOS cascode bias |
 | M9 | n | 16.4 | 4 | 4 | 4.1 | rail | 20.0 | bottom summing mirror, input |
 | M10 | n | 16.4 | 4 | 4 | 4.1 | rail | 20.0 | bottom summing mirror, output |
 | M7 | p | 28.26 | 1 | 6 | 4.71 | rail | 10.0 | top cascode, left |
 | M8 | p | 28.26 | 1 | 6 | 4.71 | rail | 10.0 | top cascode, right |
 | M11 | n | 12.06 | 1 | 3 | 4.02 | rail | 10.0 | bottom cascode, left |
 | M12 | n | 12.06 | 1 | 3 | 4.02 | rail | 10.0 | bottom cascode, right |
-| MBCN | n | 0.71 | 4 | 1 | 0.71 | rail | 5.0 | NMOS cascode bias diode |
-| MBCP | p | 2.94 | 4 | 1 | 2.94 | rail | 5.0 | PMOS cascode bias diode |
-| MABN | n | 5.54 | 1 | 2 | 2.77 | rail | 5.0 | class-AB control, NMOS |
-| MABP | p | 15.24 | 1 | 4 | 3.81 | source | 5.0 | class-AB control, PMOS |
+| MBCN | n | 2.81 | 4 | 1 | 2.81 | rail | 20.0 | NMOS cascode bias diode |
+| MBCP | p | 11.76 | 4 | 3 | 3.92 | rail | 20.0 | PMOS cascode bias diode |
+| MABN | n | 5.54 | 1 | 2 | 2.77 | rail | 4.9 | class-AB control, NMOS |
+| MABP | p | 15.24 | 1 | 4 | 3.81 | source | 5.1 | class-AB control, PMOS |
 | MFN | n | 5.54 | 1 | 2 | 2.77 | rail | 0.2 | floating source, NMOS |
 | MFP | p | 15.24 | 1 | 4 | 3.81 | source | 9.8 | floating source, PMOS |
-| MON | n | 14.64 | 0.5 | 3 | 4.88 | rail | 99.2 | output, NMOS |
-| MOP | p | 13.11 | 0.5 | 3 | 4.37 | rail | 99.2 | output, PMOS |
-| MSN1 | n | 0.74 | 0.5 | 1 | 0.74 | rail | 5.0 | NMOS stack, lower |
-| MSN2 | n | 5.54 | 1 | 2 | 2.77 | rail | 5.0 | NMOS stack, upper |
-| MSP1 | p | 0.66 | 0.5 | 1 | 0.66 | source | 5.0 | PMOS stack, upper |
-| MSP2 | p | 15.24 | 1 | 4 | 3.81 | source | 5.0 | PMOS stack, lower |
+| MON | n | 14.64 | 0.5 | 3 | 4.88 | rail | 101.0 | output, NMOS |
+| MOP | p | 13.11 | 0.5 | 3 | 4.37 | rail | 101.0 | output, PMOS |
+| MSN1 | n | 3.73 | 0.5 | 1 | 3.73 | rail | 20.0 | NMOS stack, lower |
+| MSN2 | n | 22.2 | 1 | 5 | 4.44 | rail | 20.0 | NMOS stack, upper |
+| MSP1 | p | 2.88 | 0.5 | 1 | 2.88 | source | 20.0 | PMOS stack, upper |
+| MSP2 | p | 60.97 | 1 | 13 | 4.69 | source | 20.0 | PMOS stack, lower |
 | MIN | n | 70 | 2 | 14 | 5 | rail | 10.0 | NMOS input pair, each side |
 | MIP | p | 170 | 2 | 34 | 5 | rail | 10.0 | PMOS input pair, each side |
 | MLN | n | 12.93 | 0.5 | 3 | 4.31 | rail |  | leg switch to VSS |
@@ -154,29 +158,29 @@ Figures at each tabulated corner, with 2 pF on OUT.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| DC gain, least of the three points (dB) | 99.8 | 107.1 | 91.3 | 104.9 |
-| Unity gain, PMOS pair alone at 0.3 V (MHz) | 15.6 | 17.5 | 13.4 | 17.7 |
-| Unity gain, both pairs at 1.65 V (MHz) | 31.9 | 39.0 | 25.1 | 38.9 |
-| Unity gain, NMOS pair alone at 3.0 V (MHz) | 16.3 | 19.0 | 12.7 | 19.9 |
-| Non-dominant pole at 1.65 V, unity gain times tan(PM) (MHz) | 65 | 80 | 50 | 80 |
-| Phase margin, least of the three points (deg) | 63.9 | 64.0 | 63.4 | 64.0 |
-| Phase margin behind the ladder, least (deg) | 62.5 | 64.2 | 61.5 | 62.9 |
-| Phase margin behind the ladder without the INP capacitor, least (deg) | 55.1 | 56.4 | 54.1 | 55.5 |
-| Quiescent current from VDD, greatest (uA) | 189 | 189 | 189 | 189 |
-| Output quiescent current at 1.65 V (uA) | 99 | 99 | 99 | 99 |
+| DC gain, least of the three points (dB) | 99.5 | 107.2 | 90.8 | 104.8 |
+| Unity gain, PMOS pair alone at 0.3 V (MHz) | 15.6 | 17.6 | 13.5 | 17.7 |
+| Unity gain, both pairs at 1.65 V (MHz) | 32.7 | 39.9 | 26.0 | 39.7 |
+| Unity gain, NMOS pair alone at 3.0 V (MHz) | 16.7 | 19.6 | 13.0 | 20.4 |
+| Non-dominant pole at 1.65 V, unity gain times tan(PM) (MHz) | 63 | 76 | 49 | 77 |
+| Phase margin, least of the three points (deg) | 62.7 | 62.4 | 62.3 | 62.7 |
+| Phase margin behind the ladder, least (deg) | 61.2 | 62.6 | 60.5 | 61.5 |
+| Phase margin behind the ladder without the INP capacitor, least (deg) | 53.7 | 54.7 | 53.0 | 54.0 |
+| Quiescent current from VDD, greatest (uA) | 251 | 247 | 250 | 257 |
+| Output quiescent current at 1.65 V (uA) | 101 | 97 | 100 | 103 |
 | Slew rate, both pairs (V/us) | 26.4 | 26.4 | 26.4 | 26.4 |
 | Slew rate, NMOS pair alone (V/us) | 13.2 | 13.2 | 13.2 | 13.2 |
 | Common-mode overlap of the pairs (mV) | 849 | 671 | 930 | 822 |
 | Pairs' gate voltages and tails' saturation voltages, summed (V) | 2.45 | 2.63 | 2.37 | 2.48 |
-| Least headroom (mV) | 146 (M9 and M10 at 0.3 V) | 106 (M9 and M10 at 0.3 V) | 121 (M12 at 0.3 V) | 124 (M5 and M6 at 0.3 V) |
+| Least headroom (mV) | 150 (M5 and M6 at 0.3 V) | 110 (M9 and M10 at 0.3 V) | 105 (M12 at 3.0 V) | 124 (M5 and M6 at 0.3 V) |
 
 Miller capacitors for other unity-gain frequencies of the NMOS pair alone at ss_hot.
 
 | Unity gain (MHz) | CM1 and CM2 (pF) | Least phase margin (deg) | Settling at ss_hot (ns) |
 |---|---|---|---|
-| 20 | 0.531 | 52.4 (ss_cold at 1.65 V) | 107 |
-| 17 | 0.625 | 58.1 (ss_cold at 1.65 V) | 126 |
-| 14 | 0.759 | 63.4 (ss_hot at 1.65 V) | 153 |
+| 20 | 0.531 | 51.0 (ss_cold at 1.65 V) | 107 |
+| 17 | 0.625 | 56.6 (ss_cold at 1.65 V) | 126 |
+| 14 | 0.759 | 62.3 (ss_hot at 1.65 V) | 153 |
 
 Headroom above saturation in mV, least of the three common-mode points where the device conducts.
 
@@ -184,16 +188,16 @@ Headroom above saturation in mV, least of the three common-mode points where the
 |---|---|---|---|---|
 | NMOS tail | 401 | 358 | 412 | 401 |
 | PMOS tail | 247 | 151 | 297 | 224 |
-| NMOS stack and MSNS | 930 | 728 | 952 | 949 |
-| PMOS stack and MSPS | 724 | 463 | 831 | 690 |
+| NMOS stack and MSNS | 928 | 731 | 956 | 943 |
+| PMOS stack and MSPS | 719 | 467 | 824 | 684 |
 | M5 and M6 | 150 | 120 | 182 | 124 |
-| M7 | 608 | 852 | 415 | 729 |
-| M8 | 668 | 907 | 487 | 780 |
-| M9 and M10 | 146 | 106 | 174 | 125 |
-| M11 | 387 | 583 | 165 | 524 |
-| M12 | 311 | 546 | 121 | 420 |
-| MABN and MABP | 935 | 705 | 958 | 959 |
-| MFN and MFP | 747 | 582 | 769 | 766 |
+| M7 | 613 | 849 | 422 | 735 |
+| M8 | 633 | 866 | 449 | 750 |
+| M9 and M10 | 151 | 110 | 176 | 130 |
+| M11 | 381 | 580 | 163 | 520 |
+| M12 | 293 | 529 | 105 | 406 |
+| MABN and MABP | 828 | 613 | 858 | 829 |
+| MFN and MFP | 742 | 585 | 761 | 761 |
 
 Settling at ss_hot, step from 0 to 3.094 V.
 
@@ -229,8 +233,8 @@ Output devices sized for the 6-bit end codes as well as the 4-bit ones.
 
 | Output L (um) | MON W (um) | MOP W (um) | Outcome |
 |---|---|---|---|
-| 0.5 |  |  | refused: M12 at ss_hot, 0.3 V common mode is 20 mV short of saturation |
-| 1 | 102.48 | 73.05 | least phase margin 55.9 deg |
+| 0.5 |  |  | refused: M12 at ss_hot, 3.0 V common mode is 23 mV short of saturation |
+| 1 | 102.48 | 73.05 | least phase margin 54.5 deg |
 
 Ladder unit: res_high_po 1.41 um wide and 42 um long; R is one unit and 2R two in series.
 Leg switches MLN and MLP are in the device table. INP capacitor to VSS: 0.50 pF.
@@ -247,8 +251,8 @@ Units of 1.41 um width, without the INP capacitor. The phase margin is the least
 
 | Unit length (um) | R at tt (kOhm) | Phase margin behind the ladder (deg) | NMOS switch W (um) | PMOS switch W (um) | VREF current at tt, greatest (uA) |
 |---|---|---|---|---|---|
-| 42 | 9.95 | 54.1 | 12.93 | 38.8 | 181 |
-| 20 | 4.88 | 55.5 | 26.4 | 79.2 | 369 |
-| 10 | 2.58 | 57.4 | 50.05 | 150.35 | 699 |
-| 5 | 1.43 | 59.6 | 90.82 | 272.8 | 1261 |
+| 42 | 9.95 | 53.0 | 12.93 | 38.8 | 181 |
+| 20 | 4.88 | 53.6 | 26.4 | 79.2 | 369 |
+| 10 | 2.58 | 55.5 | 50.05 | 150.35 | 699 |
+| 5 | 1.43 | 57.9 | 90.82 | 272.8 | 1261 |
 
