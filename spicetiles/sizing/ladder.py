@@ -67,11 +67,13 @@ def shunt_for(sizing: opamp.OpampSizing, unit_l: float, kit: str = "sky130") -> 
     steps = round(SHUNT_MAX / SHUNT_STEP)
     for step in range(steps + 1):
         shunt = step * SHUNT_STEP
-        margins = {(corner, vcm): opamp.loop(sizing, corner, vcm, tables.resistor(corner, kit).ohms(UNIT_W, unit_l), shunt).phase_margin
+        margins = {(corner, vcm): opamp.loop(sizing, corner, vcm, tables.resistor(corner, kit).ohms(UNIT_W, unit_l),
+                                             shunt).phase_margin
                    for corner in tables.CORNERS for vcm in opamp.REGIONS}
         if opamp.worst(margins)[1] >= opamp.PHASE_MARGIN_TARGET:
             return shunt, margins
-    raise SizingError(f"no INP capacitor up to {SHUNT_MAX * 1e12:g} pF keeps {opamp.PHASE_MARGIN_TARGET} deg behind the ladder")
+    raise SizingError(f"no INP capacitor up to {SHUNT_MAX * 1e12:g} pF keeps {opamp.PHASE_MARGIN_TARGET} deg "
+                      "behind the ladder")
 
 
 def bare_margin(sizing: opamp.OpampSizing, unit_l: float, kit: str = "sky130") -> float:

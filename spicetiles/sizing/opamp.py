@@ -134,7 +134,8 @@ def with_body(table, device: Device, current: float, source, vds: float = SATURA
         found = point(table, device, current, vds, vsb)
         following = source(found.vgs)
         if not 0 <= following <= tables.BIASES[-1][1]:
-            raise SizingError(f"{device.name}: source-bulk voltage {following:.3f} V at {table.corner} is outside the tables")
+            raise SizingError(f"{device.name}: source-bulk voltage {following:.3f} V at {table.corner} "
+                              "is outside the tables")
         if abs(following - vsb) < 1e-5:
             break
         vsb = following
@@ -330,7 +331,8 @@ def input_fingers(devices) -> tuple:
             if best is None or capacitance < best[0]:
                 best = (capacitance, count_n, count_p)
     if best is None:
-        raise SizingError(f"no pair of up to 80 fingers a side meets the offset target of {OFFSET_DIFFERENCE_TARGET * 1e3} mV")
+        raise SizingError("no pair of up to 80 fingers a side meets the offset target of "
+                          f"{OFFSET_DIFFERENCE_TARGET * 1e3} mV")
     return best[1], best[2]
 
 
@@ -597,7 +599,8 @@ def node_matrices(sizing: OpampSizing, bias: Bias, resistance: float = 0.0, shun
     return g, c, drive_g, drive_c, nets
 
 
-def loop_gain(sizing: OpampSizing, bias: Bias, frequencies: np.ndarray, resistance: float = 0.0, shunt: float = 0.0) -> np.ndarray:
+def loop_gain(sizing: OpampSizing, bias: Bias, frequencies: np.ndarray, resistance: float = 0.0,
+              shunt: float = 0.0) -> np.ndarray:
     g, c, drive_g, drive_c, nets = node_matrices(sizing, bias, resistance, shunt)
     s = 2j * math.pi * frequencies
     matrices = g[None, :, :] + s[:, None, None] * c[None, :, :]

@@ -16,7 +16,8 @@ def devices(sizing, lad) -> list:
     for device in sizing.devices:
         current = bias.currents.get(device.name)
         rows.append([device.name, device.flavour, f"{device.w:g}", f"{device.l:g}", device.fingers, f"{device.finger_w:g}",
-                     "source" if device.body == "source" else "rail", f"{current * 1e6:.1f}" if current else "", device.role])
+                     "source" if device.body == "source" else "rail", f"{current * 1e6:.1f}" if current else "",
+                     device.role])
     for device in (lad.switch_n, lad.switch_p):
         rows.append([device.name, device.flavour, f"{device.w:g}", f"{device.l:g}", device.fingers, f"{device.finger_w:g}",
                      "rail", "", device.role])
@@ -32,7 +33,8 @@ def corners(sizing, lad) -> list:
         "DC gain, least of the three points (dB)", "Unity gain, PMOS pair alone at 0.3 V (MHz)",
         "Unity gain, both pairs at 1.65 V (MHz)", "Unity gain, NMOS pair alone at 3.0 V (MHz)",
         "Non-dominant pole at 1.65 V, unity gain times tan(PM) (MHz)", "Phase margin, least of the three points (deg)",
-        "Phase margin behind the ladder, least (deg)", "Phase margin behind the ladder without the INP capacitor, least (deg)", "Quiescent current from VDD, greatest (uA)",
+        "Phase margin behind the ladder, least (deg)",
+        "Phase margin behind the ladder without the INP capacitor, least (deg)", "Quiescent current from VDD, greatest (uA)",
         "Output quiescent current at 1.65 V (uA)", "Slew rate, both pairs (V/us)", "Slew rate, NMOS pair alone (V/us)",
         "Common-mode overlap of the pairs (mV)", "Pairs' gate voltages and tails' saturation voltages, summed (V)",
         "Least headroom (mV)")}
@@ -127,7 +129,8 @@ def ladder_figures(sizing, lad) -> list:
         rows.append([corner, f"{unit / 1e3:.2f}", f"{on_n:.0f}", f"{on_p:.0f}", f"{100 * max(on_n, on_p) / (2 * unit):.2f}",
                      f"{ladder.carry_dnl(levels, vdd):+.3f}", f"{inl:.3f}", f"{dnl:.3f}", f"{pole / 1e6:.0f}",
                      f"{ladder.ladder_current(unit, on_n, on_p, vdd) * 1e6:.0f}"])
-    lines = [f"Ladder unit: res_high_po {lad.unit_w:g} um wide and {lad.unit_l:g} um long; R is one unit and 2R two in series.",
+    lines = [f"Ladder unit: res_high_po {lad.unit_w:g} um wide and {lad.unit_l:g} um long; "
+             "R is one unit and 2R two in series.",
              f"Leg switches {lad.switch_n.name} and {lad.switch_p.name} are in the device table. "
              f"INP capacitor to VSS: {lad.shunt * 1e12:.2f} pF.", ""]
     return lines + table(["Corner", "R (kOhm)", "NMOS switch (Ohm)", "PMOS switch (Ohm)", "Switch share of 2R (%)",
@@ -169,7 +172,8 @@ def end_code_choice(sizing) -> list:
         except opamp.SizingError as error:
             rows.append([f"{length:g}", "", "", f"refused: {error}"])
             continue
-        margin = worst({(corner, vcm): opamp.loop(other, corner, vcm).phase_margin for corner in CORNERS for vcm in REGIONS})[1]
+        margins = {(corner, vcm): opamp.loop(other, corner, vcm).phase_margin for corner in CORNERS for vcm in REGIONS}
+        margin = worst(margins)[1]
         rows.append([f"{length:g}", f"{other['MON'].w:g}", f"{other['MOP'].w:g}", f"least phase margin {margin:.1f} deg"])
     return ["Output devices sized for the 6-bit end codes as well as the 4-bit ones.", ""] + table(
         ["Output L (um)", "MON W (um)", "MOP W (um)", "Outcome"], rows)

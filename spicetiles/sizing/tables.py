@@ -117,7 +117,8 @@ class Table:
     def _bias_rows(self, vds: float):
         rows = [index for index, (d, _) in enumerate(BIASES) if math.isclose(d, vds)]
         if not rows:
-            raise TableError(f"{self.path}: vds = {vds} V is not tabulated; the tables hold {sorted({d for d, _ in BIASES})}")
+            raise TableError(f"{self.path}: vds = {vds} V is not tabulated; "
+                             f"the tables hold {sorted({d for d, _ in BIASES})}")
         return rows
 
     def _lengths(self, l_um: float) -> list:
@@ -139,7 +140,8 @@ class Table:
         rows = self._bias_rows(vds)
         levels = [BIASES[row][1] for row in rows]
         if not levels[0] - 1e-9 <= vsb <= levels[-1] + 1e-9:
-            raise TableError(f"{self.path}: vsb = {vsb:.3f} V at vds = {vds} V is outside the tabulated {levels[0]} to {levels[-1]} V")
+            raise TableError(f"{self.path}: vsb = {vsb:.3f} V at vds = {vds} V is outside the tabulated "
+                             f"{levels[0]} to {levels[-1]} V")
         upper = next((k for k, level in enumerate(levels) if level >= vsb - 1e-9), len(levels) - 1)
         if math.isclose(levels[upper], vsb, abs_tol=1e-9) or upper == 0:
             return self._logged(self.values[length, rows[upper]])

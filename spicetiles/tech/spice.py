@@ -35,7 +35,8 @@ def read_corners(path: Path = LIMITS) -> dict:
     corners = {}
     for entry in table.get("corner", []):
         try:
-            corner = Corner(entry["name"], entry["process"], entry["vdd"], entry["temp"], entry.get("res", "typ"), entry.get("cap", "typ"))
+            corner = Corner(entry["name"], entry["process"], entry["vdd"], entry["temp"],
+                            entry.get("res", "typ"), entry.get("cap", "typ"))
         except KeyError as missing:
             raise TechError(f"{path}: a corner has no {missing.args[0]}") from None
         if corner.res not in PASSIVES or corner.cap not in PASSIVES:
