@@ -13,6 +13,6 @@ The table gives the wall time of each step of .ci/run, measured on fresh clones 
 | make dac (`signoff run signoff/dac.toml`) | under 1 s | under 1 s | under 1 s |
 | whole .ci/run | 156 s | 217 s | 143 s |
 
-make feol runs one KLayout process at a time, so its time does not fall with more cores. It took between 39 s and 43 s in these three runs, and between 57 s and 90 s on earlier clones of commit 2307eed with the same ten cells, so the spread between runs is larger than the difference between the columns.
+make feol runs one KLayout process at a time, so its time does not fall with more cores. It took between 39 s and 43 s in these three runs, and between 71 s and 84 s on clones of commit 2307eed with the same ten cells, so the spread between runs is larger than the difference between the columns.
 
 The plan's bench budget (about 2,700 core-seconds for the dac configuration) is not measured yet, because no bench of the dac configuration exists. Its table comes with the first extracted opamp.
