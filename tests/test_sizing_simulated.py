@@ -116,17 +116,11 @@ def test_loop_against_simulation(sizing, corner, behind, tmp_path):
     assert 180 + found["margin"] == pytest.approx(predicted.phase_margin, abs=5), found
 
 
-# The plan holds the gain to 3 dB at tt, and a factor of two, 6 dB, is held at ss_hot. There M12 sits
-# 0.28 V from its source, near the knee, where gds moved along the 0.5 V to 1.65 V slope reads low, and the
-# model's gain reads 7.7 dB high.
-@pytest.mark.parametrize("corner, window", [
-    ("tt", 3),
-    pytest.param("ss_hot", 6, marks=pytest.mark.xfail(
-        strict=True, reason="gds of M12 near its knee at ss_hot reads low, so the gain reads 7.7 dB high")),
-])
-def test_gain_against_simulation(sizing, corner, window, tmp_path):
+# The plan holds the gain to 3 dB at tt, and ss_hot is held the same.
+@pytest.mark.parametrize("corner", ["tt", "ss_hot"])
+def test_gain_against_simulation(sizing, corner, tmp_path):
     found, predicted = loop_run(sizing, corner, False, tmp_path)
-    assert found["gain_db"] == pytest.approx(predicted.gain_db, abs=window), found
+    assert found["gain_db"] == pytest.approx(predicted.gain_db, abs=3), found
 
 
 # The least headroom of the sizing is M9's at ss_cold and 0.3 V, and the supply current is the figure of

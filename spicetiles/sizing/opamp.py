@@ -533,7 +533,7 @@ def small_signal(sizing: OpampSizing, bias: Bias) -> list:
     """Every conducting instance with its nets and its table point at its own source-bulk voltage.
 
     Only the saturated rows hold body effect, so the output conductance is moved to the device's own
-    drain voltage by the slope of log gds between the 0.5 V and 1.65 V rows without body effect.
+    drain voltage along the rows without body effect.
     """
     found = []
     for _, name, drain, gate, source, body in INSTANCES:
@@ -544,8 +544,7 @@ def small_signal(sizing: OpampSizing, bias: Bias) -> list:
         table = tables.table(device.flavour, bias.corner)
         vds = abs(bias.nodes[drain] - bias.nodes[source])
         vsb = abs(bias.nodes[source] - bias.nodes[body])
-        low, high = point(table, device, current, LOW), point(table, device, current)
-        scale = math.exp(math.log(low.gds_id / high.gds_id) * (vds - SATURATED) / (LOW - SATURATED))
+        scale = table.conductance_scale(device.l, vds, current / device.w)
         saturated = point(table, device, current, SATURATED, vsb)
         found.append((device, current, (drain, gate, source, body),
                       dataclasses.replace(saturated, gds_id=saturated.gds_id * scale)))

@@ -24,7 +24,7 @@ WIDTH_UM = 5.0
 LENGTHS_UM = (0.5, 1.0, 2.0, 4.0)
 VGS_STEP = 0.05
 VGS_POINTS = 67
-BIASES = ((0.05, 0.0), (0.5, 0.0), (1.65, 0.0), (1.65, 0.5), (1.65, 1.0), (1.65, 2.0), (1.65, 2.5))
+BIASES = ((0.05, 0.0), (0.25, 0.0), (0.5, 0.0), (1.65, 0.0), (1.65, 0.5), (1.65, 1.0), (1.65, 2.0), (1.65, 2.5))
 CAPACITANCES = ("cgg", "cgd", "cgs", "cdg", "cdd", "cds", "csg", "csd", "css")
 COLUMNS = ("l_um", "vds", "vsb", "vgs", "id_w", "gm_id", "gds_id", "gmb_id", "vth", "vdsat",
            *(f"{name}_w" for name in CAPACITANCES))
@@ -33,6 +33,7 @@ PARAMETERS = ("id", "gm", "gds", "gmbs", "vth", "vdsat")
 TERMINALS = ("g", "d", "s")
 CHARGE_FREQUENCY = 1e6
 DRAIN_ROWS = (0.5, 1.65)
+CONDUCTANCE_ROWS = (0.25, 0.5, 1.65)
 SATURATED_ROW = 1.65
 
 # Below this density the kit's current is leakage and its gm/Id means nothing, so no search starts there.
@@ -190,6 +191,20 @@ class Table:
         low, high = (self.at(l_um, row, 0, vgs).id_w for row in DRAIN_ROWS)
         slope = math.log(high / low) / (DRAIN_ROWS[1] - DRAIN_ROWS[0])
         return low * math.exp(slope * (vds - DRAIN_ROWS[0]))
+
+    def conductance_scale(self, l_um: float, vds: float, id_w: float) -> float:
+        """gds/Id at a drain voltage over gds/Id at 1.65 V, at one current density and without body effect.
+
+        The logarithm of gds/Id is linear in vds between the rows at 0.25, 0.5 and 1.65 V, holds its
+        0.25 V value below them and follows the last slope above them.
+        """
+        levels = CONDUCTANCE_ROWS
+        logged = [math.log(self.bias(l_um, row, 0, id_w).gds_id) for row in levels]
+        if vds > levels[-1]:
+            value = logged[-1] + (logged[-1] - logged[-2]) * (vds - levels[-1]) / (levels[-1] - levels[-2])
+        else:
+            value = float(np.interp(vds, levels, logged))
+        return math.exp(value - logged[-1])
 
     def diode(self, l_um: float, id_w: float) -> Point:
         """The point of a diode-connected device, whose drain voltage is its gate voltage."""

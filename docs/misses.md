@@ -6,7 +6,6 @@ This page lists the failing test cases kept in the project and the mutants that 
 
 | Case | What fails | Why it stays |
 |---|---|---|
-| tests/test_sizing_simulated.py, `test_gain_against_simulation[ss_hot-6]` | the sizing's DC gain at ss_hot and 1.65 V reads 109.4 dB against 101.7 dB from ngspice, past the 6 dB window | M12 sits 0.28 V from its source at ss_hot, near its knee. The tables hold gds at 0.5 V and 1.65 V, and the sizing moves it along the slope between them, which reads low near the knee. At tt the gain is within 3 dB. It is expected to fail (strict xfail) until the tables hold gds at lower drain voltages. |
 | tests/test_mirror_mismatch.py, `test_schematic_ratio_error_at_the_corners_is_within_the_row[mirror_n]` | the schematic of mirror_n reads a ratio error of 0.50 % at ss and 0.65 % at ff against the row's 0.2 % | The kit's corner shift of the threshold depends on an instance's total width, and the schematic writes each branch as one instance while the extraction gives one device a finger. The extracted tile passes. The case marks that a schematic sign-off of the amplifier would see ratio errors that its layout does not have. It is expected to fail (strict xfail) until the SPICE writer writes one instance a finger. |
 
 ## Mutation draw of the first build
