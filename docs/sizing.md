@@ -9,7 +9,8 @@ The rail-to-rail amplifier and the 4-bit ladder are sized as code in spicetiles/
 | vds (V) | vsb (V) | Used for |
 |---|---|---|
 | 0.05 | 0 | on-resistance of the output devices at the end codes and of the ladder switches |
-| 0.5 | 0 | current sources and mirrors under a cascode, and the drain-voltage slope of gds |
+| 0.25 | 0 | gds near the knee of a cascode |
+| 0.5 | 0 | current sources and mirrors under a cascode, and the drain-voltage dependence of current and gds |
 | 1.65 | 0, 0.5, 1.0, 2.0, 2.5 | saturated devices, among them the input pairs and stacked devices with body effect |
 
 Each row holds the current density id/W in A/um, gm/Id, gds/Id and gmb/Id in 1/V, the threshold and the saturation voltage in V, and the charge derivatives dQ/dV among gate, drain and source per um of width. The operating-point capacitances of the kit's BSIM4 model leave out the overlap capacitance, so the charges come from an AC run at 1 MHz at every gate voltage, on three copies of each device driven on the gate, the drain and the source. Voltages and currents are magnitudes, so a pfet table reads like an nfet table. res_high_po.csv holds one unit of 1.41 and of 2.85 um width and 5 to 80 um length at each corner.
@@ -53,7 +54,7 @@ The figures follow from these relations.
 - The NMOS pair conducts above Vgs(MIN) + Vdsat(MTN) and the PMOS pair below VDD - Vsg(MIP) - Vdsat(MTP), each with its source-bulk voltage set by its tail. A corner where the second is below the first is refused as a common-mode gap (R4). The report also prints the plan's sum of the four voltages, which is to stay under 3.0 V at ss_cold.
 - The output current solves Vgs(MON) + Vgs(MABN) = Vgs(MSN1) + Vgs(MSN2) and Vsg(MOP) + Vsg(MABP) = Vsg(MSP1) + Vsg(MSP2) for the split of the branch current between MABN and MABP at which MON and MOP carry one current. A diode and an output device of 0.5 um are read at their own drain voltage, the logarithm of the current moving linearly with vds between the 0.5 V and 1.65 V rows, because their drain conductance is large. MSN1 and MSP1 are sized for the output's gate voltage at 1.65 V.
 - Every stack, cascode, tail and class-AB device has its headroom above its saturation voltage at every corner and common-mode point where it conducts, and a negative one is refused (R5).
-- The loop gain is a nodal solve of the whole amplifier, every instance with the gm, gmb, gds and charge matrix of the tables at its own current and source-bulk voltage, 2 pF on OUT and the loop broken at INN. gds is moved to the device's own drain voltage along the slope between the 0.5 V and 1.65 V rows. The schematic has no junction capacitance, because the kit's devices take no junction area there, and neither has the model. The non-dominant pole is given as the one pole that would give the same margin, unity gain times tan(PM).
+- The loop gain is a nodal solve of the whole amplifier, every instance with the gm, gmb, gds and charge matrix of the tables at its own current and source-bulk voltage, 2 pF on OUT and the loop broken at INN. gds is moved to the device's own drain voltage along the rows at 0.25, 0.5 and 1.65 V. The schematic has no junction capacitance, because the kit's devices take no junction area there, and neither has the model. The non-dominant pole is given as the one pole that would give the same margin, unity gain times tan(PM).
 - Behind the ladder, INP is driven through the unit R at each corner, with the INP capacitor to VSS, so the INP gates and the tails that follow INN load the ladder inside the loop (R12, R22).
 - Both pairs slew at 2 Itail / (CM1 + CM2) until the output passes the takeover, where the PMOS pair's tail runs out of room with the whole tail current in one device, and the NMOS pair alone slews at half that above it (R23). Slewing ends within x = Itail / gm_n of the final value, and linear settling to 0.5 LSB takes (CM1 + CM2) / gm_n times ln(x / 0.5 LSB). CM1 and CM2 are set for a unity-gain frequency of 14 MHz for the NMOS pair alone at ss_hot, by gm / 2 pi (CM1 + CM2).
 - VOL and VOH at the end codes at ss_hot use the on-resistance of the triode table at 50 mV, with the gate at the limit where the summing devices leave saturation less 50 mV across the class-AB device. The output devices are sized for 80 % of the 4-bit budget (R6).
@@ -63,41 +64,41 @@ The design targets 60 degrees of phase margin, 5 degrees above the row, for the 
 
 ## Where the plan moved
 
-The budget is 247 to 257 uA from VDD over the tabulated corners, against about 235 uA in the plan. It counts IBIAS and MB2, the two cascode bias branches and two stacks at 20 uA each, the 20 uA PMOS tail, the two 20 uA top sources, which also carry the NMOS tail, and about 100 uA in the output, which rises with the output's drain voltage at the common-mode extremes. The stacks and the cascode bias diodes carry 20 uA rather than 5 uA so that no device is narrower than 2.6 um, because the tables hold one 5 um finger and the kit's threshold depends on the width. The mirrors are taken as ideal here.
+The budget is 247 to 257 uA from VDD over the tabulated corners, against about 235 uA in the plan. It counts IBIAS and MB2, the two cascode bias branches and two stacks at 20 uA each, the 20 uA PMOS tail, the two 20 uA top sources, which also carry the NMOS tail, and about 100 uA in the output, which rises with the output's drain voltage at the common-mode extremes. The stacks and the cascode bias diodes carry 20 uA rather than 5 uA so that no finger is narrower than 2.7 um, because the tables hold one 5 um finger and the kit's threshold depends on the width. The mirrors are taken as ideal here.
 
-The phase margin at mid-supply, where both pairs conduct and the unity-gain frequency doubles, sets the compensation. The NMOS pair alone slews at 13.2 V/us and both pairs at 26.4 V/us, against about 25 V/us in the plan, and the unity-gain frequency of one pair at ss_hot is 13.0 and 13.5 MHz against about 20 MHz. With the plan's 20 MHz the model leaves 51.0 degrees at ss_cold and mid-supply, and 17 MHz leaves 56.6 degrees, as the report's table of Miller capacitors shows. The predicted settling at ss_hot is 153 ns against the 200 ns row.
+The phase margin at mid-supply, where both pairs conduct and the unity-gain frequency doubles, sets the compensation. The NMOS pair alone slews at 13.2 V/us and both pairs at 26.4 V/us, against about 25 V/us in the plan, and the unity-gain frequency of one pair at ss_hot is 12.9 MHz (NMOS) and 13.4 MHz (PMOS) against about 20 MHz. With the plan's 20 MHz the model leaves 51.0 degrees at ss_cold and mid-supply, and 17 MHz leaves 56.6 degrees, as the report's table of Miller capacitors shows. The predicted settling at ss_hot is 153 ns against the 200 ns row.
 
-The output devices hold the 4-bit end-code budget but not the 6-bit one of R19. Sized for the 6-bit budget as well, 0.5 um output devices are so wide that their gates sit too low for the bottom cascode M12 at ss_hot, and 1 um ones, 102 and 73 um wide, leave 54.5 degrees, under the 55 degree row. Both outcomes are printed in the report. The 6-bit rows are stretch rows and the phase margin rows are binding, so the 6-bit end codes stay open.
+The output devices hold the 4-bit end-code budget but not the 6-bit one of R19. Sized for the 6-bit budget as well, 0.5 um output devices are so wide that their gates sit too low for the bottom cascode M12 at ss_hot, and 1 um ones, 102 and 73 um wide, leave 54.4 degrees, under the 55 degree row. Both outcomes are printed in the report. The 6-bit rows are stretch rows and the phase margin rows are binding, so the 6-bit end codes stay open.
 
-No unit of the allowed range holds 60 degrees behind the ladder without a capacitor, as the last table of the report shows. Even the 5 um unit of 1.43 kOhm, which draws 1.26 mA from VREF and needs a 273 um PMOS switch, leaves 57.9 degrees. The sizing therefore uses the plan's fallback, a 0.5 pF capacitor from INP to VSS, with a unit of 1.41 by 42 um, 9.95 kOhm at tt. The same tables give 10.30 kOhm at tt, 12.33 kOhm at ss_hot and 8.60 kOhm at ff_cold for the design review's unit of 1.41 by 43.5 um, within 1.3 % of the figures of R22.
+No unit of the allowed range holds 60 degrees behind the ladder without a capacitor, as the last table of the report shows. Even the 5 um unit of 1.43 kOhm, which draws 1.26 mA from VREF and needs a 273 um PMOS switch, leaves 57.8 degrees. The sizing therefore uses the plan's fallback, a 0.5 pF capacitor from INP to VSS, with a unit of 1.41 by 42 um, 9.95 kOhm at tt. The same tables give 10.30 kOhm at tt, 12.33 kOhm at ss_hot and 8.60 kOhm at ff_cold for the design review's unit of 1.41 by 43.5 um, within 1.3 % of the figures of R22.
 
 The input pairs are 140 um2 (NMOS, 70 by 2 um) and 340 um2 (PMOS, 170 by 2 um) a device rather than about 300 um2 each, because the PMOS mismatch coefficient is larger and its Cgs per area smaller. The summing mirror adds 0.66 mV to the offset difference, so the total is 1.499 mV against the 1.5 mV target.
 
 ## Checks
 
-These figures are held to a separate ngspice run or to a hand value by unit tests. The settling time, the slew rates, the overlap and the offset difference are not compared with a simulation here. The amplifier's schematic benches, not built yet, are to compare them.
+These figures are held to a separate ngspice run or to a hand value by unit tests. The settling time, the slew rates, the overlap and the offset difference are not compared with a simulation here; the amplifier's schematic benches compare them.
 
-| Check | Test | Result on commit ba14d07 |
+| Check | Test | Result on commit 5a1b2f9 |
 |---|---|---|
 | gm/Id of the tables against a separate operating point, nfet at ss_hot and pfet at tt | tests/test_sizing_tables.py | ratios 1.000002 and 0.99998, held within 5 % |
 | Cgs of a 300 um2 input device against the operating point of tests/cases/input_capacitance.sp at tt, which leaves out the overlap | tests/test_sizing_tables.py | ratios 1.107 (nfet) and 1.131 (pfet), held within 20 % |
 | Gate-drain charge of the nfet at tt in saturation against the overlap capacitance cgdo of the kit's model card, 0.2755 fF/um | tests/test_sizing_tables.py | 0.300 fF/um, held within 20 % |
 | Regenerated nfet tt and resistance tables against the committed ones | tests/test_sizing_tables.py | equal line for line |
-| Unity-gain frequency of one pair at tt against gm / 2 pi (CM1 + CM2) | tests/test_sizing.py | 0.945 (NMOS pair) and 0.982 (PMOS pair) of the hand value, held within 30 % |
+| Unity-gain frequency of one pair at tt against gm / 2 pi (CM1 + CM2) | tests/test_sizing.py | 0.934 (NMOS pair) and 0.981 (PMOS pair) of the hand value, held within 30 % |
 | DNL at the 7 to 8 carry against -4.33 Ron / 2R of the design review | tests/test_sizing.py | within 0.4 % at 100 and 250 Ohm, held within 10 % |
 | Loop of the whole amplifier at 1.65 V against an ngspice AC run of the same instances, at tt and ss_hot, alone and behind the ladder unit | tests/test_sizing_simulated.py | in the table below, held within 15 % for unity gain and 5 degrees |
-| DC gain of the same runs | tests/test_sizing_simulated.py | held within 3 dB at tt; at ss_hot the model reads 7.7 dB high, a known miss |
+| DC gain of the same runs without the ladder | tests/test_sizing_simulated.py | in the table below, held within 3 dB |
 | Current from VDD and M9's headroom against an operating point of the whole amplifier at ss_cold and 0.3 V, and at tt and 1.65 V | tests/test_sizing_simulated.py | in the table below, held within 10 % and 50 mV |
 | Output quiescent current against an operating point of the stacks, the class-AB pair and the output devices with ideal branch sources, at tt and ss_hot | tests/test_sizing_simulated.py | in the table below, held within 10 % |
 | VOL and VOH of the 4-bit end codes at ss_hot against an operating point of each output device | tests/test_sizing_simulated.py | in the table below, held within 15 % |
 
 | Figure at 1.65 V | Sizing, tt | ngspice, tt | Sizing, ss_hot | ngspice, ss_hot |
 |---|---|---|---|---|
-| Unity-gain frequency (MHz) | 32.7 | 33.3 | 26.0 | 27.2 |
-| Phase margin (deg) | 62.7 | 61.2 | 62.3 | 60.5 |
+| Unity-gain frequency (MHz) | 32.6 | 33.3 | 26.0 | 27.2 |
+| Phase margin (deg) | 62.6 | 61.2 | 62.1 | 60.5 |
 | Unity-gain frequency behind the ladder unit and the INP capacitor (MHz) | 27.4 | 28.0 | 21.9 | 22.9 |
-| Phase margin behind the ladder unit and the INP capacitor (deg) | 61.2 | 60.1 | 60.5 | 59.2 |
-| DC gain (dB) | 115.9 | 113.3 | 109.4 | 101.7 |
+| Phase margin behind the ladder unit and the INP capacitor (deg) | 61.2 | 60.1 | 60.3 | 59.2 |
+| DC gain (dB) | 111.5 | 113.3 | 102.8 | 101.7 |
 | Current from VDD (uA) | 251.0 | 247.8 | 250.3 | 248.8 |
 | Output quiescent current (uA) | 101.0 | 96.8 | 100.3 | 96.2 |
 
@@ -108,11 +109,11 @@ These figures are held to a separate ngspice run or to a hand value by unit test
 | VOL at ss_hot sinking 165 uA (mV) | 39.97 | 39.80 |
 | VOH at ss_hot sourcing 144 uA (V) | 3.1751 | 3.1713 |
 
-The ngspice figures come from the decks of tests/test_sizing_simulated.py run on commit ba14d07. The whole-amplifier deck feeds IBIAS as an ideal 5 uA from VDD, so its current from VDD includes it. At ss_hot M12 sits 0.28 V from its source, near its knee, where gds moved along the slope between the 0.5 V and 1.65 V rows reads low, which is why the model's gain reads high there.
+The ngspice figures come from the decks of tests/test_sizing_simulated.py run on commit 5a1b2f9. The whole-amplifier deck feeds IBIAS as an ideal 5 uA from VDD, so its current from VDD includes it. At ss_hot M12 sits 0.28 V from its source, near its knee, and the gain holds within 3 dB only because the tables have a row at 0.25 V.
 
 ## Report
 
-Printed by `python -m spicetiles.sizing` on commit ba14d07.
+Printed by `python -m spicetiles.sizing` on commit 5a1b2f9.
 
 Devices, sized at tt. Currents at 1.65 V common mode; the pairs' current is one side's.
 
@@ -158,14 +159,14 @@ Figures at each tabulated corner, with 2 pF on OUT.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| DC gain, least of the three points (dB) | 99.5 | 107.2 | 90.8 | 104.8 |
-| Unity gain, PMOS pair alone at 0.3 V (MHz) | 15.6 | 17.6 | 13.5 | 17.7 |
-| Unity gain, both pairs at 1.65 V (MHz) | 32.7 | 39.9 | 26.0 | 39.7 |
-| Unity gain, NMOS pair alone at 3.0 V (MHz) | 16.7 | 19.6 | 13.0 | 20.4 |
+| DC gain, least of the three points (dB) | 89.8 | 92.5 | 78.9 | 91.2 |
+| Unity gain, PMOS pair alone at 0.3 V (MHz) | 15.6 | 17.5 | 13.4 | 17.7 |
+| Unity gain, both pairs at 1.65 V (MHz) | 32.6 | 39.8 | 26.0 | 39.6 |
+| Unity gain, NMOS pair alone at 3.0 V (MHz) | 16.5 | 19.4 | 12.9 | 20.1 |
 | Non-dominant pole at 1.65 V, unity gain times tan(PM) (MHz) | 63 | 76 | 49 | 77 |
-| Phase margin, least of the three points (deg) | 62.7 | 62.4 | 62.3 | 62.7 |
-| Phase margin behind the ladder, least (deg) | 61.2 | 62.6 | 60.5 | 61.5 |
-| Phase margin behind the ladder without the INP capacitor, least (deg) | 53.7 | 54.7 | 53.0 | 54.0 |
+| Phase margin, least of the three points (deg) | 62.6 | 62.3 | 62.1 | 62.7 |
+| Phase margin behind the ladder, least (deg) | 61.2 | 62.5 | 60.3 | 61.4 |
+| Phase margin behind the ladder without the INP capacitor, least (deg) | 53.6 | 54.6 | 52.8 | 53.9 |
 | Quiescent current from VDD, greatest (uA) | 251 | 247 | 250 | 257 |
 | Output quiescent current at 1.65 V (uA) | 101 | 97 | 100 | 103 |
 | Slew rate, both pairs (V/us) | 26.4 | 26.4 | 26.4 | 26.4 |
@@ -180,7 +181,7 @@ Miller capacitors for other unity-gain frequencies of the NMOS pair alone at ss_
 |---|---|---|---|
 | 20 | 0.531 | 51.0 (ss_cold at 1.65 V) | 107 |
 | 17 | 0.625 | 56.6 (ss_cold at 1.65 V) | 126 |
-| 14 | 0.759 | 62.3 (ss_hot at 1.65 V) | 153 |
+| 14 | 0.759 | 62.1 (ss_hot at 1.65 V) | 153 |
 
 Headroom above saturation in mV, least of the three common-mode points where the device conducts.
 
@@ -234,7 +235,7 @@ Output devices sized for the 6-bit end codes as well as the 4-bit ones.
 | Output L (um) | MON W (um) | MOP W (um) | Outcome |
 |---|---|---|---|
 | 0.5 |  |  | refused: M12 at ss_hot, 3.0 V common mode is 23 mV short of saturation |
-| 1 | 102.48 | 73.05 | least phase margin 54.5 deg |
+| 1 | 102.48 | 73.05 | least phase margin 54.4 deg |
 
 Ladder unit: res_high_po 1.41 um wide and 42 um long; R is one unit and 2R two in series.
 Leg switches MLN and MLP are in the device table. INP capacitor to VSS: 0.50 pF.
@@ -251,8 +252,8 @@ Units of 1.41 um width, without the INP capacitor. The phase margin is the least
 
 | Unit length (um) | R at tt (kOhm) | Phase margin behind the ladder (deg) | NMOS switch W (um) | PMOS switch W (um) | VREF current at tt, greatest (uA) |
 |---|---|---|---|---|---|
-| 42 | 9.95 | 53.0 | 12.93 | 38.8 | 181 |
+| 42 | 9.95 | 52.8 | 12.93 | 38.8 | 181 |
 | 20 | 4.88 | 53.6 | 26.4 | 79.2 | 369 |
 | 10 | 2.58 | 55.5 | 50.05 | 150.35 | 699 |
-| 5 | 1.43 | 57.9 | 90.82 | 272.8 | 1261 |
+| 5 | 1.43 | 57.8 | 90.82 | 272.8 | 1261 |
 
