@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from test_pair_mismatch import kit_library, run_bench
+from test_pair_mismatch import require_kit, run_bench
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ROOT / "cells"
@@ -33,14 +33,14 @@ def error_sigma_pct(cell, output, gm_id):
     return gm_id * threshold_mv / 10
 
 
-def simulate(library, folder, cell, seeds, corner="tt"):
-    return run_bench(library, folder, cell, corner, seeds, CELLS / f"{cell}.spice", FIGURES)
+def simulate(folder, cell, seeds, corner="tt"):
+    return run_bench(folder, cell, corner, seeds, CELLS / f"{cell}.spice", FIGURES)
 
 
 @pytest.mark.parametrize("cell", sorted(RATIOS))
 def test_error_sigma_matches_hand_calculation(cell, tmp_path):
-    library = kit_library()
-    runs = simulate(library, tmp_path, cell, range(1, SAMPLES + 1))
+    require_kit()
+    runs = simulate(tmp_path, cell, range(1, SAMPLES + 1))
     gm_id = statistics.fmean(run["gm_id"] for run in runs)
 
     for output in (1, 2):
@@ -63,9 +63,9 @@ def gate_offset(folder, offsets):
 
 @pytest.mark.parametrize("offsets, worst", [({1: 1e-3, 2: -0.5e-3}, 1), ({1: 0.5e-3, 2: -2e-3}, 2)])
 def test_bench_reads_a_gate_offset_as_gm_id_times_the_offset(offsets, worst, tmp_path):
-    library = kit_library()
-    [nominal] = simulate(library, tmp_path, "mirror_n", [None])
-    [run] = run_bench(library, tmp_path, "mirror_n", "tt", [None], gate_offset(tmp_path, offsets), FIGURES)
+    require_kit()
+    [nominal] = simulate(tmp_path, "mirror_n", [None])
+    [run] = run_bench(tmp_path, "mirror_n", "tt", [None], gate_offset(tmp_path, offsets), FIGURES)
 
     for output, volts in offsets.items():
         expected = 100 * nominal["gm_id"] * volts
@@ -84,9 +84,9 @@ def test_bench_reads_a_gate_offset_as_gm_id_times_the_offset(offsets, worst, tmp
     "mirror_p",
 ])
 def test_schematic_ratio_error_at_the_corners_is_within_the_row(cell, tmp_path):
-    library = kit_library()
+    require_kit()
     for corner in CORNERS:
-        [run] = simulate(library, tmp_path, cell, [None], corner=corner)
+        [run] = simulate(tmp_path, cell, [None], corner=corner)
         assert run["error_pct"] <= RATIO_ERROR_LIMIT_PCT[cell], f"{cell} at {corner}: {run}"
 
 
@@ -98,11 +98,11 @@ def test_hand_calculation_sees_the_ratio_and_the_flavour():
 
 if __name__ == "__main__":
     count = int(sys.argv[1]) if len(sys.argv) > 1 else 40
-    library = kit_library()
+    require_kit()
     folder = tempfile.mkdtemp(prefix="mirror_mismatch_")
     for cell in sorted(RATIOS):
-        [nominal] = simulate(library, folder, cell, [None])
-        runs = simulate(library, folder, cell, range(1, count + 1))
+        [nominal] = simulate(folder, cell, [None])
+        runs = simulate(folder, cell, range(1, count + 1))
         print(f"{cell} tt nominal {nominal}")
         for output in (1, 2):
             values = [run[f"error{output}_pct"] for run in runs]

@@ -11,6 +11,9 @@ from pathlib import Path
 
 import pytest
 
+from spicetiles import tech
+from spicetiles.tech import spice as kit
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 FLAVOURS = ("n", "p")
@@ -30,13 +33,6 @@ FAULT_OHMS = 50
 # of the estimate is 13 percent, so the test takes 160 to keep the 30 percent window clear of chance.
 SAMPLES = 160
 
-# as sign-off starts ngspice
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-"""
 
 
 def pair_offset_sigma_mv(flavour):
@@ -48,46 +44,28 @@ def printed_offset_sigma_mv(flavour):
     return pair_offset_sigma_mv(flavour) * HALF_NORMAL_SPREAD
 
 
-def kit_library():
+def require_kit():
     assert shutil.which("ngspice"), "ngspice is not on PATH"
-    root = os.environ.get("PDK_ROOT")
-    assert root, "PDK_ROOT is not set"
-    library = Path(root, "sky130A/libs.tech/combined/sky130.lib.spice")
+    library = tech.kit_root() / "libs.tech/combined/sky130.lib.spice"
     assert library.is_file(), f"{library} does not exist"
-    return library
 
 
-def kit_section(library, section):
-    # Write the section out as includes, as sign-off does. Through a .lib card the same models
-    # take ngspice 45 about 4.5 s a run instead of 0.3 s.
-    body = re.search(rf"(?ms)^\.lib {section}[ \t]*$(.*?)^\.endl", library.read_text())[1]
-    lines = []
-    for line in body.splitlines():
-        if line.startswith(".include"):
-            name = line.split()[1].strip("\"'")
-            lines.append(f".include {library.parent / name}")
-        elif line.startswith("."):
-            lines.append(line)
-    return lines
-
-
-def deck(library, bench, corner, seed, netlist):
+def deck(bench, corner, seed, netlist):
     title, *body = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
-    section = corner + ("_mm" if seed else "")
-    header = kit_section(library, section)
+    header = kit.model_lines(kit.Corner(corner, corner, 3.3, TEMPERATURES[corner]), mismatch=bool(seed))
     header += [f".option seed={seed or 1}", f".temp {TEMPERATURES[corner]}", f".include {netlist}"]
     return "\n".join([title, *header, *(line for line in body if not line.lower().startswith(".lib"))]) + "\n"
 
 
-def run_bench(library, folder, bench, corner, seeds, netlist, figures):
+def run_bench(folder, bench, corner, seeds, netlist, figures):
     """Figures printed by one bench over the seeds, a run a thread, with None for no mismatch."""
     folder = Path(folder)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / ".spiceinit").write_text(kit.SPICEINIT)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
 
     def run(seed):
         path = folder / f"{bench}_{corner}_{seed or 0}.sp"
-        path.write_text(deck(library, bench, corner, seed, netlist))
+        path.write_text(deck(bench, corner, seed, netlist))
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment, capture_output=True, text=True)
         found = {name: float(value) for name, value in re.findall(rf"(?m)^({'|'.join(figures)}) = (\S+)$", done.stdout)}
         assert done.returncode == 0 and len(found) == len(figures), (
@@ -98,9 +76,9 @@ def run_bench(library, folder, bench, corner, seeds, netlist, figures):
         return list(pool.map(run, seeds))
 
 
-def simulate(library, folder, flavour, corner, seeds, netlist=None):
+def simulate(folder, flavour, corner, seeds, netlist=None):
     netlist = netlist or CASES / f"pair_{flavour}.spice"
-    return run_bench(library, folder, f"pair_{flavour}", corner, seeds, netlist, ("gm_id", "imbalance_pct", "offset_mv"))
+    return run_bench(folder, f"pair_{flavour}", corner, seeds, netlist, ("gm_id", "imbalance_pct", "offset_mv"))
 
 
 def source_fault(netlist, folder):
@@ -115,8 +93,8 @@ def source_fault(netlist, folder):
 
 @pytest.mark.parametrize("flavour", FLAVOURS)
 def test_offset_sigma_matches_hand_calculation(flavour, tmp_path):
-    library = kit_library()
-    offsets = [run["offset_mv"] for run in simulate(library, tmp_path, flavour, "tt", range(1, SAMPLES + 1))]
+    require_kit()
+    offsets = [run["offset_mv"] for run in simulate(tmp_path, flavour, "tt", range(1, SAMPLES + 1))]
 
     expected = printed_offset_sigma_mv(flavour)
     measured = statistics.stdev(offsets)
@@ -126,26 +104,26 @@ def test_offset_sigma_matches_hand_calculation(flavour, tmp_path):
 
 @pytest.mark.parametrize("flavour", FLAVOURS)
 def test_nominal_imbalance_limit(flavour, tmp_path):
-    library = kit_library()
+    require_kit()
     for corner in TEMPERATURES:
-        [run] = simulate(library, tmp_path, flavour, corner, [None])
+        [run] = simulate(tmp_path, flavour, corner, [None])
         assert run["imbalance_pct"] < IMBALANCE_LIMIT_PCT, f"pair_{flavour} at {corner}: {run}"
 
     fault = source_fault(CASES / f"pair_{flavour}.spice", tmp_path)
-    [run] = simulate(library, tmp_path, flavour, "tt", [None], fault)
+    [run] = simulate(tmp_path, flavour, "tt", [None], fault)
     assert run["imbalance_pct"] > IMBALANCE_LIMIT_PCT, f"pair_{flavour} with {FAULT_OHMS} ohm on one side's sources: {run}"
 
 
 if __name__ == "__main__":
     count = int(sys.argv[1]) if len(sys.argv) > 1 else 40
     cells = Path(sys.argv[2]) if len(sys.argv) > 2 else CASES
-    library = kit_library()
+    require_kit()
     folder = tempfile.mkdtemp(prefix="pair_mismatch_")
     for flavour in FLAVOURS:
         netlist = (cells / f"pair_{flavour}.spice").resolve()
         for corner in TEMPERATURES:
-            print(f"pair_{flavour} {corner} nominal", simulate(library, folder, flavour, corner, [None], netlist)[0])
-        runs = simulate(library, folder, flavour, "tt", range(1, count + 1), netlist)
+            print(f"pair_{flavour} {corner} nominal", simulate(folder, flavour, corner, [None], netlist)[0])
+        runs = simulate(folder, flavour, "tt", range(1, count + 1), netlist)
         print(f"pair_{flavour} tt, {count} samples, hand sigma {pair_offset_sigma_mv(flavour):.3f} mV,"
               f" printed {printed_offset_sigma_mv(flavour):.3f} mV")
         for name in ("offset_mv", "imbalance_pct", "gm_id"):
@@ -153,5 +131,5 @@ if __name__ == "__main__":
             root_mean_square = math.sqrt(statistics.fmean(value * value for value in values))
             print(f"  {name}: mean {statistics.fmean(values):.4g}, sigma {statistics.stdev(values):.4g}, rms {root_mean_square:.4g}")
         fault = source_fault(netlist, folder)
-        print(f"pair_{flavour} tt with {FAULT_OHMS} ohm source fault", simulate(library, folder, flavour, "tt", [None], fault)[0])
+        print(f"pair_{flavour} tt with {FAULT_OHMS} ohm source fault", simulate(folder, flavour, "tt", [None], fault)[0])
     shutil.rmtree(folder)

@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import subprocess
 import sys
@@ -257,3 +258,12 @@ def test_report_command():
 def test_missing_tables_refused(tmp_path):
     with pytest.raises(TableError, match="not found"):
         tables.read_table("n", "tt", tmp_path)
+
+
+def test_floating_source_that_takes_the_whole_branch_is_refused(sizing):
+    devices = tuple(dataclasses.replace(device, w=device.w * 100, fingers=device.fingers * 100)
+                    if device.name == "MFN" else device for device in sizing.devices)
+    wide = opamp.OpampSizing(devices, sizing.miller)
+    with pytest.raises(SizingError, match="MFN alone"):
+        opamp.operating_point(wide, "tt", 1.65)
+    assert opamp.operating_point(sizing, "tt", 1.65).currents["MFN"] < opamp.TOP

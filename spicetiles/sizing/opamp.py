@@ -433,7 +433,9 @@ def operating_point(sizing: OpampSizing, corner: str, vcm: float) -> Bias:
 
     # floating source of the left branch
     current_n = sizing["MFN"].w * n.at(sizing["MFN"].l, SATURATED, nodes["BL"], max(nodes["VABN"] - nodes["BL"], 0)).id_w
-    current_n = min(current_n, branch * 0.999)
+    if current_n >= branch:
+        raise SizingError(f"MFN alone would carry {current_n * 1e6:.1f} uA of the {branch * 1e6:.1f} uA left branch at "
+                          f"{corner}, {vcm} V common mode, which leaves MFP off")
     put("MFN", n, current_n, point(n, sizing["MFN"], current_n, SATURATED, nodes["BL"]))
     found = put("MFP", p, branch - current_n, point(p, sizing["MFP"], branch - current_n))
     nodes["TL"] = nodes["VABP"] + found.vgs
@@ -489,7 +491,7 @@ def class_ab_split(sizing, bias, n, p, vdd, branch) -> dict:
             high = middle
     output_n, output_p, ab_n, ab_p, gate_n, gate_p = currents(middle)
     quiescent = math.sqrt(output_n * output_p)
-    for name, table, current, found in (("MABN", n, middle, ab_n), ("MABP", p, branch - middle, ab_p)):
+    for name, current, found in (("MABN", middle, ab_n), ("MABP", branch - middle, ab_p)):
         bias.currents[name], bias.points[name] = current, found
     bias.currents["MON"] = bias.currents["MOP"] = quiescent
     bias.points["MON"] = point(n, sizing["MON"], quiescent)

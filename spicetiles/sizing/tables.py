@@ -32,8 +32,7 @@ FIGURES = COLUMNS[4:]
 PARAMETERS = ("id", "gm", "gds", "gmbs", "vth", "vdsat")
 TERMINALS = ("g", "d", "s")
 CHARGE_FREQUENCY = 1e6
-DRAIN_ROWS = (0.5, 1.65)
-CONDUCTANCE_ROWS = (0.25, 0.5, 1.65)
+DRAIN_ROWS = (0.25, 0.5, 1.65)
 SATURATED_ROW = 1.65
 
 # Below this density the kit's current is leakage and its gm/Id means nothing, so no search starts there.
@@ -184,27 +183,13 @@ class Table:
 
 
     def drain_current(self, l_um: float, vds: float, vgs: float) -> float:
-        """Current density in A/um at any drain voltage in saturation, without body effect.
-
-        The logarithm of the current is linear in vds between the 0.5 V and 1.65 V rows, and beyond them.
-        """
-        low, high = (self.at(l_um, row, 0, vgs).id_w for row in DRAIN_ROWS)
-        slope = math.log(high / low) / (DRAIN_ROWS[1] - DRAIN_ROWS[0])
-        return low * math.exp(slope * (vds - DRAIN_ROWS[0]))
+        """Current density in A/um at any drain voltage in saturation, without body effect."""
+        return along_drain([self.at(l_um, row, 0, vgs).id_w for row in DRAIN_ROWS], vds)
 
     def conductance_scale(self, l_um: float, vds: float, id_w: float) -> float:
-        """gds/Id at a drain voltage over gds/Id at 1.65 V, at one current density and without body effect.
-
-        The logarithm of gds/Id is linear in vds between the rows at 0.25, 0.5 and 1.65 V, holds its
-        0.25 V value below them and follows the last slope above them.
-        """
-        levels = CONDUCTANCE_ROWS
-        logged = [math.log(self.bias(l_um, row, 0, id_w).gds_id) for row in levels]
-        if vds > levels[-1]:
-            value = logged[-1] + (logged[-1] - logged[-2]) * (vds - levels[-1]) / (levels[-1] - levels[-2])
-        else:
-            value = float(np.interp(vds, levels, logged))
-        return math.exp(value - logged[-1])
+        """gds/Id at a drain voltage over gds/Id at 1.65 V, at one current density and without body effect."""
+        values = [self.bias(l_um, row, 0, id_w).gds_id for row in DRAIN_ROWS]
+        return along_drain(values, vds) / values[-1]
 
     def diode(self, l_um: float, id_w: float) -> Point:
         """The point of a diode-connected device, whose drain voltage is its gate voltage."""
@@ -231,6 +216,18 @@ class Table:
                              f"{falling[-1]:.3g} to {falling[0]:.3g} /V")
         vgs = float(np.interp(-gm_id, -falling, grid[peak:]))
         return self.at(l_um, vds, vsb, vgs)
+
+
+def along_drain(values: list, vds: float) -> float:
+    """A figure at the DRAIN_ROWS interpolated at a drain voltage, its logarithm linear in vds.
+
+    It holds its value at the lowest row below them and follows the last slope above them.
+    """
+    logged = [math.log(value) for value in values]
+    if vds > DRAIN_ROWS[-1]:
+        slope = (logged[-1] - logged[-2]) / (DRAIN_ROWS[-1] - DRAIN_ROWS[-2])
+        return math.exp(logged[-1] + slope * (vds - DRAIN_ROWS[-1]))
+    return math.exp(float(np.interp(vds, DRAIN_ROWS, logged)))
 
 
 def read_table(flavour: str, corner: str, folder: Path = FOLDER) -> Table:
