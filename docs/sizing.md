@@ -64,7 +64,7 @@ The design targets 60 degrees of phase margin, 5 degrees above the row, for the 
 
 ## Where the plan moved
 
-The budget is 247 to 257 uA from VDD over the tabulated corners, against about 235 uA in the plan. It counts IBIAS and MB2, the two cascode bias branches and two stacks at 20 uA each, the 20 uA PMOS tail, the two 20 uA top sources, which also carry the NMOS tail, and about 100 uA in the output, which rises with the output's drain voltage at the common-mode extremes. The stacks and the cascode bias diodes carry 20 uA rather than 5 uA so that no finger is narrower than 2.7 um, because the tables hold one 5 um finger and the kit's threshold depends on the width. The mirrors are taken as ideal here.
+The budget is 247 to 256 uA from VDD over the tabulated corners, against about 235 uA in the plan. It counts IBIAS and MB2, the two cascode bias branches and two stacks at 20 uA each, the 20 uA PMOS tail, the two 20 uA top sources, which also carry the NMOS tail, and about 100 uA in the output, which rises with the output's drain voltage at the common-mode extremes. The stacks and the cascode bias diodes carry 20 uA rather than 5 uA so that no finger is narrower than 2.7 um, because the tables hold one 5 um finger and the kit's threshold depends on the width. The mirrors are taken as ideal here.
 
 The phase margin at mid-supply, where both pairs conduct and the unity-gain frequency doubles, sets the compensation. The NMOS pair alone slews at 13.2 V/us and both pairs at 26.4 V/us, against about 25 V/us in the plan, and the unity-gain frequency of one pair at ss_hot is 12.9 MHz (NMOS) and 13.4 MHz (PMOS) against about 20 MHz. With the plan's 20 MHz the model leaves 51.0 degrees at ss_cold and mid-supply, and 17 MHz leaves 56.6 degrees, as the report's table of Miller capacitors shows. The predicted settling at ss_hot is 153 ns against the 200 ns row.
 
@@ -78,7 +78,7 @@ The input pairs are 140 um2 (NMOS, 70 by 2 um) and 340 um2 (PMOS, 170 by 2 um) a
 
 These figures are held to a separate ngspice run or to a hand value by unit tests. The settling time, the slew rates, the overlap and the offset difference are not compared with a simulation here; the amplifier's schematic benches compare them.
 
-| Check | Test | Result on commit 5a1b2f9 |
+| Check | Test | Result on commit 936680b |
 |---|---|---|
 | gm/Id of the tables against a separate operating point, nfet at ss_hot and pfet at tt | tests/test_sizing_tables.py | ratios 1.000002 and 0.99998, held within 5 % |
 | Cgs of a 300 um2 input device against the operating point of tests/cases/input_capacitance.sp at tt, which leaves out the overlap | tests/test_sizing_tables.py | ratios 1.107 (nfet) and 1.131 (pfet), held within 20 % |
@@ -104,16 +104,16 @@ These figures are held to a separate ngspice run or to a hand value by unit test
 
 | Figure | Sizing | ngspice |
 |---|---|---|
-| Current from VDD at ss_cold and 0.3 V (uA) | 227.6 | 217.7 |
+| Current from VDD at ss_cold and 0.3 V (uA) | 226.4 | 217.7 |
 | Headroom of M9 at ss_cold and 0.3 V (mV) | 110 | 134 |
 | VOL at ss_hot sinking 165 uA (mV) | 39.97 | 39.80 |
 | VOH at ss_hot sourcing 144 uA (V) | 3.1751 | 3.1713 |
 
-The ngspice figures come from the decks of tests/test_sizing_simulated.py run on commit 5a1b2f9. The whole-amplifier deck feeds IBIAS as an ideal 5 uA from VDD, so its current from VDD includes it. At ss_hot M12 sits 0.28 V from its source, near its knee, and the gain holds within 3 dB only because the tables have a row at 0.25 V.
+The ngspice figures come from the decks of tests/test_sizing_simulated.py run on commit 936680b. The whole-amplifier deck feeds IBIAS as an ideal 5 uA from VDD, so its current from VDD includes it. At ss_hot M12 sits 0.28 V from its source, near its knee, and the gain holds within 3 dB only because the tables have a row at 0.25 V.
 
 ## Report
 
-Printed by `python -m spicetiles.sizing` on commit 5a1b2f9.
+Printed by `python -m spicetiles.sizing` on commit 936680b.
 
 Devices, sized at tt. Currents at 1.65 V common mode; the pairs' current is one side's.
 
@@ -159,7 +159,7 @@ Figures at each tabulated corner, with 2 pF on OUT.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| DC gain, least of the three points (dB) | 89.8 | 92.5 | 78.9 | 91.2 |
+| DC gain, least of the three points (dB) | 89.5 | 92.3 | 79.6 | 91.1 |
 | Unity gain, PMOS pair alone at 0.3 V (MHz) | 15.6 | 17.5 | 13.4 | 17.7 |
 | Unity gain, both pairs at 1.65 V (MHz) | 32.6 | 39.8 | 26.0 | 39.6 |
 | Unity gain, NMOS pair alone at 3.0 V (MHz) | 16.5 | 19.4 | 12.9 | 20.1 |
@@ -167,13 +167,13 @@ Figures at each tabulated corner, with 2 pF on OUT.
 | Phase margin, least of the three points (deg) | 62.6 | 62.3 | 62.1 | 62.7 |
 | Phase margin behind the ladder, least (deg) | 61.2 | 62.5 | 60.3 | 61.4 |
 | Phase margin behind the ladder without the INP capacitor, least (deg) | 53.6 | 54.6 | 52.8 | 53.9 |
-| Quiescent current from VDD, greatest (uA) | 251 | 247 | 250 | 257 |
+| Quiescent current from VDD, greatest (uA) | 251 | 247 | 250 | 256 |
 | Output quiescent current at 1.65 V (uA) | 101 | 97 | 100 | 103 |
 | Slew rate, both pairs (V/us) | 26.4 | 26.4 | 26.4 | 26.4 |
 | Slew rate, NMOS pair alone (V/us) | 13.2 | 13.2 | 13.2 | 13.2 |
 | Common-mode overlap of the pairs (mV) | 849 | 671 | 930 | 822 |
 | Pairs' gate voltages and tails' saturation voltages, summed (V) | 2.45 | 2.63 | 2.37 | 2.48 |
-| Least headroom (mV) | 150 (M5 and M6 at 0.3 V) | 110 (M9 and M10 at 0.3 V) | 105 (M12 at 3.0 V) | 124 (M5 and M6 at 0.3 V) |
+| Least headroom (mV) | 150 (M5 and M6 at 0.3 V) | 110 (M9 and M10 at 0.3 V) | 96 (M12 at 3.0 V) | 124 (M5 and M6 at 0.3 V) |
 
 Miller capacitors for other unity-gain frequencies of the NMOS pair alone at ss_hot.
 
@@ -193,11 +193,11 @@ Headroom above saturation in mV, least of the three common-mode points where the
 | PMOS stack and MSPS | 719 | 467 | 824 | 684 |
 | M5 and M6 | 150 | 120 | 182 | 124 |
 | M7 | 613 | 849 | 422 | 735 |
-| M8 | 633 | 866 | 449 | 750 |
+| M8 | 631 | 864 | 445 | 747 |
 | M9 and M10 | 151 | 110 | 176 | 130 |
 | M11 | 381 | 580 | 163 | 520 |
-| M12 | 293 | 529 | 105 | 406 |
-| MABN and MABP | 828 | 613 | 858 | 829 |
+| M12 | 289 | 527 | 96 | 405 |
+| MABN and MABP | 782 | 581 | 792 | 793 |
 | MFN and MFP | 742 | 585 | 761 | 761 |
 
 Settling at ss_hot, step from 0 to 3.094 V.
@@ -234,7 +234,7 @@ Output devices sized for the 6-bit end codes as well as the 4-bit ones.
 
 | Output L (um) | MON W (um) | MOP W (um) | Outcome |
 |---|---|---|---|
-| 0.5 |  |  | refused: M12 at ss_hot, 3.0 V common mode is 23 mV short of saturation |
+| 0.5 |  |  | refused: M12 at ss_hot, 3.0 V common mode is 26 mV short of saturation |
 | 1 | 102.48 | 73.05 | least phase margin 54.4 deg |
 
 Ladder unit: res_high_po 1.41 um wide and 42 um long; R is one unit and 2R two in series.
