@@ -6,7 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from spicetiles.sizing.tables import BIASES, FIGURES, TableError, generate, read_resistor, read_table, resistor, table
+from spicetiles.sizing.tables import (BIASES, DRAIN_ROWS, FIGURES, TableError, along_drain, generate, read_resistor,
+                                     read_table, resistor, table)
 from spicetiles.tech import TechError
 from spicetiles.tech import spice as kit
 
@@ -284,3 +285,21 @@ def test_gate_drain_charge_is_the_overlap():
     point = table("n", "tt").at(1, 1.65, 0, 1.2)
     assert point.cgd_w < 0
     assert -point.cgd_w == pytest.approx(2.754679e-10 * 1e-6, rel=0.2)
+
+
+def test_drain_interpolation_meets_its_rows():
+    values = [2.0, 3.0, 5.0]
+    for vds, value in zip(DRAIN_ROWS, values):
+        assert along_drain(values, vds) == pytest.approx(value)
+    assert 2.0 < along_drain(values, 0.4) < 3.0
+    assert along_drain(values, 0.1) == pytest.approx(2.0)
+    assert along_drain(values, 2.8) > 5.0
+    assert along_drain(values[::-1], 2.8) < 2.0
+
+
+def test_diode_sits_at_its_own_drain_voltage():
+    nfet = table("n", "tt")
+    point = nfet.diode(1, 1e-6)
+    assert nfet.drain_current(1, point.vgs, point.vgs) == pytest.approx(1e-6, rel=1e-6)
+    with pytest.raises(TableError, match="cannot carry"):
+        nfet.diode(1, 1.0)
