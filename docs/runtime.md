@@ -1,6 +1,6 @@
 # Run times
 
-The table gives the wall time of each step of .ci/run, measured on fresh clones of commit 64c94f6 with an empty HOME and a read-only copy of the shared folder beside it. The first two columns used the machine's default python3, 3.11.7, on all 8 cores and under `taskset -c 0,1`. The third column put the system's python3.13 (3.13.5) first on the PATH, so that .venv was made with it, on all 8 cores. All three runs passed, with tiles at SIGNOFF PASS and dac at SIGNOFF OPEN. The later commits of this change merge the sizing's two drain-voltage interpolations into one and add unit tests; .ci/run on a fresh clone of commit 269d36d, with 829 unit tests and one strict xfail, took 155 s on 3.11 with 8 cores.
+The table gives the wall time of each step of .ci/run, measured on fresh clones of commit 64c94f6 with an empty HOME and a read-only copy of the shared folder beside it. The first two columns used the machine's default python3, 3.11.7, on all 8 cores and under `taskset -c 0,1`. The third column put the system's python3.13 (3.13.5) first on the PATH, so that .venv was made with it, on all 8 cores. All three runs passed, with tiles at SIGNOFF PASS and dac at SIGNOFF OPEN. The later commits of this change merge the sizing's two drain-voltage interpolations into one and add unit tests. .ci/run on a fresh clone of commit 269d36d, with 829 unit tests and one strict xfail, took 155 s on 3.11 with 8 cores.
 
 | Step | 3.11, 8 cores | 3.11, 2 cores | 3.13, 8 cores |
 |---|---|---|---|
