@@ -39,7 +39,8 @@ def test_width_limits(flavour):
 
     # at the limits
     assert Mos(flavour, narrowest, 1, 1).w_nm == round(narrowest * 1000)
-    assert Mos(flavour, widest, 1, 1).w_nm == round(widest * 1000)
+    with pytest.raises(MosError, match="licon.12"):
+        Mos(flavour, widest, 1, 1)
 
     # one grid step past
     under = round(narrowest - 0.005, 3)
@@ -52,6 +53,26 @@ def test_width_limits(flavour):
         Mos(flavour, over, 1, 1)
     assert f"W = {over} um" in str(error.value)
     assert f"maximum of {widest} um" in str(error.value)
+
+
+@pytest.mark.parametrize("flavour", ["n", "p"])
+def test_finger_width_stops_short_of_licon_12(flavour):
+    assert Mos(flavour, 5.695, 0.5, 2).w_nm == 5695
+
+    with pytest.raises(MosError) as error:
+        Mos(flavour, 5.7, 0.5, 2)
+    assert "W = 5.7 um per finger fails licon.12" in str(error.value)
+    assert "more, narrower fingers" in str(error.value)
+
+
+@pytest.mark.parametrize("fingers", [0, -1, 1.0, True])
+def test_device_refuses_a_finger_count_under_one(fingers):
+    mos = Mos("n", 1, 0.5, 4)
+
+    with pytest.raises(MosError, match=f"fingers = {fingers!r}"):
+        mos.device("M0", "D", "G", "S", "B", fingers)
+    assert mos.device("M0", "D", "G", "S", "B").fingers == 4
+    assert mos.device("M0", "D", "G", "S", "B", 1).fingers == 1
 
 
 def test_off_grid_width_is_refused():

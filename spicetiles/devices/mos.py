@@ -38,6 +38,10 @@ class Mos:
             raise MosError(f"W = {self.w} um is under the minimum of {kind.w_min / 1000} um for {kind.model}")
         if w > kind.w_max:
             raise MosError(f"W = {self.w} um is over the maximum of {kind.w_max / 1000} um for {kind.model}")
+        widest = tech.rules()["licon.12"]
+        if w >= widest:
+            raise MosError(f"W = {self.w} um per finger fails licon.12: the kit's sky130A.lydrc flags source and "
+                           f"drain diffusion {widest / 1000} um wide or wider beside a gate; use more, narrower fingers")
         if not isinstance(self.fingers, int) or isinstance(self.fingers, bool) or self.fingers < 1:
             raise MosError(f"fingers = {self.fingers!r}; at least one finger is needed")
         if not isinstance(self.dummies, int) or isinstance(self.dummies, bool) or self.dummies < 0:
@@ -65,8 +69,11 @@ class Mos:
         return ("left", "right") if self.taps == "both" else (self.taps,)
 
     def device(self, name: str, d: str, g: str, s: str, b: str, fingers: int = None) -> Device:
+        count = self.fingers if fingers is None else fingers
+        if not isinstance(count, int) or isinstance(count, bool) or count < 1:
+            raise MosError(f"device {name}: fingers = {count!r}; a device needs at least one finger")
         return Device(name, self.kind.model, (("d", d), ("g", g), ("s", s), ("b", b)),
-                      self.w_nm, self.l_nm, fingers or self.fingers)
+                      self.w_nm, self.l_nm, count)
 
     def cell(self, name: str = "mos") -> Cell:
         """The device alone: alternating source and drain, every gate contacted above."""
