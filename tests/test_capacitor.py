@@ -127,7 +127,7 @@ def test_drawn_value_is_the_model_at_nominal():
 def test_netlist_has_one_line_per_unit_with_the_top_plate_first():
     cell = MimCapacitor(w=5, l=12, units=3).cell("cap")
 
-    assert [spice.device_line(device) for device in cell.devices] == [
+    assert [line for device in cell.devices for line in spice.device_lines(device)] == [
         f"XC{index} TOP BOTTOM {MODEL} W=5 L=12" for index in range(3)]
 
 

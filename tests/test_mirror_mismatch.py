@@ -1,12 +1,15 @@
 import math
 import re
+import shutil
 import statistics
+import subprocess
 import sys
 import tempfile
 from pathlib import Path
 
 import pytest
 
+from spicetiles.tech import spice as kit
 from test_pair_mismatch import require_kit, run_bench
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -54,7 +57,7 @@ def gate_offset(folder, offsets):
     """mirror_n with a source in series with the gate of each named output's mirror device."""
     text = (CELLS / "mirror_n.spice").read_text()
     for output, volts in offsets.items():
-        text = re.sub(rf"(?m)^(XMM{output} X{output}) IN ", rf"\1 IN{output} ", text)
+        text = re.sub(rf"(?m)^(XMM{output}_\d+ X{output}) IN ", rf"\1 IN{output} ", text)
         text = re.sub(r"(?m)^\.ends", f"VOFFSET{output} IN{output} IN {volts}\n.ends", text)
     path = Path(folder, "mirror_n_offset_" + "_".join(map(str, offsets)) + ".spice")
     path.write_text(text)
@@ -75,19 +78,42 @@ def test_bench_reads_a_gate_offset_as_gm_id_times_the_offset(offsets, worst, tmp
     assert run["error_pct"] > abs(run[f"error{3 - worst}_pct"])
 
 
-# The kit shifts each instance's threshold at a corner by an amount that depends on its total
-# width. The schematic writes a branch as one instance of its total width, while the extracted
-# netlist holds one device a finger, so mirror_n's 1:2 output reads 0.5 % at ss and -0.65 % at ff
-# on the schematic against under 0.1 % extracted.
-@pytest.mark.parametrize("cell", [
-    pytest.param("mirror_n", marks=pytest.mark.xfail(strict=True, reason="known miss: schematic instances of unequal width")),
-    "mirror_p",
-])
+@pytest.mark.parametrize("cell", sorted(RATIOS))
 def test_schematic_ratio_error_at_the_corners_is_within_the_row(cell, tmp_path):
     require_kit()
     for corner in CORNERS:
         [run] = simulate(tmp_path, cell, [None], corner=corner)
         assert run["error_pct"] <= RATIO_ERROR_LIMIT_PCT[cell], f"{cell} at {corner}: {run}"
+
+
+def extracted(cell):
+    assert shutil.which("signoff"), "signoff is not on PATH"
+    netlist = ROOT / "build" / "extracted" / f"{cell}.spice"
+    netlist.unlink(missing_ok=True)
+    done = subprocess.run(["signoff", "extract", "signoff/tiles.toml", cell], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert netlist.is_file(), f"signoff extract wrote no {netlist}"
+    return netlist
+
+
+# Before the SPICE writer wrote one instance a finger, the schematic of mirror_n read a ratio error
+# of 0.50 % at ss_hot and -0.65 % at ff_cold on OUT2 against under 0.1 % extracted.
+@pytest.mark.parametrize("corner", ["ss_hot", "ff_cold"])
+def test_schematic_and_extracted_ratio_errors_agree(corner, tmp_path):
+    require_kit()
+    layout = extracted("mirror_n")
+    corners = kit.read_corners(ROOT / "signoff" / "tiles.toml")
+    (tmp_path / "schematic").mkdir()
+    (tmp_path / "extracted").mkdir()
+
+    [schematic] = run_bench(tmp_path / "schematic", "mirror_n", corners[corner], [None], CELLS / "mirror_n.spice", FIGURES)
+    [extraction] = run_bench(tmp_path / "extracted", "mirror_n", corners[corner], [None], layout, FIGURES)
+
+    for figure in ("error1_pct", "error2_pct"):
+        difference = schematic[figure] - extraction[figure]
+        assert abs(difference) <= 0.1, (
+            f"mirror_n at {corner}: {figure} is {schematic[figure]:.4f} % on the schematic and "
+            f"{extraction[figure]:.4f} % extracted")
 
 
 def test_hand_calculation_sees_the_ratio_and_the_flavour():

@@ -51,9 +51,12 @@ def require_kit():
 
 
 def deck(bench, corner, seed, netlist):
+    """The bench at a corner given by its process name, or at a kit.Corner."""
     title, *body = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
-    header = kit.model_lines(kit.Corner(corner, corner, 3.3, TEMPERATURES[corner]), mismatch=bool(seed))
-    header += [f".option seed={seed or 1}", f".temp {TEMPERATURES[corner]}", f".include {netlist}"]
+    if not isinstance(corner, kit.Corner):
+        corner = kit.Corner(corner, corner, 3.3, TEMPERATURES[corner])
+    header = kit.model_lines(corner, mismatch=bool(seed))
+    header += [f".option seed={seed or 1}", f".temp {corner.temp}", f".include {netlist}"]
     return "\n".join([title, *header, *(line for line in body if not line.lower().startswith(".lib"))]) + "\n"
 
 
@@ -64,7 +67,7 @@ def run_bench(folder, bench, corner, seeds, netlist, figures):
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
 
     def run(seed):
-        path = folder / f"{bench}_{corner}_{seed or 0}.sp"
+        path = folder / f"{bench}_{getattr(corner, 'name', corner)}_{seed or 0}.sp"
         path.write_text(deck(bench, corner, seed, netlist))
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment, capture_output=True, text=True)
         found = {name: float(value) for name, value in re.findall(rf"(?m)^({'|'.join(figures)}) = (\S+)$", done.stdout)}

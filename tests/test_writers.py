@@ -5,6 +5,7 @@ import pytest
 
 from spicetiles import tech, tiles
 from spicetiles.cell import Cell
+from spicetiles.devices.mos import Mos
 from spicetiles.geometry import Rect
 from spicetiles.writers import gds, lef, spice
 
@@ -130,15 +131,23 @@ def test_spice_devices_equal_the_cell(name, tmp_path):
     subcircuit, ports, devices = read_subcircuit(path)
     assert subcircuit == name
     assert ports == cell.ports
-    assert len(devices) == len(cell.devices)
-    for line, device in zip(devices, cell.devices):
-        assert line["name"] == f"X{device.name}"
+    expected = [(device, f"X{device.name}_{finger}" if device.kind == "mos" else f"X{device.name}")
+                for device in cell.devices for finger in range(device.fingers if device.kind == "mos" else 1)]
+    assert [line["name"] for line in devices] == [name for _, name in expected]
+    for line, (device, _) in zip(devices, expected):
         assert line["nets"] == tuple(net for _, net in device.nets)
         assert line["model"] == device.model
         assert nm(line["L"]) == device.l
-        assert nm(line["W"]) == device.w * device.fingers
-        assert int(line.get("nf", 1)) == device.fingers
+        assert nm(line["W"]) == device.w
         assert ("nf" in line) == (device.kind == "mos")
+        assert int(line.get("nf", 1)) == 1
+
+
+def test_spice_writes_one_instance_a_finger():
+    device = Mos("n", w=2, l=0.5, fingers=3).device("MA0", "D", "G", "S", "B")
+
+    assert spice.device_lines(device) == [
+        f"XMA0_{finger} D G S B sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2 nf=1" for finger in range(3)]
 
 
 @pytest.mark.parametrize("name", SAMPLES)

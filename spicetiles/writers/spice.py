@@ -10,18 +10,19 @@ def _number(nm: int) -> str:
     return text
 
 
-def device_line(device) -> str:
+def device_lines(device) -> list:
+    """One instance a finger, since the kit's corner shift of the threshold depends on an instance's width."""
     nets = " ".join(net for _, net in device.nets)
     if device.kind == "mim":
-        return f"X{device.name} {nets} {device.model} W={_number(device.w)} L={_number(device.l)}"
-    return (f"X{device.name} {nets} {device.model} "
-            f"L={_number(device.l)} W={_number(device.w * device.fingers)} nf={device.fingers}")
+        return [f"X{device.name} {nets} {device.model} W={_number(device.w)} L={_number(device.l)}"]
+    return [f"X{device.name}_{finger} {nets} {device.model} L={_number(device.l)} W={_number(device.w)} nf=1"
+            for finger in range(device.fingers)]
 
 
 def subcircuit(cell: Cell) -> list:
     lines = [f".subckt {cell.name} {' '.join(cell.ports)}"]
     for device in cell.devices:
-        lines.append(device_line(device))
+        lines.extend(device_lines(device))
     for instance in cell.instances:
         lines.append(f"X{instance.name} {' '.join(instance.nets)} {instance.cell.name}")
     lines.append(f".ends {cell.name}")
