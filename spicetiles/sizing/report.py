@@ -35,7 +35,8 @@ def corners(sizing, lad) -> list:
         "Non-dominant pole at 1.65 V, unity gain times tan(PM) (MHz)", "Phase margin, least of the three points (deg)",
         "Phase margin behind the ladder, least (deg)",
         "Phase margin behind the ladder without the INP capacitor, least (deg)", "Quiescent current from VDD, greatest (uA)",
-        "Output quiescent current at 1.65 V (uA)", "Slew rate, both pairs (V/us)", "Slew rate, NMOS pair alone (V/us)",
+        "Output quiescent current at 1.65 V (uA)", "Slew rate, both pairs, output below the takeover (V/us)",
+        "Slew rate, NMOS pair alone, output above the takeover (V/us)", "Takeover of the slewing pairs (V)",
         "Common-mode overlap of the pairs (mV)", "Pairs' gate voltages and tails' saturation voltages, summed (V)",
         "Least headroom (mV)")}
     for corner in CORNERS:
@@ -55,7 +56,7 @@ def corners(sizing, lad) -> list:
             f"{worst({vcm: found.phase_margin for vcm, found in bare.items()})[1]:.1f}",
             f"{worst({vcm: bias.supply for vcm, bias in biases.items()}, lowest=False)[1] * 1e6:.0f}",
             f"{biases[1.65].currents['MON'] * 1e6:.0f}",
-            f"{rate.both / 1e6:.1f}", f"{rate.single / 1e6:.1f}",
+            f"{rate.both / 1e6:.1f}", f"{rate.single / 1e6:.1f}", f"{rate.takeover:.2f}",
             f"{opamp.overlap(sizing, corner) * 1e3:.0f}",
             f"{opamp.corner_vdd(corner) - opamp.overlap(sizing, corner):.2f}",
             f"{least * 1e3:.0f} ({name} at {vcm} V)",
