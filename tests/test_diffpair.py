@@ -96,11 +96,8 @@ def test_spice_sides_carry_all_fingers(flavour, rows, fingers, tmp_path):
 
     for gate in SIDES:
         lines = side_lines(path, gate)
-        assert len(lines) == rows
-        assert sum(nf for _, nf in lines) == fingers
-        assert sum(w for w, _ in lines) == 2500 * fingers
-        for w, nf in lines:
-            assert w == 2500 * nf
+        assert len(lines) == fingers
+        assert set(lines) == {(2500, 1)}
 
 
 @pytest.mark.parametrize("fingers", [3, 5])
@@ -173,3 +170,17 @@ def test_two_row_pair_keeps_full_source_columns():
     counts = licons_per_column(DiffPair("p", 4, 1, 4, 2, 2))
 
     assert set(counts) == {2}
+
+
+@pytest.mark.parametrize("flavour", "np")
+@pytest.mark.parametrize("fingers", [2, 4])
+def test_second_row_continues_the_bus_pitch_of_the_first(flavour, fingers):
+    cell = DiffPair(flavour, 4, 1, fingers, 2, 2).cell("pair")
+    met2 = cell.layer_shapes("met2")
+    widest = max(shape.width for shape in met2)
+    centres = sorted({(shape.y0 + shape.y1) // 2 for shape in met2 if shape.width == widest}, reverse=True)
+    steps = [upper - lower for upper, lower in zip(centres, centres[1:])]
+
+    # three buses over and three under each row, and the steps at 2 and 8 cross the rows
+    assert len(centres) == 12
+    assert steps[:2] + steps[3:8] + steps[9:] == [steps[0]] * 9

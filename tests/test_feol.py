@@ -5,6 +5,8 @@ from spicetiles import tech, tiles
 from spicetiles.checks import configs, feol
 from spicetiles.checks.configs import ConfigError
 from spicetiles.checks.feol import FeolError
+from spicetiles.primitives.diffpair import DiffPair, DiffPairError
+from spicetiles.primitives.guardring import Guarded
 from spicetiles.writers import gds
 
 RULES_TOML = """\
@@ -87,6 +89,33 @@ def test_well_spacing_one_grid_step_short_fails(run, tmp_path, monkeypatch):
     result = feol.check("diff_by_well", close, deck, folder)
 
     assert set(result.violations) == {"hvdifftap.18", "hvdifftap.24"}
+
+
+def raised(source, target, layer: str, by: int):
+    """The layout with every shape of one layer extended upwards."""
+    entry = tech.layers()[layer]
+    layout = db.Layout()
+    layout.read(str(source))
+    index = layout.layer(entry.gds, entry.datatype)
+    for cell in layout.each_cell():
+        region = db.Region(cell.shapes(index))
+        cell.shapes(index).clear()
+        cell.shapes(index).insert(region | region.moved(0, by))
+    layout.write(str(target))
+    return target
+
+
+def test_widest_finger_the_device_accepts_passes_and_one_grid_step_more_fails(run, tmp_path):
+    folder, deck = run
+    pair = Guarded(DiffPair("p", w=5.695, l=3, fingers=10, dummies=2, rows=1), "n", "VDD")
+    widest = gds.write(pair.cell("pair_p_wide"), tmp_path / "pair_p_wide.gds")
+    wider = raised(widest, tmp_path / "pair_p_wider.gds", "diff", 5)
+
+    assert feol.check("pair_p_wide", widest, deck, folder).passed
+    # the taller diffusion also breaks the poly and implant enclosures at its top edge
+    assert feol.check("pair_p_wide", wider, deck, folder).violations["licon.12"] > 0
+    with pytest.raises(DiffPairError, match="W = 5.7 um per finger fails licon.12"):
+        DiffPair("p", w=5.7, l=3, fingers=10, dummies=2, rows=1)
 
 
 def test_deck_copy_turns_front_end_on_and_back_end_off(run):

@@ -113,7 +113,7 @@ The ngspice figures come from the decks of tests/test_sizing_simulated.py run on
 
 ## Report
 
-Printed by `python -m spicetiles.sizing` on commit 936680b.
+Printed by `python -m spicetiles.sizing` on commit c923002.
 
 Devices, sized at tt. Currents at 1.65 V common mode; the pairs' current is one side's.
 
@@ -169,8 +169,9 @@ Figures at each tabulated corner, with 2 pF on OUT.
 | Phase margin behind the ladder without the INP capacitor, least (deg) | 53.6 | 54.6 | 52.8 | 53.9 |
 | Quiescent current from VDD, greatest (uA) | 251 | 247 | 250 | 256 |
 | Output quiescent current at 1.65 V (uA) | 101 | 97 | 100 | 103 |
-| Slew rate, both pairs (V/us) | 26.4 | 26.4 | 26.4 | 26.4 |
-| Slew rate, NMOS pair alone (V/us) | 13.2 | 13.2 | 13.2 | 13.2 |
+| Slew rate, both pairs, output below the takeover (V/us) | 26.4 | 26.4 | 26.4 | 26.4 |
+| Slew rate, NMOS pair alone, output above the takeover (V/us) | 13.2 | 13.2 | 13.2 | 13.2 |
+| Takeover of the slewing pairs (V) | 1.92 | 1.80 | 1.97 | 1.90 |
 | Common-mode overlap of the pairs (mV) | 849 | 671 | 930 | 822 |
 | Pairs' gate voltages and tails' saturation voltages, summed (V) | 2.45 | 2.63 | 2.37 | 2.48 |
 | Least headroom (mV) | 150 (M5 and M6 at 0.3 V) | 110 (M9 and M10 at 0.3 V) | 96 (M12 at 3.0 V) | 124 (M5 and M6 at 0.3 V) |

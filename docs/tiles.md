@@ -42,6 +42,35 @@ The figures below are from `signoff run signoff/tiles.toml` on the change that a
 
 The change that added the guard rings moved the sigma of offset_mv from 1.37 mV to 1.53 mV for pair_n and from 2.35 mV to 3.09 mV for pair_p, against printed hand values of 1.75 mV and 2.56 mV. The extracted netlists before and after the rings hold the same devices with the same sizes, numbered in another order, in both pairs. Each mismatch sample therefore puts its draws on other devices, and a sample sigma over 40 samples spreads by about 13 percent. The mirrors and the capacitor left the pair figures unchanged.
 
+## One instance a finger
+
+The SPICE writer writes each MOS device as one instance a finger, named by the device and the finger (XMM0_0 to XMM0_3), each with the finger's W and nf = 1. The kit shifts an instance's threshold at a corner by an amount that depends on its width, so an instance of the whole branch width simulates another corner from the layout, where extraction gives each finger a device of its own. netgen merges the parallel fingers, so LVS and the layouts are unchanged.
+
+The schematic of mirror_n before and after the change, and its extracted netlist, read these ratio errors on OUT2. The figures come from the mirror_n bench run on the committed schematics of commits 3c8c1bd and be6d7c3 and on the netlist of `signoff extract signoff/tiles.toml mirror_n` at be6d7c3. tests/test_mirror_mismatch.py holds the schematic and the extracted figures of both outputs within 0.1 percentage point at ss_hot and ff_cold.
+
+| Corner | Schematic, one instance a branch | Schematic, one instance a finger | Extracted |
+|---|---|---|---|
+| tt | 0.044 % | 0.044 % | 0.086 % |
+| ss_hot | 0.500 % | 0.062 % | 0.094 % |
+| ff_cold | -0.648 % | 0.035 % | 0.088 % |
+
+signoff's benches simulate the extracted netlists, which come from the unchanged layouts, so no sign-off figure moved. `signoff run signoff/tiles.toml` on 3c8c1bd and on be6d7c3 printed the same sigma rows to the last digit.
+
+| Row | Limit | Sigma on 3c8c1bd and on be6d7c3 |
+|---|---|---|
+| pair_n offset sigma | 2.45 mV | 1.533 mV |
+| pair_p offset sigma | 3.58 mV | 3.093 mV |
+| mirror_n sigma of OUT1 | 3.23 % | 1.806 % |
+| mirror_n sigma of OUT2 | 2.79 % | 1.891 % |
+| mirror_p sigma of OUT1 | 2.45 % | 1.549 % |
+| mirror_p sigma of OUT2 | 2.45 % | 1.928 % |
+
+None is within 10 percent of its limit. The closest is pair_p, 14 percent under, against a printed hand value of 2.56 mV (Differential pair benches).
+
+## Finger width
+
+The Mos device refuses a finger of 5.7 um or wider, with a message that names licon.12 and asks for more, narrower fingers, so every finger it accepts is 5.695 um or narrower. The kit's sky130A.lydrc writes licon.12 as a width check on any diffusion beside a gate. It flags diffusion that is 5.7 um or more across in both directions, whatever its contacts, while the library contacts each source and drain along its whole width. The deck is the project's front-end check, and a device that the library draws must pass it, so the device keeps to the deck rather than the check to a measurement of its own. The deck passes some wider fingers. With the refusal lifted in a scratch run outside the repository, a Mos of two 10 um fingers at L = 0.5 um was clean, because its diffusion strip is under 5.7 um long. The device refuses it all the same, so that the limit is one number. tests/test_feol.py draws a PMOS pair of 10 fingers a side at W = 5.695 um and L = 3 um, which is clean, and the same pair with its diffusion 5 nm taller, which fails on licon.12.
+
 ## Nominal imbalance of pair_n
 
 The schematic of pair_n reads below 1e-9 %, so its nominal imbalance comes from the extracted wiring. The one row AABBBBAA ends on two source columns that each sit between an A finger and a dummy. They carry half the current of the three inner source columns, and both belong to side A. Each source column has about 18 Ohm of its own in its diffusion contacts and mcons, against about 1 Ohm shared through the met2 bus. The sources of side A therefore sit lower than those of side B, and side A draws more current. The position of the S pin plays almost no part. The source resistance seen by each finger differs by only 0.6 Ohm along the bus, and with the opposite sign.
