@@ -30,6 +30,52 @@ The amplifier and the ladder are sized as code before they are drawn. `.venv/bin
 
 Only a signoff run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every row of the specification not met yet and, under the key prefix `unbuilt:`, every part of the plan not built yet.
 
+## Use
+
+A primitive is built from its parameters, and its cell gives the three views. The block below draws an NMOS pair of W = 3 um and L = 0.5 um a finger, six fingers a side, inside a p-tap ring on VSS. It writes pair_n_w3.gds, pair_n_w3.spice and pair_n_w3.lef into views/ and then asks for a pair of five fingers a side.
+
+```python
+from pathlib import Path
+
+from spicetiles.primitives.diffpair import DiffPair, DiffPairError
+from spicetiles.primitives.guardring import Guarded
+from spicetiles.writers import gds, lef, spice
+
+pair = Guarded(DiffPair("n", w=3, l=0.5, fingers=6), "p", "VSS")
+cell = pair.cell("pair_n_w3")
+out = Path("views")
+gds.write(cell, out / "pair_n_w3.gds")
+spice.write(cell, out / "pair_n_w3.spice")
+lef.write(cell, out / "pair_n_w3.lef")
+
+try:
+    DiffPair("n", w=3, l=0.5, fingers=5)
+except DiffPairError as error:
+    print(error)
+```
+
+A primitive refuses a parameter it cannot draw when it is built, with the reason in the error. The odd finger count prints this line.
+
+```text
+fingers = 5 per side is odd; a common centroid needs an even count
+```
+
+| Object | What it is |
+|---|---|
+| `DiffPair(flavour, w, l, fingers, dummies=2, rows=1)` | a common-centroid pair of "n" or "p" devices, W and L in um a finger, an even number of fingers a side, dummies at each end, ABBA in one row or ABBA over BAAB in two |
+| `Guarded(primitive, kind, net)` | the primitive inside a "p" or "n" guard ring tied to net, which takes the place of the body port B |
+| `cell(name)` | the Cell of shapes, pins and devices that every view is written from |
+| `gds.write`, `spice.write`, `lef.write` | write one view of a cell to a path, and make the folder when it is missing |
+
+| Port | Description |
+|---|---|
+| D1, D2 | drains of the two sides |
+| G1, G2 | gates of the two sides |
+| S | common source |
+| VSS | body and guard ring |
+
+The rule, ring and sign-off checks of `make test` run only on the cells that a configuration in signoff/ names, so a cell drawn this way has been through none of them.
+
 ## Layout of the repository
 
 | Path | Contents |
