@@ -91,12 +91,12 @@ Each row is a case from the project's design review, in the project's own words,
      - Nine of 24 random mutants of the library passed the unit tests and the tiles sign-off. Five loosened a rule that no tile draws at its limit, and four moved shapes within slack.
      - medium
      - Each survivor caught by a new case or shown equivalent.
-     - the mutation draw in Known misses
+     - the three mutation draws in Known misses
    * - R17
      - The kit shifts a device's threshold at a process corner by an amount that depends on the instance's total width. The schematic writes a branch as one instance of its total width, while the extracted netlist holds one device a finger. The 1:2 output of mirror_n reads 0.50 % at ss_hot and -0.65 % at ff_cold on the schematic and under 0.1 % extracted, so a schematic sign-off of the amplifier would judge ratio errors that its layout does not have.
      - medium
-     - None in this change. The tiles are judged on their extracted netlists. The SPICE writer is to write one instance a finger before the amplifier is signed off on its schematic.
-     - tests/test_mirror_mismatch.py, a failing case listed in Known misses
+     - The SPICE writer writes one instance a finger, with the finger's W and nf = 1. The schematic of mirror_n now reads 0.062 % at ss_hot and 0.035 % at ff_cold.
+     - tests/test_mirror_mismatch.py, which holds the ratio errors of the schematic and of the extracted netlist of mirror_n within 0.1 percentage point at ss_hot and ff_cold, and every schematic within its row at tt, ss and ff (Tiles, One instance a finger)
    * - R18
      - Magic's extraction counts met4 over met3 as wiring capacitance although the capm between them is on the top plate's net. cap_1p reads 46.29 fF between its plates with or without capm and via3, so every extracted MIM capacitor reads about 4.6 % over the kit's model, and the amplifier's compensation would be simulated with that excess.
      - low
@@ -126,4 +126,4 @@ Each row is a case from the project's design review, in the project's own words,
      - At tt the NMOS pair alone slews at about half the rate of both pairs, so one slew figure cannot be held to one transient slope.
      - low
      - Every slew figure names its window. The sizing script prints the rate of both pairs, below the takeover voltage, and of the NMOS pair alone, above it.
-     - the sizing script's settling table; not built yet (transient slopes of the amplifier and DAC work)
+     - the sizing script's figures at each corner and its settling table, which print both rates with the takeover voltage between their windows; not built yet (transient slopes of the amplifier and DAC work)

@@ -4,9 +4,7 @@ This page lists the failing test cases kept in the project and the mutants that 
 
 ## Open entries
 
-| Case | What fails | Why it stays |
-|---|---|---|
-| tests/test_mirror_mismatch.py, `test_schematic_ratio_error_at_the_corners_is_within_the_row[mirror_n]` | the schematic of mirror_n reads a ratio error of 0.50 % at ss and 0.65 % at ff against the row's 0.2 % | The kit's corner shift of the threshold depends on an instance's total width, and the schematic writes each branch as one instance while the extraction gives one device a finger. The extracted tile passes. The case marks that a schematic sign-off of the amplifier would see ratio errors that its layout does not have. It is expected to fail (strict xfail) until the SPICE writer writes one instance a finger. |
+None. The schematic ratio error of mirror_n at the corners, the one failing case kept before, passes since the SPICE writer writes one instance a finger (Tiles, One instance a finger).
 
 ## Mutation draw of the first build
 
