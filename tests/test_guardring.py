@@ -3,7 +3,7 @@ import json
 import klayout.db as db
 import pytest
 
-from spicetiles import build, tech
+from spicetiles import build, tech, tiles
 from spicetiles.checks import rings
 from spicetiles.writers import gds
 from spicetiles.cell import Cell
@@ -243,3 +243,25 @@ def test_a_cell_smaller_than_the_least_hole_gets_the_least_hole():
     hole = db.Polygon(list(next(region(cell, "tap").each()).each_point_hole(0))).bbox()
 
     assert hole.width() == hole.height() == least_side("p")
+
+
+@pytest.mark.parametrize("name, sides", [("mos_p_own_well", ["left", "right"]), ("mirror_n", ["right"]),
+                                         ("mirror_p", ["right"])])
+def test_met2_tie_keeps_the_pin_width_to_m2_5_past_its_via(name, sides):
+    end = tech.rules()["m2.5"]
+    cell = tiles.SAMPLES[name].cell(name)
+    net = cell.rings[0].net
+    pin = next(pin.rect for pin in cell.pins if pin.net == net)
+    met2 = region(cell, "met2")
+    vias = sorted((via for via in cell.layer_shapes("via")
+                   if pin.y0 < via.y0 and via.y1 < pin.y1 and (via.x1 < pin.x0 or pin.x1 < via.x0)),
+                  key=lambda via: via.x0)
+
+    assert pin.layer == "met2"
+    assert ["left" if via.x1 < pin.x0 else "right" for via in vias] == sides
+    for via in vias:
+        if via.x1 < pin.x0:
+            tie = db.Box(via.x0 - end, pin.y0, pin.x0, pin.y1)
+        else:
+            tie = db.Box(pin.x1, pin.y0, via.x1 + end, pin.y1)
+        assert (db.Region(tie) - met2).is_empty(), f"{name}: met2 tie to the via at {via.box} is narrowed"

@@ -1,9 +1,15 @@
+from collections import Counter
+
+import klayout.db as db
 import pytest
 
 from spicetiles import tech
+from spicetiles.cell import Cell
+from spicetiles.checks import rings
 from spicetiles.devices.mos import UP, Mos, MosError, Row, bus_width, grown_to_area
 from spicetiles.geometry import Rect
 from spicetiles.tech import TechError
+from spicetiles.writers import gds
 
 MODELS = {"n": "sky130_fd_pr__nfet_g5v0d10v5", "p": "sky130_fd_pr__pfet_g5v0d10v5"}
 
@@ -191,3 +197,45 @@ def test_taps_are_drawn_only_at_the_named_ends(taps, count):
         assert all(s.x1 < diffusion.x0 for s in strips)
     if taps == "right":
         assert all(s.x0 > diffusion.x1 for s in strips)
+
+
+def drawn_gates(cell: Cell, tmp_path) -> list:
+    """Net of each poly-over-diffusion gate from left to right, with the nets of the diffusion either side,
+    from the net extraction of the ring check."""
+    layout = db.Layout()
+    layout.read(str(gds.write(cell, tmp_path / f"{cell.name}.gds")))
+    top = layout.top_cell()
+    index = rings.layer_indices(layout)
+    nets = rings.Nets(layout, top, index)
+    poly, diff = (db.Region(top.shapes(index[layer])) for layer in ("poly", "diff"))
+    columns = list((diff - poly).merged().each())
+
+    def name(layer, polygon):
+        return nets.name(nets.net(layer, rings.inside(polygon)))
+
+    gates = []
+    for gate in sorted((poly & diff).merged().each(), key=lambda polygon: polygon.bbox().left):
+        box = gate.bbox()
+        beside = [name("sd", c) for c in columns if c.bbox().right == box.left or c.bbox().left == box.right]
+        gates.append((name("poly", gate), tuple(sorted(beside))))
+    return gates
+
+
+@pytest.mark.parametrize("dummies", [1, 2, 3])
+@pytest.mark.parametrize("fingers", [1, 2])
+@pytest.mark.parametrize("flavour", "np")
+def test_dummy_devices_match_the_drawn_dummy_gates(flavour, fingers, dummies, tmp_path):
+    cell = Mos(flavour, 1, 0.5, fingers, dummies).cell("mos")
+    gates = drawn_gates(cell, tmp_path)
+    active = [i for i, (net, _) in enumerate(gates) if net == "G"]
+
+    assert len(active) == fingers
+    for prefix, drawn in (("MDL", gates[:active[0]]), ("MDR", gates[active[-1] + 1:])):
+        devices = [device for device in cell.devices if device.name.startswith(prefix)]
+        listed = Counter()
+        for device in devices:
+            listed[device.net("g"), tuple(sorted((device.net("d"), device.net("s"))))] += device.fingers
+
+        assert len(drawn) == dummies, prefix
+        assert listed == Counter(drawn), prefix
+        assert {device.net("b") for device in devices} == {"B"}, prefix

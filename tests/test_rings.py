@@ -275,6 +275,32 @@ def test_projection_follows_the_walk():
     assert rings.project(top, *box)[0] == [(9500 + 7500 + 5550, 9500 + 7500 + 5750)]
 
 
+# A contact at a corner of the band, ending on the hole's edge or one grid step past it, and the
+# walk positions of the contacts it replaces there.
+EDGE_CONTACTS = {
+    "right": ((9330, 165, 9500, 335), (9335, 165, 9505, 335), (9000, 9500, 10000)),
+    "top": ((9665, 7330, 9835, 7500), (9665, 7335, 9835, 7505), (16500, 17000, 17500)),
+    "left": ((500, 7665, 670, 7835), (495, 7665, 665, 7835), (26000, 26500, 27000)),
+    "bottom": ((165, 500, 335, 670), (165, 495, 335, 665), (33500, 0, 500)),
+}
+
+
+@pytest.mark.parametrize("placed, gap", [("on", 1165), ("past", 830)])
+@pytest.mark.parametrize("edge", list(EDGE_CONTACTS))
+def test_contact_ending_on_the_hole_edge_covers_only_its_own_side(edge, placed, gap):
+    on, past, replaced = EDGE_CONTACTS[edge]
+    layout = guarded_nmos(licon=[c for c in CENTRES if c not in replaced])
+    draw(layout.top_cell(), "licon1", on if placed == "on" else past)
+
+    report = rings.analyse("pair_n", layout, [("guard", "VSS")], LIMIT)
+
+    # The next contact round the corner starts 915 nm along the other side. A contact on the
+    # edge leaves the 250 nm to the corner open as well, and one step past the edge reaches
+    # 85 nm round the corner.
+    assert report.rings[0].gaps["licon"] == gap
+    assert report.passed == (gap <= LIMIT)
+
+
 def test_ring_without_a_manifest_entry_fails():
     report = rings.analyse("pair_n", guarded_nmos(), [], LIMIT)
 

@@ -2,6 +2,7 @@ import re
 import shlex
 import tomllib
 from dataclasses import dataclass
+from functools import lru_cache
 from pathlib import Path
 
 import pytest
@@ -639,3 +640,187 @@ def test_garbled_statement_fails(deck, name, fault, excerpts):
 def test_unreadable_deck_fails(make, fault):
     with pytest.raises(KitError, match=fault):
         make()
+
+
+# model bins
+
+# The kit's ngspice corners in libs.ref include these files, which hold the continuous bins. The
+# unsuffixed .pm3.spice file holds the discrete bins of the _discrete corners and is not read. The
+# combined library, which the benches and signoff load, has bins of its own under another name.
+CORNERS = ("tt", "ff", "ss", "sf", "fs")
+FETS = ("sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5")
+BIN_LIMITS = {"lmin": min, "lmax": max, "wmin": min, "wmax": max}
+NARROWEST = {"lmin": max, "lmax": min, "wmin": max, "wmax": min}
+BIN_RULES = [f"{model}:{limit}" for model in FETS for limit in BIN_LIMITS]
+BIN_VALUE = re.compile(r"(?<![\w.])(lmin|lmax|wmin|wmax)\b(?:\s*=\s*(\S+))?", re.IGNORECASE)
+
+
+def read_bins(path: Path, model: str, prefix: str | None = None) -> list[dict]:
+    """The lmin, lmax, wmin and wmax of each .model bin of a device, in nm, from the bins named prefix.N."""
+    prefix = prefix or f"{model}__model"
+    bins = []
+    card = None
+    for number, text in enumerate(read_deck(path), start=1):
+        words = text.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".model":
+            card = None
+            if len(words) > 1 and re.fullmatch(rf"{re.escape(prefix)}\.\d+", words[1]):
+                card = {}
+                bins.append((number, card))
+            continue
+        if not words[0].startswith("+"):
+            card = None
+        if card is None:
+            continue
+        where = f"{path}:{number}"
+        for found in BIN_VALUE.finditer(text):
+            limit, value = found.group(1).lower(), found.group(2)
+            if value is None:
+                raise KitError(f"{where}: {limit} has no value")
+            if limit in card:
+                raise KitError(f"{where}: a bin of {model} gives {limit} twice")
+            try:
+                card[limit] = to_nm(value, 10 ** 9, where)
+            except ValueError:
+                raise KitError(f"{where}: cannot read {limit} = {value}") from None
+    if not bins:
+        raise KitError(f"{path}: no .model bins of {model}")
+    for number, card in bins:
+        missing = [limit for limit in BIN_LIMITS if limit not in card]
+        if missing:
+            raise KitError(f"{path}:{number}: a bin of {model} has no {', '.join(missing)}")
+        if card["lmin"] >= card["lmax"] or card["wmin"] >= card["wmax"]:
+            raise KitError(f"{path}:{number}: a bin of {model} covers no sizes ({card})")
+    return [card for _, card in bins]
+
+
+@lru_cache(maxsize=None)
+def bin_range(path: Path, model: str, prefix: str | None = None) -> dict:
+    """The least lmin and wmin and the greatest lmax and wmax over the bins of a device, in nm."""
+    bins = read_bins(path, model, prefix)
+    return {limit: pick(card[limit] for card in bins) for limit, pick in BIN_LIMITS.items()}
+
+
+def subcircuit_model(path: Path, model: str) -> str:
+    """The model name that the device's subcircuit gives its one MOS instance."""
+    inside = False
+    for number, text in enumerate(read_deck(path), start=1):
+        words = text.split()
+        if words[:2] == [".subckt", model]:
+            inside = True
+        elif inside and words and words[0].lower() == ".ends":
+            break
+        elif inside and words and words[0].upper().startswith("M"):
+            if len(words) < 6:
+                raise KitError(f"{path}:{number}: cannot read the model of {model}")
+            return words[5]
+    raise KitError(f"{path}: no subcircuit {model} with a MOS instance")
+
+
+def compare_range(rule: str, table: dict, sources: list[tuple]) -> None:
+    """The table holds the range that the bins of every source cover."""
+    model, limit = rule.split(":")
+    expected = table_value(table, rule)[0]
+    found = [(path, bin_range(path, model, prefix)[limit]) for path, prefix in sources]
+    narrowest = NARROWEST[limit](value for _, value in found)
+    if narrowest != expected:
+        binding = sorted({str(path) for path, value in found if value == narrowest})
+        raise Mismatch(f"rule {rule}: the table gives {expected} nm, {', '.join(binding)} gives {narrowest} nm")
+
+
+def model_sources(model: str) -> list[tuple]:
+    folder = tech.kit_root() / "libs.ref/sky130_fd_pr/spice"
+    combined = tech.kit_root() / "libs.tech/combined/continuous/models_fet.spice"
+    sources = [(folder / f"{model}__{corner}.pm3.spice", None) for corner in CORNERS]
+    return sources + [(combined, subcircuit_model(combined, model))]
+
+
+@pytest.mark.parametrize("rule", BIN_RULES)
+def test_device_range_matches_the_model_bins(rule):
+    compare_range(rule, TABLE, model_sources(rule.split(":")[0]))
+
+
+def test_model_files_are_required(monkeypatch, tmp_path):
+    (tmp_path / "sky130A").mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+
+    with pytest.raises(KitError, match="models_fet.spice: file not found"):
+        model_sources(FETS[0])
+    with pytest.raises(KitError, match="sky130_fd_pr__nfet_g5v0d10v5__tt.pm3.spice: file not found"):
+        compare_range(BIN_RULES[0], TABLE, [(CASES / "model_bins.spice", "rising__model")] + [
+            (tmp_path / "sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__nfet_g5v0d10v5__tt.pm3.spice", None)])
+
+
+MODEL_BINS = CASES / "model_bins.spice"
+MODEL_BINS_GARBLED = CASES / "model_bins_garbled.spice"
+CASE_RANGE = {"lmin": 500, "lmax": 20000, "wmin": 420, "wmax": 50000}
+
+
+@pytest.mark.parametrize("model", ["rising", "falling"])
+def test_range_takes_the_least_and_greatest_bins_in_either_order(model):
+    assert len(read_bins(MODEL_BINS, model)) == 3
+    assert bin_range(MODEL_BINS, model) == CASE_RANGE
+
+
+def test_bins_of_another_device_are_not_counted():
+    assert bin_range(MODEL_BINS, "esd_rising") == {"lmin": 150, "lmax": 100000, "wmin": 360, "wmax": 1000000}
+
+
+@pytest.mark.parametrize("step", [-5, 0, 5])
+@pytest.mark.parametrize("limit", list(BIN_LIMITS))
+def test_table_at_the_bins_passes_and_one_step_off_fails(limit, step):
+    table = {f"rising:{limit}": {"nm": CASE_RANGE[limit] + step, "deck": "model"}}
+
+    if step == 0:
+        compare_range(f"rising:{limit}", table, [(MODEL_BINS, None)])
+    else:
+        with pytest.raises(Mismatch, match=f"rule rising:{limit}: the table gives {CASE_RANGE[limit] + step} nm, "
+                                            f".*model_bins.spice gives {CASE_RANGE[limit]} nm"):
+            compare_range(f"rising:{limit}", table, [(MODEL_BINS, None)])
+
+
+NARROW_RANGE = {"lmin": 1000, "lmax": 4000, "wmin": 1000, "wmax": 7000}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("limit", list(BIN_LIMITS))
+def test_table_holds_the_range_that_every_source_covers(limit, order):
+    sources = [(MODEL_BINS, None), (MODEL_BINS, "narrow")][::order]
+    narrow = {f"rising:{limit}": {"nm": NARROW_RANGE[limit], "deck": "model"}}
+    wide = {f"rising:{limit}": {"nm": CASE_RANGE[limit], "deck": "model"}}
+
+    compare_range(f"rising:{limit}", narrow, sources)
+    with pytest.raises(Mismatch, match=f"the table gives {CASE_RANGE[limit]} nm, .*model_bins.spice gives "
+                                        f"{NARROW_RANGE[limit]} nm"):
+        compare_range(f"rising:{limit}", wide, sources)
+
+
+def test_subcircuit_names_its_bins():
+    assert subcircuit_model(MODEL_BINS, "rising") == "rising__model"
+    with pytest.raises(KitError, match="no subcircuit absent with a MOS instance"):
+        subcircuit_model(MODEL_BINS, "absent")
+    with pytest.raises(KitError, match="cannot read the model of short_instance"):
+        subcircuit_model(MODEL_BINS_GARBLED, "short_instance")
+
+
+@pytest.mark.parametrize("model, fault", [
+    ("no_value", "cannot read lmax = wmin"),
+    ("not_a_number", "cannot read wmin = 4.2x-07"),
+    ("no_sign", "lmin has no value"),
+    ("short", "a bin of short has no wmax"),
+    ("twice", "a bin of twice gives lmin twice"),
+    ("fraction", "5.0002e-07 is not a whole number of nm"),
+    ("inverted", "a bin of inverted covers no sizes"),
+])
+def test_garbled_bin_fails(model, fault):
+    with pytest.raises(KitError, match=fault):
+        bin_range(MODEL_BINS_GARBLED, model)
+
+
+def test_missing_model_file_and_device_without_bins_fail():
+    with pytest.raises(KitError, match="absent.spice: file not found"):
+        bin_range(CASES / "absent.spice", "rising")
+    with pytest.raises(KitError, match="model_bins.spice: no .model bins of absent"):
+        bin_range(MODEL_BINS, "absent")
