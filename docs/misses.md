@@ -21,3 +21,33 @@ None. The schematic ratio error of mirror_n at the corners, the one failing case
 | mos.py, Row.bus_y(), `first = landing - m1.2` | equivalent | Every bus, strap and tap top moves 280 nm towards the row, so the tiles get smaller (mos_n_min from 15.94 to 14.44 um2). The closest met1 approach, a drain landing beside a gate pad, is 145 nm against the 140 nm of m1.2, the same as where gate risers already pass drain landings in the unchanged layout. signoff's drc and lvs pass on the tiles and on 14 more Mos and DiffPair sizes. The generator keeps the larger clearance. |
 | mos.py, tie_body(), `row.width // 3` in place of `// 2` | equivalent | Only the dummies' body bars reach this test. The left bar always starts below a third of the row width (closest case 506 nm below, at L = 0.5 um with three gates) and the right bar always past half, so both thresholds pick the same tap. 955,248 parameter sets (L from 0.5 to 100 um in 5 nm steps, 1 to 8 fingers, 1 to 3 dummies) gave no differing decision, and the tile GDS files were byte-identical. A Mos with taps at one end only has no dummies, so the option added since does not reach this test either. |
 | diffpair.py, _join(), met3 strap's lower end `min(ys) - width // 3` | equivalent | The strap's end moves up 55 nm, inside the 330 nm met3 landing of the via2 at the lowest bus, so the merged met3 is unchanged. A klayout Region XOR of every layer of the tiles and of 14 more sizes showed no difference. |
+
+## Mutation draws of the guard ring, mirror and capacitor work
+
+Two more draws were made after the guard rings, mirrors and capacitor were added. Each mutant changed one line in its own copy, the committed views were rebuilt from it, and the unit tests, the ring check, `make feol`'s check and `signoff run signoff/tiles.toml` were run. The second draw, 24 mutants with seed 20261222, left three survivors. The third, 40 mutants with seed 20261223, left eleven, one of them the strap end already shown equivalent in the first draw.
+
+Each catch below was shown by applying the mutant alone to a copy of the project and running the named test, which failed, and the clean copy, which passed. Each Region XOR compared every layer of 64 cells written from a clean copy and from the mutant copy. The cells are the ten tiles, 14 more DiffPair sizes (n and p, one and two rows, 2 to 8 fingers, 0 to 3 dummies, W from 0.42 to 5.5 um, L from 0.5 to 10 um) and 13 more CascodeMirror sizes (n and p, ratios from (1, 1) to (1, 2, 3, 4), 0 to 3 dummies), each drawn bare and inside its guard ring. The XOR runs used scripts outside the repository, and neither DRC nor LVS was run on the mutant copies of the equivalent mutants.
+
+Survivors of the second draw.
+
+| Mutant | Outcome | Evidence |
+|---|---|---|
+| mos.py, dummy_devices(), `if count >= 1:` in place of `if count > 1:` | caught | tests/test_mos.py, `test_dummy_devices_match_the_drawn_dummy_gates`, which holds the MDL and MDR devices of n and p Mos cells with one and two fingers and one to three dummies an end to the dummy gates extracted from the cell's GDS, by gate net, diffusion nets and summed fingers. With one dummy an end the mutant lists a second dummy of zero fingers, which Mos.device refuses (`MosError: device MDL1: fingers = 0`), so the cell is not built. The four one-dummy cases fail. Six earlier cases of tests/test_guardring.py, which build Mos cells with one dummy an end, fail as well. |
+| rules.toml, sky130_fd_pr__pfet_g5v0d10v5:wmax 100000 to 80000 nm | caught | tests/test_rules_kit.py, `test_device_range_matches_the_model_bins[sky130_fd_pr__pfet_g5v0d10v5:wmax]`. The test holds all eight bin rules of the two devices to the least lmin and wmin and the greatest lmax and wmax of the 88 bins in each of the tt, ff, ss, sf and fs .pm3.spice files in libs.ref/sky130_fd_pr/spice, where the greatest wmax is 100 um, and to the bins of the combined library's models_fet.spice. The table holds the range that both cover. The combined bins end at L = 20.2 um, against 100 um in the corner files, and ngspice finds no model for an nfet or pfet at L = 20.25 um, so lmax of both devices came down from 100 um to 20.2 um. |
+| diffpair.py, row_nets(), `len(pattern) >= 1` in place of `> 1` | equivalent | The two conditions differ only for a pattern of one letter. row_nets() is called only from DiffPair._rows() and DiffPair.cell(), with the rows of patterns(), which hold 2 × fingers / rows letters. A sweep of 8,120 parameter sets (n and p, 0 to 3 rows, −2 to 200 fingers, 0 to 4 dummies) accepted 2,000 pairs, whose shortest row has two letters (two fingers in two rows). The Region XOR showed no difference and the 64 GDS files were byte-identical. |
+
+Survivors of the third draw.
+
+| Mutant | Outcome | Evidence |
+|---|---|---|
+| mos.py, dummy_devices(), `count + 1` in place of `count - 1` | caught | tests/test_mos.py, `test_dummy_devices_match_the_drawn_dummy_gates`. With two or three dummies an end the outer dummy device carries two fingers more than the drawn gates tied to the body on both sides, and the eight such cases fail. |
+| mos.py, dummy_devices(), `if count >= 1:` in place of `if count > 1:` | caught | The same mutant as in the second draw, caught by the same case. |
+| diffpair.py, _join(), met3 strap's lower end `min(ys) - width // 3` | equivalent | The same mutant as in the first draw, shown equivalent there. |
+| rings.py, project(), `box.right >= hole.right` in place of `>` | caught | tests/test_rings.py, `test_contact_ending_on_the_hole_edge_covers_only_its_own_side[right-on-1165]`. A licon in the bottom band that ends on the hole's right edge leaves a licon gap of 1165 nm round the corner. The mutant also projects it onto the right side and measures 830 nm. |
+| rings.py, project(), `box.top >= hole.top` in place of `>` | caught | tests/test_rings.py, `test_contact_ending_on_the_hole_edge_covers_only_its_own_side[top-on-1165]`. A licon in the right band that ends on the hole's top edge leaves a licon gap of 1165 nm. The mutant measures 830 nm. |
+| mirror.py, join(), met3 strap's lower end `min(ys) - width // 3` | equivalent | The strap's end moves up 55 nm, to 110 nm below the lowest via2. The via2's met3 landing reaches 165 nm below it across the strap's full width, so the merged met3 is unchanged. The Region XOR showed no difference in mirror_n, mirror_p and the 13 more CascodeMirror sizes, bare and guarded, nor in the other cells. |
+| diffpair.py, _rows(), `tap.width() - r["diff/tap.15b"]` | equivalent | The rows start at 40 nm in place of 780 nm. The taps are placed from the rows' start and the met3 joins from the taps, and cell() moves the lower left corner to the origin, so every shape lands where it did. The 64 GDS files were byte-identical, and centroid_error() gave the same value for 192 pairs (n and p, one and two rows, 2 to 8 fingers, 0 to 3 dummies, three sizes). |
+| diffpair.py, _rows(), `len(rows) <= self.rows` in place of `<` | equivalent | The extra pass after the last row only computes a y that no row reads, since the loop ends there, and bus_y() changes nothing. The 64 GDS files were byte-identical, and centroid_error() gave the same value for the 192 pairs. |
+| diffpair.py, _rows(), `last = len(TOP) + 1` | caught | tests/test_diffpair.py, `test_second_row_continues_the_bus_pitch_of_the_first`, which holds the facing buses of the two rows to the 460 nm pitch of the buses in one stack. The mutant sets the second row 2300 nm below the first. |
+| diffpair.py, _join(), via2 reach `r["via2.1a_a"] // 2 - r["via2.5"]` | equivalent | The met2 from each bus then ends 15 nm past the via2's centre in place of 185 nm. The via2's own met2 landing spans 185 nm either side of the centre at the bus's full 280 nm height, so the merged met2 is unchanged. The Region XOR showed no difference in pair_p and the eight more two-row pairs, bare and guarded, nor in the other cells. |
+| guardring.py, tie(), right-hand met2 join to `cx - reach` | caught | tests/test_guardring.py, `test_met2_tie_keeps_the_pin_width_to_m2_5_past_its_via`, which holds each met2 tie at the pin's width from the pin to m2.5 past the far side of its via1. Under the mutant the right-hand tie stops 160 nm short of the via's centre, and only the via's 260 nm landing continues under the 280 nm pin. The cases mos_p_own_well, mirror_n and mirror_p fail. The Region XOR found the two 10 by 320 nm slivers of each right-hand tie missing in 16 cells. |
