@@ -98,4 +98,4 @@ The same test puts a voltage source in series with the gate of an output's mirro
 
 ## Schematic and extracted netlist at the corners
 
-The kit shifts each instance's threshold at a process corner by an amount that depends on the instance's total width. The schematic writes each branch as one instance of its total width, so the 1:2 output of mirror_n, with 8 um against 4 um, reads 0.50 % at ss_hot and -0.65 % at ff_cold on the schematic. The extracted netlist holds one device a finger, all of one width, and reads under 0.1 % at every corner. Sign-off judges the extracted netlist, so the tiles pass. The case is kept in tests/test_mirror_mismatch.py as a failing case and listed in Known misses, because the amplifier is first signed off on its schematic.
+The kit shifts each instance's threshold at a process corner by an amount that depends on the instance's width. The schematic holds one instance a finger, all of one width, as the extracted netlist holds one device a finger. Both netlists of mirror_n read under 0.1 % at tt, ss_hot and ff_cold, and tests/test_mirror_mismatch.py holds the two within 0.1 percentage point of each other at ss_hot and ff_cold. When the schematic wrote each branch as one instance of its total width, the 1:2 output, with 8 um against 4 um, read 0.50 % at ss_hot and -0.65 % at ff_cold (Tiles, One instance a finger). Sign-off judges the extracted netlist.
