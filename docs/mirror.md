@@ -83,16 +83,16 @@ The printed figure is signed, so sign-off's sample sigma compares with this dire
 
 ## Comparison with simulation
 
-`.venv/bin/python tests/test_mirror_mismatch.py 160` runs the benches on the committed schematics at tt over seeds 1 to 160. tests/test_mirror_mismatch.py holds the same sigma within 0.7 and 1.3 of the hand value.
+`.venv/bin/python tests/test_mirror_mismatch.py 160` runs the benches on the committed schematics at tt over seeds 1 to 160. tests/test_mirror_mismatch.py holds the same sigma within 0.7 and 1.3 of the hand value. The figures are from commit 8257c11, where the schematics hold one instance a finger.
 
 | Output | Sigma over 160 samples | Hand | Ratio |
 |---|---|---|---|
-| mirror_n OUT1 | 2.43 % | 2.30 % | 1.05 |
-| mirror_n OUT2 | 2.19 % | 1.99 % | 1.10 |
-| mirror_p OUT1 | 2.08 % | 1.75 % | 1.19 |
-| mirror_p OUT2 | 1.97 % | 1.75 % | 1.13 |
+| mirror_n OUT1 | 2.10 % | 2.30 % | 0.91 |
+| mirror_n OUT2 | 1.98 % | 1.99 % | 0.99 |
+| mirror_p OUT1 | 1.98 % | 1.75 % | 1.13 |
+| mirror_p OUT2 | 1.82 % | 1.75 % | 1.04 |
 
-All four simulated sigmas sit above the hand values, and those of mirror_p reach 0.85 and 0.80 of the 2.45 % limit. The sample sigma over sign-off's 40 samples spreads by about 11 percent, and a change that renumbers the extracted devices gives each sample other draws, as it did for the pairs. Such a change can bring these two rows within reach of their limit.
+Those of mirror_p reach 0.81 and 0.74 of the 2.45 % limit. The sample sigma over sign-off's 40 samples spreads by about 11 percent, and a change that renumbers the extracted devices gives each sample other draws, as it did for the pairs. Such a change can bring these two rows within reach of their limit.
 
 The same test puts a voltage source in series with the gate of an output's mirror device in a copy of cells/mirror_n.spice and holds the change of that output's error within 10 % of 100 gm_id times the offset. At tt, 1 mV on OUT1 moved error1_pct by 0.563 % against 0.562 % by hand, and -2 mV on OUT2 moved error2_pct by -1.122 % against -1.124 %. The two cases have the larger magnitude on OUT1 and on OUT2, and error_pct takes the larger one in both.
 

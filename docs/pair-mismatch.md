@@ -53,11 +53,11 @@ The sigma limit is 1.4 times the printed hand value. A pair with twice the misma
 
 ## Comparison with simulation
 
-`.venv/bin/python tests/test_pair_mismatch.py 40 cells` runs the benches on the committed schematics at tt over seeds 1 to 40, and the same with tests/cases in place of cells runs the stand-ins with one instance per finger. Which draw a device receives depends on the order of the instances, so the two netlists give different samples.
+`.venv/bin/python tests/test_pair_mismatch.py 40 cells` runs the benches on the committed schematics at tt over seeds 1 to 40, and the same with tests/cases in place of cells runs the stand-ins. Both hold one instance a finger. Which draw a device receives depends on the order of the instances, so the two netlists give different samples. The cells row is from commit 8257c11.
 
 | Netlist | Sigma of offset_mv, pair_n | Ratio to hand | Sigma of offset_mv, pair_p | Ratio to hand |
 |---|---|---|---|---|
-| cells, 40 samples | 1.97 mV | 1.13 | 2.43 mV | 0.95 |
+| cells, 40 samples | 1.83 mV | 1.05 | 2.48 mV | 0.97 |
 | tests/cases, 40 samples | 1.39 mV | 0.80 | 2.95 mV | 1.15 |
 | tests/cases, 160 samples | 1.72 mV | 0.98 | 2.73 mV | 1.07 |
 
