@@ -92,7 +92,7 @@ The printed figure is signed, so sign-off's sample sigma compares with this dire
 | mirror_p OUT1 | 1.98 % | 1.75 % | 1.13 |
 | mirror_p OUT2 | 1.82 % | 1.75 % | 1.04 |
 
-Those of mirror_p reach 0.81 and 0.74 of the 2.45 % limit. The sample sigma over sign-off's 40 samples spreads by about 11 percent, and a change that renumbers the extracted devices gives each sample other draws, as it did for the pairs. Such a change can bring these two rows within reach of their limit.
+The simulated sigmas of mirror_p reach 0.81 and 0.74 of the 2.45 % limit. The sample sigma over sign-off's 40 samples spreads by about 11 percent, and a change that renumbers the extracted devices gives each sample other draws, as it did for the pairs. Such a change can bring these two rows within reach of their limit.
 
 The same test puts a voltage source in series with the gate of an output's mirror device in a copy of cells/mirror_n.spice and holds the change of that output's error within 10 % of 100 gm_id times the offset. At tt, 1 mV on OUT1 moved error1_pct by 0.563 % against 0.562 % by hand, and -2 mV on OUT2 moved error2_pct by -1.122 % against -1.124 %. The two cases have the larger magnitude on OUT1 and on OUT2, and error_pct takes the larger one in both.
 
