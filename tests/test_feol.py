@@ -35,7 +35,8 @@ def pair_n(tmp_path_factory):
     return gds.write(tiles.SAMPLES["pair_n"].cell("pair_n"), tmp_path_factory.mktemp("gds") / "pair_n.gds")
 
 
-def shrunk(source, target, layer: str, by: int):
+def edited(source, target, layer: str, change):
+    """The layout with the shapes of one layer replaced by change(shapes)."""
     entry = tech.layers()[layer]
     layout = db.Layout()
     layout.read(str(source))
@@ -43,9 +44,17 @@ def shrunk(source, target, layer: str, by: int):
     for cell in layout.each_cell():
         region = db.Region(cell.shapes(index))
         cell.shapes(index).clear()
-        cell.shapes(index).insert(region.sized(-by))
+        cell.shapes(index).insert(change(region))
     layout.write(str(target))
     return target
+
+
+def shrunk(source, target, layer: str, by: int):
+    return edited(source, target, layer, lambda region: region.sized(-by))
+
+
+def raised(source, target, layer: str, by: int):
+    return edited(source, target, layer, lambda region: region | region.moved(0, by))
 
 
 def test_clean_cell_passes(run, pair_n):
@@ -89,20 +98,6 @@ def test_well_spacing_one_grid_step_short_fails(run, tmp_path, monkeypatch):
     result = feol.check("diff_by_well", close, deck, folder)
 
     assert set(result.violations) == {"hvdifftap.18", "hvdifftap.24"}
-
-
-def raised(source, target, layer: str, by: int):
-    """The layout with every shape of one layer extended upwards."""
-    entry = tech.layers()[layer]
-    layout = db.Layout()
-    layout.read(str(source))
-    index = layout.layer(entry.gds, entry.datatype)
-    for cell in layout.each_cell():
-        region = db.Region(cell.shapes(index))
-        cell.shapes(index).clear()
-        cell.shapes(index).insert(region | region.moved(0, by))
-    layout.write(str(target))
-    return target
 
 
 def test_widest_finger_the_device_accepts_passes_and_one_grid_step_more_fails(run, tmp_path):
