@@ -5,9 +5,9 @@ import subprocess
 from pathlib import Path
 
 from spicetiles import tech, tiles
+from test_pair_mismatch import extracted
 
 ROOT = Path(__file__).resolve().parent.parent
-NETLIST = ROOT / "build" / "extracted" / "cap_1p.spice"
 BENCH = ROOT / "benches" / "cap_1p.sp"
 
 
@@ -18,19 +18,14 @@ def hand_pf() -> float:
 
 
 def test_extracted_capacitance_is_within_ten_percent_of_the_hand_value(tmp_path):
-    assert shutil.which("signoff"), "signoff is not on PATH"
     assert shutil.which("ngspice"), "ngspice is not on PATH"
 
     # extract
-    NETLIST.unlink(missing_ok=True)
-    done = subprocess.run(["signoff", "extract", "signoff/tiles.toml", "cap_1p"], cwd=ROOT,
-                          capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
-    assert NETLIST.is_file(), f"signoff extract wrote no {NETLIST}"
+    netlist = extracted("cap_1p")
 
     # simulate at tt
     text = BENCH.read_text().replace("$PDK_ROOT", str(tech.kit_root().parent))
-    text = re.sub(r"(?m)^(\.lib .*)$", rf"\1\n.include {NETLIST}", text, count=1)
+    text = re.sub(r"(?m)^(\.lib .*)$", rf"\1\n.include {netlist}", text, count=1)
     (tmp_path / "cap_1p.sp").write_text(text)
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path), OMP_NUM_THREADS="1")

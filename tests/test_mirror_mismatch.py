@@ -1,8 +1,6 @@
 import math
 import re
-import shutil
 import statistics
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
@@ -10,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from spicetiles.tech import spice as kit
-from test_pair_mismatch import require_kit, run_bench
+from test_pair_mismatch import extracted, require_kit, run_bench
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ROOT / "cells"
@@ -86,28 +84,22 @@ def test_schematic_ratio_error_at_the_corners_is_within_the_row(cell, tmp_path):
         assert run["error_pct"] <= RATIO_ERROR_LIMIT_PCT[cell], f"{cell} at {corner}: {run}"
 
 
-def extracted(cell):
-    assert shutil.which("signoff"), "signoff is not on PATH"
-    netlist = ROOT / "build" / "extracted" / f"{cell}.spice"
-    netlist.unlink(missing_ok=True)
-    done = subprocess.run(["signoff", "extract", "signoff/tiles.toml", cell], cwd=ROOT, capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
-    assert netlist.is_file(), f"signoff extract wrote no {netlist}"
-    return netlist
+@pytest.fixture(scope="module")
+def mirror_n_extracted():
+    require_kit()
+    return extracted("mirror_n")
 
 
 # Before the SPICE writer wrote one instance a finger, the schematic of mirror_n read a ratio error
 # of 0.50 % at ss_hot and -0.65 % at ff_cold on OUT2 against under 0.1 % extracted.
 @pytest.mark.parametrize("corner", ["ss_hot", "ff_cold"])
-def test_schematic_and_extracted_ratio_errors_agree(corner, tmp_path):
-    require_kit()
-    layout = extracted("mirror_n")
+def test_schematic_and_extracted_ratio_errors_agree(corner, mirror_n_extracted, tmp_path):
     corners = kit.read_corners(ROOT / "signoff" / "tiles.toml")
     (tmp_path / "schematic").mkdir()
     (tmp_path / "extracted").mkdir()
 
     [schematic] = run_bench(tmp_path / "schematic", "mirror_n", corners[corner], [None], CELLS / "mirror_n.spice", FIGURES)
-    [extraction] = run_bench(tmp_path / "extracted", "mirror_n", corners[corner], [None], layout, FIGURES)
+    [extraction] = run_bench(tmp_path / "extracted", "mirror_n", corners[corner], [None], mirror_n_extracted, FIGURES)
 
     for figure in ("error1_pct", "error2_pct"):
         difference = schematic[figure] - extraction[figure]

@@ -50,6 +50,17 @@ def require_kit():
     assert library.is_file(), f"{library} does not exist"
 
 
+def extracted(cell, config="signoff/tiles.toml"):
+    """The netlist that `signoff extract` writes for a cell, made afresh."""
+    assert shutil.which("signoff"), "signoff is not on PATH"
+    netlist = ROOT / "build" / "extracted" / f"{cell}.spice"
+    netlist.unlink(missing_ok=True)
+    done = subprocess.run(["signoff", "extract", config, cell], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert netlist.is_file(), f"signoff extract wrote no {netlist}"
+    return netlist
+
+
 def deck(bench, corner, seed, netlist):
     """The bench at a corner given by its process name, or at a kit.Corner."""
     title, *body = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
