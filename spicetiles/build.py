@@ -3,7 +3,14 @@ import sys
 from pathlib import Path
 
 from spicetiles import tiles
+from spicetiles.blocks.opamp import Opamp
+from spicetiles.sizing.opamp import size_opamp
 from spicetiles.writers import gds, lef, spice
+
+
+def schematics() -> list:
+    """Blocks that have a schematic and no layout yet."""
+    return [Opamp(size_opamp()).cell("opamp")]
 
 
 def build(out: Path) -> list:
@@ -13,6 +20,8 @@ def build(out: Path) -> list:
         written.append(spice.write(cell, out / "spice" / f"{cell.name}.spice"))
         written.append(lef.write(cell, out / "lef" / f"{cell.name}.lef"))
         written.append(write_rings(cell, out / "rings" / f"{cell.name}.json"))
+    for cell in schematics():
+        written.append(spice.write(cell, out / "spice" / f"{cell.name}.spice"))
     return written
 
 

@@ -61,25 +61,33 @@ def extracted(cell, config="signoff/tiles.toml"):
     return netlist
 
 
-def deck(bench, corner, seed, netlist):
-    """The bench at a corner given by its process name, or at a kit.Corner."""
-    title, *body = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
+def deck(bench, corner, seed, netlist, parameters=None):
+    """A bench of benches/ by name, or a deck by path, at a corner given by its process name or as a kit.Corner,
+    with its .param values replaced."""
+    source = bench if isinstance(bench, Path) else ROOT / "benches" / f"{bench}.sp"
+    title, *body = source.read_text().splitlines()
     if not isinstance(corner, kit.Corner):
         corner = kit.Corner(corner, corner, 3.3, TEMPERATURES[corner])
     header = kit.model_lines(corner, mismatch=bool(seed))
     header += [f".option seed={seed or 1}", f".temp {corner.temp}", f".include {netlist}"]
-    return "\n".join([title, *header, *(line for line in body if not line.lower().startswith(".lib"))]) + "\n"
+    body = [line for line in body if not line.lower().startswith(".lib")]
+    for name, value in (parameters or {}).items():
+        found = [k for k, line in enumerate(body) if re.fullmatch(rf"\.param {name}=\S+", line)]
+        assert len(found) == 1, f"{source} sets .param {name} on {len(found)} lines, expected one"
+        body[found[0]] = f".param {name}={value}"
+    return "\n".join([title, *header, *body]) + "\n"
 
 
-def run_bench(folder, bench, corner, seeds, netlist, figures):
+def run_bench(folder, bench, corner, seeds, netlist, figures, parameters=None):
     """Figures printed by one bench over the seeds, a run a thread, with None for no mismatch."""
     folder = Path(folder)
     (folder / ".spiceinit").write_text(kit.SPICEINIT)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
 
     def run(seed):
-        path = folder / f"{bench}_{getattr(corner, 'name', corner)}_{seed or 0}.sp"
-        path.write_text(deck(bench, corner, seed, netlist))
+        suffix = "".join(f"_{name}{value}" for name, value in (parameters or {}).items())
+        path = folder / f"{Path(bench).stem}_{getattr(corner, 'name', corner)}_{seed or 0}{suffix}.sp"
+        path.write_text(deck(bench, corner, seed, netlist, parameters))
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment, capture_output=True, text=True)
         found = {name: float(value) for name, value in re.findall(rf"(?m)^({'|'.join(figures)}) = (\S+)$", done.stdout)}
         assert done.returncode == 0 and len(found) == len(figures), (

@@ -17,6 +17,10 @@ SWITCH_SHARE = 0.01
 SHUNT_STEP = 0.25e-12
 SHUNT_MAX = 4e-12
 
+# The hand model reads the margin behind the ladder 7 deg high against the schematic at ff_hot, a corner
+# the tables do not cover, so the INP capacitor is chosen for 64 deg, 9 over the row.
+LADDER_MARGIN_TARGET = 64.0
+
 
 @dataclass(frozen=True)
 class LadderSizing:
@@ -70,9 +74,9 @@ def shunt_for(sizing: opamp.OpampSizing, unit_l: float, kit: str = "sky130") -> 
         margins = {(corner, vcm): opamp.loop(sizing, corner, vcm, tables.resistor(corner, kit).ohms(UNIT_W, unit_l),
                                              shunt).phase_margin
                    for corner in tables.CORNERS for vcm in opamp.REGIONS}
-        if opamp.worst(margins)[1] >= opamp.PHASE_MARGIN_TARGET:
+        if opamp.worst(margins)[1] >= LADDER_MARGIN_TARGET:
             return shunt, margins
-    raise SizingError(f"no INP capacitor up to {SHUNT_MAX * 1e12:g} pF keeps {opamp.PHASE_MARGIN_TARGET} deg "
+    raise SizingError(f"no INP capacitor up to {SHUNT_MAX * 1e12:g} pF keeps {LADDER_MARGIN_TARGET} deg "
                       "behind the ladder")
 
 

@@ -22,7 +22,9 @@ LOAD_C = 2e-12
 STEP = 3.3 * 15 / 16
 HALF_LSB = 3.3 / 32
 OFFSET_DIFFERENCE_TARGET = 1.5e-3
-NMOS_UNITY_GAIN_TARGET = 14e6
+# The schematic's phase margin at ff_hot, a corner the tables do not cover, reads about 8 deg under the
+# hand figure, and 14 MHz left it at 54.5 deg, so the target is 12 MHz.
+NMOS_UNITY_GAIN_TARGET = 12e6
 PHASE_MARGIN_TARGET = 60.0
 CASCODE_MARGIN = 0.15
 FINGER_MAX = 5.0

@@ -155,7 +155,7 @@ def unit_choice(sizing, lad) -> list:
 
 def compensation_choice(sizing) -> list:
     rows = []
-    for target in (20e6, 17e6, opamp.NMOS_UNITY_GAIN_TARGET):
+    for target in (20e6, 16e6, 14e6, opamp.NMOS_UNITY_GAIN_TARGET):
         other = opamp.size_opamp(sizing.kit, opamp.SIZED_END_CODES, opamp.LENGTH["output"], target)
         margins = {(corner, vcm): opamp.loop(other, corner, vcm).phase_margin for corner in CORNERS for vcm in REGIONS}
         (corner, vcm), least = worst(margins)

@@ -1,0 +1,121 @@
+import math
+from dataclasses import dataclass, replace
+
+from spicetiles.cell import Cell
+from spicetiles.devices.mos import Mos
+from spicetiles.primitives.capacitor import MimCapacitor
+from spicetiles.primitives.diffpair import DiffPair
+from spicetiles.primitives.mirror import CascodeMirror
+from spicetiles.sizing.opamp import FINGER_MAX, INSTANCES, MILLER, OpampSizing
+
+PORTS = ("VDD", "VSS", "INP", "INN", "OUT", "IBIAS")
+
+# input pairs: instance of side A, instance of side B, sizing device, nets of the pair's ports
+PAIRS = (
+    ("MINP", "MINN", "MIN", {"D1": "STR", "D2": "STL", "G1": "INP", "G2": "INN", "S": "TN", "B": "VSS"}),
+    ("MIPP", "MIPN", "MIP", {"D1": "SBR", "D2": "SBL", "G1": "INP", "G2": "INN", "S": "TP", "B": "VDD"}),
+)
+
+# The bottom summing mirror and its cascodes are one CascodeMirror, with BL as its input.
+SUMMING = {"MM0": "M9", "MM1": "M10", "MC0": "M11", "MC1": "M12"}
+SUMMING_NETS = {"IN": "BL", "OUT1": "GN", "VC": "VCN", "VSS": "VSS", "B": "VSS", "X0": "SBL", "X1": "SBR"}
+
+# Miller capacitors, top plate on the cascode node and bottom plate on OUT
+CAPACITORS = (("CM1", "STR"), ("CM2", "SBR"))
+
+
+class OpampError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Opamp:
+    """The rail-to-rail amplifier as the primitives' devices, from the sizing object.
+
+    Construction builds every primitive, so a size that a primitive cannot draw is refused here
+    with that primitive's own error.
+    """
+    sizing: OpampSizing
+
+    def __post_init__(self):
+        if not isinstance(self.sizing, OpampSizing):
+            raise OpampError(f"sizing = {self.sizing!r}; give the OpampSizing of the sizing script")
+        self.primitives()
+
+    def pair(self, name: str) -> DiffPair:
+        """Two rows, so that each side's drain takes one end dummy in each row."""
+        device = self.sizing[name]
+        return DiffPair(device.flavour, device.finger_w, device.l, device.fingers, rows=2, kit=self.sizing.kit)
+
+    def summing(self) -> CascodeMirror:
+        """M9 to M12 as a mirror of k units a branch, k the least that keeps every finger within FINGER_MAX."""
+        mirror, cascode = self.sizing["M9"], self.sizing["M11"]
+        for left, right in (("M9", "M10"), ("M11", "M12")):
+            if (self.sizing[left].w, self.sizing[left].l) != (self.sizing[right].w, self.sizing[right].l):
+                raise OpampError(f"{left} and {right} differ in size; the summing mirror draws both branches alike")
+        units = max(1, math.ceil(max(mirror.w, cascode.w) / (2 * FINGER_MAX) - 1e-9))
+        return CascodeMirror(mirror.flavour, round(mirror.w / units, 3), mirror.l,
+                             round(cascode.w / units, 3), cascode.l, (units, units), kit=self.sizing.kit)
+
+    def capacitor(self) -> MimCapacitor:
+        return MimCapacitor(capacitance=self.sizing.miller * 1e12, units=1, kit=self.sizing.kit)
+
+    def mos(self, name: str) -> Mos:
+        device = self.sizing[name]
+        return Mos(device.flavour, device.finger_w, device.l, device.fingers, kit=self.sizing.kit)
+
+    def primitives(self) -> dict:
+        found = {name: self.pair(name) for _, _, name, _ in PAIRS}
+        found["summing"] = self.summing()
+        found["miller"] = self.capacitor()
+        grouped = {name for *_, name, _ in PAIRS} | set(SUMMING.values())
+        for _, name, *_ in INSTANCES:
+            if name not in grouped:
+                found[name] = self.mos(name)
+        return found
+
+    def cell(self, name: str = "opamp") -> Cell:
+        primitives = self.primitives()
+        cell = Cell(name, PORTS)
+        pairs = {sizing: (side_a, side_b, nets) for side_a, side_b, sizing, nets in PAIRS}
+        done = set()
+        for instance, device, drain, gate, source, body in INSTANCES:
+            if device in pairs:
+                if device not in done:
+                    side_a, side_b, nets = pairs[device]
+                    sides = {f"M{side}{row}": name for side, name in (("A", side_a), ("B", side_b)) for row in range(2)}
+                    adopt(cell, primitives[device].cell(device), sides, device + "_", nets)
+            elif instance in SUMMING.values():
+                if "summing" not in done:
+                    adopt(cell, primitives["summing"].cell("summing"), SUMMING, "MSUM_", SUMMING_NETS)
+                    done.add("summing")
+            else:
+                cell.device(primitives[device].device(instance, drain, gate, source, body))
+            done.add(device)
+        unit = primitives["miller"].cell("miller")
+        for capacitor, top in CAPACITORS:
+            adopt(cell, unit, {"C0": capacitor}, capacitor + "_", {"TOP": top, "BOTTOM": MILLER[0][0]})
+        return cell
+
+
+def adopt(cell: Cell, part: Cell, names: dict, prefix: str, nets: dict):
+    """Copy a primitive's devices into the block, renamed and on the block's nets.
+
+    Devices given one name, such as one side of a pair in two rows, become one device of all their fingers.
+    """
+    adopted = {}
+    for device in part.devices:
+        try:
+            mapped = tuple((terminal, nets[net]) for terminal, net in device.nets)
+        except KeyError as missing:
+            raise OpampError(f"{part.name}: net {missing.args[0]} of device {device.name} is given no block net") from None
+        name = names.get(device.name, prefix + device.name)
+        found = replace(device, name=name, nets=mapped)
+        if name in adopted:
+            earlier = adopted[name]
+            if replace(earlier, fingers=found.fingers) != found:
+                raise OpampError(f"{part.name}: devices named {name} differ in more than their finger count")
+            found = replace(earlier, fingers=earlier.fingers + found.fingers)
+        adopted[name] = found
+    for device in adopted.values():
+        cell.device(device)

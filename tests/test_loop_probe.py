@@ -1,0 +1,66 @@
+import pytest
+
+from spicetiles.tech import spice as kit
+from test_pair_mismatch import ROOT, require_kit, run_bench
+
+FIGURES = ("gain_db", "pm_deg", "ugf_mhz")
+GAIN_WINDOW_DB = 1.0
+MARGIN_WINDOW_DEG = 3.0
+OPEN_LOOP = ROOT / "tests" / "cases" / "open_loop.sp"
+SWAPS = {
+    "reversed voltage injection": ("vprobe out inn", "vprobe inn out"),
+    "current injected into INN": ("iprobe 0 out", "iprobe 0 inn"),
+}
+
+
+def disagreements(tian: dict, plain: dict) -> list:
+    found = []
+    if not abs(tian["gain_db"] - plain["gain_db"]) <= GAIN_WINDOW_DB:
+        found.append(f"gain {tian['gain_db']:.2f} dB against {plain['gain_db']:.2f} dB")
+    if not abs(tian["pm_deg"] - plain["pm_deg"]) <= MARGIN_WINDOW_DEG:
+        found.append(f"phase margin {tian['pm_deg']:.2f} deg against {plain['pm_deg']:.2f} deg")
+    return found
+
+
+def loop_at_tt(folder, bench):
+    require_kit()
+    corner = kit.read_corners()["tt"]
+    [found] = run_bench(folder, bench, corner, [None], ROOT / "cells" / "opamp.spice", FIGURES, {"vcm": 1.65})
+    return found
+
+
+@pytest.fixture(scope="module")
+def plain(tmp_path_factory):
+    return loop_at_tt(tmp_path_factory.mktemp("open_loop"), OPEN_LOOP)
+
+
+def test_tian_probe_agrees_with_open_loop(plain, tmp_path):
+    tian = loop_at_tt(tmp_path, "loop")
+    assert not disagreements(tian, plain), disagreements(tian, plain)
+
+
+@pytest.mark.parametrize("swap", SWAPS)
+def test_swapped_probe_disagrees(plain, swap, tmp_path):
+    old, new = SWAPS[swap]
+    title, *body = (ROOT / "benches" / "loop.sp").read_text().splitlines()
+    text = "\n".join(body)
+    assert text.count(old) == 1, f"benches/loop.sp has {text.count(old)} lines with {old!r}"
+    copy = tmp_path / "swapped.sp"
+    copy.write_text("\n".join([title, f"* deliberate test bug: {swap}", text.replace(old, new)]) + "\n")
+
+    assert disagreements(loop_at_tt(tmp_path, copy), plain)
+
+
+@pytest.mark.parametrize("gain, margin, agree", [
+    (GAIN_WINDOW_DB - 0.01, 0.0, True), (GAIN_WINDOW_DB + 0.01, 0.0, False), (-GAIN_WINDOW_DB - 0.01, 0.0, False),
+    (0.0, MARGIN_WINDOW_DEG - 0.01, True), (0.0, MARGIN_WINDOW_DEG + 0.01, False), (0.0, -MARGIN_WINDOW_DEG - 0.01, False),
+])
+def test_windows(gain, margin, agree):
+    plain = {"gain_db": 100.0, "pm_deg": 60.0}
+    tian = {"gain_db": 100.0 + gain, "pm_deg": 60.0 + margin}
+    assert (not disagreements(tian, plain)) == agree
+    assert (not disagreements(plain, tian)) == agree
+
+
+def test_unreadable_figure_disagrees():
+    assert disagreements({"gain_db": float("nan"), "pm_deg": 60.0}, {"gain_db": 100.0, "pm_deg": 60.0})

@@ -1,0 +1,140 @@
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from spicetiles import tech
+from spicetiles.blocks.opamp import Opamp, OpampError, adopt
+from spicetiles.cell import Cell, Device
+from spicetiles.devices.mos import MosError
+from spicetiles.primitives.capacitor import CapacitorError
+from spicetiles.primitives.diffpair import DiffPairError
+from spicetiles.primitives.mirror import CascodeMirrorError
+from spicetiles.sizing.opamp import INSTANCES, MILLER, OpampSizing, size_opamp
+from spicetiles.tech import TechError
+from spicetiles.writers import spice
+
+ROOT = Path(__file__).resolve().parent.parent
+MODELS = {"n": "sky130_fd_pr__nfet_g5v0d10v5", "p": "sky130_fd_pr__pfet_g5v0d10v5"}
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+RAILS = {MODELS["n"]: "VSS", MODELS["p"]: "VDD"}
+CAPACITORS = ("CM1", "CM2")
+
+# 8 pair dummies for each pair, 8 summing dummies and the summing mirror's isolation device
+OFF_DEVICES = 25
+
+
+@pytest.fixture(scope="module")
+def sizing():
+    return size_opamp()
+
+
+@pytest.fixture(scope="module")
+def cell(sizing):
+    return Opamp(sizing).cell("opamp")
+
+
+def resized(sizing, names, fields):
+    if names is None:
+        return replace(sizing, **fields)
+    return replace(sizing, devices=tuple(replace(d, **fields) if d.name in names.split() else d for d in sizing.devices))
+
+
+def model(line):
+    """The model of an instance line is the word before its first parameter."""
+    words = line.split()
+    return words[next(k for k, word in enumerate(words) if "=" in word) - 1]
+
+
+def test_every_sized_device_is_in_the_cell_once_with_its_model_nets_and_width(sizing, cell):
+    found = {device.name: device for device in cell.devices}
+
+    assert {name for _, name, *_ in INSTANCES} == {device.name for device in sizing.devices}
+    for instance, name, drain, gate, source, body in INSTANCES:
+        device, sized = found[instance], sizing[name]
+        assert [d.name for d in cell.devices].count(instance) == 1
+        assert device.model == MODELS[sized.flavour], instance
+        assert device.l == round(sized.l * 1000), instance
+        assert device.nets == (("d", drain), ("g", gate), ("s", source), ("b", body)), instance
+        assert device.w * device.fingers / 1000 == pytest.approx(sized.w, abs=0.01), instance
+
+    mim = tech.mim_model(sizing.kit)
+    for name, (bottom, top) in zip(CAPACITORS, MILLER):
+        capacitor = found[name]
+        assert capacitor.model == MIM
+        assert capacitor.nets == (("c0", top), ("c1", bottom))
+        value = capacitor.fingers * mim.capacitance(capacitor.w / 1000, capacitor.l / 1000)
+
+        # Compare in pF, since pytest.approx keeps its 1e-12 absolute tolerance beside a relative one.
+        assert value * 1e12 == pytest.approx(sizing.miller * 1e12, rel=0.01)
+
+
+def test_every_other_device_is_off_with_gate_and_body_on_its_rail(cell):
+    named = {instance for instance, *_ in INSTANCES} | set(CAPACITORS)
+    others = [device for device in cell.devices if device.name not in named]
+
+    assert len(others) == OFF_DEVICES
+    for device in others:
+        rail = RAILS[device.model]
+        assert (device.net("g"), device.net("b")) == (rail, rail), device.name
+
+
+def test_written_netlist_is_the_committed_one_with_a_line_a_finger(cell):
+    text = spice.text(cell)
+    lines = text.splitlines()
+    instances = [line for line in lines if line.startswith("X")]
+
+    assert text == (ROOT / "cells" / "opamp.spice").read_text()
+    assert lines[1] == ".subckt opamp VDD VSS INP INN OUT IBIAS"
+    assert {model(line) for line in instances} == {*MODELS.values(), MIM}
+    assert "m=" not in text.lower()
+    assert len(instances) == sum(device.fingers for device in cell.devices)
+
+
+# The least plate, 1 um square, is 2.645 fF.
+@pytest.mark.parametrize("name, past, inside, error, reason", [
+    ("MON", {"l": 0.4}, {"l": 0.5}, MosError, r"L = 0\.4 um is under the minimum"),
+    ("MIN", {"w": 0.41 * 14}, {"w": 0.42 * 14}, DiffPairError, r"W = 0\.41 um is under the minimum"),
+    ("MIN", {"w": 65.0, "fingers": 13}, {"w": 60.0, "fingers": 12}, DiffPairError, r"fingers = 13 per side is odd"),
+    (None, {"miller": 2.6e-15}, {"miller": 2.7e-15}, CapacitorError, r"needs a side of 0\.99 um"),
+    ("M9 M10", {"w": 16.41}, {"w": 16.42}, CascodeMirrorError, r"W = 8\.205 um does not divide into two fingers"),
+    ("M11 M12", {"w": 12.07}, {"w": 12.08}, CascodeMirrorError, r"cascode W = 6\.035 um does not divide"),
+], ids=["MON L", "MIN finger W", "MIN fingers", "Miller", "M9 W", "M11 W"])
+def test_device_past_the_kit_limits_is_refused_by_its_own_check(sizing, name, past, inside, error, reason):
+    with pytest.raises(error, match=reason):
+        Opamp(resized(sizing, name, past))
+    Opamp(resized(sizing, name, inside))
+
+
+@pytest.mark.parametrize("name", ["M9", "M10", "M11", "M12"])
+def test_unlike_summing_branches_are_refused(sizing, name):
+    with pytest.raises(OpampError, match="differ in size"):
+        Opamp(resized(sizing, name, {"w": 20.0}))
+
+
+def test_other_objects_unmapped_nets_and_unlike_devices_of_one_name_are_refused(sizing):
+    nets = (("d", "D"), ("g", "G"), ("s", "S"), ("b", "S"))
+    part = Cell("part", ("D", "G", "S"))
+    part.device(Device("M0", MODELS["n"], nets, 1000, 500, 2))
+    part.device(Device("M1", MODELS["n"], nets, 1000, 500, 3))
+    unlike = Cell("unlike", ("D", "G", "S"))
+    unlike.device(Device("M0", MODELS["n"], nets, 1000, 500, 2))
+    unlike.device(Device("M1", MODELS["n"], nets, 1200, 500, 2))
+    block = {"D": "OUT", "G": "GN", "S": "VSS"}
+    joined = {"M0": "MX", "M1": "MX"}
+
+    with pytest.raises(OpampError, match="OpampSizing"):
+        Opamp(sizing.devices)
+    with pytest.raises(OpampError, match="net G of device M0 is given no block net"):
+        adopt(Cell("block", ()), part, {}, "P_", {"D": "OUT", "S": "VSS"})
+    with pytest.raises(OpampError, match="devices named MX differ in more than their finger count"):
+        adopt(Cell("block", ()), unlike, joined, "P_", block)
+
+    merged = Cell("block", ())
+    adopt(merged, part, joined, "P_", block)
+    assert [(device.name, device.fingers) for device in merged.devices] == [("MX", 5)]
+
+
+def test_sizing_for_an_unknown_kit_is_refused(sizing):
+    with pytest.raises(TechError, match="nokit"):
+        OpampSizing(sizing.devices, sizing.miller, kit="nokit")
