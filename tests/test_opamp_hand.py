@@ -82,10 +82,10 @@ if __name__ == "__main__":
     for vcm in opamp.REGIONS:
         hand = opamp.loop(sizing, "tt", vcm)
         found = simulated[vcm]
-        print(f"| DC gain at {vcm} V (dB) | {hand.gain_db:.1f} | {found['gain_db']:.1f} | {found['gain_db'] - hand.gain_db:+.1f} dB |")
+        print(f"| DC gain at {vcm} V (dB) | {hand.gain_db:.1f} | {found['gain_db']:.1f} | {found['gain_db'] - hand.gain_db:+.2f} dB |")
     hand = opamp.worst({vcm: opamp.loop(sizing, "tt", vcm).gain_db for vcm in opamp.REGIONS})[1]
     least = min(found["gain_db"] for found in simulated.values())
-    print(f"| DC gain, least of the three points (dB) | {hand:.1f} | {least:.1f} | {least - hand:+.1f} dB |")
+    print(f"| DC gain, least of the three points (dB) | {hand:.1f} | {least:.1f} | {least - hand:+.2f} dB |")
     for vcm in opamp.REGIONS:
         hand = opamp.loop(sizing, "tt", vcm).ugf / 1e6
         found = simulated[vcm]["ugf_mhz"]

@@ -97,11 +97,33 @@ def test_ss_cold_against_hand(tmp_path):
     assert not off, off
 
 
-# M12 at ff_hot and 3.0 V, a corner the tables do not hold, is 26 mV short of saturation.
-@pytest.mark.parametrize("corner", ["tt", "tt_cold", "tt_hot", "ss_hot", "ff_cold", pytest.param(
-    "ff_hot", marks=pytest.mark.xfail(strict=True, reason="M12 short of saturation at 3.0 V; docs/misses.md"))])
+# The tables hold no hot corner but ss_hot, and M12's margin is least at ff_hot and 3.0 V.
+@pytest.mark.parametrize("corner", ["tt", "tt_cold", "tt_hot", "ss_hot", "ff_cold", "ff_hot"])
 def test_every_corner(corner, tmp_path):
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     report, = saturation.measure([corner], tmp_path)
 
     assert not report.failures(), report.failures()
+
+
+def test_finger_counts():
+    text = "\n".join(["XMA_0 a b c d sky130_fd_pr__nfet_g5v0d10v5 L=1 W=2 nf=1",
+                      "XMA_1 a b c d sky130_fd_pr__nfet_g5v0d10v5 L=1 W=2 nf=1",
+                      "XCM1 a b sky130_fd_pr__cap_mim_m3_1 W=20 L=20",
+                      "XMB_0 a b c d sky130_fd_pr__pfet_g5v0d10v5 L=1 W=2 nf=1"])
+
+    assert saturation.finger_counts(text) == {"MA": ("sky130_fd_pr__nfet_g5v0d10v5", 2),
+                                               "MB": ("sky130_fd_pr__pfet_g5v0d10v5", 1)}
+    with pytest.raises(MeasureError, match="no MOS device"):
+        saturation.finger_counts("XCM1 a b sky130_fd_pr__cap_mim_m3_1 W=20 L=20")
+
+
+# Each tail carries both sides of its pair, M9 its cascode's current and one PMOS side's, and MB1 all of IBIAS.
+def test_currents_at_tt_hold_the_branch_sums(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    found = saturation.currents("tt", tmp_path)[1.65]
+
+    assert found["MTN"] == pytest.approx(found["MINP"] + found["MINN"], rel=1e-3)
+    assert found["MTP"] == pytest.approx(found["MIPP"] + found["MIPN"], rel=1e-3)
+    assert found["MB1"] == pytest.approx(5e-6, rel=1e-3)
+    assert found["M9"] == pytest.approx(found["M11"] + found["MIPN"], rel=1e-3)

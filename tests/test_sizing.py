@@ -187,9 +187,15 @@ def test_end_codes(sizing):
     assert not found["6-bit"]["meets"]
 
 
-def test_six_bit_output_devices_refused_at_the_chosen_length():
-    with pytest.raises(SizingError, match="M12"):
-        opamp.size_opamp("sky130", tuple(opamp.END_CODES), opamp.LENGTH["output"])
+# The 6-bit budget is met at the chosen length at the cost of M12's headroom, which is why it is not taken.
+def test_six_bit_output_devices_at_the_chosen_length(sizing):
+    six_bit = opamp.size_opamp("sky130", tuple(opamp.END_CODES), opamp.LENGTH["output"])
+
+    def least(found):
+        return min(opamp.operating_point(found, corner, vcm).headroom["M12"] for corner in CORNERS for vcm in REGIONS)
+
+    assert opamp.end_codes(six_bit)["6-bit"]["meets"] and not opamp.end_codes(sizing)["6-bit"]["meets"]
+    assert least(six_bit) < 0.05 < 0.1 < least(sizing)
 
 
 def test_threshold_mismatch_of_kit():

@@ -124,6 +124,17 @@ def models(netlist: str) -> dict:
     return found
 
 
+def finger_counts(netlist: str) -> dict:
+    """The kit model and finger count of every MOS device, by device name."""
+    found = {}
+    for device, finger, model in re.findall(r"(?im)^X(\S+)_(\d+)\s+(?:\S+\s+){4}(sky130_fd_pr__[np]fet_\w+)", netlist):
+        _, count = found.get(device.upper(), (model.lower(), 0))
+        found[device.upper()] = (model.lower(), count + 1)
+    if not found:
+        raise MeasureError("the netlist has no MOS device")
+    return found
+
+
 def probe(device: str, model: str, quantity: str) -> str:
     return f"@m.xdut.x{device.lower()}_0.m{model}[{quantity}]"
 
@@ -289,19 +300,49 @@ def measure(names, runs: Path = RUNS, netlist: Path = NETLIST) -> list:
     return reports
 
 
+def currents(name: str, runs: Path = RUNS, netlist: Path = NETLIST) -> dict:
+    """The drain current of every MOS device, finger 0 times its finger count, at each common mode, in A."""
+    known = kit.read_corners()
+    if name not in known:
+        raise MeasureError(f"no corner {name} in {kit.LIMITS}, which holds {', '.join(known)}")
+    if not netlist.is_file():
+        raise MeasureError(f"{netlist} does not exist")
+    devices = finger_counts(netlist.read_text())
+    names = [probe(device, model, "id") for device, (model, _) in devices.items()]
+    found = {}
+    for vcm in COMMON_MODES:
+        values = simulate(runs / f"{name}_{vcm}_currents", known[name], vcm, netlist, names)
+        found[vcm] = {device: abs(values[probe(device, model, "id")]) * count for device, (model, count) in devices.items()}
+    return found
+
+
+def current_lines(name: str, found: dict) -> list:
+    lines = [f"{name}: drain current of each device in uA, all fingers.", "",
+             "| Device | " + " | ".join(f"{vcm} V" for vcm in COMMON_MODES) + " |",
+             "|---|" + "---:|" * len(COMMON_MODES)]
+    for device in found[COMMON_MODES[0]]:
+        lines.append(f"| {device} | " + " | ".join(f"{found[vcm][device] * 1e6:.2f}" for vcm in COMMON_MODES) + " |")
+    return lines + [""]
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python -m spicetiles.measure.saturation")
     parser.add_argument("corners", nargs="*", default=list(CORNERS))
     parser.add_argument("--runs", type=Path, default=RUNS)
+    parser.add_argument("--currents", action="store_true", help="print every device's drain current as well")
     args = parser.parse_args(argv)
+    corners = list(dict.fromkeys(args.corners))
     try:
-        reports = measure(list(dict.fromkeys(args.corners)), args.runs)
+        reports = measure(corners, args.runs)
+        drains = {name: currents(name, args.runs) for name in corners} if args.currents else {}
     except (MeasureError, SizingError, TableError, TechError) as error:
         print(f"saturation: {error}", file=sys.stderr)
         return 1
 
     for report in reports:
         print("\n".join(report.lines()))
+    for name, found in drains.items():
+        print("\n".join(current_lines(name, found)))
     problems = [message for report in reports for message in report.failures()]
     for message in problems:
         print(f"saturation: {message}", file=sys.stderr)

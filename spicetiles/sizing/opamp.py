@@ -26,7 +26,9 @@ OFFSET_DIFFERENCE_TARGET = 1.5e-3
 # hand figure, and 14 MHz left it at 54.5 deg, so the target is 12 MHz.
 NMOS_UNITY_GAIN_TARGET = 12e6
 PHASE_MARGIN_TARGET = 60.0
-CASCODE_MARGIN = 0.15
+# M12's margin falls with temperature at 3.0 V common mode while M9's falls with cold, and 0.15 V left M12
+# 26 mV short of saturation at ff_hot on the schematic, so the mirrors keep 0.10 V at tt.
+CASCODE_MARGIN = 0.10
 FINGER_MAX = 5.0
 
 # The gates of the output devices stop this far short of the summing devices' edge of saturation,
@@ -43,8 +45,9 @@ END_CODES = {
     "6-bit": {"sink": 165e-6, "vol": 0.015, "source": 160e-6, "voh": 3.235},
 }
 
-# The output devices are sized for the 4-bit budget alone. The 6-bit budget costs the bottom cascode its
-# headroom with 0.5 um outputs and costs phase margin, a binding row, with 1 um ones; the report shows both.
+# The output devices are sized for the 4-bit budget alone. With 0.5 um outputs the 6-bit budget leaves
+# M12 33 mV of headroom in this model and put it 74 mV short of saturation at ff_hot on the schematic,
+# and 1 um outputs cost phase margin, a binding row; the report shows both.
 SIZED_END_CODES = ("4-bit",)
 
 # lengths and gm/Id, design choices
@@ -81,10 +84,11 @@ class Device:
         return self.w * self.l
 
 
-def fingered(name: str, flavour: str, w: float, l: float, role: str, body: str = "rail") -> Device:
-    """A device of at least w um, in equal fingers of at most FINGER_MAX um on a 10 nm step."""
+def fingered(name: str, flavour: str, w: float, l: float, role: str, body: str = "rail", pairs: bool = False) -> Device:
+    """A device of at least w um, in equal fingers of at most FINGER_MAX um on a 10 nm step, an even count if pairs."""
     minimum = tech.flavour(flavour).w_min / 1000
-    count = max(1, math.ceil(w / FINGER_MAX - 1e-9))
+    step = 2 if pairs else 1
+    count = step * max(1, math.ceil(w / (step * FINGER_MAX) - 1e-9))
     finger = max(minimum, math.ceil(w / count * 100 - 1e-6) / 100)
     return Device(name, flavour, round(finger * count, 3), l, count, role, body)
 
@@ -186,15 +190,17 @@ def size_opamp(kit_name: str = "sky130", end_codes: tuple = SIZED_END_CODES, out
 
     # summing mirror and cascodes, at the mid-supply currents
     branch = TOP - TAIL / 2
+    # The summing mirror is a CascodeMirror, which draws every unit as two fingers, and the kit's gds
+    # depends on the finger width, so these are sized in the pairs of fingers that it draws.
     add(fingered("M9", "n", (branch + TAIL / 2) / n.efficiency(LENGTH["mirror"], LOW, 0, GM_ID["mirror"]).id_w,
-                 LENGTH["mirror"], "bottom summing mirror, input"))
+                 LENGTH["mirror"], "bottom summing mirror, input", pairs=True))
     add(scaled("M10", devices["M9"], 1, "bottom summing mirror, output"))
     cascode_n = n.efficiency(LENGTH["cascode"], SATURATED, LOW, GM_ID["cascode"])
     cascode_p = p.efficiency(LENGTH["cascode"], SATURATED, LOW, GM_ID["cascode"])
     add(fingered("M7", "p", branch / cascode_p.id_w, LENGTH["cascode"], "top cascode, left"))
     add(fingered("M8", "p", branch / cascode_p.id_w, LENGTH["cascode"], "top cascode, right"))
-    add(fingered("M11", "n", branch / cascode_n.id_w, LENGTH["cascode"], "bottom cascode, left"))
-    add(fingered("M12", "n", branch / cascode_n.id_w, LENGTH["cascode"], "bottom cascode, right"))
+    add(fingered("M11", "n", branch / cascode_n.id_w, LENGTH["cascode"], "bottom cascode, left", pairs=True))
+    add(fingered("M12", "n", branch / cascode_n.id_w, LENGTH["cascode"], "bottom cascode, right", pairs=True))
 
     # cascode bias diodes, which hold each mirror device CASCODE_MARGIN above its saturation voltage
     drain = point(n, devices["M9"], TOP + TAIL / 2, LOW).vdsat + CASCODE_MARGIN
