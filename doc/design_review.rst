@@ -36,7 +36,7 @@ Each row is a case from the project's design review, in the project's own words,
      - Two diode-connected PMOS devices from VDD, with body effect at ss_cold, leave about 0.27 V for a cascoded sink, which drops out.
      - high
      - Put the PMOS stack devices in their own n-wells tied to their sources, feed both stacks by simple sinks, and print every stack's headroom.
-     - the sizing script's headroom table of every stack and cascode at every tabulated corner, which refuses a device short of saturation (tests/test_sizing.py); not built yet (operating point at ss_cold); the ring on a well's own net is the mos_p_own_well tile, held by the ring check
+     - the sizing script's headroom table of every stack and cascode at every tabulated corner, which refuses a device short of saturation (tests/test_sizing.py); the operating point of the amplifier schematic at ss_cold and ss_hot by spicetiles.measure.saturation, every judged margin positive at all seven corners and within 90 mV of the sizing at ss_cold and ss_hot (tests/test_saturation.py, Amplifier, Operating point); the ring on a well's own net is the mos_p_own_well tile, held by the ring check
    * - R6
      - At code 0 the follower sinks 165 uA from the load. A VOL of 120 mV at ss_hot gives 0.58 LSB INL.
      - high
@@ -56,7 +56,7 @@ Each row is a case from the project's design review, in the project's own words,
      - 470 bench runs took about 85 minutes on two cores, over CI's 60.
      - medium
      - Static stair bench, two 400 ns step halves, THD from the operating point with one coherent period, 10 AC points a decade.
-     - the measured time of each CI step in Run times; the bench table comes with the first extracted opamp
+     - the measured time of each CI step in Run times, and the one-core time of the loop, loop_ladder and iq benches on the schematic there; the rest of the bench table comes with the extracted opamp
    * - R10
      - The opamp layout with both DRC decks, LVS and six rows over corners and samples did not fit one issue.
      - medium
@@ -71,7 +71,7 @@ Each row is a case from the project's design review, in the project's own words,
      - The ladder drives INP through R, and the gate capacitance of both INP devices goes to the tails, which follow INN. For 300 um2 devices at tt (Cgs 0.50 pF n, 0.35 pF p) and R = 10 kOhm this is a pole near 37 MHz against a unity-gain frequency near 40 MHz. No planned bench drove INP through R.
      - high
      - A loop_ladder bench with R in series with INP and a row of at least 55 degrees at every corner and common-mode point. R comes from the sizing script, with a capacitor from INP to VSS as the fallback.
-     - Cgs of the tables held to tests/cases/input_capacitance.sp by tests/test_sizing_tables.py; the sizing script's loop model behind the ladder unit at every tabulated corner, which chose the INP capacitor; not built yet (unbuilt:bench:loop_ladder)
+     - Cgs of the tables held to tests/cases/input_capacitance.sp by tests/test_sizing_tables.py; the sizing script's loop model behind the ladder unit at every tabulated corner, which chose the INP capacitor; the loop_ladder bench and the project's row phase_margin_ladder, met on the schematic at all seven corners with 58.5 deg least (Amplifier)
    * - R13
      - The kit's sw_mm_vth0 (8.2 mV um n, 12 mV um p) is one device's threshold sigma. Taking it as a pair's offset coefficient makes the sizing sqrt(2) optimistic and moves a 40-sample THD worst case by about 3 dB.
      - medium
@@ -121,9 +121,24 @@ Each row is a case from the project's design review, in the project's own words,
      - loop_ladder judged a fixed resistor, while one res_high_po unit of the ladder moves by 22 % over the corners and the loop pole moves with it.
      - high
      - The series element of loop_ladder is the ladder's own res_high_po unit from the kit's model, and the sizing script computes the pole with R at every corner.
-     - the sizing script's resistance table of res_high_po at every tabulated corner, used for the loop behind the ladder; not built yet (loop_ladder with the kit's unit)
+     - the sizing script's resistance table of res_high_po at every tabulated corner, used for the loop behind the ladder; loop_ladder, whose series element is the kit's res_high_po unit of the sizing's size at every corner
    * - R23
      - At tt the NMOS pair alone slews at about half the rate of both pairs, so one slew figure cannot be held to one transient slope.
      - low
      - Every slew figure names its window. The sizing script prints the rate of both pairs, below the takeover voltage, and of the NMOS pair alone, above it.
-     - the sizing script's figures at each corner and its settling table, which print both rates with the takeover voltage between their windows; not built yet (transient slopes of the amplifier and DAC work)
+     - the sizing script's figures at each corner and its settling table, which print both rates with the takeover voltage between their windows; tests/test_opamp_hand.py, both rates of the follower's transient at tt within 30 % of the sizing, each over its own window (Amplifier); not built yet (the step bench of dac4)
+   * - R24
+     - The sizing's tables hold no ff_hot corner, and its loop model reads the phase margin 5 to 8 deg high at the fast corners. With CM1 and CM2 set for 14 MHz the schematic read 54.5 deg at ff_hot and 1.65 V, under the row, and 52.8 deg behind the ladder.
+     - high
+     - CM1 and CM2 set for 12 MHz with the NMOS pair alone at ss_hot, 0.886 pF each, and the INP capacitor chosen for 64 deg on the model, 0.75 pF. The schematic now reads 60.0 deg and 58.5 deg at ff_hot. The hand settling at ss_hot rises from 153 ns to 178 ns.
+     - phase_margin and phase_margin_ladder at all seven corners on the schematic (Amplifier, Compensation); not built yet (settling on the step bench of dac4)
+   * - R25
+     - With the cascode bias 0.15 V above the mirrors' saturation, M12 sat 26 mV short of saturation at ff_hot with the follower at 3.0 V, and 30 mV above it at tt_hot. GN falls with temperature while M12's source follows VCN, and the tables hold no hot corner but ss_hot.
+     - medium
+     - The cascode bias diodes hold the mirrors 0.10 V above saturation at tt. The least margins over the seven corners are now 40 mV (M12 at ff_hot, 3.0 V) and 83 mV (M10 at ss_cold, 0.3 V).
+     - tests/test_saturation.py, the saturation check at every corner (Amplifier, Operating point)
+   * - R26
+     - The sizing's DC gain at tt and 3.0 V is 9.2 dB under the schematic's. The tables hold drain voltages of 0.25 and 0.5 V and none between, where M5 and M6 sit, and MOP leaves saturation there.
+     - low
+     - None. The least gain of the three points, which the sizing prints, agrees within 0.7 dB. Rows at 0.35 and 1.0 V in the tables mended 3.0 V but put the least gain 3.9 dB high.
+     - tests/test_opamp_hand.py, the 3.0 V case kept as a strict expected failure (Known misses)

@@ -28,6 +28,8 @@ The project needs these tools on the PATH, with the sky130A kit in PDK_ROOT (def
 
 The amplifier and the ladder are sized as code before they are drawn. `.venv/bin/python -m spicetiles.sizing` prints every device size and the predicted figures at four corners, from gm/Id tables of the two devices that `.venv/bin/python -m spicetiles.sizing.tables` sweeps in ngspice and writes into spicetiles/sizing/tables/. Amplifier sizing describes both.
 
+The amplifier's schematic, cells/opamp.spice, is built by `make views` from the sizing object, and signoff/dac.toml holds it to the gain, phase-margin and supply-current rows with the loop, loop_ladder and iq benches until it has a layout. `.venv/bin/python -m spicetiles.measure.saturation` prints the saturation margin of every device that must stay saturated, from an operating point of the schematic at ss_cold and ss_hot, and fails when one is short. Amplifier describes the block and its results.
+
 Only a signoff run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every row of the specification not met yet and, under the key prefix `unbuilt:`, every part of the plan not built yet.
 
 ## Use
@@ -85,12 +87,14 @@ The rule, ring and sign-off checks of `make test` run only on the cells that a c
 | spicetiles/writers/ | GDS, SPICE and LEF writers |
 | spicetiles/devices/ | multi-finger MOS, tap strips, contacts and vias |
 | spicetiles/primitives/ | DiffPair, CascodeMirror, MimCapacitor, GuardRing, and BesideWell, an NMOS beside a PMOS well |
+| spicetiles/blocks/ | the amplifier block, built from the sizing object and the primitives' devices |
+| spicetiles/measure/ | the saturation check of the amplifier's operating point |
 | spicetiles/checks/ | the front-end rule check (`make feol`) and the ring check (`make check-rings`) |
 | spicetiles/sizing/ | gm/Id and resistance tables, and the hand analysis that sizes the amplifier and the ladder |
 | spicetiles/tiles.py | the sample cells signed off in signoff/tiles.toml |
 | cells/, lef/ | committed SPICE and LEF views, held equal to the built ones by signoff's rebuilt check |
-| benches/ | ngspice benches |
+| benches/ | ngspice benches of the tiles and of the amplifier |
 | tests/faults/ | the patches that plant the faults listed in signoff/tiles.toml |
 | signoff/ | signoff configurations, the locked limits copy and the pending list |
-| docs/ | run times, tiles results, guard rings, pair, mirror and capacitor notes, amplifier sizing, known misses |
+| docs/ | run times, tiles results, guard rings, pair, mirror and capacitor notes, amplifier sizing, the amplifier, known misses |
 | doc/design_review.rst | the design review table, each case with its severity, fix and cover |

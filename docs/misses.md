@@ -1,10 +1,16 @@
 # Known misses
 
-This page lists the failing test cases kept in the project and the mutants that no test or sign-off check catches. It is empty of open entries when every mutant has been caught or shown equivalent.
+This page lists the failing test cases kept in the project and the mutants that no test or sign-off check catches.
 
 ## Open entries
 
-None. The schematic ratio error of mirror_n at the corners, the one failing case kept before, passes since the SPICE writer writes one instance a finger (Tiles, One instance a finger).
+The case is a strict expected failure, so it does not fail CI while it fails, and a pass fails the test run until the mark is removed.
+
+| Case | What fails | Reason |
+|---|---|---|
+| tests/test_opamp_hand.py, `test_gain_at_each_point[3.0]` | the sizing's DC gain at tt and 3.0 V, 86.0 dB, is 9.2 dB under the schematic's 95.2 dB, outside the 3 dB window | The tables hold drain voltages of 0.25 and 0.5 V and none between, where M5 and M6 sit, and MOP leaves saturation with OUT at 3.0 V. The least gain of the three points agrees within 0.7 dB (Amplifier, Hand analysis against simulation, R26). |
+
+The schematic ratio error of mirror_n at the corners, the failing case kept before this one, passes since the SPICE writer writes one instance a finger (Tiles, One instance a finger).
 
 ## Mutation draw of the first build
 

@@ -37,7 +37,7 @@ INSTANCES in spicetiles/sizing/opamp.py lists every instance with its drain, gat
 
 ## Method
 
-Each current source and mirror is sized at tt for a chosen gm/Id and length, and every width is a whole number of fingers of at most 5 um on a 10 nm step. The choices are constants at the top of spicetiles/sizing/opamp.py.
+Each current source and mirror is sized at tt for a chosen gm/Id and length, and every width is a whole number of fingers of at most 5 um on a 10 nm step. M9 to M12 take an even number, because the block draws the summing mirror as a CascodeMirror, two fingers a unit, and the kit's gds depends on the finger width. The choices are constants at the top of spicetiles/sizing/opamp.py.
 
 | Devices | L (um) | gm/Id at tt (1/V) | Current |
 |---|---|---|---|
@@ -54,23 +54,24 @@ The figures follow from these relations.
 - The NMOS pair conducts above Vgs(MIN) + Vdsat(MTN) and the PMOS pair below VDD - Vsg(MIP) - Vdsat(MTP), each with its source-bulk voltage set by its tail. A corner where the second is below the first is refused as a common-mode gap (R4). The report also prints the plan's sum of the four voltages, which is to stay under 3.0 V at ss_cold.
 - The output current solves Vgs(MON) + Vgs(MABN) = Vgs(MSN1) + Vgs(MSN2) and Vsg(MOP) + Vsg(MABP) = Vsg(MSP1) + Vsg(MSP2) for the split of the branch current between MABN and MABP at which MON and MOP carry one current. A diode and an output device of 0.5 um are read at their own drain voltage, the logarithm of the current moving linearly with vds between the 0.5 V and 1.65 V rows, because their drain conductance is large. MSN1 and MSP1 are sized for the output's gate voltage at 1.65 V.
 - Every stack, cascode, tail and class-AB device has its headroom above its saturation voltage at every corner and common-mode point where it conducts, and a negative one is refused (R5).
+- The cascode bias diodes MBCN and MBCP hold the mirror devices M9, M10, M5 and M6 0.10 V above their saturation voltage at tt and 0.3 V. M9's margin comes out of M12's headroom, which falls with heat at 3.0 V while M9's falls with cold, and 0.15 V left M12 26 mV short of saturation at ff_hot on the amplifier's schematic on commit b9dad69.
 - The loop gain is a nodal solve of the whole amplifier, every instance with the gm, gmb, gds and charge matrix of the tables at its own current and source-bulk voltage, 2 pF on OUT and the loop broken at INN. gds is moved to the device's own drain voltage along the rows at 0.25, 0.5 and 1.65 V. The schematic has no junction capacitance, because the kit's devices take no junction area there, and neither has the model. The non-dominant pole is given as the one pole that would give the same margin, unity gain times tan(PM).
 - Behind the ladder, INP is driven through the unit R at each corner, with the INP capacitor to VSS, so the INP gates and the tails that follow INN load the ladder inside the loop (R12, R22).
-- Both pairs slew at 2 Itail / (CM1 + CM2) until the output passes the takeover, where the PMOS pair's tail runs out of room with the whole tail current in one device, and the NMOS pair alone slews at half that above it (R23). Slewing ends within x = Itail / gm_n of the final value, and linear settling to 0.5 LSB takes (CM1 + CM2) / gm_n times ln(x / 0.5 LSB). CM1 and CM2 are set for a unity-gain frequency of 14 MHz for the NMOS pair alone at ss_hot, by gm / 2 pi (CM1 + CM2).
+- Both pairs slew at 2 Itail / (CM1 + CM2) until the output passes the takeover, where the PMOS pair's tail runs out of room with the whole tail current in one device, and the NMOS pair alone slews at half that above it (R23). Slewing ends within x = Itail / gm_n of the final value, and linear settling to 0.5 LSB takes (CM1 + CM2) / gm_n times ln(x / 0.5 LSB). CM1 and CM2 are set for a unity-gain frequency of 12 MHz for the NMOS pair alone at ss_hot, by gm / 2 pi (CM1 + CM2). The target was 14 MHz until the amplifier's schematic read 54.5 degrees at ff_hot, a corner the tables do not cover, under the 55 degree row and about 8 degrees under the model. Amplifier gives the schematic's figures.
 - VOL and VOH at the end codes at ss_hot use the on-resistance of the triode table at 50 mV, with the gate at the limit where the summing devices leave saturation less 50 mV across the class-AB device. The output devices are sized for 80 % of the 4-bit budget (R6).
-- The ladder's levels come from a nodal solve of the R-2R network with the switch on-resistances. The unit is the longest 1.41 um unit on a 0.5 um step that stays at 10 kOhm or less at tt, the switches are sized for 1 % of 2R at ss_hot (R3), and the INP capacitor is the least multiple of 0.25 pF that keeps 60 degrees behind the ladder at every corner and common-mode point.
+- The ladder's levels come from a nodal solve of the R-2R network with the switch on-resistances. The unit is the longest 1.41 um unit on a 0.5 um step that stays at 10 kOhm or less at tt, the switches are sized for 1 % of 2R at ss_hot (R3), and the INP capacitor is the least multiple of 0.25 pF that keeps 64 degrees behind the ladder at every corner and common-mode point. The target was raised from 60 degrees when the schematic at ff_hot showed the model reading the margin behind the ladder about 7 degrees high.
 
-The design targets 60 degrees of phase margin, 5 degrees above the row, for the ladder's capacitor choice and for what the layout adds.
+The model is held to 60 degrees of phase margin, alone and behind the ladder, 5 degrees above the row, for what the layout adds.
 
 ## Where the plan moved
 
 The budget is 247 to 256 uA from VDD over the tabulated corners, against about 235 uA in the plan. It counts IBIAS and MB2, the two cascode bias branches and two stacks at 20 uA each, the 20 uA PMOS tail, the two 20 uA top sources, which also carry the NMOS tail, and about 100 uA in the output, which rises with the output's drain voltage at the common-mode extremes. The stacks and the cascode bias diodes carry 20 uA rather than 5 uA so that no finger is narrower than 2.7 um, because the tables hold one 5 um finger and the kit's threshold depends on the width. The mirrors are taken as ideal here.
 
-The phase margin at mid-supply, where both pairs conduct and the unity-gain frequency doubles, sets the compensation. The NMOS pair alone slews at 13.2 V/us and both pairs at 26.4 V/us, against about 25 V/us in the plan, and the unity-gain frequency of one pair at ss_hot is 12.9 MHz (NMOS) and 13.4 MHz (PMOS) against about 20 MHz. With the plan's 20 MHz the model leaves 51.0 degrees at ss_cold and mid-supply, and 17 MHz leaves 56.6 degrees, as the report's table of Miller capacitors shows. The predicted settling at ss_hot is 153 ns against the 200 ns row.
+The phase margin at mid-supply, where both pairs conduct and the unity-gain frequency doubles, sets the compensation. The NMOS pair alone slews at 11.3 V/us and both pairs at 22.6 V/us, against about 25 V/us in the plan, and the unity-gain frequency of one pair at ss_hot is 11.2 MHz (NMOS) and 11.6 MHz (PMOS) against about 20 MHz. With the plan's 20 MHz the model leaves 50.8 degrees at ss_cold and mid-supply, 16 MHz leaves 58.3 degrees and 14 MHz 62.1 degrees, as the report's table of Miller capacitors shows. 12 MHz leaves 65.9 degrees at ss_hot and mid-supply, 10.9 degrees above the row, more than the schematic loses at ff_hot. The predicted settling at ss_hot is 178 ns against the 200 ns row.
 
-The output devices hold the 4-bit end-code budget but not the 6-bit one of R19. Sized for the 6-bit budget as well, 0.5 um output devices are so wide that their gates sit too low for the bottom cascode M12 at ss_hot, and 1 um ones, 102 and 73 um wide, leave 54.4 degrees, under the 55 degree row. Both outcomes are printed in the report. The 6-bit rows are stretch rows and the phase margin rows are binding, so the 6-bit end codes stay open.
+The output devices hold the 4-bit end-code budget but not the 6-bit one of R19. Sized for the 6-bit budget as well, 0.5 um output devices are 48.8 and 35 um wide. The model accepts them with a least phase margin of 65.4 degrees, but their gates sit so low that M12 keeps only 33 mV of headroom at ss_hot and 3.0 V. On the amplifier's schematic with these devices, M12 was 74.5 mV short of saturation at ff_hot and 3.0 V and 19.9 mV short at tt_hot, and the least DC gain fell to 65.3 dB at ff_hot. That netlist was written by a script outside the repository and run on commit daa2a56 with `signoff sim signoff/dac.toml BENCH --samples 0 --schematic` and the saturation script. Amplifier gives the schematic's figures. 1 um output devices, 102 and 73 um wide, leave 60.1 degrees. That is 5.1 degrees above the 55 degree row, less than the 8 degrees by which the schematic at ff_hot reads under the model. Both outcomes are printed in the report. The 6-bit rows are stretch rows, while saturation (R5) and phase margin are binding, so the 6-bit end codes stay open.
 
-No unit of the allowed range holds 60 degrees behind the ladder without a capacitor, as the last table of the report shows. Even the 5 um unit of 1.43 kOhm, which draws 1.26 mA from VREF and needs a 273 um PMOS switch, leaves 57.8 degrees. The sizing therefore uses the plan's fallback, a 0.5 pF capacitor from INP to VSS, with a unit of 1.41 by 42 um, 9.95 kOhm at tt. The same tables give 10.30 kOhm at tt, 12.33 kOhm at ss_hot and 8.60 kOhm at ff_cold for the design review's unit of 1.41 by 43.5 um, within 1.3 % of the figures of R22.
+No unit of the allowed range holds 64 degrees behind the ladder without a capacitor, as the last table of the report shows. Even the 5 um unit of 1.43 kOhm, which draws 1.26 mA from VREF and needs a 273 um PMOS switch, leaves 62.0 degrees. The sizing therefore uses the plan's fallback, a 0.75 pF capacitor from INP to VSS, with a unit of 1.41 by 42 um, 9.95 kOhm at tt. The same tables give 10.30 kOhm at tt, 12.33 kOhm at ss_hot and 8.60 kOhm at ff_cold for the design review's unit of 1.41 by 43.5 um, within 1.3 % of the figures of R22.
 
 The input pairs are 140 um2 (NMOS, 70 by 2 um) and 340 um2 (PMOS, 170 by 2 um) a device rather than about 300 um2 each, because the PMOS mismatch coefficient is larger and its Cgs per area smaller. The summing mirror adds 0.66 mV to the offset difference, so the total is 1.499 mV against the 1.5 mV target.
 
@@ -78,13 +79,13 @@ The input pairs are 140 um2 (NMOS, 70 by 2 um) and 340 um2 (PMOS, 170 by 2 um) a
 
 These figures are held to a separate ngspice run or to a hand value by unit tests. The settling time, the slew rates, the overlap and the offset difference are not compared with a simulation here; the amplifier's schematic benches compare them.
 
-| Check | Test | Result on commit 936680b |
+| Check | Test | Result on commit daa2a56 |
 |---|---|---|
 | gm/Id of the tables against a separate operating point, nfet at ss_hot and pfet at tt | tests/test_sizing_tables.py | ratios 1.000002 and 0.99998, held within 5 % |
 | Cgs of a 300 um2 input device against the operating point of tests/cases/input_capacitance.sp at tt, which leaves out the overlap | tests/test_sizing_tables.py | ratios 1.107 (nfet) and 1.131 (pfet), held within 20 % |
 | Gate-drain charge of the nfet at tt in saturation against the overlap capacitance cgdo of the kit's model card, 0.2755 fF/um | tests/test_sizing_tables.py | 0.300 fF/um, held within 20 % |
 | Regenerated nfet tt and resistance tables against the committed ones | tests/test_sizing_tables.py | equal line for line |
-| Unity-gain frequency of one pair at tt against gm / 2 pi (CM1 + CM2) | tests/test_sizing.py | 0.934 (NMOS pair) and 0.981 (PMOS pair) of the hand value, held within 30 % |
+| Unity-gain frequency of one pair at tt against gm / 2 pi (CM1 + CM2) | tests/test_sizing.py | 0.944 (NMOS pair) and 0.981 (PMOS pair) of the hand value, held within 30 % |
 | DNL at the 7 to 8 carry against -4.33 Ron / 2R of the design review | tests/test_sizing.py | within 0.4 % at 100 and 250 Ohm, held within 10 % |
 | Loop of the whole amplifier at 1.65 V against an ngspice AC run of the same instances, at tt and ss_hot, alone and behind the ladder unit | tests/test_sizing_simulated.py | in the table below, held within 15 % for unity gain and 5 degrees |
 | DC gain of the same runs without the ladder | tests/test_sizing_simulated.py | in the table below, held within 3 dB |
@@ -94,26 +95,26 @@ These figures are held to a separate ngspice run or to a hand value by unit test
 
 | Figure at 1.65 V | Sizing, tt | ngspice, tt | Sizing, ss_hot | ngspice, ss_hot |
 |---|---|---|---|---|
-| Unity-gain frequency (MHz) | 32.6 | 33.3 | 26.0 | 27.2 |
-| Phase margin (deg) | 62.6 | 61.2 | 62.1 | 60.5 |
-| Unity-gain frequency behind the ladder unit and the INP capacitor (MHz) | 27.4 | 28.0 | 21.9 | 22.9 |
-| Phase margin behind the ladder unit and the INP capacitor (deg) | 61.2 | 60.1 | 60.3 | 59.2 |
-| DC gain (dB) | 111.5 | 113.3 | 102.8 | 101.7 |
-| Current from VDD (uA) | 251.0 | 247.8 | 250.3 | 248.8 |
+| Unity-gain frequency (MHz) | 28.3 | 28.8 | 22.5 | 23.6 |
+| Phase margin (deg) | 66.4 | 64.6 | 65.9 | 64.3 |
+| Unity-gain frequency behind the ladder unit and the INP capacitor (MHz) | 24.4 | 24.9 | 19.5 | 20.4 |
+| Phase margin behind the ladder unit and the INP capacitor (deg) | 65.3 | 63.8 | 64.5 | 63.4 |
+| DC gain (dB) | 109.0 | 110.2 | 103.2 | 102.8 |
+| Current from VDD (uA) | 251.0 | 247.9 | 250.3 | 249.1 |
 | Output quiescent current (uA) | 101.0 | 96.8 | 100.3 | 96.2 |
 
 | Figure | Sizing | ngspice |
 |---|---|---|
-| Current from VDD at ss_cold and 0.3 V (uA) | 226.4 | 217.7 |
-| Headroom of M9 at ss_cold and 0.3 V (mV) | 110 | 134 |
+| Current from VDD at ss_cold and 0.3 V (uA) | 226.4 | 217.8 |
+| Headroom of M9 at ss_cold and 0.3 V (mV) | 70 | 84 |
 | VOL at ss_hot sinking 165 uA (mV) | 39.97 | 39.80 |
-| VOH at ss_hot sourcing 144 uA (V) | 3.1751 | 3.1713 |
+| VOH at ss_hot sourcing 144 uA (V) | 3.1752 | 3.1713 |
 
-The ngspice figures come from the decks of tests/test_sizing_simulated.py run on commit 936680b. The whole-amplifier deck feeds IBIAS as an ideal 5 uA from VDD, so its current from VDD includes it. At ss_hot M12 sits 0.28 V from its source, near its knee, and the gain holds within 3 dB only because the tables have a row at 0.25 V.
+The ngspice figures come from the decks of tests/test_sizing_simulated.py run on commit daa2a56. The whole-amplifier deck feeds IBIAS as an ideal 5 uA from VDD, so its current from VDD includes it. At ss_hot M12 sits 0.36 V from its source, and at tt M5 and M6 sit 0.37 V from theirs, between the tables' drain rows. The gain holds within 3 dB at both corners only because the tables have a row at 0.25 V.
 
 ## Report
 
-Printed by `python -m spicetiles.sizing` on commit c923002.
+Printed by `python -m spicetiles.sizing` on commit daa2a56.
 
 Devices, sized at tt. Currents at 1.65 V common mode; the pairs' current is one side's.
 
@@ -134,10 +135,10 @@ Devices, sized at tt. Currents at 1.65 V common mode; the pairs' current is one 
 | M10 | n | 16.4 | 4 | 4 | 4.1 | rail | 20.0 | bottom summing mirror, output |
 | M7 | p | 28.26 | 1 | 6 | 4.71 | rail | 10.0 | top cascode, left |
 | M8 | p | 28.26 | 1 | 6 | 4.71 | rail | 10.0 | top cascode, right |
-| M11 | n | 12.06 | 1 | 3 | 4.02 | rail | 10.0 | bottom cascode, left |
-| M12 | n | 12.06 | 1 | 3 | 4.02 | rail | 10.0 | bottom cascode, right |
-| MBCN | n | 2.81 | 4 | 1 | 2.81 | rail | 20.0 | NMOS cascode bias diode |
-| MBCP | p | 11.76 | 4 | 3 | 3.92 | rail | 20.0 | PMOS cascode bias diode |
+| M11 | n | 12.08 | 1 | 4 | 3.02 | rail | 10.0 | bottom cascode, left |
+| M12 | n | 12.08 | 1 | 4 | 3.02 | rail | 10.0 | bottom cascode, right |
+| MBCN | n | 3.29 | 4 | 1 | 3.29 | rail | 20.0 | NMOS cascode bias diode |
+| MBCP | p | 14.28 | 4 | 3 | 4.76 | rail | 20.0 | PMOS cascode bias diode |
 | MABN | n | 5.54 | 1 | 2 | 2.77 | rail | 4.9 | class-AB control, NMOS |
 | MABP | p | 15.24 | 1 | 4 | 3.81 | source | 5.1 | class-AB control, PMOS |
 | MFN | n | 5.54 | 1 | 2 | 2.77 | rail | 0.2 | floating source, NMOS |
@@ -153,36 +154,37 @@ Devices, sized at tt. Currents at 1.65 V common mode; the pairs' current is one 
 | MLN | n | 12.93 | 0.5 | 3 | 4.31 | rail |  | leg switch to VSS |
 | MLP | p | 38.8 | 0.5 | 8 | 4.85 | rail |  | leg switch to VREF |
 
-Miller capacitors CM1 and CM2: 0.759 pF each.
+Miller capacitors CM1 and CM2: 0.886 pF each.
 
 Figures at each tabulated corner, with 2 pF on OUT.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| DC gain, least of the three points (dB) | 89.5 | 92.3 | 79.6 | 91.1 |
-| Unity gain, PMOS pair alone at 0.3 V (MHz) | 15.6 | 17.5 | 13.4 | 17.7 |
-| Unity gain, both pairs at 1.65 V (MHz) | 32.6 | 39.8 | 26.0 | 39.6 |
-| Unity gain, NMOS pair alone at 3.0 V (MHz) | 16.5 | 19.4 | 12.9 | 20.1 |
-| Non-dominant pole at 1.65 V, unity gain times tan(PM) (MHz) | 63 | 76 | 49 | 77 |
-| Phase margin, least of the three points (deg) | 62.6 | 62.3 | 62.1 | 62.7 |
-| Phase margin behind the ladder, least (deg) | 61.2 | 62.5 | 60.3 | 61.4 |
-| Phase margin behind the ladder without the INP capacitor, least (deg) | 53.6 | 54.6 | 52.8 | 53.9 |
+| DC gain, least of the three points (dB) | 86.0 | 89.9 | 81.3 | 88.9 |
+| Unity gain, PMOS pair alone at 0.3 V (MHz) | 13.4 | 14.9 | 11.6 | 15.1 |
+| Unity gain, both pairs at 1.65 V (MHz) | 28.3 | 34.4 | 22.5 | 34.3 |
+| Unity gain, NMOS pair alone at 3.0 V (MHz) | 14.3 | 16.8 | 11.2 | 17.4 |
+| Non-dominant pole at 1.65 V, unity gain times tan(PM) (MHz) | 65 | 78 | 50 | 79 |
+| Phase margin, least of the three points (deg) | 66.4 | 66.1 | 65.9 | 66.4 |
+| Phase margin behind the ladder, least (deg) | 65.3 | 66.2 | 64.5 | 65.5 |
+| Phase margin behind the ladder without the INP capacitor, least (deg) | 56.7 | 57.1 | 56.0 | 56.9 |
 | Quiescent current from VDD, greatest (uA) | 251 | 247 | 250 | 256 |
 | Output quiescent current at 1.65 V (uA) | 101 | 97 | 100 | 103 |
-| Slew rate, both pairs, output below the takeover (V/us) | 26.4 | 26.4 | 26.4 | 26.4 |
-| Slew rate, NMOS pair alone, output above the takeover (V/us) | 13.2 | 13.2 | 13.2 | 13.2 |
+| Slew rate, both pairs, output below the takeover (V/us) | 22.6 | 22.6 | 22.6 | 22.6 |
+| Slew rate, NMOS pair alone, output above the takeover (V/us) | 11.3 | 11.3 | 11.3 | 11.3 |
 | Takeover of the slewing pairs (V) | 1.92 | 1.80 | 1.97 | 1.90 |
 | Common-mode overlap of the pairs (mV) | 849 | 671 | 930 | 822 |
 | Pairs' gate voltages and tails' saturation voltages, summed (V) | 2.45 | 2.63 | 2.37 | 2.48 |
-| Least headroom (mV) | 150 (M5 and M6 at 0.3 V) | 110 (M9 and M10 at 0.3 V) | 96 (M12 at 3.0 V) | 124 (M5 and M6 at 0.3 V) |
+| Least headroom (mV) | 100 (M5 and M6 at 0.3 V) | 70 (M9 and M10 at 0.3 V) | 120 (M9 and M10 at 0.3 V) | 83 (M5 and M6 at 0.3 V) |
 
 Miller capacitors for other unity-gain frequencies of the NMOS pair alone at ss_hot.
 
 | Unity gain (MHz) | CM1 and CM2 (pF) | Least phase margin (deg) | Settling at ss_hot (ns) |
 |---|---|---|---|
-| 20 | 0.531 | 51.0 (ss_cold at 1.65 V) | 107 |
-| 17 | 0.625 | 56.6 (ss_cold at 1.65 V) | 126 |
+| 20 | 0.531 | 50.8 (ss_cold at 1.65 V) | 107 |
+| 16 | 0.664 | 58.3 (ss_cold at 1.65 V) | 134 |
 | 14 | 0.759 | 62.1 (ss_hot at 1.65 V) | 153 |
+| 12 | 0.886 | 65.9 (ss_hot at 1.65 V) | 178 |
 
 Headroom above saturation in mV, least of the three common-mode points where the device conducts.
 
@@ -192,12 +194,12 @@ Headroom above saturation in mV, least of the three common-mode points where the
 | PMOS tail | 247 | 151 | 297 | 224 |
 | NMOS stack and MSNS | 928 | 731 | 956 | 943 |
 | PMOS stack and MSPS | 719 | 467 | 824 | 684 |
-| M5 and M6 | 150 | 120 | 182 | 124 |
-| M7 | 613 | 849 | 422 | 735 |
-| M8 | 631 | 864 | 445 | 747 |
-| M9 and M10 | 151 | 110 | 176 | 130 |
-| M11 | 381 | 580 | 163 | 520 |
-| M12 | 289 | 527 | 96 | 405 |
+| M5 and M6 | 100 | 77 | 121 | 83 |
+| M7 | 663 | 891 | 482 | 776 |
+| M8 | 681 | 906 | 505 | 789 |
+| M9 and M10 | 102 | 70 | 120 | 90 |
+| M11 | 429 | 618 | 222 | 558 |
+| M12 | 337 | 565 | 155 | 443 |
 | MABN and MABP | 782 | 581 | 792 | 793 |
 | MFN and MFP | 742 | 585 | 761 | 761 |
 
@@ -205,14 +207,14 @@ Settling at ss_hot, step from 0 to 3.094 V.
 
 | Figure | Value |
 |---|---|
-| Slew rate, both pairs, output below the takeover (V/us) | 26.4 |
-| Slew rate, NMOS pair alone, output above the takeover (V/us) | 13.2 |
+| Slew rate, both pairs, output below the takeover (V/us) | 22.6 |
+| Slew rate, NMOS pair alone, output above the takeover (V/us) | 11.3 |
 | Takeover, where the PMOS pair's tail runs out of room (V) | 1.97 |
-| Slewing time (ns) | 149 |
-| Linear settling to 0.5 LSB (ns) | 4.2 |
-| Amplifier settling after the 0 to 15 code step (ns) | 153 |
-| INP node time constant, unit R times INP capacitance (ns) | 13.1 |
-| INP settling to 0.5 LSB, alone (ns) | 45 |
+| Slewing time (ns) | 173 |
+| Linear settling to 0.5 LSB (ns) | 4.9 |
+| Amplifier settling after the 0 to 15 code step (ns) | 178 |
+| INP node time constant, unit R times INP capacitance (ns) | 16.1 |
+| INP settling to 0.5 LSB, alone (ns) | 55 |
 
 Sigma of the offset difference at tt, from the kit's sw_mm_vth0 as one device's sigma.
 
@@ -235,11 +237,11 @@ Output devices sized for the 6-bit end codes as well as the 4-bit ones.
 
 | Output L (um) | MON W (um) | MOP W (um) | Outcome |
 |---|---|---|---|
-| 0.5 |  |  | refused: M12 at ss_hot, 3.0 V common mode is 26 mV short of saturation |
-| 1 | 102.48 | 73.05 | least phase margin 54.4 deg |
+| 0.5 | 48.8 | 35 | least phase margin 65.4 deg |
+| 1 | 102.48 | 73.05 | least phase margin 60.1 deg |
 
 Ladder unit: res_high_po 1.41 um wide and 42 um long; R is one unit and 2R two in series.
-Leg switches MLN and MLP are in the device table. INP capacitor to VSS: 0.50 pF.
+Leg switches MLN and MLP are in the device table. INP capacitor to VSS: 0.75 pF.
 
 | Corner | R (kOhm) | NMOS switch (Ohm) | PMOS switch (Ohm) | Switch share of 2R (%) | DNL at 7 to 8 (LSB) | INL (LSB) | DNL (LSB) | Pole of R and INP gates (MHz) | VREF current, greatest (uA) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -253,8 +255,7 @@ Units of 1.41 um width, without the INP capacitor. The phase margin is the least
 
 | Unit length (um) | R at tt (kOhm) | Phase margin behind the ladder (deg) | NMOS switch W (um) | PMOS switch W (um) | VREF current at tt, greatest (uA) |
 |---|---|---|---|---|---|
-| 42 | 9.95 | 52.8 | 12.93 | 38.8 | 181 |
-| 20 | 4.88 | 53.6 | 26.4 | 79.2 | 369 |
-| 10 | 2.58 | 55.5 | 50.05 | 150.35 | 699 |
-| 5 | 1.43 | 57.8 | 90.82 | 272.8 | 1261 |
-
+| 42 | 9.95 | 56.0 | 12.93 | 38.8 | 181 |
+| 20 | 4.88 | 57.3 | 26.4 | 79.2 | 369 |
+| 10 | 2.58 | 59.7 | 50.05 | 150.35 | 699 |
+| 5 | 1.43 | 62.0 | 90.82 | 272.8 | 1261 |
