@@ -127,3 +127,15 @@ def test_currents_at_tt_hold_the_branch_sums(tmp_path):
     assert found["MTP"] == pytest.approx(found["MIPP"] + found["MIPN"], rel=1e-3)
     assert found["MB1"] == pytest.approx(5e-6, rel=1e-3)
     assert found["M9"] == pytest.approx(found["M11"] + found["MIPN"], rel=1e-3)
+
+
+def test_missing_or_broken_netlist_fails(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    with pytest.raises(MeasureError, match="does not exist"):
+        saturation.measure(["ss_cold"], tmp_path, tmp_path / "missing.spice")
+
+    broken = tmp_path / "broken.spice"
+    text = saturation.NETLIST.read_text()
+    broken.write_text(text.replace("\n.ends opamp", "\nXMB1_0 IBIAS IBIAS VSS VSS nokit_device L=4 W=3.68\n.ends opamp"))
+    with pytest.raises(MeasureError, match="ss_cold, 0.3 V common mode"):
+        saturation.measure(["ss_cold"], tmp_path, broken)

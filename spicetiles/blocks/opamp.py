@@ -19,9 +19,7 @@ PAIRS = (
 # The bottom summing mirror and its cascodes are one CascodeMirror, with BL as its input.
 SUMMING = {"MM0": "M9", "MM1": "M10", "MC0": "M11", "MC1": "M12"}
 SUMMING_NETS = {"IN": "BL", "OUT1": "GN", "VC": "VCN", "VSS": "VSS", "B": "VSS", "X0": "SBL", "X1": "SBR"}
-
-# Miller capacitors, top plate on the cascode node and bottom plate on OUT
-CAPACITORS = (("CM1", "STR"), ("CM2", "SBR"))
+GROUPED = {device for *_, device, _ in PAIRS} | set(SUMMING.values())
 
 
 class OpampError(ValueError):
@@ -68,33 +66,26 @@ class Opamp:
         found = {name: self.pair(name) for _, _, name, _ in PAIRS}
         found["summing"] = self.summing()
         found["miller"] = self.capacitor()
-        grouped = {name for *_, name, _ in PAIRS} | set(SUMMING.values())
         for _, name, *_ in INSTANCES:
-            if name not in grouped:
+            if name not in GROUPED:
                 found[name] = self.mos(name)
         return found
 
     def cell(self, name: str = "opamp") -> Cell:
         primitives = self.primitives()
         cell = Cell(name, PORTS)
-        pairs = {sizing: (side_a, side_b, nets) for side_a, side_b, sizing, nets in PAIRS}
-        done = set()
         for instance, device, drain, gate, source, body in INSTANCES:
-            if device in pairs:
-                if device not in done:
-                    side_a, side_b, nets = pairs[device]
-                    sides = {f"M{side}{row}": name for side, name in (("A", side_a), ("B", side_b)) for row in range(2)}
-                    adopt(cell, primitives[device].cell(device), sides, device + "_", nets)
-            elif instance in SUMMING.values():
-                if "summing" not in done:
-                    adopt(cell, primitives["summing"].cell("summing"), SUMMING, "MSUM_", SUMMING_NETS)
-                    done.add("summing")
-            else:
+            if device not in GROUPED:
                 cell.device(primitives[device].device(instance, drain, gate, source, body))
-            done.add(device)
+
+        # pairs, summing mirror and Miller capacitors
+        for side_a, side_b, device, nets in PAIRS:
+            sides = {f"M{side}{row}": name for side, name in (("A", side_a), ("B", side_b)) for row in range(2)}
+            adopt(cell, primitives[device].cell(device), sides, device + "_", nets)
+        adopt(cell, primitives["summing"].cell("summing"), SUMMING, "MSUM_", SUMMING_NETS)
         unit = primitives["miller"].cell("miller")
-        for capacitor, top in CAPACITORS:
-            adopt(cell, unit, {"C0": capacitor}, capacitor + "_", {"TOP": top, "BOTTOM": MILLER[0][0]})
+        for k, (bottom, top) in enumerate(MILLER, start=1):
+            adopt(cell, unit, {"C0": f"CM{k}"}, f"CM{k}_", {"TOP": top, "BOTTOM": bottom})
         return cell
 
 

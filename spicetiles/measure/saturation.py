@@ -3,7 +3,6 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -19,7 +18,6 @@ NETLIST = kit.ROOT / "cells" / "opamp.spice"
 RUNS = kit.ROOT / "build" / "saturation"
 CORNERS = ("ss_cold", "ss_hot")
 COMMON_MODES = opamp.REGIONS
-TIMEOUT = 600
 
 # headroom keys of the sizing and the devices that hold each
 HEADROOM = {
@@ -232,23 +230,11 @@ def deck(corner: kit.Corner, vcm: float, netlist: Path, names: list) -> str:
 
 
 def simulate(folder: Path, corner: kit.Corner, vcm: float, netlist: Path, names: list) -> dict:
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(kit.SPICEINIT)
-    (folder / "saturation.sp").write_text(deck(corner, vcm, netlist, names))
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
     where = f"{corner.name}, {vcm} V common mode"
     try:
-        done = subprocess.run(["ngspice", "-b", "saturation.sp"], cwd=folder, env=environment, capture_output=True,
-                              text=True, timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise MeasureError(f"ngspice ran past {TIMEOUT} s at {where}, in {folder}") from None
-    (folder / "saturation.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise MeasureError(f"ngspice failed at {where} with code {done.returncode}, see {folder / 'saturation.log'}")
-    try:
-        return parse(done.stdout, names)
-    except MeasureError as error:
-        raise MeasureError(f"{error} at {where}, see {folder / 'saturation.log'}") from None
+        return parse(tables.ngspice(deck(corner, vcm, netlist, names), folder, "saturation"), names)
+    except (MeasureError, TableError) as error:
+        raise MeasureError(f"{error} at {where}") from None
 
 
 def hand_figures(corner: kit.Corner, known: dict) -> tuple:
@@ -285,7 +271,7 @@ def measure(names, runs: Path = RUNS, netlist: Path = NETLIST) -> list:
 
     # simulate in threads while the hand figures are worked out
     points = [(known[name], vcm) for name in names for vcm in COMMON_MODES]
-    with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
+    with ThreadPoolExecutor(len(os.sched_getaffinity(0))) as pool:
         futures = {(corner.name, vcm): pool.submit(simulate, runs / f"{corner.name}_{vcm}", corner, vcm, netlist,
                                                     names_printed)
                    for corner, vcm in points}
