@@ -31,7 +31,7 @@ MABP, MFP and MSP2 have their bodies on their own sources, which puts each in it
 
 ## Devices
 
-Currents are of all fingers at tt with the follower at 1.65 V, from `python -m spicetiles.measure.saturation tt --currents` on commit daa2a56. Each pair's current is one side's.
+Currents are of all fingers at tt with the follower at 1.65 V, from `python -m spicetiles.measure.saturation tt --currents` on commit 6abbb82. Each pair's current is one side's.
 
 | Device | Type | W (um) | L (um) | Fingers | Current (uA) |
 |---|---|---|---|---|---|
@@ -76,17 +76,17 @@ The ladder's output resistance is one unit at every code, and the unit, the INP 
 
 ## Results on the schematic
 
-The figures are from `signoff run signoff/dac.toml` on commit daa2a56, which ended SIGNOFF OPEN. Every row below was met on the schematic. The rows themselves stay open in signoff/pending until the amplifier has a layout.
+The figures are from `signoff run signoff/dac.toml` on commit 6abbb82, which ended SIGNOFF OPEN. Every row below was met on the schematic. The rows themselves stay open in signoff/pending until the amplifier has a layout.
 
 | Row | Limit | Least or greatest | Where |
 |---|---|---|---|
 | dc_gain | at least 60 dB | 75.4 dB | ff_hot, 0.3 V |
-| dc_gain_mc | at least 60 dB | 85.8 dB | sample 32, 0.3 V |
+| dc_gain_mc | at least 60 dB | 86.1 dB | sample 29, 0.3 V |
 | phase_margin | at least 55 deg | 60.0 deg | ff_hot, 1.65 V |
-| phase_margin_mc | at least 55 deg | 63.7 deg | sample 16, 1.65 V |
+| phase_margin_mc | at least 55 deg | 63.6 deg | sample 15, 1.65 V |
 | phase_margin_ladder, the project's own | at least 55 deg | 58.5 deg | ff_hot, 1.65 V |
 | quiescent_current | at most 350 uA | 254.0 uA | ff_hot, 1.65 V |
-| quiescent_current_mc | at most 350 uA | 254.9 uA | sample 39, 1.65 V |
+| quiescent_current_mc | at most 350 uA | 260.9 uA | sample 24, 1.65 V |
 
 | Figure | vcm (V) | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|---|
@@ -113,15 +113,17 @@ Over the 40 mismatch samples at tt, the same run gave these spreads.
 
 | Figure | vcm (V) | Least | Mean | Sigma | Greatest |
 |---|---|---|---|---|---|
-| DC gain (dB) | 0.3 | 85.77 | 86.74 | 0.31 | 87.23 |
-| | 1.65 | 109.63 | 110.22 | 0.28 | 110.79 |
-| | 3.0 | 92.95 | 95.24 | 1.18 | 97.91 |
-| Phase margin (deg) | 0.3 | 75.89 | 76.11 | 0.10 | 76.37 |
-| | 1.65 | 63.68 | 64.03 | 0.20 | 64.45 |
-| | 3.0 | 68.69 | 69.32 | 0.37 | 70.08 |
-| Current from VDD (uA) | 0.3 | 207.8 | 220.4 | 4.7 | 229.7 |
-| | 1.65 | 233.6 | 247.0 | 5.1 | 254.9 |
-| | 3.0 | 208.6 | 222.2 | 5.4 | 233.2 |
+| DC gain (dB) | 0.3 | 86.10 | 86.65 | 0.28 | 87.22 |
+| | 1.65 | 109.43 | 110.18 | 0.34 | 110.70 |
+| | 3.0 | 92.22 | 94.99 | 1.19 | 97.01 |
+| Phase margin (deg) | 0.3 | 75.89 | 76.12 | 0.11 | 76.35 |
+| | 1.65 | 63.63 | 64.05 | 0.21 | 64.44 |
+| | 3.0 | 68.58 | 69.30 | 0.37 | 69.97 |
+| Current from VDD (uA) | 0.3 | 210.6 | 221.6 | 5.5 | 230.8 |
+| | 1.65 | 237.0 | 248.4 | 5.6 | 260.9 |
+| | 3.0 | 212.7 | 223.4 | 5.6 | 237.7 |
+
+The kit draws each instance's mismatch in netlist order, so these spreads moved when commit 6abbb82 reordered the devices of cells/opamp.spice, while every figure without mismatch stayed the same to 0.1.
 
 The phase margin is least at mid-supply, where both pairs conduct and the unity-gain frequency doubles, and at the fast corners. The DC gain is least at the common-mode extremes, where one pair is off and an output device nears its rail.
 
@@ -145,11 +147,11 @@ MON and MOP are sized for the 4-bit end codes at ss_hot (R6). Sized for the 6-bi
 
 ## Loop probe
 
-The Tian probe is held to a plain open-loop AC run of the same amplifier at tt and 1.65 V by tests/test_loop_probe.py. The open-loop deck, tests/cases/open_loop.sp, closes the loop for the operating point through 1 GH from OUT to INN and drives INN through 1 F. The gain must agree within 1 dB and the phase margin within 3 deg. On commit daa2a56 both read 110.20 dB, and the phase margins were 64.04 deg by the probe and 64.45 deg open loop. A copy of the bench with the voltage injection reversed read -6.0 dB of loop gain, and one with the current injected into INN read +6.0 dB with a margin of -6.7 deg, and the test holds both copies as disagreeing.
+The Tian probe is held to a plain open-loop AC run of the same amplifier at tt and 1.65 V by tests/test_loop_probe.py. The open-loop deck, tests/cases/open_loop.sp, closes the loop for the operating point through 1 GH from OUT to INN and drives INN through 1 F. The gain must agree within 1 dB and the phase margin within 3 deg. On commit 6abbb82 both read 110.20 dB, and the phase margins were 64.04 deg by the probe and 64.45 deg open loop. A copy of the bench with the voltage injection reversed read -6.0 dB of loop gain, and one with the current injected into INN read +6.0 dB with a margin of -6.7 deg, and the test holds both copies as disagreeing.
 
 ## Hand analysis against simulation
 
-tests/test_opamp_hand.py holds the sizing script's figures at tt to the loop and slew benches on the schematic. `python tests/test_opamp_hand.py` printed this table on commit daa2a56.
+tests/test_opamp_hand.py holds the sizing script's figures at tt to the loop and slew benches on the schematic. `python tests/test_opamp_hand.py` printed this table on commit 6abbb82.
 
 | Figure at tt | Sizing script | Schematic | Difference | Held within |
 |---|---|---|---|---|
@@ -169,7 +171,7 @@ The sizing script prints the least gain of the three points, and that figure agr
 
 `python -m spicetiles.measure.saturation` runs an operating point of the follower with no load at ss_cold and ss_hot (or the corners given) at the three common-mode points. It prints each device's saturation margin, |vds| - |vdsat| of finger 0, beside the sizing script's headroom figure of the same device, and exits non-zero when a device that must stay in saturation is short. A pair that is off at a common mode and its tail are not judged there. The output devices are judged at 1.65 V alone, because each leaves saturation as OUT nears its own rail, and the gain rows measure what that costs. The class-AB stacks' headroom is the margin of the source or sink that feeds each stack, MSNS and MSPS.
 
-On commit daa2a56 every judged margin was positive at all seven corners. At ss_cold and ss_hot every simulated figure lies within 90 mV of the hand figure, and all but MABN and MABP and M8 at 3.0 V within 26 mV. The least margins, in mV, were these.
+On commit 6abbb82 every judged margin was positive at all seven corners. At ss_cold and ss_hot every simulated figure lies within 90 mV of the hand figure, and all but MABN and MABP and M8 at 3.0 V within 26 mV. The least margins, in mV, were these.
 
 | Device or stack | ss_cold, sizing | ss_cold, schematic | ss_hot, sizing | ss_hot, schematic |
 |---|---|---|---|---|
