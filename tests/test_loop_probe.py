@@ -1,5 +1,10 @@
+import re
+
 import pytest
 
+from spicetiles.primitives.capacitor import MimCapacitor
+from spicetiles.sizing.ladder import size_ladder
+from spicetiles.sizing.opamp import size_opamp
 from spicetiles.tech import spice as kit
 from test_pair_mismatch import ROOT, require_kit, run_bench
 
@@ -64,3 +69,27 @@ def test_windows(gain, margin, agree):
 
 def test_unreadable_figure_disagrees():
     assert disagreements({"gain_db": float("nan"), "pm_deg": 60.0}, {"gain_db": 100.0, "pm_deg": 60.0})
+
+
+def bench_parameters(text: str) -> dict:
+    found = {}
+    for name, value in re.findall(r"(?m)^\.param (\w+)=(\S+)$", text):
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise AssertionError(f".param {name}={value} is not a number") from None
+    return found
+
+
+# The ladder's output resistance is one unit, and the INP capacitor one MIM unit of the sizing's value.
+def test_loop_ladder_takes_the_sizing_objects_unit_and_capacitor():
+    ladder = size_ladder(size_opamp())
+    found = bench_parameters((ROOT / "benches" / "loop_ladder.sp").read_text())
+    side = MimCapacitor(capacitance=ladder.shunt * 1e12).unit_w / 1000
+
+    assert (found["unit_w"], found["unit_l"], found["shunt_side"]) == (ladder.unit_w, ladder.unit_l, side)
+
+
+def test_garbled_bench_parameter_fails():
+    with pytest.raises(AssertionError, match="not a number"):
+        bench_parameters(".param unit_l=4x2\n")
