@@ -1,20 +1,30 @@
 # Run times
 
-The table gives the wall time of each step of .ci/run, measured on fresh clones of commit 8a89371 with an empty HOME and a read-only copy of the shared folder beside it. The first two columns used the machine's default python3, 3.11.7, on all 8 cores and under `taskset -c 0,1`. The third column put the system's python3.13 (3.13.5) first on the PATH, so that .venv was made with it, on all 8 cores. All three runs passed, with tiles at SIGNOFF PASS and dac at SIGNOFF OPEN.
+The table gives the wall time of each step of .ci/run, measured on fresh clones with an empty HOME and a read-only copy of the shared folder beside them. The first two columns used the machine's default python3, 3.11.7. The 8-core run was of commit 99fde57 and the 2-core run, under `taskset -c 0,1`, of commit e296dbb, which has two unit tests fewer. The third column put the system's python3.13 (3.13.5) first on the PATH, so that .venv was made with it, on all 8 cores with commit 99fde57. All three passed, with tiles at SIGNOFF PASS and dac at SIGNOFF OPEN.
 
 | Step | 3.11, 8 cores | 3.11, 2 cores | 3.13, 8 cores |
 |---|---|---|---|
-| make venv (fresh virtual environment, packages from PyPI) | 12 s | 13 s | 13 s |
-| make views | under 1 s | under 1 s | under 1 s |
-| make unit (912 unit tests, with the 160-sample pair and mirror mismatch tests, the extraction of cap_1p and mirror_n, and the sizing tests and their ngspice runs) | 104 s | 168 s | 141 s |
-| make feol (sky130A.lydrc with front-end rules on, ten cells, one thread each) | 42 s | 44 s | 53 s |
+| make venv (fresh virtual environment, packages from PyPI) | 17 s | 15 s | 11 s |
+| make views | 4 s | 4 s | 3 s |
+| make unit (975 and 973 unit tests, with the mismatch, extraction, sizing and amplifier tests and their ngspice runs) | 150 s | 192 s | 178 s |
+| make feol (sky130A.lydrc with front-end rules on, ten cells, one thread each) | 49 s | 37 s | 59 s |
 | make check-rings (the ring check, ten cells) | under 1 s | under 1 s | under 1 s |
-| make tiles (`signoff run signoff/tiles.toml`, two ring faults included) | 14 s | 45 s | 18 s |
-| make dac (`signoff run signoff/dac.toml`) | under 1 s | under 1 s | under 1 s |
-| whole .ci/run | 174 s | 272 s | 228 s |
+| make tiles (`signoff run signoff/tiles.toml`, two ring faults included) | 29 s | 46 s | 27 s |
+| make dac (`signoff run signoff/dac.toml`, the amplifier's schematic) | 61 s | 253 s | 57 s |
+| whole .ci/run | 313 s | 551 s | 338 s |
 
-The unit tests added since commit 3c8c1bd take about 15 s of the 104 s, most of it in the front-end check of the widest finger and the two extractions of mirror_n. pytest with per-test durations, run on the same machine one after the other, gave 101 s for the 830 tests of 3c8c1bd and 116 s for the 912 of 8a89371.
+make views now takes 4 s, most of it in sizing the amplifier and building its cell. make feol runs one KLayout process at a time, so its time does not fall with more cores, and it has ranged from 35 s to 84 s over these and earlier runs of the same ten cells.
 
-make feol runs one KLayout process at a time, so its time does not fall with more cores. It took between 42 s and 53 s in these three runs, between 35 s and 41 s on clones of commit 64c94f6 and between 71 s and 84 s on clones of commit 2307eed, all with the same ten cells, so the spread between runs is larger than the difference between the columns.
+## Benches
 
-The plan's bench budget (about 2,700 core-seconds for the dac configuration) is not measured yet, because no bench of the dac configuration exists. Its table comes with the first extracted opamp.
+Each bench of the dac configuration was run three times on one core (`taskset -c 3`) at tt on the amplifier's schematic of commit 99fde57, once without mismatch and once with the kit's mismatch models, through the decks that the unit tests write, which include the kit's model files rather than the .lib card. The table gives the middle run.
+
+| Bench | Runs in the sign-off | Nominal (s) | Mismatch (s) | Plan's target (s) |
+|---|---|---|---|---|
+| loop | 21 at the corners and 120 over the samples | 1.89 | 1.96 | 3 |
+| loop_ladder | 21 at the corners | 2.22 | 1.59 | 3 |
+| iq | 21 at the corners and 120 over the samples | 1.35 | 1.22 | 2 |
+| slew (unit test only) | none | 6.20 | 6.27 | |
+
+The 303 runs of `signoff run signoff/dac.toml` took 61 s on 8 cores and 253 s on 2 cores in the runs above, about 1.7 core-seconds a run, within the plan's targets for these benches. The thd, offset, swing, stair and step benches and the extracted netlists are not built yet, so the rest of the plan's 60-minute budget is not measured.
+
