@@ -27,4 +27,3 @@ Each bench of the dac configuration was run three times on one core (`taskset -c
 | slew (unit test only) | none | 6.20 | 6.27 | |
 
 The 303 runs of `signoff run signoff/dac.toml` took 61 s on 8 cores and 253 s on 2 cores in the runs above, about 1.7 core-seconds a run, within the plan's targets for these benches. The thd, offset, swing, stair and step benches and the extracted netlists are not built yet, so the rest of the plan's 60-minute budget is not measured.
-
