@@ -139,3 +139,12 @@ def test_missing_or_broken_netlist_fails(tmp_path):
     broken.write_text(text.replace("\n.ends opamp", "\nXMB1_0 IBIAS IBIAS VSS VSS nokit_device L=4 W=3.68\n.ends opamp"))
     with pytest.raises(MeasureError, match="ss_cold, 0.3 V common mode"):
         saturation.measure(["ss_cold"], tmp_path, broken)
+
+
+def test_netlist_without_a_judged_device_fails():
+    text = saturation.NETLIST.read_text()
+    kept = "\n".join(line for line in text.splitlines() if not line.startswith("XMSNS_"))
+
+    assert set(saturation.models(text)) >= set(saturation.DEVICES)
+    with pytest.raises(MeasureError, match="has no MSNS"):
+        saturation.models(kept)

@@ -111,17 +111,6 @@ def least(figures: dict, key=float) -> tuple:
     return name, figures[name]
 
 
-def models(netlist: str) -> dict:
-    """The kit model of finger 0 of each device, by device name."""
-    found = {}
-    for device, model in re.findall(r"(?im)^X(\S+)_0\s+(?:\S+\s+){4}(sky130_fd_pr__[np]fet_\w+)", netlist):
-        found[device.upper()] = model.lower()
-    missing = [device for device in DEVICES if device not in found]
-    if missing:
-        raise MeasureError(f"the netlist has no finger 0 of {', '.join(missing)}")
-    return found
-
-
 def finger_counts(netlist: str) -> dict:
     """The kit model and finger count of every MOS device, by device name."""
     found = {}
@@ -130,6 +119,15 @@ def finger_counts(netlist: str) -> dict:
         found[device.upper()] = (model.lower(), count + 1)
     if not found:
         raise MeasureError("the netlist has no MOS device")
+    return found
+
+
+def models(netlist: str) -> dict:
+    """The kit model of each device that is judged, by device name."""
+    found = {device: model for device, (model, _) in finger_counts(netlist).items()}
+    missing = [device for device in DEVICES if device not in found]
+    if missing:
+        raise MeasureError(f"the netlist has no {', '.join(missing)}")
     return found
 
 
