@@ -10,6 +10,15 @@ class Pin:
 
 
 @dataclass(frozen=True)
+class Junction:
+    """Drain and source diffusion of one finger, in nm2 and nm, each perimeter with its gate edge."""
+    drain_area: float
+    drain_perimeter: float
+    source_area: float
+    source_perimeter: float
+
+
+@dataclass(frozen=True)
 class Device:
     name: str
     model: str
@@ -18,6 +27,11 @@ class Device:
     l: int
     fingers: int = 1
     kind: str = "mos"
+    junctions: tuple = ()
+
+    def __post_init__(self):
+        if self.junctions and len(self.junctions) != self.fingers:
+            raise GeometryError(f"device {self.name}: {len(self.junctions)} junctions for {self.fingers} fingers")
 
     def net(self, terminal: str) -> str:
         return dict(self.nets)[terminal]

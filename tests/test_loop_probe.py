@@ -1,4 +1,7 @@
+import math
+import os
 import re
+import subprocess
 
 import pytest
 
@@ -6,7 +9,7 @@ from spicetiles.primitives.capacitor import MimCapacitor
 from spicetiles.sizing.ladder import size_ladder
 from spicetiles.sizing.opamp import size_opamp
 from spicetiles.tech import spice as kit
-from test_pair_mismatch import ROOT, require_kit, run_bench
+from test_pair_mismatch import ROOT, deck, require_kit, run_bench
 
 FIGURES = ("gain_db", "pm_deg", "ugf_mhz")
 GAIN_WINDOW_DB = 1.0
@@ -53,7 +56,24 @@ def test_swapped_probe_disagrees(plain, swap, tmp_path):
     copy = tmp_path / "swapped.sp"
     copy.write_text("\n".join([title, f"* deliberate test bug: {swap}", text.replace(old, new)]) + "\n")
 
-    assert disagreements(loop_at_tt(tmp_path, copy), plain)
+    assert disagreements(broken_loop_at_tt(tmp_path, copy), plain)
+
+
+def broken_loop_at_tt(folder, bench):
+    """Figures of a broken probe, each that it cannot print as not a number, which disagrees.
+
+    A broken probe's loop gain need not cross unity, and then ngspice prints only the gain, from its measure
+    line. The run must still reach that measure.
+    """
+    require_kit()
+    corner = kit.read_corners()["tt"]
+    (folder / ".spiceinit").write_text(kit.SPICEINIT)
+    (folder / "broken.sp").write_text(deck(bench, corner, None, ROOT / "cells" / "opamp.spice", {"vcm": 1.65}))
+    done = subprocess.run(["ngspice", "-b", "broken.sp"], cwd=folder, capture_output=True, text=True,
+                          env=dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1"))
+    printed = dict(re.findall(rf"(?m)^\s*({'|'.join(FIGURES)})\s+=\s+(\S+)\s*$", done.stdout))
+    assert "gain_db" in printed, f"the broken probe printed no gain:\n{done.stdout[-2000:]}{done.stderr[-2000:]}"
+    return {name: float(printed.get(name, math.nan)) for name in FIGURES}
 
 
 @pytest.mark.parametrize("gain, margin, agree", [

@@ -78,7 +78,7 @@ def test_device_refuses_a_finger_count_under_one(fingers):
     with pytest.raises(MosError, match=f"fingers = {fingers!r}"):
         mos.device("M0", "D", "G", "S", "B", fingers)
     assert mos.device("M0", "D", "G", "S", "B").fingers == 4
-    assert mos.device("M0", "D", "G", "S", "B", 1).fingers == 1
+    assert mos.device("M0", "D", "G", "S", "B", 1, mos.row().junctions("D", "G", "S")[:1]).fingers == 1
 
 
 def test_off_grid_width_is_refused():

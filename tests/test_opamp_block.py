@@ -127,7 +127,7 @@ def test_other_objects_unmapped_nets_and_unlike_devices_of_one_name_are_refused(
         Opamp(sizing.devices)
     with pytest.raises(OpampError, match="net G of device M0 is given no block net"):
         adopt(Cell("block", ()), part, {}, "P_", {"D": "OUT", "S": "VSS"})
-    with pytest.raises(OpampError, match="devices named MX differ in more than their finger count"):
+    with pytest.raises(OpampError, match="devices named MX differ in more than their fingers"):
         adopt(Cell("block", ()), unlike, joined, "P_", block)
 
     merged = Cell("block", ())
@@ -135,6 +135,23 @@ def test_other_objects_unmapped_nets_and_unlike_devices_of_one_name_are_refused(
     assert [(device.name, device.fingers) for device in merged.devices] == [("MX", 5)]
 
 
+def test_one_side_of_a_pair_in_two_rows_keeps_each_finger_s_junctions(sizing, cell):
+    pair = Opamp(sizing).pair("MIN").cell("MIN")
+    rows = [device for device in pair.devices if device.name in ("MA0", "MA1")]
+    [joined] = [device for device in cell.devices if device.name == "MINP"]
+
+    assert joined.junctions == rows[0].junctions + rows[1].junctions
+    assert len(joined.junctions) == joined.fingers
+
+
 def test_sizing_for_an_unknown_kit_is_refused(sizing):
     with pytest.raises(TechError, match="nokit"):
         OpampSizing(sizing.devices, sizing.miller, kit="nokit")
+
+
+# The count must not grow where the widest summing device is an exact multiple of two widest fingers.
+@pytest.mark.parametrize("mirror_w, units", [(19.96, 2), (20.0, 2), (20.04, 3)])
+def test_summing_units_grow_only_past_a_whole_multiple_of_two_fingers(sizing, mirror_w, units):
+    block = Opamp(resized(resized(sizing, "M9 M10", {"w": mirror_w}), "M11 M12", {"w": 12.0}))
+
+    assert block.summing().ratios == (units, units)

@@ -146,8 +146,11 @@ def test_spice_devices_equal_the_cell(name, tmp_path):
 def test_spice_writes_one_instance_a_finger():
     device = Mos("n", w=2, l=0.5, fingers=3).device("MA0", "D", "G", "S", "B")
 
+    # end columns 0.285 um wide, inner ones 0.28 um shared by two fingers
     assert spice.device_lines(device) == [
-        f"XMA0_{finger} D G S B sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2 nf=1" for finger in range(3)]
+        "XMA0_0 D G S B sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2 nf=1 ad=0.28 as=0.57 pd=2.28 ps=4.57",
+        "XMA0_1 D G S B sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2 nf=1 ad=0.28 as=0.28 pd=2.28 ps=2.28",
+        "XMA0_2 D G S B sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2 nf=1 ad=0.57 as=0.28 pd=4.57 ps=2.28"]
 
 
 @pytest.mark.parametrize("name", SAMPLES)

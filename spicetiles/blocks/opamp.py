@@ -92,7 +92,8 @@ class Opamp:
 def adopt(cell: Cell, part: Cell, names: dict, prefix: str, nets: dict):
     """Copy a primitive's devices into the block, renamed and on the block's nets.
 
-    Devices given one name, such as one side of a pair in two rows, become one device of all their fingers.
+    Devices given one name, such as one side of a pair in two rows, become one device of all their fingers
+    and their junctions.
     """
     adopted = {}
     for device in part.devices:
@@ -104,9 +105,10 @@ def adopt(cell: Cell, part: Cell, names: dict, prefix: str, nets: dict):
         found = replace(device, name=name, nets=mapped)
         if name in adopted:
             earlier = adopted[name]
-            if replace(earlier, fingers=found.fingers) != found:
-                raise OpampError(f"{part.name}: devices named {name} differ in more than their finger count")
-            found = replace(earlier, fingers=earlier.fingers + found.fingers)
+            if replace(earlier, fingers=found.fingers, junctions=found.junctions) != found:
+                raise OpampError(f"{part.name}: devices named {name} differ in more than their fingers")
+            found = replace(earlier, fingers=earlier.fingers + found.fingers,
+                            junctions=earlier.junctions + found.junctions)
         adopted[name] = found
     for device in adopted.values():
         cell.device(device)

@@ -1,7 +1,7 @@
 from dataclasses import dataclass, field
 
 from spicetiles import tech
-from spicetiles.cell import Cell, Device
+from spicetiles.cell import Cell, Device, Junction
 from spicetiles.devices import contacts, tap
 from spicetiles.geometry import GRID, GeometryError, Rect, bounding, snap, snap_up, um
 
@@ -68,19 +68,30 @@ class Mos:
     def tapped_sides(self) -> tuple:
         return ("left", "right") if self.taps == "both" else (self.taps,)
 
-    def device(self, name: str, d: str, g: str, s: str, b: str, fingers: int = None) -> Device:
+    def device(self, name: str, d: str, g: str, s: str, b: str, fingers: int = None, junctions: tuple = None) -> Device:
+        """The device as Mos.cell draws it, or fingers of another row with that row's junctions."""
         count = self.fingers if fingers is None else fingers
         if not isinstance(count, int) or isinstance(count, bool) or count < 1:
             raise MosError(f"device {name}: fingers = {count!r}; a device needs at least one finger")
+        if junctions is None:
+            if fingers is not None:
+                raise MosError(f"device {name}: {count} fingers of another row need that row's junctions")
+            junctions = self.row().junctions("D", "G", "S")
+        if len(junctions) != count:
+            raise MosError(f"device {name}: {len(junctions)} junctions for {count} fingers")
         return Device(name, self.kind.model, (("d", d), ("g", g), ("s", s), ("b", b)),
-                      self.w_nm, self.l_nm, count)
+                      self.w_nm, self.l_nm, count, junctions=tuple(junctions))
+
+    def row(self) -> "Row":
+        """The row that Mos.cell draws, not placed yet."""
+        gates = ["B"] * self.dummies + ["G"] * self.fingers + ["B"] * self.dummies
+        columns = ["B"] * self.dummies + [("S", "D")[i % 2] for i in range(self.fingers + 1)] + ["B"] * self.dummies
+        return Row(self, gates, columns, [UP] * len(gates))
 
     def cell(self, name: str = "mos") -> Cell:
         """The device alone: alternating source and drain, every gate contacted above."""
-        gates = ["B"] * self.dummies + ["G"] * self.fingers + ["B"] * self.dummies
-        columns = ["B"] * self.dummies + [("S", "D")[i % 2] for i in range(self.fingers + 1)] + ["B"] * self.dummies
         cell = Cell(name, ("D", "G", "S", "B"))
-        row = Row(self, gates, columns, [UP] * len(gates))
+        row = self.row()
         row.draw(cell, tap.width() + tech.rules()["diff/tap.15b"], 0)
         nets = ["D", "S", "G"]
         top = row.stack(cell, UP, nets)
@@ -90,9 +101,7 @@ class Mos:
             cell.pin(net, top[net])
         cell.pin("B", strap)
         cell.device(self.device("M0", "D", "G", "S", "B"))
-        for device in dummy_devices(self, "MDL", columns[self.dummies], "B", self.dummies):
-            cell.device(device)
-        for device in dummy_devices(self, "MDR", columns[-self.dummies - 1], "B", self.dummies):
+        for device in dummy_devices(row, "MDL", "left") + dummy_devices(row, "MDR", "right"):
             cell.device(device)
         return cell.to_origin()
 
@@ -140,6 +149,36 @@ class Row:
         if j == 0:
             return self.gate_x(0) - r["licon.11"] - r["licon.3"]
         return self.gate_x(j - 1) + self.mos.l_nm + r["licon.11"]
+
+    def column_width(self, j: int) -> int:
+        _, inner, end = self.pitches()
+        return end if j in (0, len(self.gates)) else inner
+
+    def share(self, j: int) -> tuple:
+        """Area and perimeter of column j's diffusion that each gate beside it takes.
+
+        An inner column is split evenly between its two gates and an end column goes whole to its gate, as
+        Magic's extraction splits them. The perimeter includes the gate edges, as the kit's models take it.
+        """
+        width, w = self.column_width(j), self.mos.w_nm
+        gates = 1 if j in (0, len(self.gates)) else 2
+        return width * w / gates, 2 * (width + w) / gates
+
+    def junction(self, i: int, drain_left: bool) -> Junction:
+        left, right = self.share(i), self.share(i + 1)
+        drain, source = (left, right) if drain_left else (right, left)
+        return Junction(*drain, *source)
+
+    def junctions(self, drain: str, gate: str, source: str) -> tuple:
+        """Junctions of every finger of the gate net between a drain and a source column, in row order."""
+        found = []
+        for i, net in enumerate(self.gates):
+            sides = (self.columns[i], self.columns[i + 1])
+            if net == gate and sides in ((drain, source), (source, drain)):
+                found.append(self.junction(i, sides[0] == drain))
+        if not found:
+            raise GeometryError(f"no finger of the row has gate {gate} between columns {drain} and {source}")
+        return tuple(found)
 
     def draw(self, cell: Cell, x: int, y: int):
         r = tech.rules()
@@ -286,13 +325,23 @@ def single_sources(gates: list, columns: list, source: str) -> frozenset:
                      if net == source and sum(active[i] for i in (j - 1, j) if 0 <= i < len(gates)) == 1)
 
 
-def dummy_devices(mos: Mos, prefix: str, adjacent: str, body: str, count: int) -> list:
-    """Dummies at one end: the one beside the active fingers shares their end column."""
+def dummy_devices(row: Row, prefix: str, end: str, body: str = "B") -> list:
+    """Dummies at one end of a row: the one beside the active fingers shares their end column.
+
+    Each dummy's drain is its column nearer the active fingers.
+    """
+    if end not in ("left", "right"):
+        raise GeometryError(f"end = {end!r}; dummies sit at the left or right end of a row")
+    count = row.mos.dummies
     if count == 0:
         return []
-    devices = [mos.device(f"{prefix}0", adjacent, body, body, body, 1)]
+    last = len(row.gates) - 1
+    order = range(count - 1, -1, -1) if end == "left" else range(last - count + 1, last + 1)
+    junctions = [row.junction(i, end == "right") for i in order]
+    adjacent = row.columns[count] if end == "left" else row.columns[-count - 1]
+    devices = [row.mos.device(f"{prefix}0", adjacent, body, body, body, 1, junctions[:1])]
     if count > 1:
-        devices.append(mos.device(f"{prefix}1", body, body, body, body, count - 1))
+        devices.append(row.mos.device(f"{prefix}1", body, body, body, body, count - 1, junctions[1:]))
     return devices
 
 

@@ -136,16 +136,12 @@ class DiffPair:
         cell.pin("B", strap)
 
         # circuit
-        for k, pattern in enumerate(self.patterns()):
-            gates, columns, _ = self.row_nets(pattern)
-            d = self.dummies
+        for k, (pattern, row) in enumerate(zip(self.patterns(), rows)):
             for side in "AB":
                 gate, drain, _ = SIDES[side]
-                count = pattern.count(side)
-                cell.device(mos.device(f"M{side}{k}", drain, gate, "S", "B", count))
-            for device in dummy_devices(mos, f"MDL{k}", columns[d], "B", d):
-                cell.device(device)
-            for device in dummy_devices(mos, f"MDR{k}", columns[-d - 1], "B", d):
+                junctions = row.junctions(drain, gate, "S")
+                cell.device(mos.device(f"M{side}{k}", drain, gate, "S", "B", pattern.count(side), junctions))
+            for device in dummy_devices(row, f"MDL{k}", "left") + dummy_devices(row, f"MDR{k}", "right"):
                 cell.device(device)
         return cell.to_origin()
 

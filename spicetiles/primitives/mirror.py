@@ -209,18 +209,17 @@ class CascodeMirror:
         # circuit
         rail = self.rail
         for branch, ratio in enumerate(self.ratios):
-            fingers = 2 * ratio * self.split
-            cell.device(self.mirror.device(f"MM{branch}", self.middle(branch), "IN", rail, "B", fingers))
-            cell.device(self.cascode.device(f"MC{branch}", self.drain(branch), "VC", self.middle(branch), "B",
-                                            2 * ratio))
+            middle, drain = self.middle(branch), self.drain(branch)
+            cell.device(self.mirror.device(f"MM{branch}", middle, "IN", rail, "B", 2 * ratio * self.split,
+                                           mirror.junctions(middle, "IN", rail)))
+            cell.device(self.cascode.device(f"MC{branch}", drain, "VC", middle, "B", 2 * ratio,
+                                            cascode.junctions(drain, "VC", middle)))
             if branch:
-                cell.device(self.cascode.device(f"MI{branch}", self.middle(branch - 1), rail, self.middle(branch),
-                                                "B", 1))
+                before = self.middle(branch - 1)
+                cell.device(self.cascode.device(f"MI{branch}", before, rail, middle, "B", 1,
+                                                cascode.junctions(before, rail, middle)))
         for row, k in ((cascode, 0), (mirror, 1)):
-            d = self.dummies
-            for device in dummy_devices(row.mos, f"MDL{k}", row.columns[d], "B", d):
-                cell.device(device)
-            for device in dummy_devices(row.mos, f"MDR{k}", row.columns[-d - 1], "B", d):
+            for device in dummy_devices(row, f"MDL{k}", "left") + dummy_devices(row, f"MDR{k}", "right"):
                 cell.device(device)
         return cell.to_origin()
 
