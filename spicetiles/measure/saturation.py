@@ -112,14 +112,22 @@ def least(figures: dict, key=float) -> tuple:
 
 
 def finger_counts(netlist: str) -> dict:
-    """The kit model and finger count of every MOS device, by device name."""
-    found = {}
+    """The kit model and finger count of every MOS device, by device name.
+
+    A device's fingers must be numbered 0 to one less than their count, because the count multiplies
+    finger 0's current.
+    """
+    models, fingers = {}, {}
     for device, finger, model in re.findall(r"(?im)^X(\S+)_(\d+)\s+(?:\S+\s+){4}(sky130_fd_pr__[np]fet_\w+)", netlist):
-        _, count = found.get(device.upper(), (model.lower(), 0))
-        found[device.upper()] = (model.lower(), count + 1)
-    if not found:
+        models.setdefault(device.upper(), model.lower())
+        fingers.setdefault(device.upper(), []).append(int(finger))
+    if not models:
         raise MeasureError("the netlist has no MOS device")
-    return found
+    for device, numbers in fingers.items():
+        if sorted(numbers) != list(range(len(numbers))):
+            raise MeasureError(f"the fingers of {device} are numbered {', '.join(map(str, sorted(numbers)))}, "
+                               f"not 0 to {len(numbers) - 1}")
+    return {device: (model, len(fingers[device])) for device, model in models.items()}
 
 
 def models(netlist: str) -> dict:
@@ -131,8 +139,8 @@ def models(netlist: str) -> dict:
     return found
 
 
-def probe(device: str, model: str, quantity: str) -> str:
-    return f"@m.xdut.x{device.lower()}_0.m{model}[{quantity}]"
+def probe(device: str, model: str, quantity: str, finger: int = 0) -> str:
+    return f"@m.xdut.x{device.lower()}_{finger}.m{model}[{quantity}]"
 
 
 def probes(found: dict) -> list:
@@ -217,20 +225,23 @@ def failures(corner: str, found: list) -> list:
     return messages
 
 
-def deck(corner: kit.Corner, vcm: float, netlist: Path, names: list) -> str:
-    lines = ["opamp follower, saturation margins", *kit.model_lines(corner), f".temp {corner.temp}",
-             f".include {netlist}", f"vdd vdd 0 {corner.vdd}", f"ibias vdd ibias {opamp.IBIAS}",
-             f"vinp inp 0 {vcm}", "xdut vdd 0 inp out out ibias opamp", ".control", "op"]
+def deck(corner: kit.Corner, vcm: float, netlist: Path, names: list, seed: int | None = None) -> str:
+    """The follower with no load at a common mode, with the kit's mismatch drawn from the seed when one is given."""
+    lines = ["opamp follower, saturation margins", *kit.model_lines(corner, mismatch=seed is not None)]
+    if seed is not None:
+        lines.append(f".option seed={seed}")
+    lines += [f".temp {corner.temp}", f".include {netlist}", f"vdd vdd 0 {corner.vdd}", f"ibias vdd ibias {opamp.IBIAS}",
+              f"vinp inp 0 {vcm}", "xdut vdd 0 inp out out ibias opamp", ".control", "op"]
 
     # One print command a name, because ngspice prints nothing of a command that names one unknown vector.
     lines += [f"print {name}" for name in names]
     return "\n".join([*lines, ".endc", ".end"]) + "\n"
 
 
-def simulate(folder: Path, corner: kit.Corner, vcm: float, netlist: Path, names: list) -> dict:
-    where = f"{corner.name}, {vcm} V common mode"
+def simulate(folder: Path, corner: kit.Corner, vcm: float, netlist: Path, names: list, seed: int | None = None) -> dict:
+    where = f"{corner.name}, {vcm} V common mode" + ("" if seed is None else f", seed {seed}")
     try:
-        return parse(tables.ngspice(deck(corner, vcm, netlist, names), folder, "saturation"), names)
+        return parse(tables.ngspice(deck(corner, vcm, netlist, names, seed), folder, "saturation"), names)
     except (MeasureError, TableError) as error:
         raise MeasureError(f"{error} at {where}") from None
 
