@@ -142,3 +142,13 @@ Each row is a case from the project's design review, in the project's own words,
      - low
      - None. The least gain of the three points, which the sizing prints, agrees within 0.7 dB. Rows at 0.35 and 1.0 V in the tables mended 3.0 V but put the least gain 3.9 dB high.
      - tests/test_opamp_hand.py, the 3.0 V case kept as a strict expected failure (Known misses)
+   * - R27
+     - Every schematic simulated its MOS devices without source and drain junctions, while Magic's extraction gives each finger its drawn diffusion, an inner finger of pair_n 0.56 um2 and 4.28 um on each side. A schematic sign-off of the amplifier read phase margins that its layout does not have.
+     - medium
+     - The SPICE writer gives every finger the AD, AS, PD and PS of the row that draws it, an inner column split evenly between its two fingers and an end column whole to its finger, in um2 and um. The amplifier's least phase margin on the schematic fell from 60.0 to 59.3 deg and behind the ladder from 58.5 to 58.1 deg, both at ff_hot. The sizing's loop model leaves the junctions out, at a cost of up to 0.8 deg in its agreement with the schematic.
+     - tests/test_junctions.py, which holds the sums on each drain and source net of pair_n and mirror_n to `signoff extract` within 2 percent and the end strip to the extraction's, and checks in ngspice that the kit reads the area in um2; the dac rows on the schematic before and after (Amplifier, Junctions; Amplifier sizing)
+   * - R28
+     - The floating source was planned as a replica of the class-AB pair with about 5 uA in each device. On the schematic MFN carries 0.12 uA and MFP 9.64 uA at tt, because BL sits above GN, and nothing reported the output stage's quiescent current where corners and mismatch move it.
+     - low
+     - None to the circuit. The floating source sets no current of the output stage and only passes the left branch. MON and MOP carry 94.5 to 103.0 uA over the seven corners and 87.9 to 106.3 uA over 40 samples at tt, while MFN carries 0.3 to 3.5 percent of the branch.
+     - `python -m spicetiles.measure.classab` and tests/test_classab.py (Amplifier, Class-AB bias); the saturation check of M7 and M11 at all seven corners

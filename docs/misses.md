@@ -57,3 +57,11 @@ Survivors of the third draw.
 | diffpair.py, _rows(), `last = len(TOP) + 1` | caught | tests/test_diffpair.py, `test_second_row_continues_the_bus_pitch_of_the_first`, which holds the facing buses of the two rows to the 460 nm pitch of the buses in one stack. The mutant sets the second row 2300 nm below the first. |
 | diffpair.py, _join(), via2 reach `r["via2.1a_a"] // 2 - r["via2.5"]` | equivalent | The met2 from each bus then ends 15 nm past the via2's centre in place of 185 nm. The via2's own met2 landing spans 185 nm either side of the centre at the bus's full 280 nm height, so the merged met2 is unchanged. The Region XOR showed no difference in pair_p and the eight more two-row pairs, bare and guarded, nor in the other cells. |
 | guardring.py, tie(), right-hand met2 join to `cx - reach` | caught | tests/test_guardring.py, `test_met2_tie_keeps_the_pin_width_to_m2_5_past_its_via`, which holds each met2 tie at the pin's width from the pin to m2.5 past the far side of its via1. Under the mutant the right-hand tie stops 160 nm short of the via's centre, and only the via's 260 nm landing continues under the 280 nm pin. The cases mos_p_own_well, mirror_n and mirror_p fail. The Region XOR found the two 10 by 320 nm slivers of each right-hand tie missing in 16 cells. |
+
+## Mutation draw of the sizing and amplifier schematic work
+
+The review of the sizing, the amplifier's schematic and the one-instance-a-finger work drew 16 mutants with seed 20261225. Each changed one line in its own copy, the views were rebuilt from it, and the unit tests, the ring check, `make feol`'s check and `signoff run` on tiles and on dac were run. 15 were caught. The catch of the survivor below was shown on commit 481484f by applying the mutant and running the named test, which failed, and running it again without the mutant, which passed.
+
+| Mutant | Outcome | Evidence |
+|---|---|---|
+| blocks/opamp.py, summing(), unit count `math.ceil(... / (2 * FINGER_MAX) + 1e-9)` in place of `- 1e-9` | caught | tests/test_opamp_block.py, `test_summing_units_grow_only_past_a_whole_multiple_of_two_fingers[20.0-2]`. With M9 and M10 20 um wide, exactly two units of two 5 um fingers, the mutant draws three units. The cases at 19.96 um (two units) and 20.04 um (three units) hold either side of the boundary. |

@@ -2,7 +2,7 @@
 
 opamp is the rail-to-rail buffer of dac4, a two-stage amplifier on the 3.3 V devices. An NMOS pair and a PMOS pair take the input in parallel and fold their drain currents into a summing circuit of two cascoded branches. A floating class-AB pair between the summing branches drives the gates of the output devices, and two stacks of diodes set its translinear loop. Cascoded Miller capacitors from OUT to the summing circuit's cascode nodes compensate the loop. In dac4 it runs as a unity-gain follower behind the ladder.
 
-`Opamp(size_opamp())` in spicetiles/blocks/opamp.py builds the block from the sizing object of Amplifier sizing. Its cell holds the primitives' own devices, and `make views` writes it to build/spice/opamp.spice, committed as cells/opamp.spice. Every element is a kit device with one instance a finger. The cell has no layout yet, so `signoff run signoff/dac.toml` judges its rows on this schematic.
+`Opamp(size_opamp())` in spicetiles/blocks/opamp.py builds the block from the sizing object of Amplifier sizing. Its cell holds the primitives' own devices, and `make views` writes it to build/spice/opamp.spice, committed as cells/opamp.spice. Every element is a kit device with one instance a finger, and each finger carries the source and drain diffusion that the library draws for it. The cell has no layout yet, so `signoff run signoff/dac.toml` judges its rows on this schematic.
 
 | Port | Description |
 |---|---|
@@ -76,15 +76,15 @@ The ladder's output resistance is one unit at every code, and the unit, the INP 
 
 ## Results on the schematic
 
-The figures are from `signoff run signoff/dac.toml` on commit 6abbb82, which ended SIGNOFF OPEN. Every row below was met on the schematic. The rows themselves stay open in signoff/pending until the amplifier has a layout.
+The figures are from `signoff run signoff/dac.toml` on commit 481484f, which ended SIGNOFF OPEN. Every row below was met on the schematic. The rows themselves stay open in signoff/pending until the amplifier has a layout.
 
 | Row | Limit | Least or greatest | Where |
 |---|---|---|---|
 | dc_gain | at least 60 dB | 75.4 dB | ff_hot, 0.3 V |
 | dc_gain_mc | at least 60 dB | 86.1 dB | sample 29, 0.3 V |
-| phase_margin | at least 55 deg | 60.0 deg | ff_hot, 1.65 V |
-| phase_margin_mc | at least 55 deg | 63.6 deg | sample 15, 1.65 V |
-| phase_margin_ladder, the project's own | at least 55 deg | 58.5 deg | ff_hot, 1.65 V |
+| phase_margin | at least 55 deg | 59.3 deg | ff_hot, 1.65 V |
+| phase_margin_mc | at least 55 deg | 62.9 deg | sample 22, 1.65 V |
+| phase_margin_ladder, the project's own | at least 55 deg | 58.1 deg | ff_hot, 1.65 V |
 | quiescent_current | at most 350 uA | 254.0 uA | ff_hot, 1.65 V |
 | quiescent_current_mc | at most 350 uA | 260.9 uA | sample 24, 1.65 V |
 
@@ -93,17 +93,17 @@ The figures are from `signoff run signoff/dac.toml` on commit 6abbb82, which end
 | DC gain (dB) | 0.3 | 86.7 | 90.7 | 78.5 | 90.9 | 80.2 | 90.1 | 75.4 |
 | | 1.65 | 110.2 | 113.6 | 102.0 | 113.3 | 102.8 | 112.6 | 97.8 |
 | | 3.0 | 95.2 | 100.8 | 85.5 | 101.5 | 86.8 | 100.0 | 83.4 |
-| Phase margin (deg) | 0.3 | 76.1 | 77.4 | 74.0 | 79.0 | 75.9 | 75.5 | 71.4 |
-| | 1.65 | 64.0 | 63.5 | 63.7 | 66.1 | 66.5 | 60.4 | 60.0 |
-| | 3.0 | 69.3 | 68.2 | 69.5 | 70.0 | 71.4 | 65.7 | 67.0 |
+| Phase margin (deg) | 0.3 | 76.0 | 77.3 | 73.9 | 78.9 | 75.8 | 75.4 | 71.3 |
+| | 1.65 | 63.3 | 62.8 | 63.0 | 65.4 | 65.8 | 59.6 | 59.3 |
+| | 3.0 | 68.8 | 67.7 | 69.0 | 69.5 | 70.9 | 65.2 | 66.5 |
 | Unity gain (MHz) | 0.3 | 14.4 | 16.8 | 12.3 | 15.1 | 11.0 | 19.1 | 14.0 |
-| | 1.65 | 29.1 | 35.2 | 23.4 | 32.4 | 21.3 | 39.6 | 26.4 |
-| | 3.0 | 16.1 | 20.5 | 12.1 | 18.2 | 10.8 | 23.2 | 13.7 |
-| Phase margin behind the ladder (deg) | 0.3 | 73.5 | 74.8 | 71.2 | 76.6 | 73.4 | 72.7 | 68.5 |
-| | 1.65 | 63.5 | 63.7 | 62.5 | 66.3 | 65.4 | 60.3 | 58.5 |
-| | 3.0 | 67.9 | 67.2 | 67.9 | 69.1 | 69.9 | 64.6 | 65.2 |
-| Unity gain behind the ladder (MHz) | 0.3 | 13.5 | 15.6 | 11.6 | 14.1 | 10.3 | 17.9 | 13.2 |
-| | 1.65 | 25.0 | 30.1 | 20.4 | 28.0 | 18.7 | 33.9 | 23.0 |
+| | 1.65 | 29.3 | 35.5 | 23.6 | 32.6 | 21.5 | 39.8 | 26.6 |
+| | 3.0 | 16.1 | 20.5 | 12.1 | 18.2 | 10.8 | 23.3 | 13.7 |
+| Phase margin behind the ladder (deg) | 0.3 | 73.4 | 74.8 | 71.1 | 76.5 | 73.3 | 72.6 | 68.4 |
+| | 1.65 | 63.1 | 63.3 | 62.1 | 65.9 | 65.0 | 59.8 | 58.1 |
+| | 3.0 | 67.5 | 66.8 | 67.4 | 68.7 | 69.5 | 64.1 | 64.8 |
+| Unity gain behind the ladder (MHz) | 0.3 | 13.5 | 15.6 | 11.7 | 14.1 | 10.3 | 17.9 | 13.2 |
+| | 1.65 | 25.1 | 30.3 | 20.5 | 28.2 | 18.7 | 34.1 | 23.2 |
 | | 3.0 | 15.4 | 19.4 | 11.7 | 17.3 | 10.4 | 22.0 | 13.2 |
 | Current from VDD (uA) | 0.3 | 221.4 | 220.2 | 222.2 | 217.8 | 220.0 | 224.7 | 225.2 |
 | | 1.65 | 247.9 | 245.8 | 250.7 | 244.9 | 249.1 | 249.4 | 254.0 |
@@ -116,16 +116,52 @@ Over the 40 mismatch samples at tt, the same run gave these spreads.
 | DC gain (dB) | 0.3 | 86.10 | 86.65 | 0.28 | 87.22 |
 | | 1.65 | 109.43 | 110.18 | 0.34 | 110.70 |
 | | 3.0 | 92.22 | 94.99 | 1.19 | 97.01 |
-| Phase margin (deg) | 0.3 | 75.89 | 76.12 | 0.11 | 76.35 |
-| | 1.65 | 63.63 | 64.05 | 0.21 | 64.44 |
-| | 3.0 | 68.58 | 69.30 | 0.37 | 69.97 |
+| Phase margin (deg) | 0.3 | 75.77 | 76.01 | 0.12 | 76.24 |
+| | 1.65 | 62.89 | 63.34 | 0.22 | 63.75 |
+| | 3.0 | 68.06 | 68.83 | 0.38 | 69.52 |
 | Current from VDD (uA) | 0.3 | 210.6 | 221.6 | 5.5 | 230.8 |
 | | 1.65 | 237.0 | 248.4 | 5.6 | 260.9 |
-| | 3.0 | 212.7 | 223.4 | 5.6 | 237.7 |
+| | 3.0 | 212.7 | 223.4 | 5.5 | 237.7 |
 
 The kit draws each instance's mismatch in netlist order, so these spreads moved when commit 6abbb82 reordered the devices of cells/opamp.spice, while every figure without mismatch stayed the same to 0.1.
 
 The phase margin is least at mid-supply, where both pairs conduct and the unity-gain frequency doubles, and at the fast corners. The DC gain is least at the common-mode extremes, where one pair is off and an output device nears its rail.
+
+## Junctions
+
+Every finger of the schematic carries its AD, AS, PD and PS, in um2 and um because the kit's models set scale to 1u. The SPICE writer takes them from the row that the library draws. An inner source or drain column is split evenly between the two fingers beside it, and a column at a row's end goes whole to its finger, as Magic's extraction splits them. Each perimeter includes the gate edge, as the kit's models take it (permod = 1). The amplifier's single devices carry the junctions of the row that Mos draws for them, with no dummies. tests/test_junctions.py holds the sums on each drain and source net of pair_n and mirror_n to `signoff extract` within 2 percent, and netgen leaves the four parameters out of LVS.
+
+The junctions moved the rows' least figures as below. Both runs are `signoff run signoff/dac.toml`, on commit 23b055e before and on commit 481484f after. The phase margins fell by up to 0.8 deg, and DC gain and supply current did not move.
+
+| Row | Limit | Before | After |
+|---|---|---|---|
+| dc_gain | at least 60 dB | 75.4 dB | 75.4 dB |
+| dc_gain_mc | at least 60 dB | 86.1 dB | 86.1 dB |
+| phase_margin | at least 55 deg | 60.0 deg | 59.3 deg |
+| phase_margin_mc | at least 55 deg | 63.6 deg | 62.9 deg |
+| phase_margin_ladder | at least 55 deg | 58.5 deg | 58.1 deg |
+| quiescent_current | at most 350 uA | 254.0 uA | 254.0 uA |
+| quiescent_current_mc | at most 350 uA | 260.9 uA | 260.9 uA |
+
+## Class-AB bias
+
+The translinear loops through MABN and MABP set the quiescent current of MON and MOP. The floating source MFN and MFP carries the left summing branch from TL to BL. It was planned as a replica of the class-AB pair with about 5 uA in each device, but BL sits above GN, so MFN is nearly off and MFP carries almost the whole branch. `python -m spicetiles.measure.classab` runs the follower at 1.65 V with no load at every corner and over 40 mismatch samples at tt, seeds 1 to 40, and sums the drain current of every finger. The tables are its output on commit 28b685a.
+
+| Figure | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---:|---:|---:|---:|---:|---:|---:|
+| MON and MOP (uA) | 98.04 | 96.59 | 100.04 | 94.45 | 97.71 | 99.89 | 102.99 |
+| MFN (uA) | 0.12 | 0.07 | 0.21 | 0.16 | 0.34 | 0.03 | 0.12 |
+| MFP (uA) | 9.64 | 9.57 | 9.64 | 9.47 | 9.50 | 9.62 | 9.75 |
+| MFN share of the branch (%) | 1.26 | 0.75 | 2.15 | 1.64 | 3.46 | 0.29 | 1.21 |
+
+| Figure over the samples | Least | Seed | Mean | Greatest | Seed |
+|---|---:|---:|---:|---:|---:|
+| MON and MOP (uA) | 87.87 | 7 | 98.55 | 106.33 | 33 |
+| MFN (uA) | 0.08 | 7 | 0.13 | 0.20 | 28 |
+| MFP (uA) | 8.92 | 16 | 9.66 | 10.43 | 7 |
+| MFN share of the branch (%) | 0.77 | 7 | 1.30 | 2.08 | 28 |
+
+With no load MON and MOP carry one current, and MFN and MFP together carry M7's. The lopsided split is acceptable at every corner because the floating source sets no current of the output stage. It only has to pass the left branch with M7 and M11 saturated, which the saturation check shows at all seven corners, while the output quiescent current stays within 6 percent of its tt value over the corners and within 11 percent over the samples. The gain and phase-margin rows above are met with this split.
 
 ## Compensation
 
@@ -147,7 +183,7 @@ MON and MOP are sized for the 4-bit end codes at ss_hot (R6). Sized for the 6-bi
 
 ## Loop probe
 
-The Tian probe is held to a plain open-loop AC run of the same amplifier at tt and 1.65 V by tests/test_loop_probe.py. The open-loop deck, tests/cases/open_loop.sp, closes the loop for the operating point through 1 GH from OUT to INN and drives INN through 1 F. The gain must agree within 1 dB and the phase margin within 3 deg. On commit 6abbb82 both read 110.20 dB, and the phase margins were 64.04 deg by the probe and 64.45 deg open loop. A copy of the bench with the voltage injection reversed read -6.0 dB of loop gain, and one with the current injected into INN read +6.0 dB with a margin of -6.7 deg, and the test holds both copies as disagreeing.
+The Tian probe is held to a plain open-loop AC run of the same amplifier at tt and 1.65 V by tests/test_loop_probe.py. The open-loop deck, tests/cases/open_loop.sp, closes the loop for the operating point through 1 GH from OUT to INN and drives INN through 1 F. The gain must agree within 1 dB and the phase margin within 3 deg. On commit 481484f both read 110.20 dB, and the phase margins were 63.33 deg by the probe and 63.78 deg open loop. A copy of the bench with the voltage injection reversed reads -6.0 dB of loop gain, and one with the current injected into INN reads +6.0 dB. Neither loop gain crosses unity, so neither prints a phase margin, and the test reads each missing figure as not a number, which disagrees. Before the junctions, on commit 6abbb82, the second copy crossed unity and read a margin of -6.7 deg.
 
 ## Hand analysis against simulation
 

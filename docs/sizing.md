@@ -55,13 +55,15 @@ The figures follow from these relations.
 - The output current solves Vgs(MON) + Vgs(MABN) = Vgs(MSN1) + Vgs(MSN2) and Vsg(MOP) + Vsg(MABP) = Vsg(MSP1) + Vsg(MSP2) for the split of the branch current between MABN and MABP at which MON and MOP carry one current. A diode and an output device of 0.5 um are read at their own drain voltage, the logarithm of the current moving linearly with vds between the 0.5 V and 1.65 V rows, because their drain conductance is large. MSN1 and MSP1 are sized for the output's gate voltage at 1.65 V.
 - Every stack, cascode, tail and class-AB device has its headroom above its saturation voltage at every corner and common-mode point where it conducts, and a negative one is refused (R5).
 - The cascode bias diodes MBCN and MBCP hold the mirror devices M9, M10, M5 and M6 0.10 V above their saturation voltage at tt and 0.3 V. M9's margin comes out of M12's headroom, which falls with heat at 3.0 V while M9's falls with cold, and 0.15 V left M12 26 mV short of saturation at ff_hot on the amplifier's schematic on commit b9dad69.
-- The loop gain is a nodal solve of the whole amplifier, every instance with the gm, gmb, gds and charge matrix of the tables at its own current and source-bulk voltage, 2 pF on OUT and the loop broken at INN. gds is moved to the device's own drain voltage along the rows at 0.25, 0.5 and 1.65 V. The schematic has no junction capacitance, because the kit's devices take no junction area there, and neither has the model. The non-dominant pole is given as the one pole that would give the same margin, unity gain times tan(PM).
+- The loop gain is a nodal solve of the whole amplifier, every instance with the gm, gmb, gds and charge matrix of the tables at its own current and source-bulk voltage, 2 pF on OUT and the loop broken at INN. gds is moved to the device's own drain voltage along the rows at 0.25, 0.5 and 1.65 V. The model leaves out the source and drain junctions that the schematic carries (Amplifier, Junctions). The non-dominant pole is given as the one pole that would give the same margin, unity gain times tan(PM).
 - Behind the ladder, INP is driven through the unit R at each corner, with the INP capacitor to VSS, so the INP gates and the tails that follow INN load the ladder inside the loop (R12, R22).
 - Both pairs slew at 2 Itail / (CM1 + CM2) until the output passes the takeover, where the PMOS pair's tail runs out of room with the whole tail current in one device, and the NMOS pair alone slews at half that above it (R23). Slewing ends within x = Itail / gm_n of the final value, and linear settling to 0.5 LSB takes (CM1 + CM2) / gm_n times ln(x / 0.5 LSB). CM1 and CM2 are set for a unity-gain frequency of 12 MHz for the NMOS pair alone at ss_hot, by gm / 2 pi (CM1 + CM2). The target was 14 MHz until the amplifier's schematic read 54.5 degrees at ff_hot, a corner the tables do not cover, under the 55 degree row and about 8 degrees under the model. Amplifier gives the schematic's figures.
 - VOL and VOH at the end codes at ss_hot use the on-resistance of the triode table at 50 mV, with the gate at the limit where the summing devices leave saturation less 50 mV across the class-AB device. The output devices are sized for 80 % of the 4-bit budget (R6).
 - The ladder's levels come from a nodal solve of the R-2R network with the switch on-resistances. The unit is the longest 1.41 um unit on a 0.5 um step that stays at 10 kOhm or less at tt, the switches are sized for 1 % of 2R at ss_hot (R3), and the INP capacitor is the least multiple of 0.25 pF that keeps 64 degrees behind the ladder at every corner and common-mode point. The target was raised from 60 degrees when the schematic at ff_hot showed the model reading the margin behind the ladder about 7 degrees high.
 
 The model is held to 60 degrees of phase margin, alone and behind the ladder, 5 degrees above the row, for what the layout adds.
+
+The junctions are left out of the model because they cost less agreement than the model already lacks at the fast corners. At the twelve tabulated points of corner and common mode, the model's phase margin stood -0.6 to 7.6 deg above the schematic's without junctions, on commit 23b055e, and 0.0 to 8.1 deg above it with them, on commit 481484f. Behind the ladder the spans were -0.9 to 6.1 deg and -0.5 to 6.6 deg. The junctions moved the schematic's margins by 0.1 to 0.8 deg, and the largest gap, at ff_cold, is the one the compensation targets above already allow for. Both schematic runs are `signoff run signoff/dac.toml`.
 
 ## Where the plan moved
 

@@ -46,6 +46,8 @@ The change that added the guard rings moved the sigma of offset_mv from 1.37 mV 
 
 The SPICE writer writes each MOS device as one instance a finger, named by the device and the finger (XMM0_0 to XMM0_3), each with the finger's W and nf = 1. The kit shifts an instance's threshold at a corner by an amount that depends on its width, so an instance of the whole branch width simulates another corner from the layout, where extraction gives each finger a device of its own. netgen merges the parallel fingers, so LVS and the layouts are unchanged.
 
+Each finger also carries the source and drain diffusion that its row draws, split between fingers as the extraction splits it (Amplifier, Junctions). netgen leaves AD, AS, PD and PS out of its comparison, and `signoff run signoff/tiles.toml` passed on commit 481484f, LVS and every spec row included.
+
 The schematic of mirror_n before and after the change, and its extracted netlist, read these ratio errors on OUT2. The figures come from the mirror_n bench, run by a script outside the repository on the committed schematics of commits 3c8c1bd and be6d7c3 and on the netlist of `signoff extract signoff/tiles.toml mirror_n` at be6d7c3. tests/test_mirror_mismatch.py holds the schematic and the extracted figures of both outputs within 0.1 percentage point at ss_hot and ff_cold.
 
 | Corner | Schematic, one instance a branch | Schematic, one instance a finger | Extracted |
