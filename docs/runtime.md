@@ -13,6 +13,8 @@ The table gives the wall time of each step of .ci/run, measured on fresh clones 
 | make dac (`signoff run signoff/dac.toml`, the amplifier's schematic) | 61 s | 253 s | 57 s |
 | whole .ci/run | 313 s | 551 s | 338 s |
 
+On commit 71b2b57, with every finger's junctions in the schematics and the class-AB report, .ci/run took 566 s on a fresh clone on 8 cores. make unit took 301 s for 1014 unit tests, make tiles 42 s and make dac 121 s. The junction, class-AB and loop probe tests together take 46 s on their own.
+
 make views now takes 4 s, most of it in sizing the amplifier and building its cell. make feol runs one KLayout process at a time, so its time does not fall with more cores, and it has ranged from 35 s to 84 s over these and earlier runs of the same ten cells.
 
 ## Benches
