@@ -1,6 +1,5 @@
 import argparse
 import os
-import shutil
 import statistics
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -83,11 +82,7 @@ def measure(runs: Path = RUNS, netlist: Path = NETLIST, limits: Path = kit.LIMIT
     corners = kit.read_corners(limits)
     if SAMPLE_CORNER not in corners:
         raise MeasureError(f"no corner {SAMPLE_CORNER} in {limits} to draw the samples at")
-    if not shutil.which("ngspice"):
-        raise MeasureError("ngspice is not on PATH")
-    if not netlist.is_file():
-        raise MeasureError(f"{netlist} does not exist")
-    found = fingers(netlist.read_text())
+    found = fingers(saturation.netlist_text(netlist))
 
     # one ngspice run a thread
     with ThreadPoolExecutor(len(os.sched_getaffinity(0))) as pool:

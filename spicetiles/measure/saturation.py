@@ -265,17 +265,21 @@ def hand_figures(corner: kit.Corner, known: dict) -> tuple:
     return hand, {vcm: conducting(points[vcm]) for vcm in COMMON_MODES}, stand_in
 
 
+def netlist_text(netlist: Path) -> str:
+    if not shutil.which("ngspice"):
+        raise MeasureError("ngspice is not on PATH")
+    if not netlist.is_file():
+        raise MeasureError(f"{netlist} does not exist")
+    return netlist.read_text()
+
+
 def measure(names, runs: Path = RUNS, netlist: Path = NETLIST) -> list:
     """One report per corner, from an operating point at each common mode."""
     known = kit.read_corners()
     unknown = [name for name in names if name not in known]
     if unknown:
         raise MeasureError(f"no corner {', '.join(unknown)} in {kit.LIMITS}, which holds {', '.join(known)}")
-    if not shutil.which("ngspice"):
-        raise MeasureError("ngspice is not on PATH")
-    if not netlist.is_file():
-        raise MeasureError(f"{netlist} does not exist")
-    found = models(netlist.read_text())
+    found = models(netlist_text(netlist))
     names_printed = probes(found)
 
     # simulate in threads while the hand figures are worked out
@@ -300,9 +304,7 @@ def currents(name: str, runs: Path = RUNS, netlist: Path = NETLIST) -> dict:
     known = kit.read_corners()
     if name not in known:
         raise MeasureError(f"no corner {name} in {kit.LIMITS}, which holds {', '.join(known)}")
-    if not netlist.is_file():
-        raise MeasureError(f"{netlist} does not exist")
-    devices = finger_counts(netlist.read_text())
+    devices = finger_counts(netlist_text(netlist))
     names = [probe(device, model, "id") for device, (model, _) in devices.items()]
     found = {}
     for vcm in COMMON_MODES:
