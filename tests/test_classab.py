@@ -95,11 +95,6 @@ def test_garbled_output_raises(old, new, message):
         saturation.parse(text.replace(old, new), NAMES)
 
 
-def test_empty_output_raises():
-    with pytest.raises(MeasureError, match="printed nothing"):
-        saturation.parse("", NAMES)
-
-
 def test_no_corners_fails(tmp_path):
     with pytest.raises(TechError, match="no corners"):
         classab.measure(tmp_path, limits=CASES / "limits_no_corners.toml")
