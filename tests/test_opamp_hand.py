@@ -50,7 +50,7 @@ def test_least_gain(sizing, simulated):
 # The tables hold drain voltages of 0.25 and 0.5 V and none between, where M5 and M6 sit, and MOP leaves
 # saturation with OUT at 3.0 V, so the hand model's gain there is low.
 @pytest.mark.parametrize("vcm", [0.3, 1.65, pytest.param(3.0, marks=pytest.mark.xfail(
-    strict=True, reason="hand gain 9.2 dB under the schematic at 3.0 V; docs/misses.md"))])
+    strict=True, reason="hand gain 7.7 dB under the schematic at 3.0 V; docs/misses.md"))])
 def test_gain_at_each_point(sizing, simulated, vcm):
     assert simulated[vcm]["gain_db"] == pytest.approx(opamp.loop(sizing, "tt", vcm).gain_db, abs=GAIN_WINDOW_DB)
 

@@ -7,9 +7,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from spicetiles.sizing import ladder, opamp, tables
+from spicetiles.sizing import ladder, opamp, report, tables
 from spicetiles.sizing.opamp import CORNERS, REGIONS, SizingError
 from spicetiles.sizing.tables import TableError
+from spicetiles import tech
 from spicetiles.tech import TechError
 from spicetiles.tech import spice as kit
 
@@ -166,11 +167,32 @@ def test_unity_gain_near_one_pole_hand_value(sizing, vcm, pair, idle):
     assert opamp.loop(sizing, "tt", vcm).ugf == pytest.approx(hand, rel=0.3)
 
 
-def test_slew_rates_and_settling(sizing):
+def test_slew_rates_and_settling(sizing, lad):
     rate = opamp.slew(sizing, "ss_hot")
-    assert rate.single == opamp.TAIL / (2 * sizing.miller)
-    assert rate.both == 2 * opamp.TAIL / (2 * sizing.miller)
-    assert rate.settling == rate.slewing + rate.linear
+    assert rate.single == opamp.TAIL_N / (2 * sizing.miller)
+    assert rate.single_p == opamp.TAIL_P / (2 * sizing.miller)
+    assert rate.both == (opamp.TAIL_N + opamp.TAIL_P) / (2 * sizing.miller)
+    assert rate.takeover_fall < rate.takeover
+
+    found = opamp.settling(sizing, "ss_hot", lad.unit("ss_hot"), lad.shunt)
+    for edge in (found.rise, found.fall):
+        assert edge.amplifier == edge.slewing + edge.linear
+        assert edge.settling == max(edge.amplifier, edge.node)
+    gates = sum(opamp.input_capacitance(sizing["MIN"], sizing["MIP"], "ss_hot"))
+    assert found.node_tau == pytest.approx(lad.unit("ss_hot") * (lad.shunt + gates), rel=1e-12)
+    assert found.rise.node == pytest.approx(found.node_tau * math.log(opamp.STEP / opamp.HALF_LSB), rel=1e-12)
+
+
+def test_settling_takes_the_slower_of_the_amplifier_and_the_node():
+    assert opamp.Edge(100e-9, 10e-9, 50e-9).settling == pytest.approx(110e-9, rel=1e-12)
+    assert opamp.Edge(10e-9, 5e-9, 50e-9).settling == 50e-9
+
+
+def test_settling_slower_with_a_larger_unit(sizing, lad):
+    small = opamp.settling(sizing, "ss_hot", lad.unit("ss_hot"), lad.shunt)
+    large = opamp.settling(sizing, "ss_hot", 40 * lad.unit("ss_hot"), lad.shunt)
+    assert large.rise.node > small.rise.node
+    assert large.rise.settling == large.rise.node > small.rise.settling
 
 
 def test_end_codes(sizing):
@@ -228,14 +250,21 @@ def test_phase_margin_behind_ladder(sizing, lad):
     assert least >= opamp.PHASE_MARGIN_TARGET, where
 
 
-def test_settling(sizing):
-    assert opamp.slew(sizing, "ss_hot").settling <= 200e-9
+def test_settling(sizing, lad):
+    corners = report.settling_corners()
+    assert corners == ("ss_cold", "ss_hot")
+    times = {(corner, edge): getattr(opamp.settling(sizing, corner, lad.unit(corner), lad.shunt), edge).settling
+             for corner in corners for edge in ("rise", "fall")}
+    where, slowest = opamp.worst({key: value for key, value in times.items() if key[1] == "rise"}, lowest=False)
+    assert slowest <= opamp.SETTLING_TARGET, where
+    assert report.worst_settling(sizing, lad) == (where[0], slowest)
+    assert max(times.values()) <= 200e-9
 
 
 def test_quiescent_current(sizing):
     supplies = {(corner, vcm): opamp.operating_point(sizing, corner, vcm).supply for corner in CORNERS for vcm in REGIONS}
     where, greatest = opamp.worst(supplies, lowest=False)
-    assert greatest <= 350e-6, where
+    assert greatest <= 300e-6, where
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -273,3 +302,24 @@ def test_floating_source_that_takes_the_whole_branch_is_refused(sizing):
     with pytest.raises(SizingError, match="MFN alone"):
         opamp.operating_point(wide, "tt", 1.65)
     assert opamp.operating_point(sizing, "tt", 1.65).currents["MFN"] < opamp.TOP
+
+
+def test_summing_units_keep_each_finger_within_the_limit():
+    assert opamp.summing_units(2 * opamp.FINGER_MAX, 1.0) == 1
+    assert opamp.summing_units(2 * opamp.FINGER_MAX + 0.01, 1.0) == 2
+    assert opamp.summing_units(1.0, 2 * opamp.FINGER_MAX + 0.01) == 2
+    assert opamp.summing_units(0.0, 0.0) == 1
+
+
+def test_refingered_rounds_each_finger_up():
+    device = opamp.Device("M9", "n", 20.5, 4.0, 4, "")
+    found = opamp.refingered(device, 6)
+    assert (found.fingers, found.finger_w, found.w) == (6, 3.42, 20.52)
+    assert opamp.refingered(device, 100).finger_w == tech.flavour("n").w_min / 1000
+
+
+def test_summing_mirror_in_whole_units(sizing):
+    units = opamp.summing_units(sizing["M9"].w, sizing["M11"].w)
+    for name in ("M9", "M10", "M11", "M12"):
+        assert sizing[name].fingers == 2 * units
+        assert sizing[name].finger_w <= opamp.FINGER_MAX

@@ -1,4 +1,3 @@
-import math
 from dataclasses import dataclass, replace
 
 from spicetiles.cell import Cell
@@ -6,7 +5,7 @@ from spicetiles.devices.mos import Mos
 from spicetiles.primitives.capacitor import MimCapacitor
 from spicetiles.primitives.diffpair import DiffPair
 from spicetiles.primitives.mirror import CascodeMirror
-from spicetiles.sizing.opamp import FINGER_MAX, INSTANCES, MILLER, OpampSizing
+from spicetiles.sizing.opamp import INSTANCES, MILLER, OpampSizing, summing_units
 
 PORTS = ("VDD", "VSS", "INP", "INN", "OUT", "IBIAS")
 
@@ -51,7 +50,7 @@ class Opamp:
         for left, right in (("M9", "M10"), ("M11", "M12")):
             if (self.sizing[left].w, self.sizing[left].l) != (self.sizing[right].w, self.sizing[right].l):
                 raise OpampError(f"{left} and {right} differ in size; the summing mirror draws both branches alike")
-        units = max(1, math.ceil(max(mirror.w, cascode.w) / (2 * FINGER_MAX) - 1e-9))
+        units = summing_units(mirror.w, cascode.w)
         return CascodeMirror(mirror.flavour, round(mirror.w / units, 3), mirror.l,
                              round(cascode.w / units, 3), cascode.l, (units, units), kit=self.sizing.kit)
 

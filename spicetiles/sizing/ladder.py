@@ -17,9 +17,10 @@ SWITCH_SHARE = 0.01
 SHUNT_STEP = 0.25e-12
 SHUNT_MAX = 4e-12
 
-# The hand model reads the margin behind the ladder 7 deg high against the schematic at ff_hot, a corner
-# the tables do not cover, so the INP capacitor is chosen for 64 deg, 9 over the row.
-LADDER_MARGIN_TARGET = 64.0
+# The hand model reads the margin behind the ladder up to 7 deg high against the schematic at ff_hot, a
+# corner the tables do not cover, so the INP capacitor is chosen for 68 deg, 6 over the 62 that the
+# schematic is to keep for the layout (R30).
+LADDER_MARGIN_TARGET = 68.0
 
 
 @dataclass(frozen=True)

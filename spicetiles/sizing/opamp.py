@@ -12,8 +12,9 @@ from spicetiles.tech import spice as kit
 
 # current budget
 IBIAS = 5e-6
-TAIL = 20e-6
-TOP = 20e-6
+TAIL_N = 40e-6
+TAIL_P = 30e-6
+TOP = 30e-6
 BIAS_BRANCH = 20e-6
 OUTPUT_QUIESCENT = 100e-6
 
@@ -22,13 +23,17 @@ LOAD_C = 2e-12
 STEP = 3.3 * 15 / 16
 HALF_LSB = 3.3 / 32
 OFFSET_DIFFERENCE_TARGET = 1.5e-3
-# The schematic's phase margin at ff_hot, a corner the tables do not cover, reads about 8 deg under the
-# hand figure, and 14 MHz left it at 54.5 deg, so the target is 12 MHz.
-NMOS_UNITY_GAIN_TARGET = 12e6
-PHASE_MARGIN_TARGET = 60.0
-# M12's margin falls with temperature at 3.0 V common mode while M9's falls with cold, and 0.15 V left M12
-# 26 mV short of saturation at ff_hot on the schematic, so the mirrors keep 0.10 V at tt.
-CASCODE_MARGIN = 0.10
+# The schematic's phase margin at ff_hot, a corner the tables do not cover, reads up to 7 deg under the
+# hand figure, and the layout is to have about 5 deg of the 62 that the schematic keeps (R30). 12 MHz left
+# the schematic 59.3 deg, so the target is 9 MHz and the model is held to 68 deg.
+NMOS_UNITY_GAIN_TARGET = 9e6
+PHASE_MARGIN_TARGET = 68.0
+# The model reads the step bench's rising settling up to 3 % short at the corners with high R and C,
+# so it is held to 145 ns for the 150 ns that leaves the layout 50 ns (R29).
+SETTLING_TARGET = 145e-9
+# M12's margin falls with temperature at 3.0 V common mode while M10's falls with cold. With the NMOS
+# cascodes at gm/Id 16, 0.08 V at tt leaves M12 26 mV at ff_hot and M10 67 mV at ss_cold on the schematic.
+CASCODE_MARGIN = 0.08
 FINGER_MAX = 5.0
 
 # The gates of the output devices stop this far short of the summing devices' edge of saturation,
@@ -51,9 +56,9 @@ END_CODES = {
 SIZED_END_CODES = ("4-bit",)
 
 # lengths and gm/Id, design choices
-LENGTH = {"input": 2.0, "sink": 4.0, "source": 4.0, "mirror": 4.0, "cascode": 1.0, "class_ab": 1.0,
+LENGTH = {"input_n": 4.0, "input_p": 2.0, "sink": 4.0, "source": 4.0, "mirror": 4.0, "cascode": 1.0, "class_ab": 1.0,
           "output": 0.5, "bias": 4.0}
-GM_ID = {"sink": 8.0, "source": 8.0, "mirror": 6.0, "cascode": 14.0, "class_ab": 14.0}
+GM_ID = {"sink": 8.0, "source": 8.0, "mirror": 6.0, "cascode_n": 16.0, "cascode_p": 14.0, "class_ab": 14.0}
 
 REGIONS = (0.3, 1.65, 3.0)
 TRIODE = 0.05
@@ -91,6 +96,17 @@ def fingered(name: str, flavour: str, w: float, l: float, role: str, body: str =
     count = step * max(1, math.ceil(w / (step * FINGER_MAX) - 1e-9))
     finger = max(minimum, math.ceil(w / count * 100 - 1e-6) / 100)
     return Device(name, flavour, round(finger * count, 3), l, count, role, body)
+
+
+def refingered(device: Device, count: int) -> Device:
+    """The device in count equal fingers, each rounded up to the 10 nm step."""
+    finger = max(tech.flavour(device.flavour).w_min / 1000, math.ceil(device.w / count * 100 - 1e-6) / 100)
+    return dataclasses.replace(device, w=round(finger * count, 3), fingers=count)
+
+
+def summing_units(mirror_w: float, cascode_w: float) -> int:
+    """Units of the summing mirror a branch, the least that keeps every one of its two fingers within FINGER_MAX."""
+    return max(1, math.ceil(max(mirror_w, cascode_w) / (2 * FINGER_MAX) - 1e-9))
 
 
 def scaled(name: str, unit: Device, ratio: int, role: str) -> Device:
@@ -179,8 +195,8 @@ def size_opamp(kit_name: str = "sky130", end_codes: tuple = SIZED_END_CODES, out
                           LENGTH["source"], "PMOS bias diode, unit of every PMOS source"))
     units = lambda current: round(current / IBIAS)
     add(scaled("MB2", sink, 1, "sink feeding MB3"))
-    add(scaled("MTN", sink, units(TAIL), "NMOS pair tail"))
-    add(scaled("MTP", source, units(TAIL), "PMOS pair tail"))
+    add(scaled("MTN", sink, units(TAIL_N), "NMOS pair tail"))
+    add(scaled("MTP", source, units(TAIL_P), "PMOS pair tail"))
     add(scaled("M5", source, units(TOP), "top summing source, left"))
     add(scaled("M6", source, units(TOP), "top summing source, right"))
     add(scaled("MSNS", source, units(BIAS_BRANCH), "source feeding the NMOS class-AB stack"))
@@ -189,21 +205,26 @@ def size_opamp(kit_name: str = "sky130", end_codes: tuple = SIZED_END_CODES, out
     add(scaled("MBCPS", sink, units(BIAS_BRANCH), "sink feeding the PMOS cascode bias"))
 
     # summing mirror and cascodes, at the mid-supply currents
-    branch = TOP - TAIL / 2
+    branch = TOP - TAIL_N / 2
     # The summing mirror is a CascodeMirror, which draws every unit as two fingers, and the kit's gds
     # depends on the finger width, so these are sized in the pairs of fingers that it draws.
-    add(fingered("M9", "n", (branch + TAIL / 2) / n.efficiency(LENGTH["mirror"], LOW, 0, GM_ID["mirror"]).id_w,
+    add(fingered("M9", "n", (branch + TAIL_P / 2) / n.efficiency(LENGTH["mirror"], LOW, 0, GM_ID["mirror"]).id_w,
                  LENGTH["mirror"], "bottom summing mirror, input", pairs=True))
     add(scaled("M10", devices["M9"], 1, "bottom summing mirror, output"))
-    cascode_n = n.efficiency(LENGTH["cascode"], SATURATED, LOW, GM_ID["cascode"])
-    cascode_p = p.efficiency(LENGTH["cascode"], SATURATED, LOW, GM_ID["cascode"])
+    cascode_n = n.efficiency(LENGTH["cascode"], SATURATED, LOW, GM_ID["cascode_n"])
+    cascode_p = p.efficiency(LENGTH["cascode"], SATURATED, LOW, GM_ID["cascode_p"])
     add(fingered("M7", "p", branch / cascode_p.id_w, LENGTH["cascode"], "top cascode, left"))
     add(fingered("M8", "p", branch / cascode_p.id_w, LENGTH["cascode"], "top cascode, right"))
     add(fingered("M11", "n", branch / cascode_n.id_w, LENGTH["cascode"], "bottom cascode, left", pairs=True))
     add(fingered("M12", "n", branch / cascode_n.id_w, LENGTH["cascode"], "bottom cascode, right", pairs=True))
+    units = summing_units(devices["M9"].w, devices["M11"].w)
+    for name in ("M9", "M10", "M11", "M12"):
+        add(refingered(devices[name], 2 * units))
+    if summing_units(devices["M9"].w, devices["M11"].w) != units:
+        raise SizingError(f"the summing mirror's widths grew past {units} units when split into them")
 
     # cascode bias diodes, which hold each mirror device CASCODE_MARGIN above its saturation voltage
-    drain = point(n, devices["M9"], TOP + TAIL / 2, LOW).vdsat + CASCODE_MARGIN
+    drain = point(n, devices["M9"], TOP + TAIL_P / 2, LOW).vdsat + CASCODE_MARGIN
     gate = point(n, devices["M11"], TOP, SATURATED, drain).vgs + drain
     add(fingered("MBCN", "n", BIAS_BRANCH / n.at(LENGTH["bias"], SATURATED, 0, gate).id_w, LENGTH["bias"],
                  "NMOS cascode bias diode"))
@@ -239,10 +260,10 @@ def size_opamp(kit_name: str = "sky130", end_codes: tuple = SIZED_END_CODES, out
 
     # input pairs and compensation
     count_n, count_p = input_fingers(devices)
-    add(Device("MIN", "n", count_n * FINGER_MAX, LENGTH["input"], count_n, "NMOS input pair, each side"))
-    add(Device("MIP", "p", count_p * FINGER_MAX, LENGTH["input"], count_p, "PMOS input pair, each side"))
+    add(Device("MIN", "n", count_n * FINGER_MAX, LENGTH["input_n"], count_n, "NMOS input pair, each side"))
+    add(Device("MIP", "p", count_p * FINGER_MAX, LENGTH["input_p"], count_p, "PMOS input pair, each side"))
     hot, _ = tables_at("ss_hot")
-    gm = TAIL / 2 * pair_point(hot, devices["MIN"], TAIL / 2, REGIONS[-1], corner_vdd("ss_hot")).gm_id
+    gm = TAIL_N / 2 * pair_point(hot, devices["MIN"], TAIL_N / 2, REGIONS[-1], corner_vdd("ss_hot")).gm_id
     miller = gm / (2 * math.pi * unity_gain) / 2
     return check(OpampSizing(tuple(devices.values()), float(f"{miller:.3g}"), kit_name))
 
@@ -252,7 +273,7 @@ def drive_limits(devices, corner: str) -> tuple:
     n, p = tables_at(corner)
     vdd = corner_vdd(corner)
     top = point(p, devices["M6"], TOP, LOW).vdsat + point(p, devices["M8"], TOP).vdsat
-    bottom = point(n, devices["M10"], TOP + TAIL / 2, LOW).vdsat + point(n, devices["M12"], TOP).vdsat
+    bottom = point(n, devices["M10"], TOP + TAIL_P / 2, LOW).vdsat + point(n, devices["M12"], TOP).vdsat
     return vdd - top - CLASS_AB_DROP, bottom + CLASS_AB_DROP
 
 
@@ -300,10 +321,10 @@ def offset_terms(devices, pair_n: Device, pair_p: Device) -> dict:
     """
     n, p = tables_at("tt")
     vdd = corner_vdd("tt")
-    gm_n = TAIL / 2 * pair_point(n, pair_n, TAIL / 2, REGIONS[-1], vdd).gm_id
-    gm_p = TAIL / 2 * pair_point(p, pair_p, TAIL / 2, REGIONS[0], vdd).gm_id
+    gm_n = TAIL_N / 2 * pair_point(n, pair_n, TAIL_N / 2, REGIONS[-1], vdd).gm_id
+    gm_p = TAIL_P / 2 * pair_point(p, pair_p, TAIL_P / 2, REGIONS[0], vdd).gm_id
     top = TOP * point(p, devices["M5"], TOP, LOW).gm_id
-    high, low = TOP - TAIL / 2, TOP + TAIL / 2
+    high, low = TOP - TAIL_N / 2, TOP + TAIL_P / 2
     bottom_high = high * point(n, devices["M9"], high, LOW).gm_id
     bottom_low = low * point(n, devices["M9"], low, LOW).gm_id
     return {
@@ -322,8 +343,8 @@ def input_capacitance(pair_n: Device, pair_p: Device, corner: str = "tt") -> tup
     """Cgs of one INP device of each pair, at half the tail current and mid-supply."""
     n, p = tables_at(corner)
     vdd = corner_vdd(corner)
-    return (-pair_point(n, pair_n, TAIL / 2, REGIONS[1], vdd).cgs_w * pair_n.w,
-            -pair_point(p, pair_p, TAIL / 2, REGIONS[1], vdd).cgs_w * pair_p.w)
+    return (-pair_point(n, pair_n, TAIL_N / 2, REGIONS[1], vdd).cgs_w * pair_n.w,
+            -pair_point(p, pair_p, TAIL_P / 2, REGIONS[1], vdd).cgs_w * pair_p.w)
 
 
 def input_fingers(devices) -> tuple:
@@ -331,8 +352,8 @@ def input_fingers(devices) -> tuple:
     best = None
     for count_n in range(2, 81, 2):
         for count_p in range(2, 81, 2):
-            pair_n = Device("MIN", "n", count_n * FINGER_MAX, LENGTH["input"], count_n, "")
-            pair_p = Device("MIP", "p", count_p * FINGER_MAX, LENGTH["input"], count_p, "")
+            pair_n = Device("MIN", "n", count_n * FINGER_MAX, LENGTH["input_n"], count_n, "")
+            pair_p = Device("MIP", "p", count_p * FINGER_MAX, LENGTH["input_p"], count_p, "")
             if offset_difference(offset_terms(devices, pair_n, pair_p)) > OFFSET_DIFFERENCE_TARGET:
                 continue
             capacitance = sum(input_capacitance(pair_n, pair_p))
@@ -348,10 +369,10 @@ def common_mode_limits(sizing: OpampSizing, corner: str) -> tuple:
     """Lowest common mode of the NMOS pair and highest of the PMOS pair, each with its tail at saturation."""
     n, p = tables_at(corner)
     vdd = corner_vdd(corner)
-    tail_n = point(n, sizing["MTN"], TAIL, LOW).vdsat
-    tail_p = point(p, sizing["MTP"], TAIL, LOW).vdsat
-    gate_n = point(n, sizing["MIN"], TAIL / 2, SATURATED, tail_n).vgs
-    gate_p = point(p, sizing["MIP"], TAIL / 2, SATURATED, tail_p).vgs
+    tail_n = point(n, sizing["MTN"], TAIL_N, LOW).vdsat
+    tail_p = point(p, sizing["MTP"], TAIL_P, LOW).vdsat
+    gate_n = point(n, sizing["MIN"], TAIL_N / 2, SATURATED, tail_n).vgs
+    gate_p = point(p, sizing["MIP"], TAIL_P / 2, SATURATED, tail_p).vgs
     return gate_n + tail_n, vdd - gate_p - tail_p
 
 
@@ -388,8 +409,8 @@ def operating_point(sizing: OpampSizing, corner: str, vcm: float) -> Bias:
     vdd = corner_vdd(corner)
     bias = Bias(corner, vcm)
     low, high = common_mode_limits(sizing, corner)
-    tail_n = TAIL if vcm >= low else 0.0
-    tail_p = TAIL if vcm <= high else 0.0
+    tail_n = TAIL_N if vcm >= low else 0.0
+    tail_p = TAIL_P if vcm <= high else 0.0
     branch = TOP - tail_n / 2
     bottom = branch + tail_p / 2
 
@@ -650,34 +671,75 @@ def input_gates(sizing: OpampSizing, bias: Bias) -> float:
 class Slew:
     both: float
     single: float
+    single_p: float
     takeover: float
-    settling: float
-    slewing: float
-    linear: float
+    takeover_fall: float
 
 
 def slew(sizing: OpampSizing, corner: str = "ss_hot") -> Slew:
-    """Slew rates and the settling time of the 0 to 15 code step.
+    """Slew rates of the follower, and the output levels where one pair's tail runs out of room.
 
-    Both pairs slew until the output passes the PMOS pair's upper limit, where its tail runs out of room
-    with the whole tail current in one device, and the NMOS pair slews alone above it. Slewing ends within
-    x = SR / omega_u of the final value, and linear settling takes tau ln(x / eps) from there.
+    Both pairs slew together until the output passes the takeover of the rising edge, where the PMOS
+    pair's tail runs out of room with the whole tail current in one device, and the NMOS pair slews both
+    Miller capacitors alone above it. The falling edge ends the same way with the PMOS pair alone.
     """
     n, p = tables_at(corner)
     vdd = corner_vdd(corner)
     compensation = 2 * sizing.miller
-    both = 2 * TAIL / compensation
-    single = TAIL / compensation
-    tail = point(p, sizing["MTP"], TAIL, LOW).vdsat
-    takeover = vdd - tail - with_body(p, sizing["MIP"], TAIL, lambda vgs: tail).vgs
-    high = operating_point(sizing, corner, max(REGIONS))
-    gm_n = high.gm("MIN")
-    reach = TAIL / gm_n
-    tau = compensation / gm_n
-    first = min(takeover, STEP - reach)
-    slewing = first / both + max(STEP - reach - first, 0) / single
-    linear = tau * max(math.log(reach / HALF_LSB), 0)
-    return Slew(both, single, takeover, slewing + linear, slewing, linear)
+    tail_p = point(p, sizing["MTP"], TAIL_P, LOW).vdsat
+    tail_n = point(n, sizing["MTN"], TAIL_N, LOW).vdsat
+    takeover = vdd - tail_p - with_body(p, sizing["MIP"], TAIL_P, lambda vgs: tail_p).vgs
+    takeover_fall = tail_n + with_body(n, sizing["MIN"], TAIL_N, lambda vgs: tail_n).vgs
+    return Slew((TAIL_N + TAIL_P) / compensation, TAIL_N / compensation, TAIL_P / compensation, takeover,
+                takeover_fall)
+
+
+@dataclass(frozen=True)
+class Edge:
+    slewing: float
+    linear: float
+    node: float
+
+    @property
+    def amplifier(self) -> float:
+        return self.slewing + self.linear
+
+    @property
+    def settling(self) -> float:
+        return max(self.amplifier, self.node)
+
+
+@dataclass(frozen=True)
+class Settling:
+    corner: str
+    rise: Edge
+    fall: Edge
+    node_tau: float
+
+
+def settling(sizing: OpampSizing, corner: str, resistance: float, shunt: float) -> Settling:
+    """Settling to 0.5 LSB after the 0 to 15 code step and back, behind the ladder's unit and INP capacitor.
+
+    Each edge slews with both pairs up to its takeover and with one pair alone beyond it, until it is within
+    x = Itail / gm of the final value, and then settles linearly, taking tau ln(x / eps) with
+    tau = (CM1 + CM2) / gm of the pair that finishes. The INP node, the unit R times the INP capacitor and
+    the input gates, moves far faster than the output slews, so it sets the time only when it is the slower.
+    """
+    rate = slew(sizing, corner)
+    compensation = 2 * sizing.miller
+    node_tau = resistance * (shunt + sum(input_capacitance(sizing["MIN"], sizing["MIP"], corner)))
+    node = node_tau * math.log(STEP / HALF_LSB)
+    edges = []
+    for pair, tail, first_length, alone in (
+            ("MIN", TAIL_N, rate.takeover, rate.single), ("MIP", TAIL_P, STEP - rate.takeover_fall, rate.single_p)):
+        region = REGIONS[-1] if pair == "MIN" else REGIONS[0]
+        gm = operating_point(sizing, corner, region).gm(pair)
+        reach = tail / gm
+        first = min(max(first_length, 0), STEP - reach)
+        slewing = first / rate.both + max(STEP - reach - first, 0) / alone
+        linear = compensation / gm * max(math.log(reach / HALF_LSB), 0)
+        edges.append(Edge(slewing, linear, node))
+    return Settling(corner, *edges, node_tau)
 
 
 def worst(figures: dict, lowest: bool = True) -> tuple:

@@ -2,6 +2,7 @@ import math
 
 from spicetiles.sizing import ladder, opamp, tables
 from spicetiles.sizing.opamp import CORNERS, REGIONS, worst
+from spicetiles.tech.spice import read_corners
 
 
 def table(header: list, rows: list) -> list:
@@ -80,21 +81,35 @@ def headroom(sizing) -> list:
         ["Stack or device", *CORNERS], rows)
 
 
+def settling_corners() -> tuple:
+    """The tabulated corners of the limits file with high R and C, where the INP node and the Miller capacitors are slowest."""
+    found = {name for name, corner in read_corners().items() if corner.res == "high" and corner.cap == "high"}
+    return tuple(corner for corner in CORNERS if corner in found)
+
+
 def settling(sizing, lad) -> list:
-    rate = opamp.slew(sizing, "ss_hot")
-    node = lad.unit("ss_hot") * (lad.shunt + sum(opamp.input_capacitance(sizing["MIN"], sizing["MIP"], "ss_hot")))
-    ladder_time = node * math.log(opamp.STEP / opamp.HALF_LSB)
-    rows = [
-        ["Slew rate, both pairs, output below the takeover (V/us)", f"{rate.both / 1e6:.1f}"],
-        ["Slew rate, NMOS pair alone, output above the takeover (V/us)", f"{rate.single / 1e6:.1f}"],
-        ["Takeover, where the PMOS pair's tail runs out of room (V)", f"{rate.takeover:.2f}"],
-        ["Slewing time (ns)", f"{rate.slewing * 1e9:.0f}"],
-        ["Linear settling to 0.5 LSB (ns)", f"{rate.linear * 1e9:.1f}"],
-        ["Amplifier settling after the 0 to 15 code step (ns)", f"{rate.settling * 1e9:.0f}"],
-        ["INP node time constant, unit R times INP capacitance (ns)", f"{node * 1e9:.1f}"],
-        ["INP settling to 0.5 LSB, alone (ns)", f"{ladder_time * 1e9:.0f}"],
-    ]
-    return ["Settling at ss_hot, step from 0 to 3.094 V.", ""] + table(["Figure", "Value"], rows)
+    rows = []
+    rise, fall = worst_settling(sizing, lad), worst_settling(sizing, lad, "fall")
+    for corner in settling_corners():
+        found = opamp.settling(sizing, corner, lad.unit(corner), lad.shunt)
+        rate = opamp.slew(sizing, corner)
+        rows.append([corner, f"{rate.single / 1e6:.1f}", f"{rate.single_p / 1e6:.1f}", f"{rate.takeover:.2f}",
+                     f"{rate.takeover_fall:.2f}", f"{found.node_tau * 1e9:.1f}",
+                     f"{found.rise.slewing * 1e9:.0f}", f"{found.rise.linear * 1e9:.0f}", f"{found.rise.settling * 1e9:.0f}",
+                     f"{found.fall.slewing * 1e9:.0f}", f"{found.fall.linear * 1e9:.0f}", f"{found.fall.settling * 1e9:.0f}"])
+    return ["Settling of the follower behind the ladder's unit and INP capacitor, step from 0 to 3.094 V and back, "
+            "at the tabulated corners with high R and C.", ""] + table(
+        ["Corner", "NMOS pair alone (V/us)", "PMOS pair alone (V/us)", "Rising takeover (V)", "Falling takeover (V)",
+         "INP node tau (ns)", "Rise slewing (ns)", "Rise linear (ns)", "Rise settling (ns)", "Fall slewing (ns)",
+         "Fall linear (ns)", "Fall settling (ns)"], rows) + [
+        f"The slowest rising edge settles in {rise[1] * 1e9:.0f} ns at {rise[0]}, the slowest falling edge in "
+        f"{fall[1] * 1e9:.0f} ns at {fall[0]}.", ""]
+
+
+def worst_settling(sizing, lad, edge: str = "rise") -> tuple:
+    """The corner and time of the slowest edge over the corners with high R and C."""
+    return worst({corner: getattr(opamp.settling(sizing, corner, lad.unit(corner), lad.shunt), edge).settling
+                  for corner in settling_corners()}, lowest=False)
 
 
 def offset(sizing) -> list:
@@ -153,16 +168,20 @@ def unit_choice(sizing, lad) -> list:
          "PMOS switch W (um)", "VREF current at tt, greatest (uA)"], rows)
 
 
-def compensation_choice(sizing) -> list:
+def compensation_choice(sizing, lad) -> list:
     rows = []
-    for target in (20e6, 16e6, 14e6, opamp.NMOS_UNITY_GAIN_TARGET):
+    for target in (12e6, 10e6, opamp.NMOS_UNITY_GAIN_TARGET):
         other = opamp.size_opamp(sizing.kit, opamp.SIZED_END_CODES, opamp.LENGTH["output"], target)
-        margins = {(corner, vcm): opamp.loop(other, corner, vcm).phase_margin for corner in CORNERS for vcm in REGIONS}
+        margins = {(corner, vcm): opamp.loop(other, corner, vcm, lad.unit(corner), lad.shunt).phase_margin
+                   for corner in CORNERS for vcm in REGIONS}
         (corner, vcm), least = worst(margins)
+        slowest, time = worst_settling(other, lad)
         rows.append([f"{target / 1e6:g}", f"{other.miller * 1e12:.3g}", f"{least:.1f} ({corner} at {vcm} V)",
-                     f"{opamp.slew(other).settling * 1e9:.0f}"])
-    return ["Miller capacitors for other unity-gain frequencies of the NMOS pair alone at ss_hot.", ""] + table(
-        ["Unity gain (MHz)", "CM1 and CM2 (pF)", "Least phase margin (deg)", "Settling at ss_hot (ns)"], rows)
+                     f"{time * 1e9:.0f} ({slowest})"])
+    return ["Miller capacitors for other unity-gain frequencies of the NMOS pair alone at ss_hot, with the ladder's unit "
+            "and INP capacitor ahead of the follower.", ""] + table(
+        ["Unity gain (MHz)", "CM1 and CM2 (pF)", "Least phase margin behind the ladder (deg)",
+         "Slowest rising settling (ns)"], rows)
 
 
 def end_code_choice(sizing) -> list:
@@ -183,7 +202,7 @@ def end_code_choice(sizing) -> list:
 def report(kit: str = "sky130") -> str:
     sizing = opamp.size_opamp(kit)
     lad = ladder.size_ladder(sizing, kit)
-    lines = devices(sizing, lad) + corners(sizing, lad) + compensation_choice(sizing) + headroom(sizing)
+    lines = devices(sizing, lad) + corners(sizing, lad) + compensation_choice(sizing, lad) + headroom(sizing)
     lines += settling(sizing, lad)
     lines += offset(sizing) + end_codes(sizing) + end_code_choice(sizing) + ladder_figures(sizing, lad) + [""]
     lines += unit_choice(sizing, lad)
