@@ -138,9 +138,9 @@ Each row is a case from the project's design review, in the project's own words,
      - The cascode bias diodes hold the mirrors 0.10 V above saturation at tt. The least margins over the seven corners are now 40 mV (M12 at ff_hot, 3.0 V) and 83 mV (M10 at ss_cold, 0.3 V).
      - tests/test_saturation.py, the saturation check at every corner (Amplifier, Operating point)
    * - R26
-     - The sizing's DC gain at tt and 3.0 V is 9.2 dB under the schematic's. The tables hold drain voltages of 0.25 and 0.5 V and none between, where M5 and M6 sit, and MOP leaves saturation there.
+     - The sizing's DC gain at tt and 3.0 V is 7.7 dB under the schematic's. The tables hold drain voltages of 0.25 and 0.5 V and none between, where M5 and M6 sit, and MOP leaves saturation there.
      - low
-     - None. The least gain of the three points, which the sizing prints, agrees within 0.7 dB. Rows at 0.35 and 1.0 V in the tables mended 3.0 V but put the least gain 3.9 dB high.
+     - None. The least gain of the three points, which the sizing prints, agrees within 1.7 dB. Rows at 0.35 and 1.0 V in the tables mended 3.0 V but put the least gain 3.9 dB high.
      - tests/test_opamp_hand.py, the 3.0 V case kept as a strict expected failure (Known misses)
    * - R27
      - Every schematic simulated its MOS devices without source and drain junctions, while Magic's extraction gives each finger its drawn diffusion, an inner finger of pair_n 0.56 um2 and 4.28 um on each side. A schematic sign-off of the amplifier read phase margins that its layout does not have.
@@ -152,3 +152,13 @@ Each row is a case from the project's design review, in the project's own words,
      - low
      - None to the circuit. The floating source sets no current of the output stage and only passes the left branch. MON and MOP carry 94.5 to 103.0 uA over the seven corners and 87.9 to 106.3 uA over 40 samples at tt, while MFN carries 0.3 to 3.5 percent of the branch.
      - `python -m spicetiles.measure.classab` and tests/test_classab.py (Amplifier, Class-AB bias); the saturation check of M7 and M11 at all seven corners
+   * - R29
+     - Stepped from 0 V to 3.094 V behind one ladder unit and the 0.75 pF INP capacitor, the follower entered the 0.5 LSB band for good 200.6 ns after the edge at ss_cold, past the 200 ns row. Above about 2 V the NMOS pair slewed alone with a 20 uA tail into 1.77 pF. The sizing's estimate did not evaluate ss_cold with high R and C and left out the INP node.
+     - high
+     - A step_ladder bench and the project's row settling_follower, at most 200 ns at every corner. The NMOS tail went to 40 uA, the PMOS tail and M5 and M6 to 30 uA, and the NMOS input devices to 30 by 4 um. The sizing evaluates both edges, with the INP node, at ss_cold and ss_hot and holds the slower rising edge to 145 ns. The worst rising settling on the schematic is 143.4 ns at ss_cold and the worst falling 169.8 ns, for 283.5 uA from VDD.
+     - settling_follower and settling_follower_fall in signoff/dac.toml; tests/test_step_ladder.py, which holds the bench to a band crossing found in Python from its waveform, checks the whole-half and last-entry cases on synthetic outputs, and holds the sizing's settling within 20 % and its NMOS slew rate within 30 % of the bench (Amplifier, Settling and slew; Amplifier sizing)
+   * - R30
+     - The least phase margin behind the ladder, 58.4 deg at ff_hot, left 3.4 deg for the layout, while wiring and the input pairs' drawn drains were found to cost 3 to 5 deg, and coupling between the summing branches costs more than capacitance to ground.
+     - high
+     - Miller capacitors of 1.24 pF, paid for by the faster slew of R29, and a sizing held to 68 deg on its own model. The least phase margin on the schematic is 64.0 deg alone and 62.4 deg behind the ladder, both at ff_hot and 1.65 V. The cost of 10 fF on each summing node and between the branches is tabulated for the layout's budget.
+     - phase_margin and phase_margin_ladder on the schematic; `python -m spicetiles.measure.coupling` and tests/test_coupling.py, which holds the cost by Tian's probe to that of the loop broken with an inductor (Amplifier, Phase margin and coupling)

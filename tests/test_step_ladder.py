@@ -4,10 +4,11 @@ import numpy as np
 import pytest
 
 from spicetiles.primitives.capacitor import MimCapacitor
-from spicetiles.sizing import ladder, opamp
+from spicetiles.sizing import opamp
 from spicetiles.tech import spice as kit
 from test_loop_probe import bench_parameters
 from test_pair_mismatch import ROOT, require_kit, run_bench
+from test_sizing import lad, sizing  # noqa: F401, fixtures
 
 BENCH = ROOT / "benches" / "step_ladder.sp"
 NETLIST = ROOT / "cells" / "opamp.spice"
@@ -80,16 +81,6 @@ def synthetic(folder, ripple: str) -> Path:
     path = Path(folder) / "step_ladder_synthetic.sp"
     path.write_text(text)
     return path
-
-
-@pytest.fixture(scope="module")
-def sizing():
-    return opamp.size_opamp()
-
-
-@pytest.fixture(scope="module")
-def lad(sizing):
-    return ladder.size_ladder(sizing)
 
 
 @pytest.fixture(scope="module")

@@ -8,7 +8,7 @@ The case is a strict expected failure, so it does not fail CI while it fails, an
 
 | Case | What fails | Reason |
 |---|---|---|
-| tests/test_opamp_hand.py, `test_gain_at_each_point[3.0]` | the sizing's DC gain at tt and 3.0 V, 86.0 dB, is 9.2 dB under the schematic's 95.2 dB, outside the 3 dB window | The tables hold drain voltages of 0.25 and 0.5 V and none between, where M5 and M6 sit, and MOP leaves saturation with OUT at 3.0 V. The least gain of the three points agrees within 0.7 dB (Amplifier, Hand analysis against simulation, R26). |
+| tests/test_opamp_hand.py, `test_gain_at_each_point[3.0]` | the sizing's DC gain at tt and 3.0 V, 84.6 dB, is 7.7 dB under the schematic's 92.3 dB on commit 318b8b2, outside the 3 dB window | The tables hold drain voltages of 0.25 and 0.5 V and none between, where M5 and M6 sit, and MOP leaves saturation with OUT at 3.0 V. The least gain of the three points agrees within 1.7 dB (Amplifier, Hand analysis against simulation, R26). |
 
 The schematic ratio error of mirror_n at the corners, the failing case kept before this one, passes since the SPICE writer writes one instance a finger (Tiles, One instance a finger).
 

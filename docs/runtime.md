@@ -28,4 +28,6 @@ Each bench of the dac configuration was run three times on one core (`taskset -c
 | iq | 21 at the corners and 120 over the samples | 1.35 | 1.22 | 2 |
 | slew (unit test only) | none | 6.20 | 6.27 | |
 
+step_ladder was added on commit 318b8b2. One nominal run at ss_cold, the corner that settles slowest, took 7.67 to 8.25 s in three runs on one core (`taskset -c 3`), through the deck that tests/test_step_ladder.py writes. Its seven runs at the corners add about 56 core-seconds to `signoff run signoff/dac.toml`.
+
 The 303 runs of `signoff run signoff/dac.toml` took 61 s on 8 cores and 253 s on 2 cores in the runs above, about 1.7 core-seconds a run, within the plan's targets for these benches. The thd, offset, swing, stair and step benches and the extracted netlists are not built yet, so the rest of the plan's 60-minute budget is not measured.

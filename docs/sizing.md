@@ -37,16 +37,16 @@ INSTANCES in spicetiles/sizing/opamp.py lists every instance with its drain, gat
 
 ## Method
 
-Each current source and mirror is sized at tt for a chosen gm/Id and length, and every width is a whole number of fingers of at most 5 um on a 10 nm step. M9 to M12 take an even number, because the block draws the summing mirror as a CascodeMirror, two fingers a unit, and the kit's gds depends on the finger width. The choices are constants at the top of spicetiles/sizing/opamp.py.
+Each current source and mirror is sized at tt for a chosen gm/Id and length, and every width is a whole number of fingers of at most 5 um on a 10 nm step. M9 to M12 take one even number of fingers, because the block draws the summing mirror as a CascodeMirror, two fingers a unit in both rows, and the kit's gds depends on the finger width. The count is the least that keeps the wider of M9 and M11 within 5 um a finger. The choices are constants at the top of spicetiles/sizing/opamp.py.
 
 | Devices | L (um) | gm/Id at tt (1/V) | Current |
 |---|---|---|---|
-| NMOS sinks and PMOS sources, units of MB1 and MB3 | 4 | 8 | 5 uA a unit, 20 uA in each stack and cascode bias branch |
-| M9, M10 | 4 | 6 | 20 uA at mid-supply |
-| Cascodes | 1 | 14 | 10 uA at mid-supply |
+| NMOS sinks and PMOS sources, units of MB1 and MB3 | 4 | 8 | 5 uA a unit, 20 uA in each stack and cascode bias branch, 40 uA in the NMOS tail, 30 uA in the PMOS tail and in M5 and M6 |
+| M9, M10 | 4 | 6 | 25 uA at mid-supply |
+| Cascodes | 1 | 14 (PMOS) and 16 (NMOS) | 10 uA at mid-supply |
 | Class-AB pair and floating source | 1 | 14 | 5 uA each at mid-supply |
 | Output devices, and the stack devices MSN1 and MSP1 that copy them | 0.5 | from the end codes | 100 uA at tt, 20 uA in the stack |
-| Input pairs | 2 | from the offset target | 10 uA a side |
+| Input pairs | 4 (NMOS) and 2 (PMOS) | from the offset target | 20 uA (NMOS) and 15 uA (PMOS) a side |
 
 The figures follow from these relations.
 
@@ -54,28 +54,29 @@ The figures follow from these relations.
 - The NMOS pair conducts above Vgs(MIN) + Vdsat(MTN) and the PMOS pair below VDD - Vsg(MIP) - Vdsat(MTP), each with its source-bulk voltage set by its tail. A corner where the second is below the first is refused as a common-mode gap (R4). The report also prints the plan's sum of the four voltages, which is to stay under 3.0 V at ss_cold.
 - The output current solves Vgs(MON) + Vgs(MABN) = Vgs(MSN1) + Vgs(MSN2) and Vsg(MOP) + Vsg(MABP) = Vsg(MSP1) + Vsg(MSP2) for the split of the branch current between MABN and MABP at which MON and MOP carry one current. A diode and an output device of 0.5 um are read at their own drain voltage, the logarithm of the current moving linearly with vds between the 0.5 V and 1.65 V rows, because their drain conductance is large. MSN1 and MSP1 are sized for the output's gate voltage at 1.65 V.
 - Every stack, cascode, tail and class-AB device has its headroom above its saturation voltage at every corner and common-mode point where it conducts, and a negative one is refused (R5).
-- The cascode bias diodes MBCN and MBCP hold the mirror devices M9, M10, M5 and M6 0.10 V above their saturation voltage at tt and 0.3 V. M9's margin comes out of M12's headroom, which falls with heat at 3.0 V while M9's falls with cold, and 0.15 V left M12 26 mV short of saturation at ff_hot on the amplifier's schematic on commit b9dad69.
+- The cascode bias diodes MBCN and MBCP hold the mirror devices M9, M10, M5 and M6 0.08 V above their saturation voltage at tt and 0.3 V. M9's margin comes out of M12's headroom, which falls with heat at 3.0 V while M9's falls with cold. 0.15 V left M12 26 mV short of saturation at ff_hot on the amplifier's schematic on commit b9dad69, and Amplifier, Operating point, gives the trial that set the NMOS cascodes' gm/Id.
 - The loop gain is a nodal solve of the whole amplifier, every instance with the gm, gmb, gds and charge matrix of the tables at its own current and source-bulk voltage, 2 pF on OUT and the loop broken at INN. gds is moved to the device's own drain voltage along the rows at 0.25, 0.5 and 1.65 V. The model leaves out the source and drain junctions that the schematic carries (Amplifier, Junctions). The non-dominant pole is given as the one pole that would give the same margin, unity gain times tan(PM).
 - Behind the ladder, INP is driven through the unit R at each corner, with the INP capacitor to VSS, so the INP gates and the tails that follow INN load the ladder inside the loop (R12, R22).
-- Both pairs slew at 2 Itail / (CM1 + CM2) until the output passes the takeover, where the PMOS pair's tail runs out of room with the whole tail current in one device, and the NMOS pair alone slews at half that above it (R23). Slewing ends within x = Itail / gm_n of the final value, and linear settling to 0.5 LSB takes (CM1 + CM2) / gm_n times ln(x / 0.5 LSB). CM1 and CM2 are set for a unity-gain frequency of 12 MHz for the NMOS pair alone at ss_hot, by gm / 2 pi (CM1 + CM2). The target was 14 MHz until the amplifier's schematic read 54.5 degrees at ff_hot, a corner the tables do not cover, under the 55 degree row and about 8 degrees under the model. Amplifier gives the schematic's figures.
+- Both pairs slew at (Itail,n + Itail,p) / (CM1 + CM2) until the output passes the takeover, where the PMOS pair's tail runs out of room with the whole tail current in one device. Above it the NMOS pair slews alone at Itail,n / (CM1 + CM2) (R23). The falling edge is the mirror image, with the PMOS pair alone below the NMOS pair's takeover. Slewing ends within x = Itail / gm of the final value, and linear settling to 0.5 LSB takes (CM1 + CM2) / gm times ln(x / 0.5 LSB), with the gm of the pair that finishes. The INP node, the unit R times the INP capacitor and the INP gates, needs tau ln(3.094 V / 0.5 LSB), and an edge takes the slower of the node and the amplifier. The sizing evaluates both edges at ss_cold and ss_hot, the tabulated corners with high R and C, and holds the slower rising edge to 145 ns, because the model read the step_ladder bench up to 3 % short (R29).
+- CM1 and CM2 are set for a unity-gain frequency of 9 MHz for the NMOS pair alone at ss_hot, by gm / 2 pi (CM1 + CM2). The target was 14 MHz until the schematic read 54.5 degrees at ff_hot, a corner the tables do not cover, and then 12 MHz until the layout study of R30 asked for 62 degrees on the schematic behind the ladder. Amplifier gives the schematic's figures.
 - VOL and VOH at the end codes at ss_hot use the on-resistance of the triode table at 50 mV, with the gate at the limit where the summing devices leave saturation less 50 mV across the class-AB device. The output devices are sized for 80 % of the 4-bit budget (R6).
 - The ladder's levels come from a nodal solve of the R-2R network with the switch on-resistances. The unit is the longest 1.41 um unit on a 0.5 um step that stays at 10 kOhm or less at tt, the switches are sized for 1 % of 2R at ss_hot (R3), and the INP capacitor is the least multiple of 0.25 pF that keeps 64 degrees behind the ladder at every corner and common-mode point. The target was raised from 60 degrees when the schematic at ff_hot showed the model reading the margin behind the ladder about 7 degrees high.
 
-The model is held to 60 degrees of phase margin, alone and behind the ladder, 5 degrees above the row, for what the layout adds.
+The model is held to 68 degrees of phase margin, alone and behind the ladder. The schematic reads up to 7 degrees less at ff_hot, and the layout is to spend about 5 degrees of what remains above the 55 degree row (R30).
 
 The junctions are left out of the model because they cost less agreement than the model already lacks at the fast corners. At the twelve tabulated points of corner and common mode, the model's phase margin stood -0.6 to 7.6 deg above the schematic's without junctions, on commit 23b055e, and 0.0 to 8.1 deg above it with them, on commit 481484f. Behind the ladder the spans were -0.9 to 6.1 deg and -0.5 to 6.6 deg. The junctions moved the schematic's margins by 0.1 to 0.8 deg, and the largest gap, at ff_cold, is the one the compensation targets above already allow for. Both schematic runs are `signoff run signoff/dac.toml`.
 
 ## Where the plan moved
 
-The budget is 247 to 256 uA from VDD over the tabulated corners, against about 235 uA in the plan. It counts IBIAS and MB2, the two cascode bias branches and two stacks at 20 uA each, the 20 uA PMOS tail, the two 20 uA top sources, which also carry the NMOS tail, and about 100 uA in the output, which rises with the output's drain voltage at the common-mode extremes. The stacks and the cascode bias diodes carry 20 uA rather than 5 uA so that no finger is narrower than 2.7 um, because the tables hold one 5 um finger and the kit's threshold depends on the width. The mirrors are taken as ideal here.
+The budget is 277 to 284 uA from VDD over the tabulated corners, against about 235 uA in the plan. It counts IBIAS and MB2, the two cascode bias branches and two stacks at 20 uA each, the 30 uA PMOS tail, the two 30 uA top sources, which also carry the 40 uA NMOS tail, and about 100 uA in the output, which rises with the output's drain voltage at the common-mode extremes. The stacks and the cascode bias diodes carry 20 uA rather than 5 uA so that no finger is narrower than 2.7 um, because the tables hold one 5 um finger and the kit's threshold depends on the width. The mirrors are taken as ideal here.
 
-The phase margin at mid-supply, where both pairs conduct and the unity-gain frequency doubles, sets the compensation. The NMOS pair alone slews at 11.3 V/us and both pairs at 22.6 V/us, against about 25 V/us in the plan, and the unity-gain frequency of one pair at ss_hot is 11.2 MHz (NMOS) and 11.6 MHz (PMOS) against about 20 MHz. With the plan's 20 MHz the model leaves 50.8 degrees at ss_cold and mid-supply, 16 MHz leaves 58.3 degrees and 14 MHz 62.1 degrees, as the report's table of Miller capacitors shows. 12 MHz leaves 65.9 degrees at ss_hot and mid-supply, 10.9 degrees above the row, more than the schematic loses at ff_hot. The predicted settling at ss_hot is 178 ns against the 200 ns row.
+The tails are larger than the plan's because settling, not bandwidth, sets them. The NMOS pair alone slews at 16.1 V/us and both pairs at 28.2 V/us, against about 25 V/us in the plan, and the unity-gain frequency of the NMOS pair alone at ss_hot is 8.5 MHz against about 20 MHz. The 40 uA NMOS tail raises the rate of the last and slowest part of the rising edge. The NMOS input devices are 4 um long, which lowers their gm/Id and so raises the ratio of slew rate to unity-gain frequency, 2 / (gm/Id) for one pair. The report's table of Miller capacitors shows 12 MHz giving 63.6 degrees behind the ladder and 106 ns at ss_hot, and 9 MHz 68.2 degrees and 141 ns. The schematic reads the phase margin up to 7 degrees lower at ff_hot, so 9 MHz is the one that leaves 62 degrees there. The falling edge is predicted at 171 ns at ss_hot, within the 200 ns stretch row.
 
-The output devices hold the 4-bit end-code budget but not the 6-bit one of R19. Sized for the 6-bit budget as well, 0.5 um output devices are 48.8 and 35 um wide. The model accepts them with a least phase margin of 65.4 degrees, but their gates sit so low that M12 keeps only 33 mV of headroom at ss_hot and 3.0 V. On the amplifier's schematic with these devices, M12 was 74.5 mV short of saturation at ff_hot and 3.0 V and 19.9 mV short at tt_hot, and the least DC gain fell to 65.3 dB at ff_hot. That netlist was written by a script outside the repository and run on commit daa2a56 with `signoff sim signoff/dac.toml BENCH --samples 0 --schematic` and the saturation script. Amplifier gives the schematic's figures. 1 um output devices, 102 and 73 um wide, leave 60.1 degrees. That is 5.1 degrees above the 55 degree row, less than the 8 degrees by which the schematic at ff_hot reads under the model. Both outcomes are printed in the report. The 6-bit rows are stretch rows, while saturation (R5) and phase margin are binding, so the 6-bit end codes stay open.
+The output devices hold the 4-bit end-code budget but not the 6-bit one of R19. Sized for the 6-bit budget as well, 0.5 um output devices are 48.8 and 35 um wide. The model accepted them on commit daa2a56 with a least phase margin of 65.4 degrees, but their gates sat so low that M12 kept only 33 mV of headroom at ss_hot and 3.0 V. On the amplifier's schematic with these devices, M12 was 74.5 mV short of saturation at ff_hot and 3.0 V and 19.9 mV short at tt_hot, and the least DC gain fell to 65.3 dB at ff_hot. That netlist was written by a script outside the repository and run on commit daa2a56 with `signoff sim signoff/dac.toml BENCH --samples 0 --schematic` and the saturation script. Amplifier gives the schematic's figures. 1 um output devices, 102 and 73 um wide, left 60.1 degrees then, 5.1 degrees above the 55 degree row and less than the 8 degrees by which the schematic at ff_hot read under the model. Both outcomes are printed in the report, with the resized amplifier's figures. The 6-bit rows are stretch rows, while saturation (R5) and phase margin are binding, so the 6-bit end codes stay open.
 
 No unit of the allowed range holds 64 degrees behind the ladder without a capacitor, as the last table of the report shows. Even the 5 um unit of 1.43 kOhm, which draws 1.26 mA from VREF and needs a 273 um PMOS switch, leaves 62.0 degrees. The sizing therefore uses the plan's fallback, a 0.75 pF capacitor from INP to VSS, with a unit of 1.41 by 42 um, 9.95 kOhm at tt. The same tables give 10.30 kOhm at tt, 12.33 kOhm at ss_hot and 8.60 kOhm at ff_cold for the design review's unit of 1.41 by 43.5 um, within 1.3 % of the figures of R22.
 
-The input pairs are 140 um2 (NMOS, 70 by 2 um) and 340 um2 (PMOS, 170 by 2 um) a device rather than about 300 um2 each, because the PMOS mismatch coefficient is larger and its Cgs per area smaller. The summing mirror adds 0.66 mV to the offset difference, so the total is 1.499 mV against the 1.5 mV target.
+The input pairs are 120 um2 (NMOS, 30 by 4 um) and 360 um2 (PMOS, 180 by 2 um) a device rather than about 300 um2 each, because the PMOS mismatch coefficient is larger and its Cgs per area smaller. The summing circuit adds 0.56 mV in quadrature to the offset difference, and the total is 1.496 mV against the 1.5 mV target, 1.499 mV before the tails were resized.
 
 ## Checks
 
@@ -116,7 +117,7 @@ The ngspice figures come from the decks of tests/test_sizing_simulated.py run on
 
 ## Report
 
-Printed by `python -m spicetiles.sizing` on commit daa2a56.
+Printed by `python -m spicetiles.sizing` on commit 318b8b2.
 
 Devices, sized at tt. Currents at 1.65 V common mode; the pairs' current is one side's.
 
@@ -125,108 +126,101 @@ Devices, sized at tt. Currents at 1.65 V common mode; the pairs' current is one 
 | MB1 | n | 7.36 | 4 | 2 | 3.68 | rail | 5.0 | IBIAS diode, unit of every NMOS sink |
 | MB3 | p | 18.8 | 4 | 4 | 4.7 | rail | 5.0 | PMOS bias diode, unit of every PMOS source |
 | MB2 | n | 7.36 | 4 | 2 | 3.68 | rail | 5.0 | sink feeding MB3 |
-| MTN | n | 29.44 | 4 | 8 | 3.68 | rail | 20.0 | NMOS pair tail |
-| MTP | p | 75.2 | 4 | 16 | 4.7 | rail | 20.0 | PMOS pair tail |
-| M5 | p | 75.2 | 4 | 16 | 4.7 | rail | 20.0 | top summing source, left |
-| M6 | p | 75.2 | 4 | 16 | 4.7 | rail | 20.0 | top summing source, right |
+| MTN | n | 58.88 | 4 | 16 | 3.68 | rail | 40.0 | NMOS pair tail |
+| MTP | p | 112.8 | 4 | 24 | 4.7 | rail | 30.0 | PMOS pair tail |
+| M5 | p | 112.8 | 4 | 24 | 4.7 | rail | 30.0 | top summing source, left |
+| M6 | p | 112.8 | 4 | 24 | 4.7 | rail | 30.0 | top summing source, right |
 | MSNS | p | 75.2 | 4 | 16 | 4.7 | rail | 20.0 | source feeding the NMOS class-AB stack |
 | MSPS | n | 29.44 | 4 | 8 | 3.68 | rail | 20.0 | sink feeding the PMOS class-AB stack |
 | MBCNS | p | 75.2 | 4 | 16 | 4.7 | rail | 20.0 | source feeding the NMOS cascode bias |
 | MBCPS | n | 29.44 | 4 | 8 | 3.68 | rail | 20.0 | sink feeding the PMOS cascode bias |
-| M9 | n | 16.4 | 4 | 4 | 4.1 | rail | 20.0 | bottom summing mirror, input |
-| M10 | n | 16.4 | 4 | 4 | 4.1 | rail | 20.0 | bottom summing mirror, output |
+| M9 | n | 20.52 | 4 | 6 | 3.42 | rail | 25.0 | bottom summing mirror, input |
+| M10 | n | 20.52 | 4 | 6 | 3.42 | rail | 25.0 | bottom summing mirror, output |
 | M7 | p | 28.26 | 1 | 6 | 4.71 | rail | 10.0 | top cascode, left |
 | M8 | p | 28.26 | 1 | 6 | 4.71 | rail | 10.0 | top cascode, right |
-| M11 | n | 12.08 | 1 | 4 | 3.02 | rail | 10.0 | bottom cascode, left |
-| M12 | n | 12.08 | 1 | 4 | 3.02 | rail | 10.0 | bottom cascode, right |
-| MBCN | n | 3.29 | 4 | 1 | 3.29 | rail | 20.0 | NMOS cascode bias diode |
-| MBCP | p | 14.28 | 4 | 3 | 4.76 | rail | 20.0 | PMOS cascode bias diode |
+| M11 | n | 20.16 | 1 | 6 | 3.36 | rail | 10.0 | bottom cascode, left |
+| M12 | n | 20.16 | 1 | 6 | 3.36 | rail | 10.0 | bottom cascode, right |
+| MBCN | n | 3.28 | 4 | 1 | 3.28 | rail | 20.0 | NMOS cascode bias diode |
+| MBCP | p | 13.59 | 4 | 3 | 4.53 | rail | 20.0 | PMOS cascode bias diode |
 | MABN | n | 5.54 | 1 | 2 | 2.77 | rail | 4.9 | class-AB control, NMOS |
 | MABP | p | 15.24 | 1 | 4 | 3.81 | source | 5.1 | class-AB control, PMOS |
 | MFN | n | 5.54 | 1 | 2 | 2.77 | rail | 0.2 | floating source, NMOS |
 | MFP | p | 15.24 | 1 | 4 | 3.81 | source | 9.8 | floating source, PMOS |
-| MON | n | 14.64 | 0.5 | 3 | 4.88 | rail | 101.0 | output, NMOS |
-| MOP | p | 13.11 | 0.5 | 3 | 4.37 | rail | 101.0 | output, PMOS |
-| MSN1 | n | 3.73 | 0.5 | 1 | 3.73 | rail | 20.0 | NMOS stack, lower |
+| MON | n | 14.82 | 0.5 | 3 | 4.94 | rail | 101.1 | output, NMOS |
+| MOP | p | 13.26 | 0.5 | 3 | 4.42 | rail | 101.1 | output, PMOS |
+| MSN1 | n | 3.78 | 0.5 | 1 | 3.78 | rail | 20.0 | NMOS stack, lower |
 | MSN2 | n | 22.2 | 1 | 5 | 4.44 | rail | 20.0 | NMOS stack, upper |
-| MSP1 | p | 2.88 | 0.5 | 1 | 2.88 | source | 20.0 | PMOS stack, upper |
+| MSP1 | p | 2.91 | 0.5 | 1 | 2.91 | source | 20.0 | PMOS stack, upper |
 | MSP2 | p | 60.97 | 1 | 13 | 4.69 | source | 20.0 | PMOS stack, lower |
-| MIN | n | 70 | 2 | 14 | 5 | rail | 10.0 | NMOS input pair, each side |
-| MIP | p | 170 | 2 | 34 | 5 | rail | 10.0 | PMOS input pair, each side |
+| MIN | n | 30 | 4 | 6 | 5 | rail | 20.0 | NMOS input pair, each side |
+| MIP | p | 180 | 2 | 36 | 5 | rail | 15.0 | PMOS input pair, each side |
 | MLN | n | 12.93 | 0.5 | 3 | 4.31 | rail |  | leg switch to VSS |
 | MLP | p | 38.8 | 0.5 | 8 | 4.85 | rail |  | leg switch to VREF |
 
-Miller capacitors CM1 and CM2: 0.886 pF each.
+Miller capacitors CM1 and CM2: 1.24 pF each.
 
 Figures at each tabulated corner, with 2 pF on OUT.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| DC gain, least of the three points (dB) | 86.0 | 89.9 | 81.3 | 88.9 |
-| Unity gain, PMOS pair alone at 0.3 V (MHz) | 13.4 | 14.9 | 11.6 | 15.1 |
-| Unity gain, both pairs at 1.65 V (MHz) | 28.3 | 34.4 | 22.5 | 34.3 |
-| Unity gain, NMOS pair alone at 3.0 V (MHz) | 14.3 | 16.8 | 11.2 | 17.4 |
-| Non-dominant pole at 1.65 V, unity gain times tan(PM) (MHz) | 65 | 78 | 50 | 79 |
-| Phase margin, least of the three points (deg) | 66.4 | 66.1 | 65.9 | 66.4 |
-| Phase margin behind the ladder, least (deg) | 65.3 | 66.2 | 64.5 | 65.5 |
-| Phase margin behind the ladder without the INP capacitor, least (deg) | 56.7 | 57.1 | 56.0 | 56.9 |
-| Quiescent current from VDD, greatest (uA) | 251 | 247 | 250 | 256 |
-| Output quiescent current at 1.65 V (uA) | 101 | 97 | 100 | 103 |
-| Slew rate, both pairs, output below the takeover (V/us) | 22.6 | 22.6 | 22.6 | 22.6 |
-| Slew rate, NMOS pair alone, output above the takeover (V/us) | 11.3 | 11.3 | 11.3 | 11.3 |
-| Takeover of the slewing pairs (V) | 1.92 | 1.80 | 1.97 | 1.90 |
-| Common-mode overlap of the pairs (mV) | 849 | 671 | 930 | 822 |
-| Pairs' gate voltages and tails' saturation voltages, summed (V) | 2.45 | 2.63 | 2.37 | 2.48 |
-| Least headroom (mV) | 100 (M5 and M6 at 0.3 V) | 70 (M9 and M10 at 0.3 V) | 120 (M9 and M10 at 0.3 V) | 83 (M5 and M6 at 0.3 V) |
+| DC gain, least of the three points (dB) | 84.6 | 88.9 | 77.6 | 87.7 |
+| Unity gain, PMOS pair alone at 0.3 V (MHz) | 13.6 | 15.1 | 11.8 | 15.4 |
+| Unity gain, both pairs at 1.65 V (MHz) | 25.2 | 29.9 | 20.2 | 30.3 |
+| Unity gain, NMOS pair alone at 3.0 V (MHz) | 11.4 | 14.5 | 8.5 | 14.8 |
+| Non-dominant pole at 1.65 V, unity gain times tan(PM) (MHz) | 73 | 88 | 55 | 89 |
+| Phase margin, least of the three points (deg) | 70.8 | 71.2 | 70.0 | 71.2 |
+| Phase margin behind the ladder, least (deg) | 69.2 | 70.6 | 68.2 | 69.6 |
+| Phase margin behind the ladder without the INP capacitor, least (deg) | 61.0 | 61.5 | 60.0 | 61.5 |
+| Quiescent current from VDD, greatest (uA) | 281 | 277 | 280 | 284 |
+| Output quiescent current at 1.65 V (uA) | 101 | 97 | 100 | 104 |
+| Slew rate, both pairs, output below the takeover (V/us) | 28.2 | 28.2 | 28.2 | 28.2 |
+| Slew rate, NMOS pair alone, output above the takeover (V/us) | 16.1 | 16.1 | 16.1 | 16.1 |
+| Takeover of the slewing pairs (V) | 1.89 | 1.78 | 1.94 | 1.87 |
+| Common-mode overlap of the pairs (mV) | 636 | 492 | 672 | 636 |
+| Pairs' gate voltages and tails' saturation voltages, summed (V) | 2.66 | 2.81 | 2.63 | 2.66 |
+| Least headroom (mV) | 80 (M5 and M6 at 0.3 V) | 54 (M9 and M10 at 0.3 V) | 92 (M9 and M10 at 0.3 V) | 65 (M5 and M6 at 0.3 V) |
 
-Miller capacitors for other unity-gain frequencies of the NMOS pair alone at ss_hot.
+Miller capacitors for other unity-gain frequencies of the NMOS pair alone at ss_hot, with the ladder's unit and INP capacitor ahead of the follower.
 
-| Unity gain (MHz) | CM1 and CM2 (pF) | Least phase margin (deg) | Settling at ss_hot (ns) |
+| Unity gain (MHz) | CM1 and CM2 (pF) | Least phase margin behind the ladder (deg) | Slowest rising settling (ns) |
 |---|---|---|---|
-| 20 | 0.531 | 50.8 (ss_cold at 1.65 V) | 107 |
-| 16 | 0.664 | 58.3 (ss_cold at 1.65 V) | 134 |
-| 14 | 0.759 | 62.1 (ss_hot at 1.65 V) | 153 |
-| 12 | 0.886 | 65.9 (ss_hot at 1.65 V) | 178 |
+| 12 | 0.933 | 63.6 (ss_hot at 1.65 V) | 106 (ss_hot) |
+| 10 | 1.12 | 66.7 (ss_hot at 1.65 V) | 127 (ss_hot) |
+| 9 | 1.24 | 68.2 (ss_hot at 1.65 V) | 141 (ss_hot) |
 
 Headroom above saturation in mV, least of the three common-mode points where the device conducts.
 
 | Stack or device | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| NMOS tail | 401 | 358 | 412 | 401 |
-| PMOS tail | 247 | 151 | 297 | 224 |
-| NMOS stack and MSNS | 928 | 731 | 956 | 943 |
-| PMOS stack and MSPS | 719 | 467 | 824 | 684 |
-| M5 and M6 | 100 | 77 | 121 | 83 |
-| M7 | 663 | 891 | 482 | 776 |
-| M8 | 681 | 906 | 505 | 789 |
-| M9 and M10 | 102 | 70 | 120 | 90 |
-| M11 | 429 | 618 | 222 | 558 |
-| M12 | 337 | 565 | 155 | 443 |
-| MABN and MABP | 782 | 581 | 792 | 793 |
-| MFN and MFP | 742 | 585 | 761 | 761 |
+| NMOS tail | 261 | 242 | 245 | 281 |
+| PMOS tail | 230 | 135 | 276 | 208 |
+| NMOS stack and MSNS | 930 | 732 | 958 | 944 |
+| PMOS stack and MSPS | 721 | 469 | 826 | 686 |
+| M5 and M6 | 80 | 59 | 98 | 65 |
+| M7 | 594 | 830 | 399 | 719 |
+| M8 | 620 | 854 | 433 | 738 |
+| M9 and M10 | 82 | 54 | 92 | 74 |
+| M11 | 396 | 590 | 179 | 530 |
+| M12 | 327 | 557 | 143 | 434 |
+| MABN and MABP | 787 | 586 | 799 | 798 |
+| MFN and MFP | 717 | 569 | 723 | 744 |
 
-Settling at ss_hot, step from 0 to 3.094 V.
+Settling of the follower behind the ladder's unit and INP capacitor, step from 0 to 3.094 V and back, at the tabulated corners with high R and C.
 
-| Figure | Value |
-|---|---|
-| Slew rate, both pairs, output below the takeover (V/us) | 22.6 |
-| Slew rate, NMOS pair alone, output above the takeover (V/us) | 11.3 |
-| Takeover, where the PMOS pair's tail runs out of room (V) | 1.97 |
-| Slewing time (ns) | 173 |
-| Linear settling to 0.5 LSB (ns) | 4.9 |
-| Amplifier settling after the 0 to 15 code step (ns) | 178 |
-| INP node time constant, unit R times INP capacitance (ns) | 16.1 |
-| INP settling to 0.5 LSB, alone (ns) | 55 |
+| Corner | NMOS pair alone (V/us) | PMOS pair alone (V/us) | Rising takeover (V) | Falling takeover (V) | INP node tau (ns) | Rise slewing (ns) | Rise linear (ns) | Rise settling (ns) | Fall slewing (ns) | Fall linear (ns) | Fall settling (ns) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold | 16.1 | 12.1 | 1.78 | 1.41 | 15.0 | 134 | 5 | 139 | 166 | 2 | 168 |
+| ss_hot | 16.1 | 12.1 | 1.94 | 1.45 | 16.2 | 123 | 18 | 141 | 165 | 6 | 171 |
 
 Sigma of the offset difference at tt, from the kit's sw_mm_vth0 as one device's sigma.
 
 | Part | Sigma (mV) |
 |---|---|
-| NMOS pair | 0.980 |
-| PMOS pair | 0.920 |
-| top sources M5 and M6 | 0.099 |
-| bottom mirror M9 and M10 | 0.656 |
-| Offset difference, NMOS pair alone minus PMOS pair alone | 1.499 |
+| NMOS pair | 1.059 |
+| PMOS pair | 0.894 |
+| top sources M5 and M6 | 0.129 |
+| bottom mirror M9 and M10 | 0.548 |
+| Offset difference, NMOS pair alone minus PMOS pair alone | 1.496 |
 
 Output at the end codes at ss_hot.
 
@@ -239,15 +233,15 @@ Output devices sized for the 6-bit end codes as well as the 4-bit ones.
 
 | Output L (um) | MON W (um) | MOP W (um) | Outcome |
 |---|---|---|---|
-| 0.5 | 48.8 | 35 | least phase margin 65.4 deg |
-| 1 | 102.48 | 73.05 | least phase margin 60.1 deg |
+| 0.5 | 49.4 | 35.44 | least phase margin 69.5 deg |
+| 1 | 103.95 | 74.1 | least phase margin 65.3 deg |
 
 Ladder unit: res_high_po 1.41 um wide and 42 um long; R is one unit and 2R two in series.
 Leg switches MLN and MLP are in the device table. INP capacitor to VSS: 0.75 pF.
 
 | Corner | R (kOhm) | NMOS switch (Ohm) | PMOS switch (Ohm) | Switch share of 2R (%) | DNL at 7 to 8 (LSB) | INL (LSB) | DNL (LSB) | Pole of R and INP gates (MHz) | VREF current, greatest (uA) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 9.95 | 168 | 181 | 0.91 | -0.038 | 0.025 | 0.038 | 53 | 181 |
+| tt | 9.95 | 168 | 181 | 0.91 | -0.038 | 0.025 | 0.038 | 52 | 181 |
 | ss_cold | 10.92 | 140 | 157 | 0.72 | -0.029 | 0.020 | 0.029 | 47 | 165 |
 | ss_hot | 11.91 | 238 | 238 | 1.00 | -0.043 | 0.026 | 0.043 | 44 | 151 |
 | ff_cold | 8.31 | 130 | 141 | 0.85 | -0.035 | 0.023 | 0.035 | 62 | 217 |
@@ -257,7 +251,7 @@ Units of 1.41 um width, without the INP capacitor. The phase margin is the least
 
 | Unit length (um) | R at tt (kOhm) | Phase margin behind the ladder (deg) | NMOS switch W (um) | PMOS switch W (um) | VREF current at tt, greatest (uA) |
 |---|---|---|---|---|---|
-| 42 | 9.95 | 56.0 | 12.93 | 38.8 | 181 |
-| 20 | 4.88 | 57.3 | 26.4 | 79.2 | 369 |
-| 10 | 2.58 | 59.7 | 50.05 | 150.35 | 699 |
-| 5 | 1.43 | 62.0 | 90.82 | 272.8 | 1261 |
+| 42 | 9.95 | 60.0 | 12.93 | 38.8 | 181 |
+| 20 | 4.88 | 62.6 | 26.4 | 79.2 | 369 |
+| 10 | 2.58 | 65.4 | 50.05 | 150.35 | 699 |
+| 5 | 1.43 | 67.3 | 90.82 | 272.8 | 1261 |
