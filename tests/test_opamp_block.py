@@ -1,3 +1,4 @@
+import re
 from dataclasses import replace
 from pathlib import Path
 
@@ -89,6 +90,17 @@ def test_written_netlist_is_the_committed_one_with_a_line_a_finger(cell):
     assert {model(line) for line in instances} == {*MODELS.values(), MIM}
     assert "m=" not in text.lower()
     assert len(instances) == sum(device.fingers for device in cell.devices)
+
+
+# The sizing's device table must list the fingers that the primitives draw, summing mirror included.
+def test_sizing_lists_the_drawn_fingers(sizing, cell):
+    drawn = {}
+    for line in spice.text(cell).splitlines():
+        found = re.match(r"X(M\w+?)_\d+ ", line)
+        if found:
+            drawn[found[1]] = drawn.get(found[1], 0) + 1
+    for name in ("M9", "M10", "M11", "M12", "M5", "MTN", "MTP"):
+        assert drawn[name] == sizing[name].fingers, name
 
 
 # The least plate, 1 um square, is 2.645 fF.

@@ -321,5 +321,5 @@ def test_refingered_rounds_each_finger_up():
 def test_summing_mirror_in_whole_units(sizing):
     units = opamp.summing_units(sizing["M9"].w, sizing["M11"].w)
     for name in ("M9", "M10", "M11", "M12"):
-        assert sizing[name].fingers == 2 * units
+        assert sizing[name].fingers % (2 * units) == 0
         assert sizing[name].finger_w <= opamp.FINGER_MAX

@@ -217,9 +217,12 @@ def size_opamp(kit_name: str = "sky130", end_codes: tuple = SIZED_END_CODES, out
     add(fingered("M8", "p", branch / cascode_p.id_w, LENGTH["cascode"], "top cascode, right"))
     add(fingered("M11", "n", branch / cascode_n.id_w, LENGTH["cascode"], "bottom cascode, left", pairs=True))
     add(fingered("M12", "n", branch / cascode_n.id_w, LENGTH["cascode"], "bottom cascode, right", pairs=True))
+    # CascodeMirror splits every mirror unit in two when both branches hold an odd count, so the sizing
+    # records the fingers it draws.
     units = summing_units(devices["M9"].w, devices["M11"].w)
-    for name in ("M9", "M10", "M11", "M12"):
-        add(refingered(devices[name], 2 * units))
+    split = 2 if units % 2 else 1
+    for name, count in (("M9", 2 * split * units), ("M10", 2 * split * units), ("M11", 2 * units), ("M12", 2 * units)):
+        add(refingered(devices[name], count))
     if summing_units(devices["M9"].w, devices["M11"].w) != units:
         raise SizingError(f"the summing mirror's widths grew past {units} units when split into them")
 
