@@ -27,7 +27,7 @@ opamp is the rail-to-rail buffer of dac4, a two-stage amplifier on the 3.3 V dev
 | Output | MON, MOP | Mos | |
 | Compensation | CM1 from STR to OUT, CM2 from SBR to OUT | MimCapacitor, one unit each | top plate on the cascode node, bottom plate on OUT |
 
-MABP, MFP and MSP2 have their bodies on their own sources, which puts each in its own n-well in the layout (R5). Every other body is on its rail. The summing mirror has three units a branch, an odd count, so CascodeMirror splits each unit of M9 and M10 in two, and they are drawn as 12 fingers of 1.71 um while the sizing object lists 6 of 3.42 um. The sizing's tables hold one 5 um finger, so its model does not see the difference, and the schematic's figures are those of the drawn fingers. The pairs and the summing mirror bring their dummies, which are off, and the mirror brings the off device between its two branches that its layout draws. The block refuses a sizing whose two summing branches differ in size, and every primitive refuses a size it cannot draw when the block is built.
+MABP, MFP and MSP2 have their bodies on their own sources, which puts each in its own n-well in the layout (R5). Every other body is on its rail. The summing mirror has three units a branch, an odd count, so CascodeMirror splits each unit of M9 and M10 in two, and they are drawn as 12 fingers of 1.71 um. The sizing object lists the same fingers. The pairs and the summing mirror bring their dummies, which are off, and the mirror brings the off device between its two branches that its layout draws. The block refuses a sizing whose two summing branches differ in size, and every primitive refuses a size it cannot draw when the block is built.
 
 ## Devices
 

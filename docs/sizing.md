@@ -37,7 +37,7 @@ INSTANCES in spicetiles/sizing/opamp.py lists every instance with its drain, gat
 
 ## Method
 
-Each current source and mirror is sized at tt for a chosen gm/Id and length, and every width is a whole number of fingers of at most 5 um on a 10 nm step. M9 to M12 take one even number of fingers, because the block draws the summing mirror as a CascodeMirror, two fingers a unit in both rows, and the kit's gds depends on the finger width. The count is the least that keeps the wider of M9 and M11 within 5 um a finger. The choices are constants at the top of spicetiles/sizing/opamp.py.
+Each current source and mirror is sized at tt for a chosen gm/Id and length, and every width is a whole number of fingers of at most 5 um on a 10 nm step. M9 to M12 are sized in the units of the CascodeMirror that draws them, two fingers a unit, and the kit's gds depends on the finger width. The unit count is the least that keeps the wider of M9 and M11 within 5 um a finger. With an odd count in both branches the mirror splits every unit of M9 and M10 in two, and the sizing lists the fingers it draws. The choices are constants at the top of spicetiles/sizing/opamp.py.
 
 | Devices | L (um) | gm/Id at tt (1/V) | Current |
 |---|---|---|---|
@@ -117,7 +117,7 @@ The ngspice figures come from the decks of tests/test_sizing_simulated.py run on
 
 ## Report
 
-Printed by `python -m spicetiles.sizing` on commit 318b8b2.
+Printed by `python -m spicetiles.sizing` on commit 575bf4d.
 
 Devices, sized at tt. Currents at 1.65 V common mode; the pairs' current is one side's.
 
@@ -134,8 +134,8 @@ Devices, sized at tt. Currents at 1.65 V common mode; the pairs' current is one 
 | MSPS | n | 29.44 | 4 | 8 | 3.68 | rail | 20.0 | sink feeding the PMOS class-AB stack |
 | MBCNS | p | 75.2 | 4 | 16 | 4.7 | rail | 20.0 | source feeding the NMOS cascode bias |
 | MBCPS | n | 29.44 | 4 | 8 | 3.68 | rail | 20.0 | sink feeding the PMOS cascode bias |
-| M9 | n | 20.52 | 4 | 6 | 3.42 | rail | 25.0 | bottom summing mirror, input |
-| M10 | n | 20.52 | 4 | 6 | 3.42 | rail | 25.0 | bottom summing mirror, output |
+| M9 | n | 20.52 | 4 | 12 | 1.71 | rail | 25.0 | bottom summing mirror, input |
+| M10 | n | 20.52 | 4 | 12 | 1.71 | rail | 25.0 | bottom summing mirror, output |
 | M7 | p | 28.26 | 1 | 6 | 4.71 | rail | 10.0 | top cascode, left |
 | M8 | p | 28.26 | 1 | 6 | 4.71 | rail | 10.0 | top cascode, right |
 | M11 | n | 20.16 | 1 | 6 | 3.36 | rail | 10.0 | bottom cascode, left |
@@ -211,6 +211,8 @@ Settling of the follower behind the ladder's unit and INP capacitor, step from 0
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | ss_cold | 16.1 | 12.1 | 1.78 | 1.41 | 15.0 | 134 | 5 | 139 | 166 | 2 | 168 |
 | ss_hot | 16.1 | 12.1 | 1.94 | 1.45 | 16.2 | 123 | 18 | 141 | 165 | 6 | 171 |
+
+The slowest rising edge settles in 141 ns at ss_hot, the slowest falling edge in 171 ns at ss_hot.
 
 Sigma of the offset difference at tt, from the kit's sw_mm_vth0 as one device's sigma.
 
