@@ -173,3 +173,11 @@ def test_short_waveform_fails(tmp_path):
     path.write_text(" 0.0e+00  1.0e+00\n")
     with pytest.raises(AssertionError, match="holds 1 samples"):
         read_waveform(path)
+
+
+@pytest.mark.parametrize("offset, expected", [(0.1001, 60e-9), (0.0999, 0.0)])
+def test_entry_at_the_band_edge(offset, expected):
+    times = np.arange(0, HALF, 1e-9)
+    values = np.zeros_like(times)
+    values[times < 60e-9] = offset
+    assert entry(times, values, 0.0, 0.1, 0.0) == pytest.approx(expected)
