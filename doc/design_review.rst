@@ -16,7 +16,7 @@ Each row is a case from the project's design review, in the project's own words,
      - The follower's offset changes from the PMOS pair's to the NMOS pair's as the THD sine crosses the takeover region. Loop gain cannot remove this step, and a 6 mV step gives THD near -59 dB.
      - high
      - Size the input devices for a sigma of the offset difference of at most 1.5 mV, summing mirrors included.
-     - the sizing script's offset-difference figure at tt, held at most 1.5 mV by tests/test_sizing.py (Amplifier sizing); not built yet (thd bench over 40 samples)
+     - the sizing script's offset-difference figure at tt, held at most 1.5 mV by tests/test_sizing.py (Amplifier sizing); thd and thd_mc on the schematic, -62.4 dB at worst over 40 samples; the amplifier's offset difference over the same samples, sigma 1.647 mV against the sizing's 1.496 mV, held within 30 % by tests/test_offset_difference.py (Amplifier, Distortion and offset)
    * - R2
      - A leg driver fed by the bit itself sends a high bit to VSS, so the ladder counts down and INL is 15 LSB at code 0.
      - high
@@ -31,7 +31,7 @@ Each row is a case from the project's design review, in the project's own words,
      - Slew rate and bandwidth are tied through gm/Id. A low gm/Id for 10 MHz opens a common-mode gap between the pairs at ss_cold, so codes 7 and 8 fail.
      - high
      - Take the targets from the settling equation at ss_hot (about 25 V/us and 20 MHz), and refuse a sizing with a gap at ss_cold.
-     - the sizing script's overlap at every tabulated corner, which refuses a gap (tests/test_sizing.py, a 5 mV gap refused and a 5 mV overlap accepted); not built yet (0 to 3.3 V follower sweep at ss_cold)
+     - the sizing script's overlap at every tabulated corner, which refuses a gap (tests/test_sizing.py, a 5 mV gap refused and a 5 mV overlap accepted); the follow bench, a 0 to 3.3 V follower sweep, and the project's row follow_error at every corner, 0.06 mV at ss_cold (Amplifier)
    * - R5
      - Two diode-connected PMOS devices from VDD, with body effect at ss_cold, leave about 0.27 V for a cascoded sink, which drops out.
      - high
@@ -41,7 +41,7 @@ Each row is a case from the project's design review, in the project's own words,
      - At code 0 the follower sinks 165 uA from the load. A VOL of 120 mV at ss_hot gives 0.58 LSB INL.
      - high
      - Budget VOL at most 50 mV sinking 165 uA and 3.094 V sourcing 144 uA at ss_hot.
-     - the sizing script's end-code table at ss_hot, which sizes the output devices; not built yet (swing bench at ss_hot)
+     - the sizing script's end-code table at ss_hot, which sizes the output devices; the swing bench at every corner, 33.5 mV low and 109.4 mV below VDD at ss_hot with 10 kOhm to 1.65 V, and the project's row follow_end, 35.6 mV at ss_hot (Amplifier)
    * - R7
      - The output_shrunk fault named two rows, divided widths off grid, and could time out in a THD run, which is no catch.
      - medium
@@ -56,7 +56,7 @@ Each row is a case from the project's design review, in the project's own words,
      - 470 bench runs took about 85 minutes on two cores, over CI's 60.
      - medium
      - Static stair bench, two 400 ns step halves, THD from the operating point with one coherent period, 10 AC points a decade.
-     - the measured time of each CI step in Run times, and the one-core time of the loop, loop_ladder and iq benches on the schematic there; the rest of the bench table comes with the extracted opamp
+     - the measured time of each CI step in Run times, and the one-core time of every bench of the dac configuration on the schematic there, with the projection of the dac run on two cores; the extracted netlists' times come with the amplifier's layout
    * - R10
      - The opamp layout with both DRC decks, LVS and six rows over corners and samples did not fit one issue.
      - medium
@@ -76,7 +76,7 @@ Each row is a case from the project's design review, in the project's own words,
      - The kit's sw_mm_vth0 (8.2 mV um n, 12 mV um p) is one device's threshold sigma. Taking it as a pair's offset coefficient makes the sizing sqrt(2) optimistic and moves a 40-sample THD worst case by about 3 dB.
      - medium
      - Pair coefficients of 11.6 and 17.0 mV um in the sizing, input devices near 300 um2.
-     - tests/test_pair_mismatch.py (160 samples within 0.7 to 1.3 of the one-device reading); the sizing script reads sw_mm_vth0 from the kit as one device's sigma, held by tests/test_sizing.py
+     - tests/test_pair_mismatch.py (160 samples within 0.7 to 1.3 of the one-device reading); the sizing script reads sw_mm_vth0 from the kit as one device's sigma, held by tests/test_sizing.py; the amplifier's offset difference over 40 samples, 10 % over the sizing, held within 30 % by tests/test_offset_difference.py
    * - R14
      - pyproject.toml allowed only Python 3.11, so make views stopped in pip on a machine whose python3 is 3.13.
      - high
@@ -106,7 +106,7 @@ Each row is a case from the project's design review, in the project's own words,
      - The 6-bit ladder's LSB is 51.6 mV. At ss_hot, code 0 at 50 mV while sinking 165 uA is 0.97 LSB, and code 63 must reach 3.248 V sourcing 160 uA, beyond the 4-bit output budget.
      - medium
      - None yet. Output devices wide enough for the 6-bit budget leave the bottom cascode short of saturation at ss_hot with L = 0.5 um, and cost phase margin, a binding row, with L = 1 um, so the output devices hold the 4-bit budget alone (Amplifier sizing, Where the plan moved). The 6-bit end codes stay open with the stretch rows of dac6.
-     - the sizing script's end-code tables, which print the 6-bit budget as not met and both 6-bit sizings; not built yet (swing bench, stair6)
+     - the sizing script's end-code tables, which print the 6-bit budget as not met and both 6-bit sizings; the swing bench, 33.5 mV low at ss_hot while sinking from 10 kOhm to 1.65 V, against the 6-bit budget of 15 mV (Amplifier); not built yet (stair6)
    * - R20
      - A PMOS in its own well on an internal net has no label, so the ring check finds its ring on no net. Two rings that share a side merge into one tap with two holes, which the check cannot measure.
      - medium

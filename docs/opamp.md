@@ -72,12 +72,16 @@ The benches are plain ngspice decks in benches/. Each names the cell opamp, feed
 | iq | the follower with no load, operating point | iq_ua, all current from VDD |
 | step_ladder | the follower behind the same unit and INP capacitor, with 10 kOhm parallel 2 pF to 1.65 V on OUT. The ladder's output steps from 0 V to VDD x 15/16 and back, two 400 ns halves with 0.1 ns edges. The final values come from operating points at the two levels. | settle_ns and settle_fall_ns, the time from each edge to the first sample after the last one outside 0.5 LSB (VDD / 32) of the final value, or the whole half when the output ends the half outside |
 | slew | the follower with 2 pF, INP stepped from 0.3 V to 3.0 V | slew_both_vus from 0.6 to 1.6 V, slew_nmos_vus from 2.4 to 2.8 V |
+| thd | the follower with 10 kOhm parallel 2 pF to 1.65 V, driven by a 1 kHz sine of 2.8 Vpp about 1.65 V that starts at its mean from the operating point. After a 0.1 ms lead-in, ngspice's fourier command takes harmonics 0 to 9 of OUT over the one period that follows, with a time step of 1 us. | thd_db, from harmonics 2 to 9, left out when the fundamental at OUT is more than 10 % from the input's |
+| offset | the follower at vcm, 1.65 V unless set, no load, operating point | vos_mv, OUT minus INP, signed |
+| swing | open loop, INN at 1.65 V and INP 0.5 V below and above it, 10 kOhm to 1.65 V | vol_mv, OUT with INP low; voh_drop_mv, VDD minus OUT with INP high |
+| follow | the follower with 10 kOhm to 1.65 V, a DC sweep of INP from 0 V to VDD in 10 mV steps | err_mv, the largest \|OUT - INP\| from 0.15 V to VDD - 0.15 V; end_mv, the larger \|OUT - INP\| at 0 V and at VDD x 15/16 |
 
-The ladder's output resistance is one unit at every code, and the unit, the INP capacitor and their sizes come from the ladder's sizing object (R12, R22). The INP capacitor belongs to the ladder. settle_ns is defined as the dac4 step bench will define it, and the row settling_follower, the project's own, holds it at 200 ns or less at every corner. slew is not a bench of the sign-off, and the comparison with the hand analysis below runs it.
+The ladder's output resistance is one unit at every code, and the unit, the INP capacitor and their sizes come from the ladder's sizing object (R12, R22). The INP capacitor belongs to the ladder. settle_ns is defined as the dac4 step bench will define it, and the row settling_follower, the project's own, holds it at 200 ns or less at every corner. slew is not a bench of the sign-off, and the comparison with the hand analysis below runs it. The rows follow_error, at most 10 mV, and follow_end, at most 51.6 mV or a quarter LSB, are the project's own. At ss_cold the sweep is the check that the two pairs leave no common-mode gap (R4). follow reads end_mv at VDD x 15/16 by linear interpolation between the two sweep points beside it, and prints nothing when the sweep stops short of that level.
 
 ## Results on the schematic
 
-The figures are from `signoff run signoff/dac.toml` on commit 318b8b2, which ended SIGNOFF OPEN. Every row below was met on the schematic. The rows themselves stay open in signoff/pending until the amplifier has a layout.
+The figures are from `signoff run signoff/dac.toml` on commit 903e1f0, which ended SIGNOFF OPEN. Every row below was met on the schematic. The rows themselves stay open in signoff/pending until the amplifier has a layout, and the stretch rows gate nothing.
 
 | Row | Limit | Least or greatest | Where |
 |---|---|---|---|
@@ -90,8 +94,30 @@ The figures are from `signoff run signoff/dac.toml` on commit 318b8b2, which end
 | quiescent_current_mc | at most 350 uA | 289.3 uA | sample 24, 1.65 V |
 | settling_follower, the project's own | at most 200 ns | 143.4 ns | ss_cold |
 | settling_follower_fall, a stretch row of the project's own | at most 200 ns | 169.8 ns | ss_cold |
+| thd | at most -60 dB | -88.8 dB | ss_hot |
+| thd_mc | at most -60 dB | -62.4 dB | sample 1 |
+| follow_error, the project's own | at most 10 mV | 0.24 mV | ff_hot |
+| follow_end, the project's own | at most 51.6 mV | 35.6 mV | ss_hot, at 0 V |
+| swing_low, a stretch row | at most 150 mV | 33.5 mV | ss_hot |
+| swing_high, a stretch row | at most 150 mV | 109.4 mV | ss_hot |
+| offset, a stretch row | 3-sigma at most 5 mV | 3.49 mV, mean -0.05 mV, sigma 1.18 mV | 40 samples |
 
 The phase margin is least at mid-supply, where both pairs conduct and the unity-gain frequency doubles, and at the fast corners. The DC gain is least at the common-mode extremes, where one pair is off and an output device nears its rail.
+
+The follower's error at 0 V is its low output level while it sinks 165 uA from the load, and it sets follow_end at every corner. At VDD x 15/16 the error is under 0.2 mV.
+
+## Distortion and offset
+
+The follower's distortion comes from the step in input offset between the two pairs, because loop gain does not act on an offset (R1). Without mismatch THD is -88.8 dB or lower at every corner, and over the 40 samples at tt it ranges from -86.8 to -62.4 dB. Halving the thd bench's time step from 1 us to 0.5 us moved the figure by less than 0.01 dB at tt, both without mismatch (-91.69 dB) and on sample 1, the worst (-62.40 dB). In runs of the bench on the netlist of commit 903e1f0, steps from 3.2 us down to 0.025 us gave the same figures within 0.01 dB. tests/test_thd.py repeats the halving and holds the bench's control script to the closed form for a sine with known second and third harmonics within 0.5 dB.
+
+The offset of the NMOS pair alone, with the follower at 3.0 V, minus that of the PMOS pair alone, at 0.3 V, was taken over the 40 samples at tt by `python tests/test_offset_difference.py` on commit 903e1f0. Its sigma is 1.647 mV against the sizing's 1.496 mV, 10 % over, and tests/test_offset_difference.py holds the two within 30 % (R13). The largest difference is 3.86 mV, at sample 11.
+
+| Sample | Offset at 0.3 V (mV) | at 1.65 V (mV) | at 3.0 V (mV) | THD (dB) |
+|---|---|---|---|---|
+| 1 | 2.86 | 1.97 | 4.59 | -62.4 |
+| 11 | -2.86 | -0.26 | 1.00 | -68.0 |
+
+The sample with the worst THD is not the one with the largest difference between the two ends. In sample 1 the offset falls by 0.9 mV from the PMOS pair's region to mid-supply and then rises by 2.6 mV within 0.3 V, between 2.1 and 2.4 V, where the PMOS pair turns off. In sample 11 it moves by 3.9 mV in one direction, spread over 1.8 V. The sizing's figure is the difference between the two ends and does not see the shape between them, so it predicts the spread of THD only roughly. The offsets of this table come from the offset bench run at each level on the same netlist.
 
 ## Settling and slew
 

@@ -19,15 +19,20 @@ make views now takes 4 s, most of it in sizing the amplifier and building its ce
 
 ## Benches
 
-Each bench of the dac configuration was run three times on one core (`taskset -c 3`) at tt on the amplifier's schematic of commit 99fde57, once without mismatch and once with the kit's mismatch models, through the decks that the unit tests write, which include the kit's model files rather than the .lib card. The table gives the middle run.
+Each bench of the dac configuration was run on one core (`taskset -c 7`) at tt on the amplifier's schematic of commit 903e1f0, through the decks that the unit tests write, which include the kit's model files rather than the .lib card. Each was run three times without mismatch and three times with the kit's mismatch models on sample 1, and the table gives the middle run. follow has no row over samples and was run once, without mismatch.
 
-| Bench | Runs in the sign-off | Nominal (s) | Mismatch (s) | Plan's target (s) |
-|---|---|---|---|---|
-| loop | 21 at the corners and 120 over the samples | 1.89 | 1.96 | 3 |
-| loop_ladder | 21 at the corners | 2.22 | 1.59 | 3 |
-| iq | 21 at the corners and 120 over the samples | 1.35 | 1.22 | 2 |
-| slew (unit test only) | none | 6.20 | 6.27 | |
+| Bench | Runs in the sign-off | Nominal (s) | Mismatch (s) | Core-seconds | Plan's target (s) |
+|---|---|---|---|---|---|
+| loop | 21 at the corners and 120 over the samples | 2.94 | 2.66 | 381 | 3 |
+| loop_ladder | 21 at the corners | 3.04 | 2.87 | 64 | 3 |
+| iq | 21 at the corners and 120 over the samples | 1.63 | 1.83 | 254 | 2 |
+| step_ladder | 7 at the corners | 6.29 | 12.33 | 44 | 20 |
+| thd | 7 at the corners and 40 over the samples | 5.54 | 5.28 | 250 | 25 |
+| offset | 40 over the samples | 1.39 | 1.50 | 60 | 2 |
+| swing | 7 at the corners | 1.99 | 2.34 | 14 | 2 |
+| follow | 7 at the corners | 253 | | 1,771 | |
+| Total | 411 | | | 2,838 | |
 
-step_ladder was added on commit 318b8b2. One nominal run at ss_cold, the corner that settles slowest, took 7.67 to 8.25 s in three runs on one core (`taskset -c 3`), through the deck that tests/test_step_ladder.py writes. Its seven runs at the corners add about 56 core-seconds to `signoff run signoff/dac.toml`.
+The follow bench takes 62 % of the bench time. Its DC sweep has 331 points, and at each one ngspice's Newton iteration fails to converge from the previous point and falls back on gmin stepping, about 1,000 iterations a point. On the sweep, raising itl2 to 1,000, loosening reltol to 1e-2, raising gmin to 1e-10 and a 10 MOhm shunt on every node did not change this. On a single operating point, KLU, the kit's models with rbodymod = 0 and the netlist without its drain and source junctions did not either. The same sweep as a transient ramp of 1 V/ms took 1.1 s of analysis and read err_mv 0.14 mV against 0.08 mV, because slow internal nodes lag the ramp. The sweep stays a DC sweep until a faster method agrees with it.
 
-The 303 runs of `signoff run signoff/dac.toml` took 61 s on 8 cores and 253 s on 2 cores in the runs above, about 1.7 core-seconds a run, within the plan's targets for these benches. The thd, offset, swing, stair and step benches and the extracted netlists are not built yet, so the rest of the plan's 60-minute budget is not measured.
+`signoff run signoff/dac.toml` on commit 903e1f0 took 333 s on 8 cores, with 2,152 s of user time, close to the table's sum. On two cores that projects to about 18 to 24 minutes for the dac configuration, and with the other steps of .ci/run, whose 2-core times are in the first table, to about 30 minutes, within CI's 60. This is the schematic's time. On the extracted netlists every bench will run slower, and the plan's CI section gives a factor of 6.5 with KLU for a 1.1 ms transient on an RC-extracted stand-in of the amplifier's primitives. Applied to the whole table that factor gives about 18,500 core-seconds, 154 minutes on two cores, and applied to all but follow about 7,000 core-seconds, 58 minutes. The extracted configuration therefore does not fit CI as the benches stand, and the follow sweep is the first to shorten. The factor for AC and DC analyses is not measured yet and comes with the amplifier's layout.
