@@ -117,7 +117,7 @@ The offset of the NMOS pair alone, with the follower at 3.0 V, minus that of the
 | 1 | 2.86 | 1.97 | 4.59 | -62.4 |
 | 11 | -2.86 | -0.26 | 1.00 | -68.0 |
 
-The sample with the worst THD is not the one with the largest difference between the two ends. In sample 1 the offset falls by 0.9 mV from the PMOS pair's region to mid-supply and then rises by 2.6 mV within 0.3 V, between 2.1 and 2.4 V, where the PMOS pair turns off. In sample 11 it moves by 3.9 mV in one direction, spread over 1.8 V. The sizing's figure is the difference between the two ends and does not see the shape between them, so it predicts the spread of THD only roughly. The offsets of this table come from the offset bench run at each level on the same netlist.
+The sample with the worst THD is not the one with the largest difference between the two ends. In sample 1 the offset falls by 0.9 mV from the PMOS pair's region to mid-supply and then rises by 2.6 mV up to 3.0 V, 2.0 mV of it between 2.1 and 2.4 V, as the PMOS pair hands over to the NMOS pair. In sample 11 it moves by 3.9 mV in one direction, spread over 1.8 V. The sizing's figure is the difference between the two ends and does not see the shape between them, so it predicts the spread of THD only roughly. The offsets of this table come from the offset bench run at each level on the same netlist.
 
 ## Settling and slew
 
