@@ -51,6 +51,12 @@ def test_error_just_inside_and_just_past_the_range(where, counted, tmp_path):
     assert found["err_mv"] == pytest.approx(30 if counted else 0, abs=0.01)
 
 
+@pytest.mark.parametrize("low, high", [(0.030, 0.020), (0.020, 0.030)])
+def test_the_larger_error_inside_the_range_is_reported(low, high, tmp_path):
+    found = follow(tmp_path, (0.5, low), (2.5, high))
+    assert found["err_mv"] == pytest.approx(1e3 * max(low, high), abs=0.01)
+
+
 @pytest.mark.parametrize("bottom, top", [(0.040, 0.020), (0.020, 0.040)])
 def test_the_larger_end_is_reported(bottom, top, tmp_path):
     found = follow(tmp_path, (0.0, bottom), (CODE_15, top, 0.02))

@@ -1,5 +1,5 @@
 import statistics
-import sys
+import tempfile
 
 import pytest
 
@@ -37,13 +37,8 @@ def test_offset_difference_sigma_matches_the_sizing(sizing, tmp_path):
 
 
 if __name__ == "__main__":
-    import tempfile
     folder = tempfile.mkdtemp(prefix="offset_difference_")
-    n, p = offsets(folder, NMOS_ALONE), offsets(folder, PMOS_ALONE)
-    found = [a - b for a, b in zip(n, p)]
-    print(f"NMOS pair alone at {NMOS_ALONE} V: mean {statistics.fmean(n):.3f} mV, sigma {statistics.stdev(n):.3f} mV")
-    print(f"PMOS pair alone at {PMOS_ALONE} V: mean {statistics.fmean(p):.3f} mV, sigma {statistics.stdev(p):.3f} mV")
+    found = differences(folder)
+    largest = max(range(len(found)), key=lambda k: abs(found[k]))
     print(f"difference: mean {statistics.fmean(found):.3f} mV, sigma {statistics.stdev(found):.3f} mV,"
-          f" largest {max(found, key=abs):.3f} mV at sample {1 + max(range(len(found)), key=lambda k: abs(found[k]))},"
-          f" sizing {predicted_mv(opamp.size_opamp()):.3f} mV")
-    sys.exit(0)
+          f" largest {found[largest]:.3f} mV at sample {SAMPLES[largest]}, sizing {predicted_mv(opamp.size_opamp()):.3f} mV")
