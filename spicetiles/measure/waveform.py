@@ -1,0 +1,37 @@
+from pathlib import Path
+
+import numpy as np
+
+from spicetiles.measure.saturation import MeasureError
+
+
+def read(path, count: int) -> tuple:
+    """Times and the values of count vectors from a file that ngspice's wrdata wrote, which gives each
+    vector its own column of times."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} does not exist")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            row = [float(word) for word in words]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number in {line!r}") from None
+        if len(row) != 2 * count:
+            raise MeasureError(f"{path}:{number}: {len(row)} numbers, expected a time and a value for each of {count} vectors")
+        rows.append(row)
+    if len(rows) < 3:
+        raise MeasureError(f"{path} holds {len(rows)} samples")
+
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path} holds a value that is not finite")
+    times = table[:, 0]
+    if np.any(table[:, 2::2] != times[:, None]):
+        raise MeasureError(f"{path}: the vectors have different times")
+    if not np.all(np.diff(times) > 0):
+        raise MeasureError(f"{path}: time does not increase")
+    return times, *table[:, 1::2].T
