@@ -76,8 +76,14 @@ The benches are plain ngspice decks in benches/. Each names the cell opamp, feed
 | offset | the follower at vcm, 1.65 V unless set, no load, operating point | vos_mv, OUT minus INP, signed |
 | swing | open loop, INN at 1.65 V and INP 0.5 V below and above it, 10 kOhm to 1.65 V | vol_mv, OUT with INP low; voh_drop_mv, VDD minus OUT with INP high |
 | follow | the follower with 10 kOhm to 1.65 V, a DC sweep of INP from 0 V to VDD in 10 mV steps | err_mv, the largest \|OUT - INP\| from 0.15 V to VDD - 0.15 V; end_mv, the larger \|OUT - INP\| at 0 V and at VDD x 15/16 |
+| startup | the follower at vcm with 10 kOhm parallel 2 pF to 1.65 V, three transients of 3.5 us with steps of 5 ns at most. The first steps the supply from 0 V to VDD in 1 ns with every node at 0 V, the second dips it to 2.0 V for 100 ns from the operating point, and the third drives 3 mA for 3 ns into OUT from the operating point. spicetiles.measure.startup reads OUT and INP from 2.5 to 3.5 us after each event. | ripple_mv, OUT's peak to peak, and error_mv, the mean \|OUT - INP\| weighted by time, each the largest of the three events |
+| ring | the follower at vcm with 10 kOhm parallel 2 pF to 1.65 V, 20 uA for 3 ns into OUT from the operating point, a transient of 200 ns with steps of 0.05 ns at most | damping, the damping ratio of the ring after the pulse, fitted by spicetiles.measure.ring |
 
 The ladder's output resistance is one unit at every code, and the unit, the INP capacitor and their sizes come from the ladder's sizing object (R12, R22). The INP capacitor belongs to the ladder. settle_ns is defined as the dac4 step bench will define it, and the row settling_follower, the project's own, holds it at 200 ns or less at every corner. slew is not a bench of the sign-off, and the comparison with the hand analysis below runs it. The rows follow_error, at most 10 mV, and follow_end, at most 51.6 mV or a quarter LSB, are the project's own. At ss_cold the sweep is the check that the two pairs leave no common-mode gap (R4). follow reads end_mv at VDD x 15/16 by linear interpolation between the two sweep points beside it, and prints nothing when the sweep stops short of that level.
+
+The rows startup_ripple and startup_error, the project's own, hold the follower after a supply step, a supply dip and a kick into OUT to 1 mV of ripple and 10 mV of mean error at 1.3, 1.65 and 2.0 V (R33). The window begins at twice the latest onset of the limit cycle on the schematic of commit 6e7729c, 1.26 us after the supply step at ss_cold, so a cycle that starts late still fills it. Each figure comes from the files that the deck writes with wrdata, and a run whose file is missing, garbled or ends before the window prints no figure and fails. tests/test_startup.py holds both figures to canned waveforms just over and just under each limit, and runs the bench through ngspice with a behavioural source in place of the amplifier.
+
+The row ring_damping, the project's own, holds the damping ratio of the follower's ring at 0.15 or more at five common modes (R36, R37). spicetiles.measure.ring takes the part of OUT after the pulse, since the peaks during the pulse are the forced response. It subtracts OUT's running mean over one period of the ring, which removes the slow recovery of the main loop and leaves the ring's decay and frequency as they are. It then fits the logarithm of the ring's maxima down to 1 % of the first against time, and takes the ring's frequency from their spacing. When no second maximum is above 1 % of the first, it prints 0.591, the damping ratio of a ring that falls to 1 % in one period, as a bound. On the schematic of commit 6e7729c, `signoff sim signoff/dac.toml ring --schematic --samples 0 --corner tt --at vcm=1.65` read 0.0345, from 22 maxima at 187.7 MHz. tests/test_ring.py holds the fit to rings of known damping ratio on a slow recovery within 3 %, and runs the bench through ngspice with an inductor and a resistor in place of the amplifier.
 
 ## Results on the schematic
 

@@ -31,8 +31,12 @@ Each bench of the dac configuration was run on one core (`taskset -c 7`) at tt o
 | offset | 40 over the samples | 1.39 | 1.50 | 60 | 2 |
 | swing | 7 at the corners | 1.99 | 2.34 | 14 | 2 |
 | follow | 7 at the corners | 253 | | 1,771 | |
-| Total | 411 | | | 2,838 | |
+| startup | 21 at the corners | 39.7 | | 834 | |
+| ring | 35 at the corners | 6.89 | | 241 | |
+| Total | 467 | | | 3,913 | |
 
-The follow bench takes 62 % of the bench time. Its DC sweep has 331 points, and at each one ngspice's Newton iteration fails to converge from the previous point and falls back on gmin stepping, about 1,000 iterations a point. On the sweep, raising itl2 to 1,000, loosening reltol to 1e-2, raising gmin to 1e-10 and a 10 MOhm shunt on every node did not change this. On a single operating point, KLU, the kit's models with rbodymod = 0 and the netlist without its drain and source junctions did not either. With every MOS device of the netlist replaced by a level-1 model, a point still took about 450 iterations, so the cause lies in the circuit rather than in the kit's model, and it was not found. The same sweep as a transient ramp of 1 V/ms took 1.1 s of analysis and read err_mv 0.14 mV against the DC sweep's 0.08 mV at tt. The cause of that difference was not studied. The sweep stays a DC sweep until a faster method agrees with it.
+The follow bench takes 45 % of the bench time. Its DC sweep has 331 points, and at each one ngspice's Newton iteration fails to converge from the previous point and falls back on gmin stepping, about 1,000 iterations a point. On the sweep, raising itl2 to 1,000, loosening reltol to 1e-2, raising gmin to 1e-10 and a 10 MOhm shunt on every node did not change this. On a single operating point, KLU, the kit's models with rbodymod = 0 and the netlist without its drain and source junctions did not either. With every MOS device of the netlist replaced by a level-1 model, a point still took about 450 iterations, so the cause lies in the circuit rather than in the kit's model, and it was not found. The same sweep as a transient ramp of 1 V/ms took 1.1 s of analysis and read err_mv 0.14 mV against the DC sweep's 0.08 mV at tt. The cause of that difference was not studied. The sweep stays a DC sweep until a faster method agrees with it.
+
+startup and ring have no rows over samples. Each was run three times with `taskset -c 7 signoff sim signoff/dac.toml BENCH --schematic --samples 0 --corner tt --at vcm=1.65` on the schematic of commit 6e7729c, and the table gives the middle run. On that schematic OUT is in a limit cycle after each of startup's three events at tt, and ngspice took 2,657 to 3,391 time points a run to follow it. At ff_hot and 2.0 V, where OUT stays quiet, it took 762 to 794, close to the 700 that the 5 ns limit sets.
 
 `signoff run signoff/dac.toml` on commit 903e1f0 took 333 s on 8 cores, with 2,152 s of user time, close to the table's sum. On two cores that projected to 18 to 24 minutes for the dac configuration. A fresh clone of commit e8a30e6, with an empty HOME, then ran .ci/run under `taskset -c 0,1` and passed in 1,475 s, within CI's 60 minutes. make dac took 1,059 s of it, make unit 289 s for 1069 unit tests, make tiles 57 s, make feol 50 s, make venv 14 s and make views 4 s. This is the schematic's time. On the extracted netlists every bench will run slower, and the plan's CI section gives a factor of 6.5 with KLU for a 1.1 ms transient on an RC-extracted stand-in of the amplifier's primitives. Applied to the whole table that factor gives about 18,500 core-seconds, 154 minutes on two cores, and applied to all but follow about 7,000 core-seconds, 58 minutes. The extracted configuration therefore does not fit CI as the benches stand, and the follow sweep is the first to shorten. The factor for AC and DC analyses is not measured yet and comes with the amplifier's layout.
