@@ -20,6 +20,8 @@ MODELS = {"n": "sky130_fd_pr__nfet_g5v0d10v5", "p": "sky130_fd_pr__pfet_g5v0d10v
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 RAILS = {MODELS["n"]: "VSS", MODELS["p"]: "VDD"}
 CAPACITORS = ("CM1", "CM2")
+RESISTOR = "sky130_fd_pr__res_high_po"
+DAMPING = ("RD", "CD")
 
 # 8 pair dummies for each pair, 8 summing dummies and the summing mirror's isolation device
 OFF_DEVICES = 25
@@ -70,8 +72,20 @@ def test_every_sized_device_is_in_the_cell_once_with_its_model_nets_and_width(si
         assert value * 1e12 == pytest.approx(sizing.miller * 1e12, rel=0.01)
 
 
+def test_damping_network_spans_m12_with_its_sized_parts(sizing, cell):
+    found = {device.name: device for device in cell.devices}
+    resistor, capacitor = found["RD"], found["CD"]
+
+    assert (resistor.model, resistor.kind) == (RESISTOR, "res")
+    assert resistor.nets == (("r0", "GN"), ("r1", "DN"), ("b", "VSS"))
+    assert (resistor.w, resistor.l) == (round(sizing.damping.w * 1000), round(sizing.damping.l * 1000))
+    assert capacitor.nets == (("c0", "DN"), ("c1", "SBR"))
+    value = capacitor.fingers * tech.mim_model(sizing.kit).capacitance(capacitor.w / 1000, capacitor.l / 1000)
+    assert value * 1e15 == pytest.approx(sizing.damping.capacitance * 1e15, rel=0.02)
+
+
 def test_every_other_device_is_off_with_gate_and_body_on_its_rail(cell):
-    named = {instance for instance, *_ in INSTANCES} | set(CAPACITORS)
+    named = {instance for instance, *_ in INSTANCES} | set(CAPACITORS) | set(DAMPING)
     others = [device for device in cell.devices if device.name not in named]
 
     assert len(others) == OFF_DEVICES
@@ -87,7 +101,7 @@ def test_written_netlist_is_the_committed_one_with_a_line_a_finger(cell):
 
     assert text == (ROOT / "cells" / "opamp.spice").read_text()
     assert lines[1] == ".subckt opamp VDD VSS INP INN OUT IBIAS"
-    assert {model(line) for line in instances} == {*MODELS.values(), MIM}
+    assert {model(line) for line in instances} == {*MODELS.values(), MIM, RESISTOR}
     assert "m=" not in text.lower()
     assert len(instances) == sum(device.fingers for device in cell.devices)
 

@@ -217,7 +217,7 @@ def test_six_bit_output_devices_at_the_chosen_length(sizing):
         return min(opamp.operating_point(found, corner, vcm).headroom["M12"] for corner in CORNERS for vcm in REGIONS)
 
     assert opamp.end_codes(six_bit)["6-bit"]["meets"] and not opamp.end_codes(sizing)["6-bit"]["meets"]
-    assert least(six_bit) < 0.05 < 0.1 < least(sizing)
+    assert least(six_bit) < 0.06 < 0.15 < least(sizing)
 
 
 def test_threshold_mismatch_of_kit():

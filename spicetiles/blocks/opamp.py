@@ -1,11 +1,14 @@
 from dataclasses import dataclass, replace
 
-from spicetiles.cell import Cell
+from spicetiles.cell import Cell, Device
 from spicetiles.devices.mos import Mos
 from spicetiles.primitives.capacitor import MimCapacitor
 from spicetiles.primitives.diffpair import DiffPair
 from spicetiles.primitives.mirror import CascodeMirror
+from spicetiles.geometry import um
 from spicetiles.sizing.opamp import INSTANCES, MILLER, OpampSizing, summing_units
+
+RESISTOR = "sky130_fd_pr__res_high_po"
 
 PORTS = ("VDD", "VSS", "INP", "INN", "OUT", "IBIAS")
 
@@ -57,6 +60,15 @@ class Opamp:
     def capacitor(self) -> MimCapacitor:
         return MimCapacitor(capacitance=self.sizing.miller * 1e12, units=1, kit=self.sizing.kit)
 
+    def damping_capacitor(self) -> MimCapacitor:
+        return MimCapacitor(capacitance=self.sizing.damping.capacitance * 1e12, units=1, kit=self.sizing.kit)
+
+    def damping_resistor(self) -> Device:
+        """RD, one res_high_po unit from GN to DN, its body on VSS."""
+        damping = self.sizing.damping
+        return Device("RD", RESISTOR, (("r0", "GN"), ("r1", "DN"), ("b", "VSS")), um(damping.w, "w"),
+                      um(damping.l, "l"), kind="res")
+
     def mos(self, name: str) -> Mos:
         device = self.sizing[name]
         return Mos(device.flavour, device.finger_w, device.l, device.fingers, kit=self.sizing.kit)
@@ -65,6 +77,8 @@ class Opamp:
         found = {name: self.pair(name) for _, _, name, _ in PAIRS}
         found["summing"] = self.summing()
         found["miller"] = self.capacitor()
+        if self.sizing.damping:
+            found["damping"] = self.damping_capacitor()
         for _, name, *_ in INSTANCES:
             if name not in GROUPED:
                 found[name] = self.mos(name)
@@ -85,6 +99,11 @@ class Opamp:
         unit = primitives["miller"].cell("miller")
         for k, (bottom, top) in enumerate(MILLER, start=1):
             adopt(cell, unit, {"C0": f"CM{k}"}, f"CM{k}_", {"TOP": top, "BOTTOM": bottom})
+
+        # damping network across M12
+        if self.sizing.damping:
+            cell.device(self.damping_resistor())
+            adopt(cell, primitives["damping"].cell("damping"), {"C0": "CD"}, "CD_", {"TOP": "DN", "BOTTOM": "SBR"})
         return cell
 
 

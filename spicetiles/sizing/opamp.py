@@ -14,7 +14,9 @@ from spicetiles.tech import spice as kit
 IBIAS = 5e-6
 TAIL_N = 40e-6
 TAIL_P = 30e-6
-TOP = 30e-6
+# The top sources carry 35 uA so that the cascodes carry 15 uA at mid-supply, which raises the damping
+# of the compensation's inner loop (R33).
+TOP = 35e-6
 BIAS_BRANCH = 20e-6
 OUTPUT_QUIESCENT = 100e-6
 
@@ -51,8 +53,9 @@ END_CODES = {
 }
 
 # The output devices are sized for the 4-bit budget alone. With 0.5 um outputs the 6-bit budget leaves
-# M12 33 mV of headroom in this model and put it 74 mV short of saturation at ff_hot on the schematic,
-# and 1 um outputs cost phase margin, a binding row; the report shows both.
+# M12 57 mV of headroom in this model against 179 mV, and with 30 uA top sources it put M12 74 mV short
+# of saturation at ff_hot on the schematic. 1 um outputs cost phase margin, a binding row; the report
+# shows both.
 SIZED_END_CODES = ("4-bit",)
 
 # lengths and gm/Id, design choices
@@ -61,6 +64,17 @@ LENGTH = {"input_n": 4.0, "input_p": 2.0, "sink": 4.0, "source": 4.0, "mirror": 
 GM_ID = {"sink": 8.0, "source": 8.0, "mirror": 6.0, "cascode_n": 16.0, "cascode_p": 14.0, "class_ab": 14.0}
 
 REGIONS = (0.3, 1.65, 3.0)
+
+# The damping network across M12, a res_high_po unit from GN to DN and a MIM capacitor from DN to SBR,
+# is the least capacitor on its step, with the resistor of the best damping, whose ring on the model
+# holds RING_TARGET at every tabulated corner at mid-supply (R33).
+DAMPING_W = 1.41
+DAMPING_LENGTHS = (10.0, 15.0, 20.0, 25.0, 30.0, 40.0)
+DAMPING_STEP = 25e-15
+DAMPING_MAX = 300e-15
+RING_TARGET = 0.3
+RING_LOAD = 10e3
+RING_LEAST = 50e6
 TRIODE = 0.05
 SATURATED = 1.65
 LOW = 0.5
@@ -114,10 +128,22 @@ def scaled(name: str, unit: Device, ratio: int, role: str) -> Device:
 
 
 @dataclass(frozen=True)
+class Damping:
+    """The series resistor and capacitor across M12, the resistor in um of res_high_po, the capacitor in F."""
+    w: float
+    l: float
+    capacitance: float
+
+    def ohms(self, corner: str) -> float:
+        return tables.resistor(corner).ohms(self.w, self.l)
+
+
+@dataclass(frozen=True)
 class OpampSizing:
     devices: tuple
     miller: float
     kit: str = "sky130"
+    damping: Damping = None
 
     def __post_init__(self):
         tech.check_kit(self.kit)
@@ -268,7 +294,8 @@ def size_opamp(kit_name: str = "sky130", end_codes: tuple = SIZED_END_CODES, out
     hot, _ = tables_at("ss_hot")
     gm = TAIL_N / 2 * pair_point(hot, devices["MIN"], TAIL_N / 2, REGIONS[-1], corner_vdd("ss_hot")).gm_id
     miller = gm / (2 * math.pi * unity_gain) / 2
-    return check(OpampSizing(tuple(devices.values()), float(f"{miller:.3g}"), kit_name))
+    bare = OpampSizing(tuple(devices.values()), float(f"{miller:.3g}"), kit_name)
+    return check(dataclasses.replace(bare, damping=damping_for(bare)))
 
 
 def drive_limits(devices, corner: str) -> tuple:
@@ -595,7 +622,8 @@ def node_matrices(sizing: OpampSizing, bias: Bias, resistance: float = 0.0, shun
     """
     devices = small_signal(sizing, bias)
     fixed = set(FIXED) | ({"INP"} if not resistance else set())
-    nets = sorted({net for *_, terminals, _ in devices for net in terminals} - fixed | {"OUT"})
+    nets = sorted({net for *_, terminals, _ in devices for net in terminals} - fixed | {"OUT"}
+                  | ({"DN"} if sizing.damping else set()))
     index = {net: k for k, net in enumerate(nets)}
     size = len(nets)
     g, c = np.zeros((size, size)), np.zeros((size, size))
@@ -625,6 +653,9 @@ def node_matrices(sizing: OpampSizing, bias: Bias, resistance: float = 0.0, shun
             add(c, drive_c, terminals[row], terminals[column], value)
     for a, b in MILLER:
         two_terminal(c, drive_c, a, b, sizing.miller)
+    if sizing.damping:
+        two_terminal(g, drive_g, "GN", "DN", 1 / sizing.damping.ohms(bias.corner))
+        two_terminal(c, drive_c, "DN", "SBR", sizing.damping.capacitance)
     two_terminal(c, drive_c, "OUT", "VSS", LOAD_C)
     if resistance:
         two_terminal(g, drive_g, "INP", "VSS", 1 / resistance)
@@ -663,6 +694,53 @@ def loop(sizing: OpampSizing, corner: str, vcm: float, resistance: float = 0.0, 
     """Loop gain of the follower with 2 pF, alone or behind the ladder's output resistance."""
     bias = operating_point(sizing, corner, vcm)
     return loop_figures(FREQUENCIES, loop_gain(sizing, bias, FREQUENCIES, resistance, shunt), bias)
+
+
+@dataclass(frozen=True)
+class Ring:
+    frequency: float
+    damping: float
+
+
+@lru_cache(maxsize=None)
+def ring(sizing: OpampSizing, corner: str, vcm: float) -> Ring:
+    """The least damped pole pair of the follower above RING_LEAST, with 2 pF and RING_LOAD on OUT.
+
+    INN is tied to OUT, so the poles are those of (G + sC) with the drive folded into OUT's column.
+    """
+    bias = operating_point(sizing, corner, vcm)
+    g, c, drive_g, drive_c, nets = node_matrices(sizing, bias)
+    out = nets.index("OUT")
+    g[out, out] += 1 / RING_LOAD
+    g[:, out] -= drive_g
+    c[:, out] -= drive_c
+    inverse = np.linalg.eigvals(np.linalg.solve(g, c))
+    poles = -1 / inverse[np.abs(inverse) > 0]
+    found = [Ring(pole.imag / (2 * math.pi), -pole.real / abs(pole)) for pole in poles
+             if pole.imag > 2 * math.pi * RING_LEAST]
+    if not found:
+        raise SizingError(f"the follower has no pole pair above {RING_LEAST / 1e6:g} MHz at {corner}, {vcm} V")
+    return min(found, key=lambda found_ring: found_ring.damping)
+
+
+def least_ring(sizing: OpampSizing, vcm: float = REGIONS[1]) -> tuple:
+    """The corner and ring of the least damping over the tabulated corners at one common mode."""
+    rings = {corner: ring(sizing, corner, vcm) for corner in CORNERS}
+    corner = min(rings, key=lambda name: rings[name].damping)
+    return corner, rings[corner]
+
+
+def damping_for(sizing: OpampSizing) -> Damping:
+    """The least capacitor on DAMPING_STEP, with the resistor length of the best damping, that holds RING_TARGET."""
+    steps = round(DAMPING_MAX / DAMPING_STEP)
+    for step in range(1, steps + 1):
+        capacitance = step * DAMPING_STEP
+        options = [dataclasses.replace(sizing, damping=Damping(DAMPING_W, length, capacitance))
+                   for length in DAMPING_LENGTHS]
+        best = max(options, key=lambda option: least_ring(option)[1].damping)
+        if least_ring(best)[1].damping >= RING_TARGET:
+            return best.damping
+    raise SizingError(f"no damping capacitor up to {DAMPING_MAX * 1e15:g} fF holds a ring damping of {RING_TARGET}")
 
 
 def input_gates(sizing: OpampSizing, bias: Bias) -> float:

@@ -30,7 +30,7 @@ def junction_words(junction) -> str:
 def device_lines(device) -> list:
     """One instance a finger, since the kit's corner shift of the threshold depends on an instance's width."""
     nets = " ".join(net for _, net in device.nets)
-    if device.kind == "mim":
+    if device.kind in ("mim", "res"):
         return [f"X{device.name} {nets} {device.model} W={_number(device.w)} L={_number(device.l)}"]
     if len(device.junctions) != device.fingers:
         raise SpiceError(f"device {device.name} has {len(device.junctions)} junctions for {device.fingers} fingers")
