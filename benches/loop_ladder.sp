@@ -7,7 +7,7 @@ loop_ladder: loop gain of the opamp follower behind the ladder's output, one res
 * the ladder's unit and its INP capacitor, as the sizing gives them
 .param unit_w=1.41
 .param unit_l=42
-.param shunt_side=19.215
+.param shunt_side=22.21
 
 * supply, reference current and input
 vsupply vdd 0 {vdd}

@@ -7,7 +7,7 @@ step_ladder: opamp follower behind one ladder unit and the INP capacitor, steppe
 * the ladder's unit and its INP capacitor, as the sizing gives them
 .param unit_w=1.41
 .param unit_l=42
-.param shunt_side=19.215
+.param shunt_side=22.21
 
 * supply, reference current and the ladder's output, VREF = VDD
 vsupply vdd 0 {vdd}

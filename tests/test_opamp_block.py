@@ -123,8 +123,8 @@ def test_sizing_lists_the_drawn_fingers(sizing, cell):
     ("MIN", {"w": 0.41 * 6}, {"w": 0.42 * 6}, DiffPairError, r"W = 0\.41 um is under the minimum"),
     ("MIN", {"w": 65.0, "fingers": 13}, {"w": 60.0, "fingers": 12}, DiffPairError, r"fingers = 13 per side is odd"),
     (None, {"miller": 2.6e-15}, {"miller": 2.7e-15}, CapacitorError, r"needs a side of 0\.99 um"),
-    ("M9 M10", {"w": 20.535}, {"w": 20.52}, CascodeMirrorError, r"W = 6\.845 um does not divide into four fingers"),
-    ("M11 M12", {"w": 20.175}, {"w": 20.16}, CascodeMirrorError, r"cascode W = 6\.725 um does not divide"),
+    ("M9 M10", {"w": 24.66}, {"w": 24.64}, CascodeMirrorError, r"W = 6\.165 um does not divide into two fingers"),
+    ("M11 M12", {"w": 30.18}, {"w": 30.16}, CascodeMirrorError, r"cascode W = 7\.545 um does not divide"),
 ], ids=["MON L", "MIN finger W", "MIN fingers", "Miller", "M9 W", "M11 W"])
 def test_device_past_the_kit_limits_is_refused_by_its_own_check(sizing, name, past, inside, error, reason):
     with pytest.raises(error, match=reason):

@@ -708,7 +708,8 @@ def ring(sizing: OpampSizing, corner: str, vcm: float) -> Ring:
 
     INN is tied to OUT, so the poles are those of (G + sC) with the drive folded into OUT's column.
     """
-    bias = operating_point(sizing, corner, vcm)
+    # The network carries no DC current, so the bias of the bare sizing serves every network tried.
+    bias = operating_point(dataclasses.replace(sizing, damping=None), corner, vcm)
     g, c, drive_g, drive_c, nets = node_matrices(sizing, bias)
     out = nets.index("OUT")
     g[out, out] += 1 / RING_LOAD

@@ -1,3 +1,4 @@
+import dataclasses
 import math
 
 from spicetiles.sizing import ladder, opamp, tables
@@ -26,7 +27,24 @@ def devices(sizing, lad) -> list:
     lines = ["Devices, sized at tt. Currents at 1.65 V common mode; the pairs' current is one side's.", ""]
     lines += table(header, rows)
     lines += [f"Miller capacitors CM1 and CM2: {sizing.miller * 1e12:.3g} pF each.", ""]
+    damping = sizing.damping
+    lines += [f"Damping network across M12: RD, res_high_po {damping.w:g} by {damping.l:g} um, "
+              f"{damping.ohms('tt') / 1e3:.2f} kOhm at tt, and CD, {damping.capacitance * 1e15:.0f} fF.", ""]
     return lines
+
+
+def rings(sizing) -> list:
+    """The least damped pole pair of the follower with and without the damping network."""
+    bare = dataclasses.replace(sizing, damping=None)
+    rows = []
+    for corner in CORNERS:
+        for vcm in REGIONS:
+            found, without = opamp.ring(sizing, corner, vcm), opamp.ring(bare, corner, vcm)
+            rows.append([corner, f"{vcm:g}", f"{without.frequency / 1e6:.0f}", f"{without.damping:.3f}",
+                         f"{found.frequency / 1e6:.0f}", f"{found.damping:.3f}"])
+    return ["Ring of the follower, the least damped pole pair above "
+            f"{opamp.RING_LEAST / 1e6:g} MHz with 2 pF and {opamp.RING_LOAD / 1e3:g} kOhm on OUT.", ""] + table(
+        ["Corner", "Common mode (V)", "Without RD and CD (MHz)", "Damping", "With them (MHz)", "Damping"], rows)
 
 
 def corners(sizing, lad) -> list:
@@ -202,7 +220,8 @@ def end_code_choice(sizing) -> list:
 def report(kit: str = "sky130") -> str:
     sizing = opamp.size_opamp(kit)
     lad = ladder.size_ladder(sizing, kit)
-    lines = devices(sizing, lad) + corners(sizing, lad) + compensation_choice(sizing, lad) + headroom(sizing)
+    lines = devices(sizing, lad) + corners(sizing, lad) + compensation_choice(sizing, lad) + rings(sizing)
+    lines += headroom(sizing)
     lines += settling(sizing, lad)
     lines += offset(sizing) + end_codes(sizing) + end_code_choice(sizing) + ladder_figures(sizing, lad) + [""]
     lines += unit_choice(sizing, lad)
