@@ -18,7 +18,7 @@ TAIL_P = 30e-6
 # of the compensation's inner loop (R33).
 TOP = 35e-6
 BIAS_BRANCH = 20e-6
-OUTPUT_QUIESCENT = 100e-6
+OUTPUT_QUIESCENT = 90e-6
 
 # loads and targets
 LOAD_C = 2e-12
