@@ -162,3 +162,33 @@ Each row is a case from the project's design review, in the project's own words,
      - high
      - Miller capacitors of 1.24 pF, paid for by the faster slew of R29, and a sizing held to 68 deg on its own model. The least phase margin on the schematic is 64.0 deg alone and 62.4 deg behind the ladder, both at ff_hot and 1.65 V. The cost of 10 fF on each summing node and between the branches is tabulated for the layout's budget.
      - phase_margin and phase_margin_ladder on the schematic; `python -m spicetiles.measure.coupling` and tests/test_coupling.py, which holds the cost by Tian's probe to that of the loop broken with an inductor (Amplifier, Phase margin and coupling)
+   * - R33
+     - A supply step in 1 ns, a 1 us ramp or a 100 ns dip to 2.0 V left the follower of commit 6e7729c in a limit cycle near 120 MHz, OUT swinging 1.1 to 1.9 V peak to peak at up to twice the supply-current row, at six of seven corners. The inner loop of the cascoded Miller compensation through CM2, M12, GN and MON had a damping ratio near 0.03 at tt and 1.65 V. A kick of 200 uA for 3 ns into OUT started the cycle, and one of 100 uA died away.
+     - high
+     - A series RC across M12, RD of 7.19 kOhm res_high_po from GN to DN and CD of 100 fF MIM from DN to SBR, sized on the model's ring, top sources of 35 uA in place of 30 uA, and 90 uA in place of 100 uA in the output. The startup bench reads at most 0.0074 mV of ripple and the ring's least damping is 0.283.
+     - the startup bench and the project's rows startup_ripple and startup_error at every corner and at 1.3, 1.65 and 2.0 V, failing at 20 of 21 points on commit 6e7729c; the ring bench and ring_damping; the sizing's ring table (Amplifier, Inner loop and start-up; Amplifier sizing, Damping network)
+   * - R35
+     - The startup bench as first planned, a 1 ns step limit and a window reaching back over the event, broke CI's time on two cores.
+     - medium
+     - Each event's run ends twice the latest onset after it, 1.26 us after the supply step at ss_cold on commit 6e7729c, plus a 1 us window, with a 5 ns step limit, the largest that still caught the cycle after every event on that commit.
+     - the startup bench's run time in Run times
+   * - R36
+     - A damping ratio read from the first peaks of OUT reads the pulse's forced response, 0.027 against 0.209 from the free ring.
+     - medium
+     - The ring measure takes only the peaks after the pulse ends, removes the main loop's recovery by a running mean over one ring period, and fits every maximum above 1 % of the first.
+     - tests/test_ring.py (canned rings of 0.1 and 0.3 on a slow recovery, one just under and one just over 0.15, a single peak, a forced part during the pulse, a missing or garbled waveform); the ring bench's 0.0345 at tt and 1.65 V on commit 6e7729c
+   * - R37
+     - A ring row judged at 1.65 V alone passes a design that rings at other common modes. On commit 6e7729c the ring grew at 1.3 V at five corners.
+     - medium
+     - ring_damping at INP of 0.3, 1.3, 1.65, 2.0 and 3.0 V at every corner.
+     - ring_damping in signoff/dac.toml and in signoff/crossings.toml
+   * - R38
+     - signoff reads a quiet follower's ripple of a few microvolts as a figure printed without its unit's prefix and voids the row.
+     - low
+     - The startup bench lists ripple_mv and error_mv in as_printed.
+     - startup_ripple and startup_error met on the mended schematic, 0.0074 mV of ripple at most
+   * - R39
+     - A run of twice the onset alone has no quiet window at its end, so the window would reach back over the event.
+     - low
+     - Each run is the event, then twice the latest onset, then the 1 us window.
+     - the startup bench's failing run on commit 6e7729c, in Amplifier

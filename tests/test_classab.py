@@ -38,7 +38,7 @@ def test_spread_of_nothing_fails():
 
 
 def test_every_finger_summed():
-    found = {"MON": (NFET, 3), "MOP": (PFET, 3), "MFN": (NFET, 2), "MFP": (PFET, 5)}
+    found = {"MON": (NFET, 3), "MOP": (PFET, 3), "MFN": (NFET, 2), "MFP": (PFET, 4)}
     currents = {"MON": [30e-6, 31e-6, 32e-6], "MOP": [-29e-6, -31e-6, -33e-6],
                 "MFN": [0.05e-6, 0.07e-6], "MFP": [2e-6, 2.5e-6, 3e-6, 2.5e-6]}
     values = {saturation.probe(device, found[device][0], "id", finger): current
@@ -78,15 +78,15 @@ def test_netlist_with_a_finger_gap_or_no_device_refused():
 def test_canned_output_parses():
     figures = classab.figures(classab.finger_currents(saturation.parse(CANNED.read_text(), NAMES), FOUND))
 
-    assert figures["MON (uA)"] == pytest.approx(99.30, abs=0.01)
-    assert figures["MFN (uA)"] == pytest.approx(0.20, abs=0.01)
-    assert figures["MFP (uA)"] == pytest.approx(14.53, abs=0.01)
+    assert figures["MON (uA)"] == pytest.approx(89.04, abs=0.01)
+    assert figures["MFN (uA)"] == pytest.approx(0.15, abs=0.01)
+    assert figures["MFP (uA)"] == pytest.approx(14.58, abs=0.01)
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("= 2.9056587129e-06\n@m.xdut.xmfp_4", "= 2.90g6587129e-06\n@m.xdut.xmfp_4", "not a number"),
-    ("= 3.3100193782e-05\n@m.xdut.xmop_2", "= \n@m.xdut.xmop_2", "printed no @m.xdut.xmop_1"),
-    ("@m.xdut.xmfn_1.msky130_fd_pr__nfet_g5v0d10v5[id] = 1.0057685701e-07\n", "", "printed no @m.xdut.xmfn_1"),
+    ("= 2.9165431762e-06\n@m.xdut.xmfp_4", "= 2.91g5431762e-06\n@m.xdut.xmfp_4", "not a number"),
+    ("= 2.9678952719e-05\n@m.xdut.xmop_2", "= \n@m.xdut.xmop_2", "printed no @m.xdut.xmop_1"),
+    ("@m.xdut.xmfn_1.msky130_fd_pr__nfet_g5v0d10v5[id] = 7.3198381249e-08\n", "", "printed no @m.xdut.xmfn_1"),
 ])
 def test_garbled_output_raises(old, new, message):
     text = CANNED.read_text()

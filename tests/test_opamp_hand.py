@@ -43,7 +43,7 @@ def simulated(tmp_path_factory):
 
 # With 35 uA top sources the hand model's least gain is its low 3.0 V point, while the schematic's least
 # is at 0.3 V.
-@pytest.mark.xfail(strict=True, reason="hand least gain at 3.0 V, 5.3 dB under the schematic's least; docs/misses.md")
+@pytest.mark.xfail(strict=True, reason="hand least gain at 3.0 V, 4.7 dB under the schematic's least; docs/misses.md")
 def test_least_gain(sizing, simulated):
     hand = opamp.worst({vcm: opamp.loop(sizing, "tt", vcm).gain_db for vcm in opamp.REGIONS})[1]
     least = min(found["gain_db"] for found in simulated.values())
@@ -53,7 +53,7 @@ def test_least_gain(sizing, simulated):
 # The tables hold drain voltages of 0.25 and 0.5 V and none between, where M5 and M6 sit, and MOP leaves
 # saturation with OUT at 3.0 V, so the hand model's gain there is low.
 @pytest.mark.parametrize("vcm", [0.3, 1.65, pytest.param(3.0, marks=pytest.mark.xfail(
-    strict=True, reason="hand gain 6.7 dB under the schematic at 3.0 V; docs/misses.md"))])
+    strict=True, reason="hand gain 7.6 dB under the schematic at 3.0 V; docs/misses.md"))])
 def test_gain_at_each_point(sizing, simulated, vcm):
     assert simulated[vcm]["gain_db"] == pytest.approx(opamp.loop(sizing, "tt", vcm).gain_db, abs=GAIN_WINDOW_DB)
 

@@ -26,40 +26,43 @@ opamp is the rail-to-rail buffer of dac4, a two-stage amplifier on the 3.3 V dev
 | Cascode bias | MBCN fed by MBCNS, MBCP fed by MBCPS | Mos | VCN and VCP |
 | Output | MON, MOP | Mos | |
 | Compensation | CM1 from STR to OUT, CM2 from SBR to OUT | MimCapacitor, one unit each | top plate on the cascode node, bottom plate on OUT |
+| Damping network | RD from GN to DN, CD from DN to SBR | res_high_po unit, and MimCapacitor of one unit | a series RC across the cascode M12, top plate on DN |
 
-MABP, MFP and MSP2 have their bodies on their own sources, which puts each in its own n-well in the layout (R5). Every other body is on its rail. The summing mirror has three units a branch, an odd count, so CascodeMirror splits each unit of M9 and M10 in two, and they are drawn as 12 fingers of 1.71 um. The sizing object lists the same fingers. The pairs and the summing mirror bring their dummies, which are off, and the mirror brings the off device between its two branches that its layout draws. The block refuses a sizing whose two summing branches differ in size, and every primitive refuses a size it cannot draw when the block is built.
+MABP, MFP and MSP2 have their bodies on their own sources, which puts each in its own n-well in the layout (R5). Every other body is on its rail. The summing mirror has four units a branch, and each of M9 to M12 is drawn as eight fingers. The sizing object lists the same fingers. RD has no layout primitive yet, and the schematic writes it as one kit instance with its body on VSS. The pairs and the summing mirror bring their dummies, which are off, and the mirror brings the off device between its two branches that its layout draws. The block refuses a sizing whose two summing branches differ in size, and every primitive refuses a size it cannot draw when the block is built.
 
 ## Devices
 
-Currents are of all fingers at tt with the follower at 1.65 V, from `python -m spicetiles.measure.saturation tt --currents` on commit 318b8b2. Each pair's current is one side's.
+Currents are of all fingers at tt with the follower at 1.65 V, from `python -m spicetiles.measure.saturation tt --currents` on commit 58b3858. Each pair's current is one side's.
 
 | Device | Type | W (um) | L (um) | Fingers | Current (uA) |
 |---|---|---|---|---|---|
 | MB1, MB2 | n | 7.36 | 4 | 2 | 5.0, 5.1 |
 | MB3 | p | 18.8 | 4 | 4 | 5.1 |
 | MTN | n | 58.88 | 4 | 16 | 39.3 |
-| MTP | p | 112.8 | 4 | 24 | 29.7 |
+| MTP | p | 112.8 | 4 | 24 | 29.6 |
 | MINP, MINN | n | 30 | 4 | 6 | 19.7 |
-| MIPP, MIPN | p | 180 | 2 | 36 | 14.8 |
-| M5, M6 | p | 112.8 | 4 | 24 | 29.5 |
-| M7, M8 | p | 28.26 | 1 | 6 | 9.9 |
-| M9, M10 | n | 20.52 | 4 | 12 | 24.7 |
-| M11, M12 | n | 20.16 | 1 | 6 | 9.9 |
-| MABN | n | 5.54 | 1 | 2 | 4.4 |
-| MABP | p | 15.24 | 1 | 4 | 5.5 |
-| MFN | n | 5.54 | 1 | 2 | 0.1 |
-| MFP | p | 15.24 | 1 | 4 | 9.8 |
-| MON | n | 14.82 | 0.5 | 3 | 97.9 |
-| MOP | p | 13.26 | 0.5 | 3 | 97.9 |
+| MIPP, MIPN | p | 170 | 2 | 34 | 14.8 |
+| M5, M6 | p | 131.6 | 4 | 28 | 34.4 |
+| M7, M8 | p | 42.39 | 1 | 9 | 14.7 |
+| M9, M10 | n | 24.64 | 4 | 8 | 29.6 |
+| M11, M12 | n | 30.16 | 1 | 8 | 14.7 |
+| MABN | n | 8.3 | 1 | 2 | 7.4 |
+| MABP | p | 22.85 | 1 | 5 | 7.4 |
+| MFN | n | 8.3 | 1 | 2 | 0.1 |
+| MFP | p | 22.85 | 1 | 5 | 14.6 |
+| MON | n | 14.7 | 0.5 | 3 | 89.0 |
+| MOP | p | 13.08 | 0.5 | 3 | 89.0 |
 | MSNS, MBCNS | p | 75.2 | 4 | 16 | 20.2, 20.4 |
-| MSN1 | n | 3.78 | 0.5 | 1 | 20.2 |
-| MSN2 | n | 22.2 | 1 | 5 | 20.2 |
+| MSN1 | n | 4.22 | 0.5 | 1 | 20.2 |
+| MSN2 | n | 22.15 | 1 | 5 | 20.2 |
 | MSPS, MBCPS | n | 29.44 | 4 | 8 | 20.0, 20.2 |
-| MSP1 | p | 2.91 | 0.5 | 1 | 19.9 |
+| MSP1 | p | 3.21 | 0.5 | 1 | 19.9 |
 | MSP2 | p | 60.97 | 1 | 13 | 20.0 |
-| MBCN | n | 3.28 | 4 | 1 | 20.4 |
-| MBCP | p | 13.59 | 4 | 3 | 20.2 |
+| MBCN | n | 3.62 | 4 | 1 | 20.4 |
+| MBCP | p | 14.73 | 4 | 3 | 20.2 |
 | CM1, CM2 | MIM | 24.75 by 24.75 | | 1 | 1.24 pF each |
+| RD | res_high_po | 1.41 | 30 | 1 | 7.19 kOhm at tt |
+| CD | MIM | 6.92 by 6.92 | | 1 | 100 fF |
 
 ## Benches
 
@@ -68,7 +71,7 @@ The benches are plain ngspice decks in benches/. Each names the cell opamp, feed
 | Bench | Method | Figures |
 |---|---|---|
 | loop | the follower with a Tian probe between OUT and INN, 2 pF on OUT, AC from 1 Hz to 1 GHz at 10 points a decade. One AC run injects 1 V in series, a second injects 1 A into OUT, and the control script combines v(OUT) of the first with the probe current of the second. | gain_db (at 1 Hz), pm_deg, ugf_mhz |
-| loop_ladder | the loop bench behind the ladder's output, one res_high_po unit of 1.41 by 42 um in series with INP and a 0.75 pF MIM capacitor from INP to VSS, both kit devices that follow the corner | the same |
+| loop_ladder | the loop bench behind the ladder's output, one res_high_po unit of 1.41 by 42 um in series with INP and a 1.0 pF MIM capacitor from INP to VSS, both kit devices that follow the corner | the same |
 | iq | the follower with no load, operating point | iq_ua, all current from VDD |
 | step_ladder | the follower behind the same unit and INP capacitor, with 10 kOhm parallel 2 pF to 1.65 V on OUT. The ladder's output steps from 0 V to VDD x 15/16 and back, two 400 ns halves with 0.1 ns edges. The final values come from operating points at the two levels. | settle_ns and settle_fall_ns, the time from each edge to the first sample after the last one outside 0.5 LSB (VDD / 32) of the final value, or the whole half when the output ends the half outside |
 | slew | the follower with 2 pF, INP stepped from 0.3 V to 3.0 V | slew_both_vus from 0.6 to 1.6 V, slew_nmos_vus from 2.4 to 2.8 V |
@@ -87,26 +90,29 @@ The row ring_damping, the project's own, holds the damping ratio of the follower
 
 ## Results on the schematic
 
-The figures are from `signoff run signoff/dac.toml` on commit 903e1f0, which ended SIGNOFF OPEN. Every row below was met on the schematic. The rows themselves stay open in signoff/pending until the amplifier has a layout, and the stretch rows gate nothing.
+The figures after the repair of R33 are from `signoff run signoff/dac.toml` on commit 58b3858, and those before it from the same run on commit 903e1f0, whose amplifier is the schematic of commit 6e7729c. Both ended SIGNOFF OPEN. The start-up and ring rows before the repair come from `signoff sim` of their benches on commit 6e7729c (Inner loop and start-up). Every row after the repair is met on the schematic. The rows themselves stay open in signoff/pending until the amplifier has a layout, and the stretch rows gate nothing. Between the two runs the ladder's INP capacitor in loop_ladder and step_ladder went from 0.75 to 1.0 pF, as the sizing now gives it.
 
-| Row | Limit | Least or greatest | Where |
-|---|---|---|---|
-| dc_gain | at least 60 dB | 72.0 dB | ff_hot, 0.3 V |
-| dc_gain_mc | at least 60 dB | 85.8 dB | sample 32, 0.3 V |
-| phase_margin | at least 55 deg | 64.0 deg | ff_hot, 1.65 V |
-| phase_margin_mc | at least 55 deg | 68.4 deg | sample 1, 1.65 V |
-| phase_margin_ladder, the project's own | at least 55 deg | 62.4 deg | ff_hot, 1.65 V |
-| quiescent_current | at most 350 uA | 283.5 uA | ff_hot, 1.65 V |
-| quiescent_current_mc | at most 350 uA | 289.3 uA | sample 24, 1.65 V |
-| settling_follower, the project's own | at most 200 ns | 143.4 ns | ss_cold |
-| settling_follower_fall, a stretch row of the project's own | at most 200 ns | 169.8 ns | ss_cold |
-| thd | at most -60 dB | -88.8 dB | ss_hot |
-| thd_mc | at most -60 dB | -62.4 dB | sample 1 |
-| follow_error, the project's own | at most 10 mV | 0.24 mV | ff_hot |
-| follow_end, the project's own | at most 51.6 mV | 35.6 mV | ss_hot, at 0 V |
-| swing_low, a stretch row | at most 150 mV | 33.5 mV | ss_hot |
-| swing_high, a stretch row | at most 150 mV | 109.4 mV | ss_hot |
-| offset, a stretch row | 3-sigma at most 5 mV | 3.49 mV, mean -0.05 mV, sigma 1.18 mV | 40 samples |
+| Row | Limit | Before | After | Where, after |
+|---|---|---|---|---|
+| dc_gain | at least 60 dB | 72.0 dB | 74.7 dB | ff_hot, 0.3 V |
+| dc_gain_mc | at least 60 dB | 85.8 dB | 86.7 dB | sample 13, 0.3 V |
+| phase_margin | at least 55 deg | 64.0 deg | 63.5 deg | ff_hot, 1.65 V |
+| phase_margin_mc | at least 55 deg | 68.4 deg | 68.4 deg | sample 31, 1.65 V |
+| phase_margin_ladder, the project's own | at least 55 deg | 62.4 deg | 62.8 deg | ff_hot, 1.65 V |
+| quiescent_current | at most 350 uA | 283.5 uA | 283.1 uA | ff_hot, 1.65 V |
+| quiescent_current_mc | at most 350 uA | 289.3 uA | 290.3 uA | sample 7, 1.65 V |
+| settling_follower, the project's own | at most 200 ns | 143.4 ns | 145.4 ns | ss_cold |
+| settling_follower_fall, a stretch row of the project's own | at most 200 ns | 169.8 ns | 172.8 ns | ss_cold |
+| thd | at most -60 dB | -88.8 dB | -89.1 dB | ss_hot |
+| thd_mc | at most -60 dB | -62.4 dB | -62.2 dB | sample 13 |
+| follow_error, the project's own | at most 10 mV | 0.24 mV | 0.30 mV | ff_hot |
+| follow_end, the project's own | at most 51.6 mV | 35.6 mV | 35.8 mV | ss_hot, at 0 V |
+| startup_ripple, the project's own | at most 1 mV | 1829 mV | 0.0074 mV | ff_cold, 1.3 V |
+| startup_error, the project's own | at most 10 mV | 481 mV | 0.057 mV | ff_hot, 2.0 V |
+| ring_damping, the project's own | at least 0.15 | -0.018 | 0.283 | ff_cold, 2.0 V |
+| swing_low, a stretch row | at most 150 mV | 33.5 mV | 33.7 mV | ss_hot |
+| swing_high, a stretch row | at most 150 mV | 109.4 mV | 110.8 mV | ss_hot |
+| offset, a stretch row | 3-sigma at most 5 mV | 3.49 mV | 3.11 mV | 40 samples |
 
 The phase margin is least at mid-supply, where both pairs conduct and the unity-gain frequency doubles, and at the fast corners. The DC gain is least at the common-mode extremes, where one pair is off and an output device nears its rail.
 
@@ -219,7 +225,48 @@ The sizing first set CM1 and CM2 for 14 MHz with the NMOS pair alone at ss_hot, 
 | 12 | 0.75 | 59.2 | 57.8 |
 | 11.5 | 0.5 | 60.5 | 57.1 |
 
-The cost was slew rate, and step_ladder later read 198.9 ns at ss_cold against the 200 ns row (R29). With the larger tails of Settling and slew, the sizing sets 9 MHz (1.24 pF), and the INP capacitor stays 0.75 pF. The layout is to spend about 5 of the 62 deg that the schematic now keeps behind the ladder (R30).
+The cost was slew rate, and step_ladder later read 198.9 ns at ss_cold against the 200 ns row (R29). With the larger tails of Settling and slew, the sizing sets 9 MHz (1.24 pF). The INP capacitor stayed 0.75 pF until the damping network and the 35 uA top sources of Inner loop and start-up, after which the sizing's model asks for 1.0 pF to hold 68 deg behind the ladder. The layout is to spend about 5 of the 62 deg that the schematic now keeps behind the ladder (R30).
+
+## Inner loop and start-up
+
+Cascoded Miller compensation closes an inner loop on each side of the output stage. On the NMOS side it runs from OUT through CM2 to SBR, through the cascode M12 to GN, and through MON back to OUT. Above gm(M12) / (CM2 + C(SBR)), about 20 MHz, SBR follows OUT through the capacitive divider, so the loop integrates twice, on GN's capacitance and on OUT's load. Its only damping is the resistive part of SBR, 1/gm(M12), which falls as the ring's frequency rises above that corner. The PMOS side through CM1, STR, M8, GP and MOP has the same form. The damping grows with the cascode's gm and falls with the output device's gm and with the Miller capacitor.
+
+### The limit cycle of commit 6e7729c
+
+On the schematic of commit 6e7729c the inner loops had almost no damping, and a supply step, a supply dip or a kick into OUT left the follower in a limit cycle near 120 MHz. The startup bench, `signoff sim signoff/dac.toml startup --schematic --samples 0`, read a ripple of 768 to 1829 mV at 20 of its 21 points, and the ring bench 0.0345 at tt and 1.65 V. The two benches' tables on that schematic are below, each figure the ripple in mV or the damping ratio.
+
+| Corner | startup, 1.3 V | 1.65 V | 2.0 V | ring, 0.3 V | 1.3 V | 1.65 V | 2.0 V | 3.0 V |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1595.9 | 1610.9 | 1309.2 | 0.064 | -0.014 | 0.034 | 0.075 | 0.378 |
+| tt_cold | 1741.7 | 1752.7 | 1430.9 | 0.053 | -0.018 | 0.032 | 0.073 | 0.307 |
+| tt_hot | 1168 | 1073.2 | 775.92 | 0.099 | 0.033 | 0.080 | 0.114 | 0.470 |
+| ss_cold | 1706.1 | 1811.9 | 1339.7 | 0.046 | -0.018 | 0.028 | 0.067 | 0.302 |
+| ss_hot | 1221.3 | 1182.7 | 953.21 | 0.086 | 0.011 | 0.052 | 0.089 | 0.461 |
+| ff_cold | 1829.2 | 1774.3 | 1396.1 | 0.062 | -0.018 | 0.035 | 0.079 | 0.311 |
+| ff_hot | 976.82 | 768.53 | 0.0058 | 0.119 | 0.073 | 0.124 | 0.151 | 0.484 |
+
+The loop that rings is the NMOS side's, and these runs on that schematic show it. They are scratch decks outside the repository, with the corner lines and the .spiceinit that signoff writes, at tt.
+
+| Probe | Figure |
+|---|---|
+| ring damping against INP | falls from 0.378 at 3.0 V to -0.014 at 1.3 V, as the 10 kOhm load moves current from MOP into MON, and rises again to 0.064 at 0.3 V, where M12 carries 30 uA in place of 10 uA |
+| least \|1 + T\| of the return ratio at each break, INP 1.3 V | MON's gate 0.059, CM2's bottom plate 0.084, CM1's bottom plate 0.112, MOP's gate 0.195, all at 215 MHz |
+| the same at 1.65 V | 0.114, 0.141, 0.175 and 0.183, at 187 MHz |
+| an ideal 5 kOhm and 100 fF in series from GN to SBR, INP 1.3 V | damping 0.246 |
+| the same from GP to STR | damping 0.146 |
+| the sizing's model, least damped pole pair at 1.65 V | 228 MHz and 0.002 on the sizing of commit 6e7729c |
+| a 3 ns current pulse into OUT at 1.65 V | 20 uA and 100 uA die away, 200 uA and 300 uA leave a cycle of 1.41 V peak to peak |
+| the cycle 2.5 to 3.5 us after the supply step at 1.65 V | MON's current from 0.008 uA to 1.82 mA, GN from 0.59 to 1.97 V, SBR from 0.20 to 1.47 V, M12's current from 0.11 to 110 uA about its 10 uA, M8's under 0.5 uA for 5 % of the time |
+
+The operating point is stable, but a large disturbance sees a loop with less damping than a small one. MON's current rises faster than linearly with GN, so over a large swing its mean gain is several times its gain at the operating point, while the cascodes cut off for part of each period and lose the 1/gm that damps the loop. A disturbance past a threshold between 100 and 200 uA at tt therefore grows until MON switches from off to 1.8 mA and back, which sets the cycle's amplitude. The small-signal phase margin of the main loop does not see the inner loop at all.
+
+### The mend
+
+A series RC across M12, RD from GN to DN and CD from DN to SBR, gives the Miller current a second, resistive path into GN at the inner loop's frequency. At the ring it adds to M12's 1/gm and damps the loop. At DC CD is open, so M12's output resistance and the DC gain stay as they were. RD is one res_high_po unit of 1.41 by 30 um, 7.19 kOhm at tt, and CD a MIM capacitor of 100 fF, 6.92 um square. The top sources M5 and M6 went from 30 to 35 uA as well, so the cascodes carry 15 uA in place of 10 uA at mid-supply, which raises M12's gm and so the damping by the same mechanism. The 5 uA more in each top source brought the supply current over 300 uA in one mismatch sample, so the output's quiescent current went from 100 to 90 uA. The sizing chooses the network on its own model (Amplifier sizing, Damping network).
+
+The NMOS side alone needs the network. In scratch runs with 30 uA top sources, 5 kOhm and 100 fF across M12 left 61.8 deg behind the ladder at ff_hot, with a least damping of 0.20 at 1.3 and 2.0 V. A second network of 10 kOhm and 50 fF across M8 raised that to 0.29 and cost a further 0.2 deg, while 35 uA top sources raised it to 0.26 and gave back 0.7 deg.
+
+Three simpler cures were run on scratch copies of commit 6e7729c and left aside. An RC from GN to VSS damps the ring as well, but at the main loop's unity-gain frequency its capacitor loads GN, and 5 kOhm with 300 fF left 54.4 deg behind the ladder at ff_hot. A capacitor of 100 fF from GN to VSS left 0.095 at tt and 1.3 V and 59.4 deg. An RC from GN to OUT, plain Miller with a nulling resistor beside the cascoded capacitors, left 56.9 deg with 5 kOhm and 150 fF.
 
 ## Output devices
 
@@ -231,21 +278,21 @@ The Tian probe is held to a plain open-loop AC run of the same amplifier at tt a
 
 ## Hand analysis against simulation
 
-tests/test_opamp_hand.py holds the sizing script's figures at tt to the loop and slew benches on the schematic. `python tests/test_opamp_hand.py` printed this table on commit 318b8b2.
+tests/test_opamp_hand.py holds the sizing script's figures at tt to the loop and slew benches on the schematic. `python tests/test_opamp_hand.py` printed this table on commit 58b3858.
 
 | Figure at tt | Sizing script | Schematic | Difference | Held within |
 |---|---|---|---|---|
-| DC gain at 0.3 V (dB) | 87.2 | 86.2 | -1.01 dB | 3 dB |
-| DC gain at 1.65 V (dB) | 108.8 | 110.2 | +1.47 dB | 3 dB |
-| DC gain at 3.0 V (dB) | 84.6 | 92.3 | +7.71 dB | 3 dB, a listed miss |
-| DC gain, least of the three points (dB) | 84.6 | 86.2 | +1.64 dB | 3 dB |
-| Unity gain, PMOS pair alone at 0.3 V (MHz) | 13.6 | 14.6 | +7 % | 30 % |
-| Unity gain, both pairs at 1.65 V (MHz) | 25.2 | 25.0 | -1 % | 30 % |
-| Unity gain, NMOS pair alone at 3.0 V (MHz) | 11.4 | 10.8 | -5 % | 30 % |
-| Slew rate, both pairs, 0.6 to 1.6 V (V/us) | 28.2 | 36.0 | +27 % | 30 % |
-| Slew rate, NMOS pair alone, 2.4 to 2.8 V (V/us) | 16.1 | 17.2 | +7 % | 30 % |
+| DC gain at 0.3 V (dB) | 87.0 | 87.3 | +0.28 dB | 3 dB |
+| DC gain at 1.65 V (dB) | 106.0 | 109.0 | +2.95 dB | 3 dB |
+| DC gain at 3.0 V (dB) | 82.6 | 90.2 | +7.58 dB | 3 dB, a listed miss |
+| DC gain, least of the three points (dB) | 82.6 | 87.3 | +4.72 dB | 3 dB, a listed miss |
+| Unity gain, PMOS pair alone at 0.3 V (MHz) | 13.5 | 14.4 | +7 % | 30 % |
+| Unity gain, both pairs at 1.65 V (MHz) | 25.1 | 24.9 | -1 % | 30 % |
+| Unity gain, NMOS pair alone at 3.0 V (MHz) | 11.5 | 10.9 | -5 % | 30 % |
+| Slew rate, both pairs, 0.6 to 1.6 V (V/us) | 28.2 | 35.5 | +26 % | 30 % |
+| Slew rate, NMOS pair alone, 2.4 to 2.8 V (V/us) | 16.1 | 17.2 | +6 % | 30 % |
 
-The sizing script prints the least gain of the three points, and that figure agrees within 1.7 dB. At 3.0 V the hand gain is 7.7 dB low. The tables hold drain voltages of 0.25 and 0.5 V and none between, and M5 and M6 sit between them there, where the interpolated gds was 1.7 times the simulated one on commit b9dad69. MOP also leaves saturation with OUT at 3.0 V, and the model read its gds 1.5 times high. Rows at 0.35 and 1.0 V, tried in the tables, brought 3.0 V within 1.1 dB but put 0.3 V and the least gain 3.9 dB high, so the tables were left as they are. The case is kept as a strict expected failure and listed in Known misses. The slew windows lie either side of the sizing's takeover voltage at tt, 1.89 V, and the test checks that too. Both pairs slew 27 % faster than the hand figure, 3 % inside the test's bound. The cause of that gap has not been studied.
+The sizing script prints the least gain of the three points. With 30 uA top sources, on commit 318b8b2, that figure agreed within 1.7 dB, because the model's least point was 0.3 V like the schematic's. With 35 uA its least point is 3.0 V, where the hand gain is 7.6 dB low, so the least gain misses by 4.7 dB and is listed in Known misses as well. The tables hold drain voltages of 0.25 and 0.5 V and none between, and M5 and M6 sit between them there, where the interpolated gds was 1.7 times the simulated one on commit b9dad69. MOP also leaves saturation with OUT at 3.0 V, and the model read its gds 1.5 times high. Rows at 0.35 and 1.0 V, tried in the tables, brought 3.0 V within 1.1 dB but put 0.3 V and the least gain 3.9 dB high, so the tables were left as they are. The case is kept as a strict expected failure and listed in Known misses. The slew windows lie either side of the sizing's takeover voltage at tt, 1.89 V, and the test checks that too. Both pairs slew 26 % faster than the hand figure, 4 % inside the test's bound. The cause of that gap has not been studied.
 
 ## Operating point
 

@@ -39,4 +39,6 @@ The follow bench takes 45 % of the bench time. Its DC sweep has 331 points, and 
 
 startup and ring have no rows over samples. Each was run three times with `taskset -c 7 signoff sim signoff/dac.toml BENCH --schematic --samples 0 --corner tt --at vcm=1.65` on the schematic of commit 6e7729c, and the table gives the middle run. On that schematic OUT is in a limit cycle after each of startup's three events at tt, and ngspice took 2,657 to 3,391 time points a run to follow it. At ff_hot and 2.0 V, where OUT stays quiet, it took 762 to 794, close to the 700 that the 5 ns limit sets.
 
+After the repair of R33 OUT stays quiet, and on the schematic of commit 58b3858 the same command took 7.27 s for startup and 10.91 s for ring, the middle of three runs each, while a unit test run occupied other cores. That puts startup at about 150 core-seconds and ring at about 380. `signoff run signoff/dac.toml` on commit 58b3858 took 345 s on 8 cores, with 2,577 s of user time.
+
 `signoff run signoff/dac.toml` on commit 903e1f0 took 333 s on 8 cores, with 2,152 s of user time, close to the table's sum. On two cores that projected to 18 to 24 minutes for the dac configuration. A fresh clone of commit e8a30e6, with an empty HOME, then ran .ci/run under `taskset -c 0,1` and passed in 1,475 s, within CI's 60 minutes. make dac took 1,059 s of it, make unit 289 s for 1069 unit tests, make tiles 57 s, make feol 50 s, make venv 14 s and make views 4 s. This is the schematic's time. On the extracted netlists every bench will run slower, and the plan's CI section gives a factor of 6.5 with KLU for a 1.1 ms transient on an RC-extracted stand-in of the amplifier's primitives. Applied to the whole table that factor gives about 18,500 core-seconds, 154 minutes on two cores, and applied to all but follow about 7,000 core-seconds, 58 minutes. The extracted configuration therefore does not fit CI as the benches stand, and the follow sweep is the first to shorten. The factor for AC and DC analyses is not measured yet and comes with the amplifier's layout.

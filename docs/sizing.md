@@ -31,6 +31,7 @@ A lookup interpolates the logarithm of the current and every other figure linear
 | Cascode bias | MBCN fed by MBCNS, MBCP fed by MBCPS | diodes that set VCN and VCP |
 | Output | MON, MOP | |
 | Compensation | CM1 from OUT to STR, CM2 from OUT to SBR | cascoded Miller compensation |
+| Damping network | RD from GN to DN, CD from DN to SBR | a series RC across the cascode M12 that damps the compensation's inner loop |
 | Ladder | MLN, MLP, res_high_po units, and a capacitor from INP to VSS | leg switches to VSS and VREF |
 
 INSTANCES in spicetiles/sizing/opamp.py lists every instance with its drain, gate, source and body. MABP, MFP, MSP1 and MSP2 sit in n-wells tied to their sources, so the PMOS translinear loop has no body effect and the PMOS stack keeps its headroom at ss_cold (R5). Every other body is on its rail.
@@ -41,11 +42,11 @@ Each current source and mirror is sized at tt for a chosen gm/Id and length, and
 
 | Devices | L (um) | gm/Id at tt (1/V) | Current |
 |---|---|---|---|
-| NMOS sinks and PMOS sources, units of MB1 and MB3 | 4 | 8 | 5 uA a unit, 20 uA in each stack and cascode bias branch, 40 uA in the NMOS tail, 30 uA in the PMOS tail and in M5 and M6 |
-| M9, M10 | 4 | 6 | 25 uA at mid-supply |
-| Cascodes | 1 | 14 (PMOS) and 16 (NMOS) | 10 uA at mid-supply |
-| Class-AB pair and floating source | 1 | 14 | 5 uA each at mid-supply |
-| Output devices, and the stack devices MSN1 and MSP1 that copy them | 0.5 | from the end codes | 100 uA at tt, 20 uA in the stack |
+| NMOS sinks and PMOS sources, units of MB1 and MB3 | 4 | 8 | 5 uA a unit, 20 uA in each stack and cascode bias branch, 40 uA in the NMOS tail, 30 uA in the PMOS tail, 35 uA in M5 and M6 |
+| M9, M10 | 4 | 6 | 30 uA at mid-supply |
+| Cascodes | 1 | 14 (PMOS) and 16 (NMOS) | 15 uA at mid-supply |
+| Class-AB pair and floating source | 1 | 14 | 7.5 uA each at mid-supply |
+| Output devices, and the stack devices MSN1 and MSP1 that copy them | 0.5 | from the end codes | 90 uA at tt, 20 uA in the stack |
 | Input pairs | 4 (NMOS) and 2 (PMOS) | from the offset target | 20 uA (NMOS) and 15 uA (PMOS) a side |
 
 The figures follow from these relations.
@@ -66,15 +67,23 @@ The model is held to 68 degrees of phase margin, alone and behind the ladder. Th
 
 The junctions are left out of the model because they cost less agreement than the model already lacks at the fast corners. At the twelve tabulated points of corner and common mode, the model's phase margin stood -0.6 to 7.6 deg above the schematic's without junctions, on commit 23b055e, and 0.0 to 8.1 deg above it with them, on commit 481484f. Behind the ladder the spans were -0.9 to 6.1 deg and -0.5 to 6.6 deg. The junctions moved the schematic's margins by 0.1 to 0.8 deg, and the largest gap, at ff_cold, is the one the compensation targets above already allow for. Both schematic runs are `signoff run signoff/dac.toml`.
 
+## Damping network
+
+The cascoded Miller compensation closes an inner loop through each Miller capacitor, its cascode and its output device, and on the schematic of commit 6e7729c the NMOS side's loop rang near 190 MHz with almost no damping (R33, Amplifier, Inner loop and start-up). The sizing damps it with RD and CD in series across M12 and with 35 uA in the top sources, which puts 15 uA in the cascodes at mid-supply.
+
+The model finds the ring as a pole of the follower. It ties INN to OUT in the nodal matrices of the loop gain, adds 2 pF and the bench's 10 kOhm on OUT, and takes the eigenvalues of G^-1 C, whose inverses with the sign changed are the poles. The ring is the least damped pair above 50 MHz, and its damping ratio is -Re(s) / \|s\|. The network's capacitor is the least multiple of 25 fF, with the res_high_po length of 10 to 40 um at 1.41 um width that damps best, whose least ring damping over the four tabulated corners at 1.65 V is 0.3 or more. That gives 100 fF and a 1.41 by 30 um unit, 7.19 kOhm at tt. The row is 0.15, and the model's target is twice that because the model carries no load current, so it does not see the 1.3 and 2.0 V points where the 10 kOhm load moves current into one output device.
+
+The model reads the ring without the network at 0.096 to 0.099 at 1.65 V on the resized amplifier, and it read 0.002 at tt on the sizing of commit 6e7729c, where the ring bench read 0.034. With the network it reads 0.305 to 0.331 at 1.65 V at the four tabulated corners, against 0.319 to 0.393 from the ring bench at the seven corners in `signoff run signoff/dac.toml` on commit 58b3858. The output's quiescent current is 90 uA, down from 100 uA, so that the supply current stays under 300 uA over the mismatch samples with the 35 uA top sources. The model leaves out the junctions, the load's current and every large-signal effect, so it sizes the network for small signals alone, and the startup bench is the check that no cycle remains.
+
 ## Where the plan moved
 
-The budget is 277 to 284 uA from VDD over the tabulated corners, against about 235 uA in the plan. It counts IBIAS and MB2, the two cascode bias branches and two stacks at 20 uA each, the 30 uA PMOS tail, the two 30 uA top sources, which also carry the 40 uA NMOS tail, and about 100 uA in the output, which rises with the output's drain voltage at the common-mode extremes. The stacks and the cascode bias diodes carry 20 uA rather than 5 uA so that no finger is narrower than 2.7 um, because the tables hold one 5 um finger and the kit's threshold depends on the width. The mirrors are taken as ideal here.
+The budget is 278 to 283 uA from VDD over the tabulated corners, against about 235 uA in the plan. It counts IBIAS and MB2, the two cascode bias branches and two stacks at 20 uA each, the 30 uA PMOS tail, the two 35 uA top sources, which also carry the 40 uA NMOS tail, and about 90 uA in the output, which rises with the output's drain voltage at the common-mode extremes. The stacks and the cascode bias diodes carry 20 uA rather than 5 uA so that no finger is narrower than 2.7 um, because the tables hold one 5 um finger and the kit's threshold depends on the width. The mirrors are taken as ideal here.
 
-The tails are larger than the plan's because settling, not bandwidth, sets them. The NMOS pair alone slews at 16.1 V/us and both pairs at 28.2 V/us, against about 25 V/us in the plan, and the unity-gain frequency of the NMOS pair alone at ss_hot is 8.5 MHz against about 20 MHz. The 40 uA NMOS tail raises the rate of the last and slowest part of the rising edge. The NMOS input devices are 4 um long, which lowers their gm/Id and so raises the ratio of slew rate to unity-gain frequency, 2 / (gm/Id) for one pair. The report's table of Miller capacitors shows 12 MHz giving 63.6 degrees behind the ladder and 106 ns at ss_hot, and 9 MHz 68.2 degrees and 141 ns. The schematic reads the phase margin up to 7 degrees lower at ff_hot, so 9 MHz is the one that leaves 62 degrees there. The falling edge is predicted at 171 ns at ss_hot, within the 200 ns stretch row.
+The tails are larger than the plan's because settling, not bandwidth, sets them. The NMOS pair alone slews at 16.1 V/us and both pairs at 28.2 V/us, against about 25 V/us in the plan, and the unity-gain frequency of the NMOS pair alone at ss_hot is 8.5 MHz against about 20 MHz. The 40 uA NMOS tail raises the rate of the last and slowest part of the rising edge. The NMOS input devices are 4 um long, which lowers their gm/Id and so raises the ratio of slew rate to unity-gain frequency, 2 / (gm/Id) for one pair. The report's table of Miller capacitors shows 12 MHz giving 63.7 degrees behind the ladder and 106 ns at ss_hot, and 9 MHz 68.7 degrees and 141 ns, with the 1.0 pF INP capacitor. The schematic reads the phase margin up to 7 degrees lower at ff_hot, so 9 MHz is the one that leaves 62 degrees there. The falling edge is predicted at 171 ns at ss_hot, within the 200 ns stretch row.
 
 The output devices hold the 4-bit end-code budget but not the 6-bit one of R19. Sized for the 6-bit budget as well, 0.5 um output devices are 48.8 and 35 um wide. The model accepted them on commit daa2a56 with a least phase margin of 65.4 degrees, but their gates sat so low that M12 kept only 33 mV of headroom at ss_hot and 3.0 V. On the amplifier's schematic with these devices, M12 was 74.5 mV short of saturation at ff_hot and 3.0 V and 19.9 mV short at tt_hot, and the least DC gain fell to 65.3 dB at ff_hot. That netlist was written by a script outside the repository and run on commit daa2a56 with `signoff sim signoff/dac.toml BENCH --samples 0 --schematic` and the saturation script. Amplifier gives the schematic's figures. 1 um output devices, 102 and 73 um wide, left 60.1 degrees then, 5.1 degrees above the 55 degree row and less than the 8 degrees by which the schematic at ff_hot read under the model. Both outcomes are printed in the report, with the resized amplifier's figures. The 6-bit rows are stretch rows, while saturation (R5) and phase margin are binding, so the 6-bit end codes stay open.
 
-No unit of the allowed range holds 64 degrees behind the ladder without a capacitor, as the last table of the report shows. Even the 5 um unit of 1.43 kOhm, which draws 1.26 mA from VREF and needs a 273 um PMOS switch, leaves 62.0 degrees. The sizing therefore uses the plan's fallback, a 0.75 pF capacitor from INP to VSS, with a unit of 1.41 by 42 um, 9.95 kOhm at tt. The same tables give 10.30 kOhm at tt, 12.33 kOhm at ss_hot and 8.60 kOhm at ff_cold for the design review's unit of 1.41 by 43.5 um, within 1.3 % of the figures of R22.
+No unit of the allowed range holds 64 degrees behind the ladder without a capacitor, as the last table of the report shows. Even the 5 um unit of 1.43 kOhm, which draws 1.26 mA from VREF and needs a 273 um PMOS switch, leaves 62.0 degrees. The sizing therefore uses the plan's fallback, a 1.0 pF capacitor from INP to VSS, with a unit of 1.41 by 42 um, 9.95 kOhm at tt. The same tables give 10.30 kOhm at tt, 12.33 kOhm at ss_hot and 8.60 kOhm at ff_cold for the design review's unit of 1.41 by 43.5 um, within 1.3 % of the figures of R22.
 
 The input pairs are 120 um2 (NMOS, 30 by 4 um) and 360 um2 (PMOS, 180 by 2 um) a device rather than about 300 um2 each, because the PMOS mismatch coefficient is larger and its Cgs per area smaller. The summing circuit adds 0.56 mV in quadrature to the offset difference, and the total is 1.496 mV against the 1.5 mV target, 1.499 mV before the tails were resized.
 
@@ -117,7 +126,7 @@ The ngspice figures come from the decks of tests/test_sizing_simulated.py run on
 
 ## Report
 
-Printed by `python -m spicetiles.sizing` on commit 575bf4d.
+Printed by `python -m spicetiles.sizing` on commit 58b3858.
 
 Devices, sized at tt. Currents at 1.65 V common mode; the pairs' current is one side's.
 
@@ -128,89 +137,108 @@ Devices, sized at tt. Currents at 1.65 V common mode; the pairs' current is one 
 | MB2 | n | 7.36 | 4 | 2 | 3.68 | rail | 5.0 | sink feeding MB3 |
 | MTN | n | 58.88 | 4 | 16 | 3.68 | rail | 40.0 | NMOS pair tail |
 | MTP | p | 112.8 | 4 | 24 | 4.7 | rail | 30.0 | PMOS pair tail |
-| M5 | p | 112.8 | 4 | 24 | 4.7 | rail | 30.0 | top summing source, left |
-| M6 | p | 112.8 | 4 | 24 | 4.7 | rail | 30.0 | top summing source, right |
+| M5 | p | 131.6 | 4 | 28 | 4.7 | rail | 35.0 | top summing source, left |
+| M6 | p | 131.6 | 4 | 28 | 4.7 | rail | 35.0 | top summing source, right |
 | MSNS | p | 75.2 | 4 | 16 | 4.7 | rail | 20.0 | source feeding the NMOS class-AB stack |
 | MSPS | n | 29.44 | 4 | 8 | 3.68 | rail | 20.0 | sink feeding the PMOS class-AB stack |
 | MBCNS | p | 75.2 | 4 | 16 | 4.7 | rail | 20.0 | source feeding the NMOS cascode bias |
 | MBCPS | n | 29.44 | 4 | 8 | 3.68 | rail | 20.0 | sink feeding the PMOS cascode bias |
-| M9 | n | 20.52 | 4 | 12 | 1.71 | rail | 25.0 | bottom summing mirror, input |
-| M10 | n | 20.52 | 4 | 12 | 1.71 | rail | 25.0 | bottom summing mirror, output |
-| M7 | p | 28.26 | 1 | 6 | 4.71 | rail | 10.0 | top cascode, left |
-| M8 | p | 28.26 | 1 | 6 | 4.71 | rail | 10.0 | top cascode, right |
-| M11 | n | 20.16 | 1 | 6 | 3.36 | rail | 10.0 | bottom cascode, left |
-| M12 | n | 20.16 | 1 | 6 | 3.36 | rail | 10.0 | bottom cascode, right |
-| MBCN | n | 3.28 | 4 | 1 | 3.28 | rail | 20.0 | NMOS cascode bias diode |
-| MBCP | p | 13.59 | 4 | 3 | 4.53 | rail | 20.0 | PMOS cascode bias diode |
-| MABN | n | 5.54 | 1 | 2 | 2.77 | rail | 4.9 | class-AB control, NMOS |
-| MABP | p | 15.24 | 1 | 4 | 3.81 | source | 5.1 | class-AB control, PMOS |
-| MFN | n | 5.54 | 1 | 2 | 2.77 | rail | 0.2 | floating source, NMOS |
-| MFP | p | 15.24 | 1 | 4 | 3.81 | source | 9.8 | floating source, PMOS |
-| MON | n | 14.82 | 0.5 | 3 | 4.94 | rail | 101.1 | output, NMOS |
-| MOP | p | 13.26 | 0.5 | 3 | 4.42 | rail | 101.1 | output, PMOS |
-| MSN1 | n | 3.78 | 0.5 | 1 | 3.78 | rail | 20.0 | NMOS stack, lower |
-| MSN2 | n | 22.2 | 1 | 5 | 4.44 | rail | 20.0 | NMOS stack, upper |
-| MSP1 | p | 2.91 | 0.5 | 1 | 2.91 | source | 20.0 | PMOS stack, upper |
+| M9 | n | 24.64 | 4 | 8 | 3.08 | rail | 30.0 | bottom summing mirror, input |
+| M10 | n | 24.64 | 4 | 8 | 3.08 | rail | 30.0 | bottom summing mirror, output |
+| M7 | p | 42.39 | 1 | 9 | 4.71 | rail | 15.0 | top cascode, left |
+| M8 | p | 42.39 | 1 | 9 | 4.71 | rail | 15.0 | top cascode, right |
+| M11 | n | 30.16 | 1 | 8 | 3.77 | rail | 15.0 | bottom cascode, left |
+| M12 | n | 30.16 | 1 | 8 | 3.77 | rail | 15.0 | bottom cascode, right |
+| MBCN | n | 3.62 | 4 | 1 | 3.62 | rail | 20.0 | NMOS cascode bias diode |
+| MBCP | p | 14.73 | 4 | 3 | 4.91 | rail | 20.0 | PMOS cascode bias diode |
+| MABN | n | 8.3 | 1 | 2 | 4.15 | rail | 7.3 | class-AB control, NMOS |
+| MABP | p | 22.85 | 1 | 5 | 4.57 | source | 7.7 | class-AB control, PMOS |
+| MFN | n | 8.3 | 1 | 2 | 4.15 | rail | 0.2 | floating source, NMOS |
+| MFP | p | 22.85 | 1 | 5 | 4.57 | source | 14.8 | floating source, PMOS |
+| MON | n | 14.7 | 0.5 | 3 | 4.9 | rail | 91.0 | output, NMOS |
+| MOP | p | 13.08 | 0.5 | 3 | 4.36 | rail | 91.0 | output, PMOS |
+| MSN1 | n | 4.22 | 0.5 | 1 | 4.22 | rail | 20.0 | NMOS stack, lower |
+| MSN2 | n | 22.15 | 1 | 5 | 4.43 | rail | 20.0 | NMOS stack, upper |
+| MSP1 | p | 3.21 | 0.5 | 1 | 3.21 | source | 20.0 | PMOS stack, upper |
 | MSP2 | p | 60.97 | 1 | 13 | 4.69 | source | 20.0 | PMOS stack, lower |
 | MIN | n | 30 | 4 | 6 | 5 | rail | 20.0 | NMOS input pair, each side |
-| MIP | p | 180 | 2 | 36 | 5 | rail | 15.0 | PMOS input pair, each side |
+| MIP | p | 170 | 2 | 34 | 5 | rail | 15.0 | PMOS input pair, each side |
 | MLN | n | 12.93 | 0.5 | 3 | 4.31 | rail |  | leg switch to VSS |
 | MLP | p | 38.8 | 0.5 | 8 | 4.85 | rail |  | leg switch to VREF |
 
 Miller capacitors CM1 and CM2: 1.24 pF each.
 
+Damping network across M12: RD, res_high_po 1.41 by 30 um, 7.19 kOhm at tt, and CD, 100 fF.
+
 Figures at each tabulated corner, with 2 pF on OUT.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| DC gain, least of the three points (dB) | 84.6 | 88.9 | 77.6 | 87.7 |
-| Unity gain, PMOS pair alone at 0.3 V (MHz) | 13.6 | 15.1 | 11.8 | 15.4 |
-| Unity gain, both pairs at 1.65 V (MHz) | 25.2 | 29.9 | 20.2 | 30.3 |
-| Unity gain, NMOS pair alone at 3.0 V (MHz) | 11.4 | 14.5 | 8.5 | 14.8 |
-| Non-dominant pole at 1.65 V, unity gain times tan(PM) (MHz) | 73 | 88 | 55 | 89 |
-| Phase margin, least of the three points (deg) | 70.8 | 71.2 | 70.0 | 71.2 |
-| Phase margin behind the ladder, least (deg) | 69.2 | 70.6 | 68.2 | 69.6 |
-| Phase margin behind the ladder without the INP capacitor, least (deg) | 61.0 | 61.5 | 60.0 | 61.5 |
-| Quiescent current from VDD, greatest (uA) | 281 | 277 | 280 | 284 |
-| Output quiescent current at 1.65 V (uA) | 101 | 97 | 100 | 104 |
+| DC gain, least of the three points (dB) | 82.6 | 87.5 | 79.3 | 86.2 |
+| Unity gain, PMOS pair alone at 0.3 V (MHz) | 13.5 | 14.9 | 11.7 | 15.2 |
+| Unity gain, both pairs at 1.65 V (MHz) | 25.1 | 29.6 | 20.2 | 30.0 |
+| Unity gain, NMOS pair alone at 3.0 V (MHz) | 11.5 | 14.7 | 8.6 | 14.9 |
+| Non-dominant pole at 1.65 V, unity gain times tan(PM) (MHz) | 71 | 86 | 54 | 87 |
+| Phase margin, least of the three points (deg) | 70.6 | 71.1 | 69.7 | 71.0 |
+| Phase margin behind the ladder, least (deg) | 69.8 | 71.0 | 68.7 | 70.2 |
+| Phase margin behind the ladder without the INP capacitor, least (deg) | 60.5 | 60.9 | 59.5 | 61.0 |
+| Quiescent current from VDD, greatest (uA) | 281 | 278 | 280 | 283 |
+| Output quiescent current at 1.65 V (uA) | 91 | 88 | 90 | 93 |
 | Slew rate, both pairs, output below the takeover (V/us) | 28.2 | 28.2 | 28.2 | 28.2 |
 | Slew rate, NMOS pair alone, output above the takeover (V/us) | 16.1 | 16.1 | 16.1 | 16.1 |
-| Takeover of the slewing pairs (V) | 1.89 | 1.78 | 1.94 | 1.87 |
-| Common-mode overlap of the pairs (mV) | 636 | 492 | 672 | 636 |
-| Pairs' gate voltages and tails' saturation voltages, summed (V) | 2.66 | 2.81 | 2.63 | 2.66 |
-| Least headroom (mV) | 80 (M5 and M6 at 0.3 V) | 54 (M9 and M10 at 0.3 V) | 92 (M9 and M10 at 0.3 V) | 65 (M5 and M6 at 0.3 V) |
+| Takeover of the slewing pairs (V) | 1.89 | 1.77 | 1.94 | 1.87 |
+| Common-mode overlap of the pairs (mV) | 632 | 489 | 668 | 632 |
+| Pairs' gate voltages and tails' saturation voltages, summed (V) | 2.67 | 2.81 | 2.63 | 2.67 |
+| Least headroom (mV) | 81 (M5 and M6 at 0.3 V) | 55 (M9 and M10 at 0.3 V) | 96 (M9 and M10 at 0.3 V) | 66 (M5 and M6 at 0.3 V) |
 
 Miller capacitors for other unity-gain frequencies of the NMOS pair alone at ss_hot, with the ladder's unit and INP capacitor ahead of the follower.
 
 | Unity gain (MHz) | CM1 and CM2 (pF) | Least phase margin behind the ladder (deg) | Slowest rising settling (ns) |
 |---|---|---|---|
-| 12 | 0.933 | 63.6 (ss_hot at 1.65 V) | 106 (ss_hot) |
-| 10 | 1.12 | 66.7 (ss_hot at 1.65 V) | 127 (ss_hot) |
-| 9 | 1.24 | 68.2 (ss_hot at 1.65 V) | 141 (ss_hot) |
+| 12 | 0.933 | 63.7 (ss_hot at 1.65 V) | 106 (ss_hot) |
+| 10 | 1.12 | 67.1 (ss_hot at 1.65 V) | 127 (ss_hot) |
+| 9 | 1.24 | 68.7 (ss_hot at 1.65 V) | 141 (ss_hot) |
+
+Ring of the follower, the least damped pole pair above 50 MHz with 2 pF and 10 kOhm on OUT.
+
+| Corner | Common mode (V) | Without RD and CD (MHz) | Damping | With them (MHz) | Damping |
+|---|---|---|---|---|---|
+| tt | 0.3 | 286 | 0.266 | 159 | 0.563 |
+| tt | 1.65 | 234 | 0.097 | 188 | 0.319 |
+| tt | 3 | 217 | 0.295 | 197 | 0.338 |
+| ss_cold | 0.3 | 335 | 0.268 | 192 | 0.643 |
+| ss_cold | 1.65 | 275 | 0.099 | 232 | 0.312 |
+| ss_cold | 3 | 255 | 0.287 | 234 | 0.325 |
+| ss_hot | 0.3 | 225 | 0.291 | 122 | 0.571 |
+| ss_hot | 1.65 | 188 | 0.096 | 148 | 0.331 |
+| ss_hot | 3 | 170 | 0.291 | 154 | 0.353 |
+| ff_cold | 0.3 | 355 | 0.254 | 201 | 0.562 |
+| ff_cold | 1.65 | 281 | 0.098 | 230 | 0.305 |
+| ff_cold | 3 | 270 | 0.286 | 248 | 0.313 |
 
 Headroom above saturation in mV, least of the three common-mode points where the device conducts.
 
 | Stack or device | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
 | NMOS tail | 261 | 242 | 245 | 281 |
-| PMOS tail | 230 | 135 | 276 | 208 |
-| NMOS stack and MSNS | 930 | 732 | 958 | 944 |
-| PMOS stack and MSPS | 721 | 469 | 826 | 686 |
-| M5 and M6 | 80 | 59 | 98 | 65 |
-| M7 | 594 | 830 | 399 | 719 |
-| M8 | 620 | 854 | 433 | 738 |
-| M9 and M10 | 82 | 54 | 92 | 74 |
-| M11 | 396 | 590 | 179 | 530 |
-| M12 | 327 | 557 | 143 | 434 |
-| MABN and MABP | 787 | 586 | 799 | 798 |
-| MFN and MFP | 717 | 569 | 723 | 744 |
+| PMOS tail | 226 | 132 | 273 | 205 |
+| NMOS stack and MSNS | 943 | 745 | 974 | 954 |
+| PMOS stack and MSPS | 740 | 486 | 849 | 701 |
+| M5 and M6 | 81 | 61 | 98 | 66 |
+| M7 | 630 | 860 | 444 | 749 |
+| M8 | 650 | 880 | 471 | 764 |
+| M9 and M10 | 83 | 55 | 96 | 73 |
+| M11 | 448 | 633 | 246 | 572 |
+| M12 | 345 | 570 | 166 | 448 |
+| MABN and MABP | 828 | 624 | 851 | 829 |
+| MFN and MFP | 746 | 592 | 762 | 765 |
 
 Settling of the follower behind the ladder's unit and INP capacitor, step from 0 to 3.094 V and back, at the tabulated corners with high R and C.
 
 | Corner | NMOS pair alone (V/us) | PMOS pair alone (V/us) | Rising takeover (V) | Falling takeover (V) | INP node tau (ns) | Rise slewing (ns) | Rise linear (ns) | Rise settling (ns) | Fall slewing (ns) | Fall linear (ns) | Fall settling (ns) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold | 16.1 | 12.1 | 1.78 | 1.41 | 15.0 | 134 | 5 | 139 | 166 | 2 | 168 |
-| ss_hot | 16.1 | 12.1 | 1.94 | 1.45 | 16.2 | 123 | 18 | 141 | 165 | 6 | 171 |
+| ss_cold | 16.1 | 12.1 | 1.77 | 1.41 | 17.5 | 134 | 5 | 139 | 166 | 2 | 168 |
+| ss_hot | 16.1 | 12.1 | 1.94 | 1.45 | 19.0 | 123 | 18 | 141 | 165 | 6 | 171 |
 
 The slowest rising edge settles in 141 ns at ss_hot, the slowest falling edge in 171 ns at ss_hot.
 
@@ -219,10 +247,10 @@ Sigma of the offset difference at tt, from the kit's sw_mm_vth0 as one device's 
 | Part | Sigma (mV) |
 |---|---|
 | NMOS pair | 1.059 |
-| PMOS pair | 0.894 |
-| top sources M5 and M6 | 0.129 |
-| bottom mirror M9 and M10 | 0.548 |
-| Offset difference, NMOS pair alone minus PMOS pair alone | 1.496 |
+| PMOS pair | 0.920 |
+| top sources M5 and M6 | 0.128 |
+| bottom mirror M9 and M10 | 0.479 |
+| Offset difference, NMOS pair alone minus PMOS pair alone | 1.488 |
 
 Output at the end codes at ss_hot.
 
@@ -235,25 +263,25 @@ Output devices sized for the 6-bit end codes as well as the 4-bit ones.
 
 | Output L (um) | MON W (um) | MOP W (um) | Outcome |
 |---|---|---|---|
-| 0.5 | 49.4 | 35.44 | least phase margin 69.5 deg |
-| 1 | 103.95 | 74.1 | least phase margin 65.3 deg |
+| 0.5 | 49 | 34.93 | least phase margin 69.4 deg |
+| 1 | 102.9 | 73.05 | least phase margin 65.8 deg |
 
 Ladder unit: res_high_po 1.41 um wide and 42 um long; R is one unit and 2R two in series.
-Leg switches MLN and MLP are in the device table. INP capacitor to VSS: 0.75 pF.
+Leg switches MLN and MLP are in the device table. INP capacitor to VSS: 1.00 pF.
 
 | Corner | R (kOhm) | NMOS switch (Ohm) | PMOS switch (Ohm) | Switch share of 2R (%) | DNL at 7 to 8 (LSB) | INL (LSB) | DNL (LSB) | Pole of R and INP gates (MHz) | VREF current, greatest (uA) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 9.95 | 168 | 181 | 0.91 | -0.038 | 0.025 | 0.038 | 52 | 181 |
-| ss_cold | 10.92 | 140 | 157 | 0.72 | -0.029 | 0.020 | 0.029 | 47 | 165 |
-| ss_hot | 11.91 | 238 | 238 | 1.00 | -0.043 | 0.026 | 0.043 | 44 | 151 |
-| ff_cold | 8.31 | 130 | 141 | 0.85 | -0.035 | 0.023 | 0.035 | 62 | 217 |
+| tt | 9.95 | 168 | 181 | 0.91 | -0.038 | 0.025 | 0.038 | 54 | 181 |
+| ss_cold | 10.92 | 140 | 157 | 0.72 | -0.029 | 0.020 | 0.029 | 48 | 165 |
+| ss_hot | 11.91 | 238 | 238 | 1.00 | -0.043 | 0.026 | 0.043 | 45 | 151 |
+| ff_cold | 8.31 | 130 | 141 | 0.85 | -0.035 | 0.023 | 0.035 | 64 | 217 |
 
 
 Units of 1.41 um width, without the INP capacitor. The phase margin is the least over the corners and common-mode points.
 
 | Unit length (um) | R at tt (kOhm) | Phase margin behind the ladder (deg) | NMOS switch W (um) | PMOS switch W (um) | VREF current at tt, greatest (uA) |
 |---|---|---|---|---|---|
-| 42 | 9.95 | 60.0 | 12.93 | 38.8 | 181 |
-| 20 | 4.88 | 62.6 | 26.4 | 79.2 | 369 |
-| 10 | 2.58 | 65.4 | 50.05 | 150.35 | 699 |
-| 5 | 1.43 | 67.3 | 90.82 | 272.8 | 1261 |
+| 42 | 9.95 | 59.5 | 12.93 | 38.8 | 181 |
+| 20 | 4.88 | 62.3 | 26.4 | 79.2 | 369 |
+| 10 | 2.58 | 65.1 | 50.05 | 150.35 | 699 |
+| 5 | 1.43 | 67.0 | 90.82 | 272.8 | 1261 |
