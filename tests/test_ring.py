@@ -155,8 +155,13 @@ def simulate(folder, stand_in: str) -> Path:
     require_kit()
     text = BENCH.read_text()
     assert text.count(DUT) == 1, f"{BENCH} no longer has the line {DUT!r}"
-    source = Path(folder) / "ring_stand_in.sp"
-    source.write_text(text.replace(DUT, stand_in))
+    return run_stand_in(folder, "ring_stand_in.sp", text.replace(DUT, stand_in))
+
+
+def run_stand_in(folder, name: str, text: str) -> Path:
+    """A bench deck of text, written to name in folder, run through ngspice at tt."""
+    source = Path(folder) / name
+    source.write_text(text)
     (Path(folder) / ".spiceinit").write_text(kit.SPICEINIT)
     (Path(folder) / "run.sp").write_text(deck(source, "tt", None, NETLIST))
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")

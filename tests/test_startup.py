@@ -1,7 +1,5 @@
 import math
-import os
 import re
-import subprocess
 import tomllib
 from pathlib import Path
 
@@ -10,11 +8,10 @@ import pytest
 
 from spicetiles.measure import startup
 from spicetiles.measure.saturation import MeasureError
-from spicetiles.tech import spice as kit
-from test_pair_mismatch import ROOT, deck, require_kit
+from test_pair_mismatch import ROOT, require_kit
+from test_ring import run_stand_in
 
 BENCH = ROOT / "benches" / "startup.sp"
-NETLIST = ROOT / "cells" / "opamp.spice"
 DUT = "xdut vdd 0 inp out out ibias opamp"
 VCM = 1.65
 STEP = 0.25e-9
@@ -149,14 +146,7 @@ def simulate(folder, stand_in: str, stop: str = None) -> Path:
     text = text.replace(DUT, stand_in)
     if stop:
         text = re.sub(r"(?m)^(tran \S+) \S+", rf"\1 {stop}", text)
-    source = Path(folder) / "startup_stand_in.sp"
-    source.write_text(text)
-    (Path(folder) / ".spiceinit").write_text(kit.SPICEINIT)
-    (Path(folder) / "run.sp").write_text(deck(source, "tt", None, NETLIST))
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
-    return Path(folder)
+    return run_stand_in(folder, "startup_stand_in.sp", text)
 
 
 STAND_IN = "bout out 0 v = v(inp) + v(ripple)\nvripple ripple 0 dc 0 sin(0 1m 1meg)"

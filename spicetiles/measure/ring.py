@@ -1,9 +1,6 @@
-import argparse
 import math
-import os
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 
@@ -133,15 +130,11 @@ def measure(times, out, kick) -> Ring:
 
 
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog="python -m spicetiles.measure.ring")
-    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"),
-                        help="folder of the run, $SIGNOFF_DIR unless given")
-    args = parser.parse_args(argv)
-    if not args.folder:
-        print("ring: no folder given and no SIGNOFF_DIR", file=sys.stderr)
+    folder = waveform.run_folder("ring", argv)
+    if folder is None:
         return 1
     try:
-        ring = measure(*waveform.read(Path(args.folder) / FILE, 2))
+        ring = measure(*waveform.read(folder / FILE, 2))
     except MeasureError as failure:
         print(f"ring: {failure}", file=sys.stderr)
         return 1

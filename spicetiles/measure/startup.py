@@ -1,5 +1,3 @@
-import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -52,15 +50,11 @@ def worst(found: dict) -> tuple:
 
 
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog="python -m spicetiles.measure.startup")
-    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"),
-                        help="folder of the run, $SIGNOFF_DIR unless given")
-    args = parser.parse_args(argv)
-    if not args.folder:
-        print("startup: no folder given and no SIGNOFF_DIR", file=sys.stderr)
+    folder = waveform.run_folder("startup", argv)
+    if folder is None:
         return 1
     try:
-        found = measure(args.folder)
+        found = measure(folder)
         ripple, error = worst(found)
     except MeasureError as failure:
         print(f"startup: {failure}", file=sys.stderr)

@@ -1,3 +1,6 @@
+import argparse
+import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -35,3 +38,15 @@ def read(path, count: int) -> tuple:
     if not np.all(np.diff(times) > 0):
         raise MeasureError(f"{path}: time does not increase")
     return times, *table[:, 1::2].T
+
+
+def run_folder(name: str, argv=None):
+    """The folder of a post script's run, given or from $SIGNOFF_DIR, or None after saying that there is none."""
+    parser = argparse.ArgumentParser(prog=f"python -m spicetiles.measure.{name}")
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"),
+                        help="folder of the run, $SIGNOFF_DIR unless given")
+    folder = parser.parse_args(argv).folder
+    if not folder:
+        print(f"{name}: no folder given and no SIGNOFF_DIR", file=sys.stderr)
+        return None
+    return Path(folder)
