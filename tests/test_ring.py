@@ -7,13 +7,15 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from spicetiles.measure import ring
+from spicetiles.measure import ring, waveform
 from spicetiles.measure.saturation import MeasureError
+from spicetiles.sizing import opamp
 from spicetiles.tech import spice as kit
 from test_pair_mismatch import ROOT, deck, require_kit
 
 BENCH = ROOT / "benches" / "ring.sp"
 NETLIST = ROOT / "cells" / "opamp.spice"
+MODEL_SHARE = 0.3
 DUT = "xdut vdd 0 inp out out ibias opamp"
 FREQUENCY = 188e6
 PULSE_END = 4.2e-9
@@ -182,3 +184,14 @@ def test_bench_reads_a_known_ring(frequency, damping, tmp_path, capsys):
     status, figures, error = printed(folder, capsys)
     assert status == 0, error
     assert float(figures["damping"]) == pytest.approx(damping, rel=0.03), figures
+
+
+# The sizing's model of the ring, a pole of the follower's nodal matrices, against the bench at one point.
+def test_model_ring_agrees_with_the_bench(tmp_path):
+    require_kit()
+    folder = run_stand_in(tmp_path, "ring_bench.sp", BENCH.read_text())
+    found = ring.measure(*waveform.read(folder / ring.FILE, 2))
+    model = opamp.ring(opamp.size_opamp(), "tt", 1.65)
+
+    assert model.damping == pytest.approx(found.damping, rel=MODEL_SHARE)
+    assert model.frequency == pytest.approx(found.frequency, rel=MODEL_SHARE)

@@ -323,3 +323,47 @@ def test_summing_mirror_in_whole_units(sizing):
     for name in ("M9", "M10", "M11", "M12"):
         assert sizing[name].fingers % (2 * units) == 0
         assert sizing[name].finger_w <= opamp.FINGER_MAX
+
+
+# The damping network is the least capacitor that holds the ring target, so one step less must miss it.
+def test_damping_network_is_the_least_capacitor_that_holds_the_ring_target(sizing):
+    chosen = sizing.damping
+    assert opamp.least_ring(sizing)[1].damping >= opamp.RING_TARGET
+
+    smaller = chosen.capacitance - opamp.DAMPING_STEP
+    assert smaller > 0
+    for length in opamp.DAMPING_LENGTHS:
+        option = dataclasses.replace(sizing, damping=opamp.Damping(opamp.DAMPING_W, length, smaller))
+        assert opamp.least_ring(option)[1].damping < opamp.RING_TARGET, length
+
+
+def test_damping_network_raises_the_ring_damping(sizing):
+    bare = dataclasses.replace(sizing, damping=None)
+    for corner in CORNERS:
+        assert opamp.ring(sizing, corner, REGIONS[1]).damping > 2 * opamp.ring(bare, corner, REGIONS[1]).damping, corner
+
+
+def test_unreachable_ring_target_is_refused(sizing, monkeypatch):
+    monkeypatch.setattr(opamp, "RING_TARGET", 0.95)
+    bare = dataclasses.replace(sizing, damping=None)
+    with pytest.raises(SizingError, match="no damping capacitor up to 300 fF holds a ring damping of 0.95"):
+        opamp.damping_for(bare)
+
+
+@pytest.mark.parametrize("order", [CORNERS, tuple(reversed(CORNERS))])
+def test_least_ring_picks_the_least_damped_corner(sizing, monkeypatch, order):
+    values = {corner: 0.5 - 0.1 * k for k, corner in enumerate(CORNERS)}
+    monkeypatch.setattr(opamp, "CORNERS", order)
+    monkeypatch.setattr(opamp, "ring", lambda found, corner, vcm: opamp.Ring(100e6, values[corner]))
+    corner, found = opamp.least_ring(sizing)
+    assert (corner, found.damping) == (CORNERS[-1], values[CORNERS[-1]])
+
+
+def test_follower_without_a_ring_is_refused(sizing, monkeypatch):
+    monkeypatch.setattr(opamp, "RING_LEAST", 1e12)
+    opamp.ring.cache_clear()
+    try:
+        with pytest.raises(SizingError, match="no pole pair above 1e\\+06 MHz"):
+            opamp.ring(sizing, "tt", REGIONS[1])
+    finally:
+        opamp.ring.cache_clear()

@@ -258,11 +258,11 @@ The loop that rings is the NMOS side's, and these runs on that schematic show it
 | a 3 ns current pulse into OUT at 1.65 V | 20 uA and 100 uA die away, 200 uA and 300 uA leave a cycle of 1.41 V peak to peak |
 | the cycle 2.5 to 3.5 us after the supply step at 1.65 V | MON's current from 0.008 uA to 1.82 mA, GN from 0.59 to 1.97 V, SBR from 0.20 to 1.47 V, M12's current from 0.11 to 110 uA about its 10 uA, M8's under 0.5 uA for 5 % of the time |
 
-The operating point is stable, but a large disturbance sees a loop with less damping than a small one. MON's current rises faster than linearly with GN, so over a large swing its mean gain is several times its gain at the operating point, while the cascodes cut off for part of each period and lose the 1/gm that damps the loop. A disturbance past a threshold between 100 and 200 uA at tt therefore grows until MON switches from off to 1.8 mA and back, which sets the cycle's amplitude. The small-signal phase margin of the main loop does not see the inner loop at all.
+The operating point is stable, but a large disturbance sees a loop with less damping than a small one. MON's current rises faster than linearly with GN, so over a large swing its mean gain is larger than its gain at the operating point, while the cascodes cut off for part of each period and lose the 1/gm that damps the loop. A disturbance past a threshold between 100 and 200 uA at tt therefore grows until MON switches from off to 1.8 mA and back, which sets the cycle's amplitude. The main loop's phase margin does not measure the inner loop's damping, which is why the ring and startup benches exist.
 
 ### The mend
 
-A series RC across M12, RD from GN to DN and CD from DN to SBR, gives the Miller current a second, resistive path into GN at the inner loop's frequency. At the ring it adds to M12's 1/gm and damps the loop. At DC CD is open, so M12's output resistance and the DC gain stay as they were. RD is one res_high_po unit of 1.41 by 30 um, 7.19 kOhm at tt, and CD a MIM capacitor of 100 fF, 6.92 um square. The top sources M5 and M6 went from 30 to 35 uA as well, so the cascodes carry 15 uA in place of 10 uA at mid-supply, which raises M12's gm and so the damping by the same mechanism. The 5 uA more in each top source brought the supply current over 300 uA in one mismatch sample, so the output's quiescent current went from 100 to 90 uA. The sizing chooses the network on its own model (Amplifier sizing, Damping network).
+A series RC across M12, RD from GN to DN and CD from DN to SBR, gives the Miller current a second, resistive path into GN at the inner loop's frequency. At the ring it adds to M12's 1/gm and damps the loop. At DC CD is open, so M12's output resistance and the DC gain stay as they were. RD is one res_high_po unit of 1.41 by 30 um, 7.19 kOhm at tt, and CD a MIM capacitor of 100 fF, 6.92 um square. The top sources M5 and M6 went from 30 to 35 uA as well, so the cascodes carry 15 uA in place of 10 uA at mid-supply, which raises M12's gm and so the damping by the same mechanism. With 100 uA in the output, the 5 uA more in each top source put the supply current of one mismatch sample at 301.3 uA in `signoff run signoff/dac.toml` on commit 4294692, over the 300 uA that the repair was to keep, so the output's quiescent current went from 100 to 90 uA. The sizing chooses the network on its own model (Amplifier sizing, Damping network). After the repair the startup bench reads at most 0.0074 mV of ripple and the ring's least damping is 0.283, at ff_cold and 2.0 V (Results on the schematic).
 
 The NMOS side alone needs the network. In scratch runs with 30 uA top sources, 5 kOhm and 100 fF across M12 left 61.8 deg behind the ladder at ff_hot, with a least damping of 0.20 at 1.3 and 2.0 V. A second network of 10 kOhm and 50 fF across M8 raised that to 0.29 and cost a further 0.2 deg, while 35 uA top sources raised it to 0.26 and gave back 0.7 deg.
 

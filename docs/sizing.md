@@ -73,7 +73,7 @@ The cascoded Miller compensation closes an inner loop through each Miller capaci
 
 The model finds the ring as a pole of the follower. It ties INN to OUT in the nodal matrices of the loop gain, adds 2 pF and the bench's 10 kOhm on OUT, and takes the eigenvalues of G^-1 C, whose inverses with the sign changed are the poles. The ring is the least damped pair above 50 MHz, and its damping ratio is -Re(s) / \|s\|. The network's capacitor is the least multiple of 25 fF, with the res_high_po length of 10 to 40 um at 1.41 um width that damps best, whose least ring damping over the four tabulated corners at 1.65 V is 0.3 or more. That gives 100 fF and a 1.41 by 30 um unit, 7.19 kOhm at tt. The row is 0.15, and the model's target is twice that because the model carries no load current, so it does not see the 1.3 and 2.0 V points where the 10 kOhm load moves current into one output device.
 
-The model reads the ring without the network at 0.096 to 0.099 at 1.65 V on the resized amplifier, and it read 0.002 at tt on the sizing of commit 6e7729c, where the ring bench read 0.034. With the network it reads 0.305 to 0.331 at 1.65 V at the four tabulated corners, against 0.319 to 0.393 from the ring bench at the seven corners in `signoff run signoff/dac.toml` on commit 58b3858. The output's quiescent current is 90 uA, down from 100 uA, so that the supply current stays under 300 uA over the mismatch samples with the 35 uA top sources. The model leaves out the junctions, the load's current and every large-signal effect, so it sizes the network for small signals alone, and the startup bench is the check that no cycle remains.
+The model reads the ring without the network at 0.096 to 0.099 at 1.65 V on the resized amplifier, and it read 0.002 at tt on the sizing of commit 6e7729c, where the ring bench read 0.034. With the network it reads 0.305 to 0.331 at 1.65 V at the four tabulated corners, against 0.319 to 0.393 from the ring bench at the seven corners in `signoff run signoff/dac.toml` on commit 58b3858. The output's quiescent current is 90 uA, down from 100 uA, so that the supply current stays under 300 uA over the mismatch samples with the 35 uA top sources. The model leaves out the junctions, the load's current and every large-signal effect, so it sizes the network for small signals alone, and the startup bench is the check that no cycle remains. tests/test_sizing.py holds the choice to the least capacitor by checking that one step less misses the target at every length, and refuses a target that no capacitor reaches.
 
 ## Where the plan moved
 
@@ -104,6 +104,7 @@ These figures are held to a separate ngspice run or to a hand value by unit test
 | Current from VDD and M9's headroom against an operating point of the whole amplifier at ss_cold and 0.3 V, and at tt and 1.65 V | tests/test_sizing_simulated.py | in the table below, held within 10 % and 50 mV |
 | Output quiescent current against an operating point of the stacks, the class-AB pair and the output devices with ideal branch sources, at tt and ss_hot | tests/test_sizing_simulated.py | in the table below, held within 10 % |
 | VOL and VOH of the 4-bit end codes at ss_hot against an operating point of each output device | tests/test_sizing_simulated.py | in the table below, held within 15 % |
+| Damping and frequency of the follower's ring at tt and 1.65 V against the ring bench | tests/test_ring.py | 0.319 and 188 MHz against 0.338 and 147 MHz on commit 58b3858, held within 30 % |
 
 | Figure at 1.65 V | Sizing, tt | ngspice, tt | Sizing, ss_hot | ngspice, ss_hot |
 |---|---|---|---|---|
