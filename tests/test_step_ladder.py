@@ -3,6 +3,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from spicetiles.measure import waveform
+from spicetiles.measure.saturation import MeasureError
 from spicetiles.primitives.capacitor import MimCapacitor
 from spicetiles.sizing import opamp
 from spicetiles.tech import spice as kit
@@ -24,22 +26,7 @@ DUT = "xdut vdd 0 inp out out ibias opamp"
 
 def read_waveform(path) -> tuple:
     """Times and values of the one vector that the bench writes with wrdata."""
-    path = Path(path)
-    assert path.is_file(), f"{path} does not exist"
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        try:
-            time, value = (float(word) for word in words)
-        except ValueError:
-            raise AssertionError(f"{path}:{number}: not a time and a value: {line!r}") from None
-        rows.append((time, value))
-    assert len(rows) > 2, f"{path} holds {len(rows)} samples"
-    times, values = np.array(rows).T
-    assert np.all(np.diff(times) > 0), f"{path}: time does not increase"
-    return times, values
+    return waveform.read(path, 1)
 
 
 def entry(times, values, start: float, band: float, final: float = None) -> float:
@@ -159,19 +146,19 @@ def test_entry_takes_the_last_of_two():
 def test_garbled_waveform_fails(tmp_path):
     path = tmp_path / WAVEFORM
     path.write_text(" 0.0e+00  1.0e+00\n 1.0e-09  nan-ish\n")
-    with pytest.raises(AssertionError, match="not a time and a value"):
+    with pytest.raises(MeasureError, match="not a number in"):
         read_waveform(path)
 
 
 def test_missing_waveform_fails(tmp_path):
-    with pytest.raises(AssertionError, match="does not exist"):
+    with pytest.raises(MeasureError, match="does not exist"):
         read_waveform(tmp_path / WAVEFORM)
 
 
 def test_short_waveform_fails(tmp_path):
     path = tmp_path / WAVEFORM
     path.write_text(" 0.0e+00  1.0e+00\n")
-    with pytest.raises(AssertionError, match="holds 1 samples"):
+    with pytest.raises(MeasureError, match="holds 1 samples"):
         read_waveform(path)
 
 
