@@ -121,6 +121,22 @@ def test_output_that_does_not_ring_fails():
         ring.measure(times, np.full_like(times, 1.65), kick)
 
 
+def test_fit_without_peaks_fails():
+    with pytest.raises(MeasureError, match="no maximum"):
+        ring.fit([])
+
+
+# A response that recovers without overshoot has no second peak, so it should print the bound.
+@pytest.mark.xfail(strict=True, reason="an overdamped response fails for want of two extremes; docs/misses.md")
+def test_overdamped_response_prints_the_bound(tmp_path, capsys):
+    times, _, kick = canned(0.1)
+    free = np.clip(times - PULSE_END, 0, None)
+    write(tmp_path, times, 1.65 + 10e-3 * np.exp(-free / 5e-9), kick)
+    status, figures, _ = printed(tmp_path, capsys)
+    assert status == 0
+    assert float(figures["damping"]) == pytest.approx(ring.bound(), abs=1e-4)
+
+
 def test_waveform_without_a_pulse_fails():
     times, out, kick = canned(0.1)
     with pytest.raises(MeasureError, match="no pulse"):

@@ -107,6 +107,8 @@ def maxima(values, found: list) -> list:
 def fit(peaks: list, floor: float = FLOOR) -> Ring:
     """Damping ratio from the logarithm of the peaks against time, over the peaks down to floor of the
     first, and the ring's frequency from their spacing. A single peak gives the bound."""
+    if not peaks:
+        raise MeasureError("the ring has no maximum above the recovery")
     first = peaks[0][1]
     if not first > 0:
         raise MeasureError(f"the first peak of the ring is {first * 1e3:.4g} mV, not above the recovery")

@@ -10,6 +10,7 @@ The case is a strict expected failure, so it does not fail CI while it fails, an
 |---|---|---|
 | tests/test_opamp_hand.py, `test_gain_at_each_point[3.0]` | the sizing's DC gain at tt and 3.0 V, 82.6 dB, is 7.6 dB under the schematic's 90.2 dB on commit 58b3858, outside the 3 dB window | The tables hold drain voltages of 0.25 and 0.5 V and none between, where M5 and M6 sit, and MOP leaves saturation with OUT at 3.0 V (Amplifier, Hand analysis against simulation, R26). |
 | tests/test_opamp_hand.py, `test_least_gain` | the sizing's least DC gain at tt, 82.6 dB at 3.0 V, is 4.7 dB under the schematic's least, 87.3 dB at 0.3 V, on commit 58b3858 | The same low hand gain at 3.0 V. With 30 uA top sources the hand model's least point was 0.3 V and agreed within 1.7 dB. With 35 uA, since the damping repair of R33, its 3.0 V point is the lower one. The model's 0.3 V point agrees within 0.3 dB. |
+| tests/test_ring.py, `test_overdamped_response_prints_the_bound` | an output that recovers from the pulse without overshoot fails the run with too few extremes, where the bench is to print the bound of 0.591 | spicetiles.measure.ring takes the ring's period from the spacing of OUT's extremes before it removes the recovery, and a response with fewer than two has no period. The fail is on the safe side, a damped design read as failing, and no run of the amplifier has met it. On commit 7bb84e3 the most damped point, ss_cold at 0.3 V, had one maximum above 1 % of the first and printed the bound. |
 
 The schematic ratio error of mirror_n at the corners, the failing case kept before this one, passes since the SPICE writer writes one instance a finger (Tiles, One instance a finger).
 
