@@ -78,10 +78,11 @@ def deck(bench, corner, seed, netlist, parameters=None):
     return "\n".join([title, *header, *body]) + "\n"
 
 
-def run_bench(folder, bench, corner, seeds, netlist, figures, parameters=None):
-    """Figures printed by one bench over the seeds, a run a thread, with None for no mismatch."""
+def run_bench(folder, bench, corner, seeds, netlist, figures, parameters=None, init=kit.SPICEINIT):
+    """Figures printed by one bench over the seeds, a run a thread, with None for no mismatch.
+    Each run's output is kept beside its deck."""
     folder = Path(folder)
-    (folder / ".spiceinit").write_text(kit.SPICEINIT)
+    (folder / ".spiceinit").write_text(init)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
 
     def run(seed):
@@ -89,6 +90,7 @@ def run_bench(folder, bench, corner, seeds, netlist, figures, parameters=None):
         path = folder / f"{Path(bench).stem}_{getattr(corner, 'name', corner)}_{seed or 0}{suffix}.sp"
         path.write_text(deck(bench, corner, seed, netlist, parameters))
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment, capture_output=True, text=True)
+        path.with_suffix(".out").write_text(done.stdout + done.stderr)
         found = {name: float(value) for name, value in re.findall(rf"(?m)^({'|'.join(figures)}) = (\S+)$", done.stdout)}
         assert done.returncode == 0 and len(found) == len(figures), (
             f"ngspice failed on {path}:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
