@@ -67,6 +67,17 @@ def test_via1_alone_is_enclosed_on_both_metals():
     assert via1_errors(cell) == []
 
 
+def test_via2_alone_is_enclosed_on_both_metals():
+    # every via2 of the cells lands on a wider met3 strap, so only a via2 alone shows its own met3 pad
+    r = tech.rules()
+    cell = Cell("via2", ())
+    contacts.via2(cell, 1000, 500)
+
+    assert len(cell.layer_shapes("via2")) == 1
+    assert enclosure_errors(cell, "via2", "met2", r["via2.4"], r["via2.5"]) == []
+    assert enclosure_errors(cell, "via2", "met3", r["m3.4"], r["m3.4"]) == []
+
+
 @pytest.mark.parametrize("flavour", "np")
 def test_via1_at_the_row_ends_is_enclosed(flavour):
     # with no dummies the end columns carry vias 70 nm from the bus ends, so the pads must give m2.5

@@ -67,3 +67,11 @@ The review of the sizing, the amplifier's schematic and the one-instance-a-finge
 | Mutant | Outcome | Evidence |
 |---|---|---|
 | blocks/opamp.py, summing(), unit count `math.ceil(... / (2 * FINGER_MAX) + 1e-9)` in place of `- 1e-9` | caught | tests/test_opamp_block.py, `test_summing_units_grow_only_past_a_whole_multiple_of_two_fingers[20.0-2]`. With M9 and M10 20 um wide, exactly two units of two 5 um fingers, the mutant draws three units. The cases at 19.96 um (two units) and 20.04 um (three units) hold either side of the boundary. |
+
+## Mutation draw of the settling, junction and large-signal work
+
+The fifth draw left one survivor. Its catch was shown on the change after commit 3a3d12c by applying the mutant to spicetiles/devices/contacts.py and running the named test, which failed, and running it again without the mutant, which passed.
+
+| Mutant | Outcome | Evidence |
+|---|---|---|
+| contacts.py, via2(), met3 pad's left edge at `cx + half - m3` | caught | tests/test_drawn.py, `test_via2_alone_is_enclosed_on_both_metals`, which draws one via2 alone and holds its met3 pad to m3.4 on every side. In the cells of today the mutant is equivalent, because every via2 lands on a met3 strap of the via's width plus m3.4 each side, centred on the via. A klayout Region XOR of the merged met3 of the ten tiles written from a clean copy and from the mutant copy found no difference in pair_p, mirror_n and mirror_p, the tiles with via2, nor in the others. The amplifier has no layout yet. A via2 of the router's via stacks, with no strap, would lose its met3 enclosure on the left. |
