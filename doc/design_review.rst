@@ -167,6 +167,11 @@ Each row is a case from the project's design review, in the project's own words,
      - high
      - A series RC across M12, RD of 7.19 kOhm res_high_po from GN to DN and CD of 100 fF MIM from DN to SBR, sized on the model's ring, top sources of 35 uA in place of 30 uA, and 90 uA in place of 100 uA in the output. The startup bench reads at most 0.0074 mV of ripple and the ring's least damping is 0.283.
      - the startup bench and the project's rows startup_ripple and startup_error at every corner and at 1.3, 1.65 and 2.0 V, failing at 20 of 21 points on commit 6e7729c; the ring bench and ring_damping; the sizing's ring table (Amplifier, Inner loop and start-up; Amplifier sizing, Damping network)
+   * - R34
+     - Under `ngbehavior=hsa`, which signoff sets for every run, each point of the follow bench's DC sweep restarted from gmin stepping. A run took 253 s at tt on one core, against 5 s for the same deck without the setting, with the same err_mv.
+     - medium
+     - The follow bench ramps INP at 100 V/s in a transient with steps of 10 us at most, and falls back on gmin stepping once, for its first operating point. It reads within 0.004 mV of the DC sweep at tt, ss_cold and ff_hot.
+     - tests/test_follow.py, the ramp against the DC sweep of tests/cases/follow_dc.sp run without the setting at tt, ss_cold and ff_hot, with its gmin steppings counted; the gmin steppings of every bench at tt in Run times
    * - R35
      - The startup bench as first planned, a 1 ns step limit and a window reaching back over the event, broke CI's time on two cores.
      - medium

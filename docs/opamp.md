@@ -78,11 +78,21 @@ The benches are plain ngspice decks in benches/. Each names the cell opamp, feed
 | thd | the follower with 10 kOhm parallel 2 pF to 1.65 V, driven by a 1 kHz sine of 2.8 Vpp about 1.65 V that starts at its mean from the operating point. After a 0.1 ms lead-in, ngspice's fourier command takes harmonics 0 to 9 of OUT over the one period that follows, with a time step of 1 us. | thd_db, from harmonics 2 to 9, left out when the fundamental at OUT is more than 10 % from the input's |
 | offset | the follower at vcm, 1.65 V unless set, no load, operating point | vos_mv, OUT minus INP, signed |
 | swing | open loop, INN at 1.65 V and INP 0.5 V below and above it, 10 kOhm to 1.65 V | vol_mv, OUT with INP low; voh_drop_mv, VDD minus OUT with INP high |
-| follow | the follower with 10 kOhm to 1.65 V, a DC sweep of INP from 0 V to VDD in 10 mV steps | err_mv, the largest \|OUT - INP\| from 0.15 V to VDD - 0.15 V; end_mv, the larger \|OUT - INP\| at 0 V and at VDD x 15/16 |
+| follow | the follower with 10 kOhm to 1.65 V, INP ramped from 0 V to VDD at 100 V/s in a transient with steps of 10 us at most, 1 mV of INP | err_mv, the largest \|OUT - INP\| from 0.15 V to VDD - 0.15 V; end_mv, the larger \|OUT - INP\| at 0 V and at VDD x 15/16 |
 | startup | the follower at vcm with 10 kOhm parallel 2 pF to 1.65 V, three transients of 3.5 us with steps of 5 ns at most. The first steps the supply from 0 V to VDD in 1 ns with every node at 0 V, the second dips it to 2.0 V for 100 ns from the operating point, and the third drives 3 mA for 3 ns into OUT from the operating point. spicetiles.measure.startup reads OUT and INP from 2.5 to 3.5 us after each event. | ripple_mv, OUT's peak to peak, and error_mv, the mean \|OUT - INP\| weighted by time, each the largest of the three events |
 | ring | the follower at vcm with 10 kOhm parallel 2 pF to 1.65 V, 20 uA for 3 ns into OUT from the operating point, a transient of 200 ns with steps of 0.05 ns at most | damping, the damping ratio of the ring after the pulse, fitted by spicetiles.measure.ring |
 
-The ladder's output resistance is one unit at every code, and the unit, the INP capacitor and their sizes come from the ladder's sizing object (R12, R22). The INP capacitor belongs to the ladder. settle_ns is defined as the dac4 step bench will define it, and the row settling_follower, the project's own, holds it at 200 ns or less at every corner. slew is not a bench of the sign-off, and the comparison with the hand analysis below runs it. The rows follow_error, at most 10 mV, and follow_end, at most 51.6 mV or a quarter LSB, are the project's own. At ss_cold the sweep is the check that the two pairs leave no common-mode gap (R4). follow reads end_mv at VDD x 15/16 by linear interpolation between the two sweep points beside it, and prints nothing when the sweep stops short of that level.
+The ladder's output resistance is one unit at every code, and the unit, the INP capacitor and their sizes come from the ladder's sizing object (R12, R22). The INP capacitor belongs to the ladder. settle_ns is defined as the dac4 step bench will define it, and the row settling_follower, the project's own, holds it at 200 ns or less at every corner. slew is not a bench of the sign-off, and the comparison with the hand analysis below runs it. The rows follow_error, at most 10 mV, and follow_end, at most 51.6 mV or a quarter LSB, are the project's own. At ss_cold the ramp is the check that the two pairs leave no common-mode gap (R4). follow reads end_mv at VDD x 15/16 by linear interpolation between the two time points beside it, and prints nothing when the ramp stops short of VDD - 0.15 V.
+
+The follow bench was a DC sweep of INP in 10 mV steps until commit 3a3d12c. Under `ngbehavior=hsa`, which signoff sets in the .spiceinit of every run, each point of that sweep restarted from gmin stepping, and a run took 253 s at tt on one core (R34). The ramp computes one operating point, at INP = 0 V, and follows from there. Its lag behind INP is the ramp rate over the loop's unity-gain frequency, about 2 uV. tests/test_follow.py runs the ramp as signoff does and the DC sweep of tests/cases/follow_dc.sp without `ngbehavior=hsa`, and holds err_mv within 0.02 mV and end_mv within 0.1 mV of each other at tt, ss_cold and ff_hot. The table gives the ramp from `signoff sim signoff/dac.toml follow --schematic --samples 0 --corner C` and the sweep from the deck that the test writes, both on commit ea2307f.
+
+| Corner | err_mv, ramp | err_mv, sweep | end_mv, ramp | end_mv, sweep |
+|---|---|---|---|---|
+| tt | 0.0934 | 0.0917 | 24.973 | 24.973 |
+| ss_cold | 0.0611 | 0.0573 | 20.560 | 20.563 |
+| ff_hot | 0.2997 | 0.3031 | 32.413 | 32.412 |
+
+In scratch runs under the same setting at tt, ramps of 254 V/s and 1,000 V/s in steps of 10 us, 2.5 and 10 mV of INP, read 0.0997 and 0.1857 mV. The largest differences from the sweep fell near 2.5 V, where the PMOS pair turns off, and came down as the steps grew shorter, so the coarser ramps' gap is the time step's and not the loop's.
 
 The rows startup_ripple and startup_error, the project's own, hold the follower after a supply step, a supply dip and a kick into OUT to 1 mV of ripple and 10 mV of mean error at 1.3, 1.65 and 2.0 V (R33). The window begins at twice the latest onset of the limit cycle on the schematic of commit 6e7729c, 1.26 us after the supply step at ss_cold, so a cycle that starts late still fills it. Each figure comes from the files that the deck writes with wrdata, and a run whose file is missing, garbled or ends before the window prints no figure and fails. tests/test_startup.py holds both figures to canned waveforms just over and just under each limit, and runs the bench through ngspice with a behavioural source in place of the amplifier.
 

@@ -19,26 +19,40 @@ make views now takes 4 s, most of it in sizing the amplifier and building its ce
 
 ## Benches
 
-Each bench of the dac configuration was run on one core (`taskset -c 7`) at tt on the amplifier's schematic of commit 903e1f0, through the decks that the unit tests write, which include the kit's model files rather than the .lib card. Each was run three times without mismatch and three times with the kit's mismatch models on sample 1, and the table gives the middle run. follow has no row over samples and was run once, without mismatch.
+`taskset -c 0,1 make dac` on commit ea2307f, in the main checkout, took 601 s for `signoff run signoff/dac.toml` and 5 s for make views, with 1,105 s of user time. The table gives each bench's core-seconds in that run, summed over its runs from the times of each run's deck, log and post log. Two runs went at once on the two cores, so a run's wall time is close to its core time.
 
-| Bench | Runs in the sign-off | Nominal (s) | Mismatch (s) | Core-seconds | Plan's target (s) |
-|---|---|---|---|---|---|
-| loop | 21 at the corners and 120 over the samples | 2.94 | 2.66 | 381 | 3 |
-| loop_ladder | 21 at the corners | 3.04 | 2.87 | 64 | 3 |
-| iq | 21 at the corners and 120 over the samples | 1.63 | 1.83 | 254 | 2 |
-| step_ladder | 7 at the corners | 6.29 | 12.33 | 44 | 20 |
-| thd | 7 at the corners and 40 over the samples | 5.54 | 5.28 | 250 | 25 |
-| offset | 40 over the samples | 1.39 | 1.50 | 60 | 2 |
-| swing | 7 at the corners | 1.99 | 2.34 | 14 | 2 |
-| follow | 7 at the corners | 253 | | 1,771 | |
-| startup | 21 at the corners | 39.7 | | 834 | |
-| ring | 35 at the corners | 6.89 | | 241 | |
-| Total | 467 | | | 3,913 | |
+| Bench | Runs in the sign-off | Core-seconds | Mean a run (s) |
+|---|---|---|---|
+| loop | 21 at the corners and 120 over the samples | 301 | 2.14 |
+| loop_ladder | 21 at the corners | 39 | 1.86 |
+| iq | 21 at the corners and 120 over the samples | 169 | 1.20 |
+| step_ladder | 7 at the corners | 33 | 4.78 |
+| thd | 7 at the corners and 40 over the samples | 168 | 3.57 |
+| offset | 40 over the samples | 52 | 1.31 |
+| swing | 7 at the corners | 8 | 1.15 |
+| follow | 7 at the corners | 46 | 6.51 |
+| startup | 21 at the corners | 115 | 5.47 |
+| ring | 35 at the corners | 239 | 6.83 |
+| Total | 467 | 1,171 | |
 
-The follow bench takes 45 % of the bench time. Its DC sweep has 331 points, and at each one ngspice's Newton iteration fails to converge from the previous point and falls back on gmin stepping, about 1,000 iterations a point. On the sweep, raising itl2 to 1,000, loosening reltol to 1e-2, raising gmin to 1e-10 and a 10 MOhm shunt on every node did not change this. On a single operating point, KLU, the kit's models with rbodymod = 0 and the netlist without its drain and source junctions did not either. With every MOS device of the netlist replaced by a level-1 model, a point still took about 450 iterations, so the cause lies in the circuit rather than in the kit's model, and it was not found. The same sweep as a transient ramp of 1 V/ms took 1.1 s of analysis and read err_mv 0.14 mV against the DC sweep's 0.08 mV at tt. The cause of that difference was not studied. The sweep stays a DC sweep until a faster method agrees with it.
+Until commit 3a3d12c the follow bench was a DC sweep of INP in 10 mV steps. On commit 903e1f0 it took 253 s a run at tt on one core, 1,771 core-seconds of the sign-off. signoff starts ngspice with `ngbehavior=hsa` in the run's .spiceinit, and under that setting each of the sweep's 331 points restarted from gmin stepping. The sweep of tests/cases/follow_dc.sp, in the deck that tests/test_follow.py writes, took 4.64 s at tt on one core without the setting on commit ea2307f, with five gmin steppings, the middle of three runs. The cost lay in the simulator's setting and not in the circuit (R34). The bench is now a transient ramp of INP, and three runs of `taskset -c 7 signoff sim signoff/dac.toml follow --schematic --samples 0 --corner tt` took 6.71 to 7.06 s, 6.81 s in the middle. Amplifier, Benches holds the ramp against the sweep.
 
-startup and ring have no rows over samples. Each was run three times with `taskset -c 7 signoff sim signoff/dac.toml BENCH --schematic --samples 0 --corner tt --at vcm=1.65` on the schematic of commit 6e7729c, and the table gives the middle run. On that schematic OUT is in a limit cycle after each of startup's three events at tt, and ngspice took 2,657 to 3,391 time points a run to follow it. At ff_hot and 2.0 V, where OUT stays quiet, it took 762 to 794, close to the 700 that the 5 ns limit sets.
+Under the same setting every bench falls back on gmin stepping once for each operating point it computes from nothing, and a DC sweep may do so at each point. The table counts the lines `Starting dynamic gmin stepping` in each run.log of `signoff sim signoff/dac.toml BENCH --corner tt --schematic --samples 0` on commit ea2307f, at every common-mode point of the bench.
 
-After the repair of R33 OUT stays quiet, and on the schematic of commit 58b3858 the same command took 7.27 s for startup and 10.91 s for ring, the middle of three runs each, while a unit test run occupied other cores. That puts startup at about 150 core-seconds and ring at about 380. `signoff run signoff/dac.toml` on commit 58b3858 took 345 s on 8 cores, with 2,577 s of user time.
+| Bench | Analyses | Gmin steppings a run |
+|---|---|---|
+| loop, loop_ladder | two AC analyses, each from its own operating point | 2 |
+| iq, offset | one operating point | 1 |
+| step_ladder | an operating point, a DC sweep of two points and a transient | 4, one for each point of the sweep |
+| swing | an operating point and a DC sweep of two points | 2 |
+| thd, ring | one transient from its operating point | 1 |
+| follow | one transient from its operating point | 1, against 332 for the DC sweep |
+| startup | three transients, the first from 0 V with uic | 2 |
 
-`signoff run signoff/dac.toml` on commit 903e1f0 took 333 s on 8 cores, with 2,152 s of user time, close to the table's sum. On two cores that projected to 18 to 24 minutes for the dac configuration. A fresh clone of commit e8a30e6, with an empty HOME, then ran .ci/run under `taskset -c 0,1` and passed in 1,475 s, within CI's 60 minutes. make dac took 1,059 s of it, make unit 289 s for 1069 unit tests, make tiles 57 s, make feol 50 s, make venv 14 s and make views 4 s. This is the schematic's time. On the extracted netlists every bench will run slower, and the plan's CI section gives a factor of 6.5 with KLU for a 1.1 ms transient on an RC-extracted stand-in of the amplifier's primitives. Applied to the whole table that factor gives about 18,500 core-seconds, 154 minutes on two cores, and applied to all but follow about 7,000 core-seconds, 58 minutes. The extracted configuration therefore does not fit CI as the benches stand, and the follow sweep is the first to shorten. The factor for AC and DC analyses is not measured yet and comes with the amplifier's layout.
+step_ladder's two-point sweep is the only other sweep that restarts at each point, and it costs two operating points a run.
+
+## Extracted netlists
+
+On the extracted netlists every bench will run slower, and the plan's CI section gives a factor of 6.5 with KLU for a 1.1 ms transient on an RC-extracted stand-in of the amplifier's primitives. The factor for AC and DC analyses is not measured yet and comes with the amplifier's layout. Applied to every bench, it puts the 1,171 core-seconds above at about 7,600, 63 minutes on two cores, if the extracted runs take the place of the schematic's. With the other steps of .ci/run on two cores, 416 s on commit e8a30e6, the projection is about 70 minutes, over CI's 60. Before the ramp the same factor gave 154 minutes. loop over the samples, ring and iq are the largest parts left.
+
+On commit e8a30e6, before the startup and ring benches, a fresh clone ran .ci/run under `taskset -c 0,1` in 1,475 s, within CI's 60 minutes. make dac took 1,059 s of it, make unit 289 s for 1069 unit tests, make tiles 57 s, make feol 50 s, make venv 14 s and make views 4 s.
