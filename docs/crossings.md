@@ -1,6 +1,6 @@
 # Corner crossings
 
-The specification's corners pair the slow process with high R and C and the fast process with low R and C. Its ranges also allow the other pairings, and signoff/crossings.toml holds the four that they allow, all at 3.3 V. It runs the amplifier's two shortest benches, loop and iq, with the rows dc_gain, phase_margin and quiescent_current and their limits, and the startup and ring benches with the project's rows startup_ripple, startup_error and ring_damping, on the schematic. signoff needs a typical corner in every configuration, so tt stands beside the crossings. The file is run outside CI with `signoff run signoff/crossings.toml`.
+The specification's corners pair the slow process with high R and C and the fast process with low R and C. Its ranges also allow the other pairings, and signoff/crossings.toml holds the four that they allow, all at 3.3 V. It runs the amplifier's two shortest benches, loop and iq, with the rows dc_gain, phase_margin and quiescent_current and their limits, and the startup and ring benches with the project's rows startup_ripple, startup_error and ring_damping, on the schematic. signoff needs a typical corner in every configuration, so tt stands beside the crossings. The file repeats those rows, because including the locked limits would bring their seven corners and every row with them. tests/test_crossings.py holds the min, max, figure, unit and common-mode points of each repeated row to the locked limits, and those of the project's rows to signoff/dac.toml. The file is run outside CI with `signoff run signoff/crossings.toml`.
 
 | Corner | Process | Temperature | R and C |
 |---|---|---|---|
