@@ -84,7 +84,7 @@ The benches are plain ngspice decks in benches/. Each names the cell opamp, feed
 
 The ladder's output resistance is one unit at every code, and the unit, the INP capacitor and their sizes come from the ladder's sizing object (R12, R22). The INP capacitor belongs to the ladder. settle_ns is defined as the dac4 step bench will define it, and the row settling_follower, the project's own, holds it at 200 ns or less at every corner. slew is not a bench of the sign-off, and the comparison with the hand analysis below runs it. The rows follow_error, at most 10 mV, and follow_end, at most 51.6 mV or a quarter LSB, are the project's own. At ss_cold the ramp is the check that the two pairs leave no common-mode gap (R4). follow reads end_mv at VDD x 15/16 by linear interpolation between the two time points beside it, and prints nothing when the ramp stops short of VDD - 0.15 V.
 
-The follow bench was a DC sweep of INP in 10 mV steps until commit 3a3d12c. Under `ngbehavior=hsa`, which signoff sets in the .spiceinit of every run, each point of that sweep restarted from gmin stepping, and a run took 253 s at tt on one core (R34). The ramp computes one operating point, at INP = 0 V, and follows from there. Its lag behind INP is the ramp rate over the loop's unity-gain frequency, about 2 uV. tests/test_follow.py runs the ramp as signoff does and the DC sweep of tests/cases/follow_dc.sp without `ngbehavior=hsa`, and holds err_mv within 0.02 mV and end_mv within 0.1 mV of each other at tt, ss_cold and ff_hot. The table gives the ramp from `signoff sim signoff/dac.toml follow --schematic --samples 0 --corner C` and the sweep from the deck that the test writes, both on commit ea2307f.
+The follow bench was a DC sweep of INP in 10 mV steps until commit 3a3d12c. Under `ngbehavior=hsa`, which signoff sets in the .spiceinit of every run, each point of that sweep restarted from gmin stepping, and a run took 253 s at tt on one core (R34). The ramp computes one operating point, at INP = 0 V, and follows from there. Its lag behind INP is the ramp rate over the loop's unity-gain angular frequency, under 2 uV. tests/test_follow.py runs the ramp as signoff does and the DC sweep of tests/cases/follow_dc.sp without `ngbehavior=hsa`, and holds err_mv within 0.02 mV and end_mv within 0.1 mV of each other at tt, ss_cold and ff_hot. The table gives the ramp from `signoff sim signoff/dac.toml follow --schematic --samples 0 --corner C` and the sweep from the deck that the test writes, both on commit ea2307f.
 
 | Corner | err_mv, ramp | err_mv, sweep | end_mv, ramp | end_mv, sweep |
 |---|---|---|---|---|
@@ -126,7 +126,7 @@ The figures after the repair of R33 are from `signoff run signoff/dac.toml` on c
 
 The phase margin is least at mid-supply, where both pairs conduct and the unity-gain frequency doubles, and at the fast corners. The DC gain is least at the common-mode extremes, where one pair is off and an output device nears its rail.
 
-The follower's error at 0 V is its low output level while it sinks 165 uA from the load, and it sets follow_end at every corner. At VDD x 15/16 the error is under 0.2 mV.
+The follower's error at 0 V is its low output level while it sinks 165 uA from the load, and it sets follow_end at every corner. At VDD x 15/16 the error is under 0.2 mV. These two rows come from the follow bench's DC sweep. With the ramp of Benches, `signoff run signoff/dac.toml` on commit ea2307f read 0.2997 mV at ff_hot and 35.82 mV at ss_hot, and every other row as in the table.
 
 ## Distortion and offset
 
