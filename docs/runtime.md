@@ -1,21 +1,21 @@
 # Run times
 
-The table gives the wall time of each step of .ci/run, measured on fresh clones with an empty HOME and a read-only copy of the shared folder beside them. The first two columns used the machine's default python3, 3.11.7. The 8-core run was of commit 99fde57 and the 2-core run, under `taskset -c 0,1`, of commit e296dbb, which has two unit tests fewer. The third column put the system's python3.13 (3.13.5) first on the PATH, so that .venv was made with it, on all 8 cores with commit 99fde57. All three passed, with tiles at SIGNOFF PASS and dac at SIGNOFF OPEN.
+The table gives the wall time of each step of .ci/run on a fresh clone of commit faefa13 under `taskset -c 0,1`, with an empty HOME, a read-only copy of the shared folder beside it and the machine's default python3, 3.11.7. It passed in 1,030 s, with tiles at SIGNOFF PASS and dac at SIGNOFF OPEN.
 
-| Step | 3.11, 8 cores | 3.11, 2 cores | 3.13, 8 cores |
-|---|---|---|---|
-| make venv (fresh virtual environment, packages from PyPI) | 17 s | 15 s | 11 s |
-| make views | 4 s | 4 s | 3 s |
-| make unit (975 and 973 unit tests, with the mismatch, extraction, sizing and amplifier tests and their ngspice runs) | 150 s | 192 s | 178 s |
-| make feol (sky130A.lydrc with front-end rules on, ten cells, one thread each) | 49 s | 37 s | 59 s |
-| make check-rings (the ring check, ten cells) | under 1 s | under 1 s | under 1 s |
-| make tiles (`signoff run signoff/tiles.toml`, two ring faults included) | 29 s | 46 s | 27 s |
-| make dac (`signoff run signoff/dac.toml`, the amplifier's schematic) | 61 s | 253 s | 57 s |
-| whole .ci/run | 313 s | 551 s | 338 s |
+| Step | 2 cores |
+|---|---|
+| make venv (fresh virtual environment, packages from PyPI) | 11 s |
+| make views | 5 s |
+| make unit (1141 unit tests and 3 strict expected failures, with the mismatch, extraction, sizing and amplifier tests and their ngspice runs) | 327 s |
+| make feol (sky130A.lydrc with front-end rules on, ten cells, one thread each) | 43 s |
+| make check-rings (the ring check, ten cells) | under 1 s |
+| make tiles (`signoff run signoff/tiles.toml`, two ring faults included) | 52 s |
+| make dac (`signoff run signoff/dac.toml`, the amplifier's schematic) | 589 s |
+| whole .ci/run | 1,030 s |
 
-On commit 71b2b57, with every finger's junctions in the schematics and the class-AB report, .ci/run took 566 s on a fresh clone on 8 cores. make unit took 301 s for 1014 unit tests, make tiles 42 s and make dac 121 s. The junction, class-AB and loop probe tests together take 46 s on their own.
+On commit 99fde57 .ci/run passed in 313 s on 8 cores, and in 338 s with the system's python3.13 (3.13.5) first on the PATH, so that .venv was made with it.
 
-make views now takes 4 s, most of it in sizing the amplifier and building its cell. make feol runs one KLayout process at a time, so its time does not fall with more cores, and it has ranged from 35 s to 84 s over these and earlier runs of the same ten cells.
+make views takes 4 to 5 s, most of it in sizing the amplifier and building its cell. make feol runs one KLayout process at a time, so its time does not fall with more cores, and it has ranged from 35 s to 84 s over these and earlier runs of the same ten cells.
 
 ## Benches
 
@@ -46,13 +46,13 @@ Under the same setting every bench falls back on gmin stepping once for each ope
 | step_ladder | an operating point, a DC sweep of two points and a transient | 4, one for each point of the sweep |
 | swing | an operating point and a DC sweep of two points | 2 |
 | thd, ring | one transient from its operating point | 1 |
-| follow | one transient from its operating point | 1, against 332 for the DC sweep |
+| follow | one transient from its operating point | 1, against 329 for the DC sweep |
 | startup | three transients, the first from 0 V with uic | 2 |
 
-step_ladder's two-point sweep is the only other sweep that restarts at each point, and it costs two operating points a run.
+The DC sweep's count comes from a scratch run of tests/cases/follow_dc.sp under the same setting at tt, on the schematic of commit ea2307f, which took 212 s on one core and 285,449 iterations. step_ladder's two-point sweep is the only other sweep that restarts at each point, and it costs two operating points a run.
 
 ## Extracted netlists
 
-On the extracted netlists every bench will run slower, and the plan's CI section gives a factor of 6.5 with KLU for a 1.1 ms transient on an RC-extracted stand-in of the amplifier's primitives. The factor for AC and DC analyses is not measured yet and comes with the amplifier's layout. Applied to every bench, it puts the 1,171 core-seconds above at about 7,600, 63 minutes on two cores, if the extracted runs take the place of the schematic's. With the other steps of .ci/run on two cores, 416 s on commit e8a30e6, the projection is about 70 minutes, over CI's 60. Before the ramp the same factor gave 154 minutes. loop over the samples, ring and iq are the largest parts left.
+On the extracted netlists every bench will run slower, and the plan's CI section gives a factor of 6.5 with KLU for a 1.1 ms transient on an RC-extracted stand-in of the amplifier's primitives. The factor for AC and DC analyses is not measured yet and comes with the amplifier's layout. Applied to every bench, it puts the 1,171 core-seconds above at about 7,600, 63 minutes on two cores, if the extracted runs take the place of the schematic's. With the other steps of .ci/run on two cores, 441 s in the run of commit faefa13, the projection is about 70 minutes, over CI's 60. With the DC sweep, on the bench times of commit 903e1f0, the same factor gave 154 minutes. loop over the samples, ring and iq are the largest parts left.
 
 On commit e8a30e6, before the startup and ring benches, a fresh clone ran .ci/run under `taskset -c 0,1` in 1,475 s, within CI's 60 minutes. make dac took 1,059 s of it, make unit 289 s for 1069 unit tests, make tiles 57 s, make feol 50 s, make venv 14 s and make views 4 s.
