@@ -70,7 +70,7 @@ The review of the sizing, the amplifier's schematic and the one-instance-a-finge
 
 ## Mutation draw of the settling, junction and large-signal work
 
-The fifth draw left one survivor. Its catch was shown on the change after commit 3a3d12c by applying the mutant to spicetiles/devices/contacts.py and running the named test, which failed, and running it again without the mutant, which passed.
+The fifth draw left one survivor. Its catch was shown on commit 6414905 by applying the mutant to spicetiles/devices/contacts.py and running the named test, which failed, and running it again without the mutant, which passed.
 
 | Mutant | Outcome | Evidence |
 |---|---|---|

@@ -49,7 +49,7 @@ Under the same setting every bench falls back on gmin stepping once for each ope
 | follow | one transient from its operating point | 1, against 329 for the DC sweep |
 | startup | three transients, the first from 0 V with uic | 2 |
 
-The DC sweep's count comes from a scratch run of tests/cases/follow_dc.sp under the same setting at tt, on the schematic of commit ea2307f, which took 212 s on one core and 285,449 iterations. step_ladder's two-point sweep is the only other sweep that restarts at each point, and it costs two operating points a run.
+The DC sweep's count comes from a scratch run of the same sweep as tests/cases/follow_dc.sp, under the same setting at tt, on the schematic of commit ea2307f, which took 212 s on one core and 285,449 iterations. step_ladder's two-point sweep is the only other sweep that restarts at each point, and it costs two operating points a run.
 
 ## Extracted netlists
 
