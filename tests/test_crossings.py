@@ -3,7 +3,8 @@ from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
+from test_pair_mismatch import ROOT, spec_rows
+
 CROSSINGS = ROOT / "signoff" / "crossings.toml"
 LIMITS = ROOT / "signoff" / "dac.limits.toml"
 CONFIG = ROOT / "signoff" / "dac.toml"
@@ -11,15 +12,11 @@ KEYS = ("min", "max", "figure", "unit", "at")
 LOCKED = ("dc_gain", "phase_margin", "quiescent_current")
 
 
-def rows(path) -> dict:
-    return {row["name"]: row for row in tomllib.loads(Path(path).read_text())["spec"]}
-
-
 def differences(crossings, limits, config) -> list:
     """Each row of the crossings that is missing from the sign-off's files or differs from its row there."""
     found = []
-    locked, own = rows(limits), rows(config)
-    for name, row in rows(crossings).items():
+    locked, own = spec_rows(limits), spec_rows(config)
+    for name, row in spec_rows(crossings).items():
         source = locked.get(name) or own.get(name)
         if source is None:
             found.append(f"{name}: no row of that name in {Path(limits).name} or {Path(config).name}")
@@ -42,9 +39,9 @@ def test_crossings_repeat_their_rows_as_they_stand():
     assert differences(CROSSINGS, LIMITS, CONFIG) == []
 
 
-def test_crossings_repeat_the_locked_rows():
-    repeated = rows(CROSSINGS)
-    assert set(LOCKED) <= set(repeated) and set(LOCKED) <= set(rows(LIMITS))
+def test_crossings_repeat_the_locked_spec_rows():
+    repeated = spec_rows(CROSSINGS)
+    assert set(LOCKED) <= set(repeated) and set(LOCKED) <= set(spec_rows(LIMITS))
 
 
 @pytest.mark.parametrize("old, new, says", [

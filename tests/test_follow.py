@@ -1,15 +1,13 @@
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
 from spicetiles.tech import spice as kit
-from test_pair_mismatch import CASES, ROOT, require_kit, run_bench
+from test_pair_mismatch import CASES, ROOT, require_kit, run_bench, spec_rows
 
 BENCH = ROOT / "benches" / "follow.sp"
 NETLIST = ROOT / "cells" / "opamp.spice"
-CONFIG = ROOT / "signoff" / "dac.toml"
 DUT = "xdut vdd 0 inp out out ibias opamp"
 SWEEP = "tran 10u 33m"
 FIGURES = ("err_mv", "end_mv")
@@ -89,7 +87,7 @@ def test_ramp_that_stops_short_of_code_15_or_of_the_range_fails(stop, tmp_path):
 
 @pytest.mark.parametrize("over, fails", [(-0.01, False), (0.01, True)])
 def test_peak_just_past_the_limit_fails_the_row(over, fails, tmp_path):
-    [row] = [row for row in tomllib.loads(CONFIG.read_text())["spec"] if row["figure"] == "follow.err_mv"]
+    row = spec_rows()["follow_error"]
     found = follow(tmp_path, (1.0, (row["max"] + over) / 1e3))
     assert (found["err_mv"] > row["max"]) == fails, f"{found['err_mv']} mV against the row's {row['max']} mV"
 

@@ -6,6 +6,7 @@ import statistics
 import subprocess
 import sys
 import tempfile
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -76,6 +77,11 @@ def deck(bench, corner, seed, netlist, parameters=None):
         assert len(found) == 1, f"{source} sets .param {name} on {len(found)} lines, expected one"
         body[found[0]] = f".param {name}={value}"
     return "\n".join([title, *header, *body]) + "\n"
+
+
+def spec_rows(path=ROOT / "signoff" / "dac.toml") -> dict:
+    """The [[spec]] rows of a configuration or limits file, by name."""
+    return {row["name"]: row for row in tomllib.loads(Path(path).read_text())["spec"]}
 
 
 def run_bench(folder, bench, corner, seeds, netlist, figures, parameters=None, init=kit.SPICEINIT):

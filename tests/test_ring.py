@@ -1,7 +1,6 @@
 import math
 import os
 import subprocess
-import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -11,7 +10,7 @@ from spicetiles.measure import ring, waveform
 from spicetiles.measure.saturation import MeasureError
 from spicetiles.sizing import opamp
 from spicetiles.tech import spice as kit
-from test_pair_mismatch import ROOT, deck, require_kit
+from test_pair_mismatch import ROOT, deck, require_kit, spec_rows
 
 BENCH = ROOT / "benches" / "ring.sp"
 NETLIST = ROOT / "cells" / "opamp.spice"
@@ -26,9 +25,7 @@ LOAD_OHMS = 10e3
 
 
 def row_minimum() -> float:
-    [row] = [row for row in tomllib.loads((ROOT / "signoff" / "dac.toml").read_text())["spec"]
-             if row["name"] == "ring_damping"]
-    return row["min"]
+    return spec_rows()["ring_damping"]["min"]
 
 
 def canned(damping, recovery=0.5, phase=0.3, frequency=FREQUENCY, forced=None) -> tuple:

@@ -1,6 +1,5 @@
 import math
 import re
-import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -8,7 +7,7 @@ import pytest
 
 from spicetiles.measure import startup
 from spicetiles.measure.saturation import MeasureError
-from test_pair_mismatch import ROOT, require_kit
+from test_pair_mismatch import ROOT, require_kit, spec_rows
 from test_ring import run_stand_in
 
 BENCH = ROOT / "benches" / "startup.sp"
@@ -20,8 +19,7 @@ END = startup.SETTLE + startup.WINDOW
 
 
 def row_maximum(name: str) -> float:
-    [row] = [row for row in tomllib.loads((ROOT / "signoff" / "dac.toml").read_text())["spec"] if row["name"] == name]
-    return row["max"]
+    return spec_rows()[name]["max"]
 
 
 def canned(ripple=0.0, error=0.0, stop=END, before=0.0) -> tuple:
