@@ -197,3 +197,18 @@ Each row is a case from the project's design review, in the project's own words,
      - low
      - Each run is the event, then twice the latest onset, then the 1 us window.
      - the startup bench's failing run on commit 6e7729c, in Amplifier
+   * - R40
+     - The plan's body mismatch coefficient of res_high_po, 3.55 % um, is the kit's older value. The kit's model draws the body with 2.06 % um and each head with 6.3 % um^0.5 of its own value.
+     - low
+     - The ratio limits of r2r_units come from a hand calculation with both of the kit's coefficients, 0.352 % of ratio sigma for the 1.41 um by 42 um unit, against 0.46 % of unit sigma in the plan.
+     - tests/test_resistor_values.py, the sigma over 160 samples on the schematic, 0.349 %, within 30 % of the hand value (Resistor arrays)
+   * - R41
+     - The kit's sky130A.lydrc codes licon.7, the tap enclosure of a licon, for every licon wider than 0.17 um, so every 0.19 um slot of a res_high_po head fails make feol.
+     - medium
+     - The deck copy of make feol takes the licons on poly under rpm out of licon.7 alone. licon.1b/c, licon.2b to 2d and licon.8 still judge the slots.
+     - tests/test_feol.py (r2r_units clean, a lone tap licon 5 nm short failing licon.7, the slots grown by 5 nm failing licon.1b/c)
+   * - R42
+     - The ring check's extraction joined poly through a resistor's body, so both ends of every unit read as one net and their labels as a short.
+     - medium
+     - Poly under poly.res is no conductor in the ring check.
+     - tests/test_rings.py (a guarded resistor passes, the same strip without poly.res is a short); r2r_units in make check-rings

@@ -2,6 +2,7 @@ import klayout.db as db
 import pytest
 
 from spicetiles import tech, tiles
+from spicetiles.cell import Cell
 from spicetiles.checks import configs, feol
 from spicetiles.checks.configs import ConfigError
 from spicetiles.checks.feol import FeolError
@@ -123,19 +124,60 @@ def test_deck_copy_turns_front_end_on_and_back_end_off(run):
     assert not any(line.startswith(("FEOL    = false", "BEOL    = true", "threads(4)")) for line in lines)
 
 
+@pytest.fixture(scope="module")
+def r2r_units(tmp_path_factory):
+    return gds.write(tiles.SAMPLES["r2r_units"].cell("r2r_units"), tmp_path_factory.mktemp("gds") / "r2r_units.gds")
+
+
+def tap_square(path, enclosure: int):
+    """A lone p-tap square round one licon, enclosed by the same amount on every side."""
+    cell = Cell("tap_square", ())
+    size = tech.rules()["licon.3"]
+    licon = cell.rect("licon1", 0, 0, size, size)
+    cell.add(licon.grown(enclosure).on("tap"))
+    cell.add(licon.grown(enclosure + 125).on("psdm"))
+    cell.add(licon.grown(80).on("li1"))
+    return gds.write(cell, path)
+
+
+def test_resistor_slots_pass(run, r2r_units):
+    folder, deck = run
+
+    assert feol.check("r2r_units", r2r_units, deck, folder).passed
+
+
+def test_tap_licon_one_step_short_still_fails_licon_7(run, tmp_path):
+    folder, deck = run
+    enclosure = tech.rules()["licon.7"]
+    enough = tap_square(tmp_path / "enough.gds", enclosure)
+    short = tap_square(tmp_path / "short.gds", enclosure - 5)
+
+    assert "licon.7" not in feol.check("tap_square", enough, deck, folder).violations
+    assert feol.check("tap_square", short, deck, folder).violations["licon.7"] > 0
+
+
+def test_resistor_slot_one_step_larger_fails(run, r2r_units, tmp_path):
+    folder, deck = run
+    larger = edited(r2r_units, tmp_path / "r2r_units.gds", "licon1", lambda region: region.sized(5))
+
+    assert feol.check("r2r_units", larger, deck, folder).violations["licon.1b/c"] > 0
+
+
 def test_switch_text_inside_another_line_is_left_alone(tmp_path):
     source = tmp_path / "kit.lydrc"
-    source.write_text("# default FEOL    = false\nFEOL    = false\nBEOL    = true\nthreads(4)\n")
+    source.write_text("# default FEOL    = false\nFEOL    = false\nBEOL    = true\nthreads(4)\n"
+                      "licon.not_interacting(opposite1).output(\"licon.7\")\n")
 
     deck = feol.write_deck(source, tmp_path / "run")
 
     assert deck.read_text().splitlines() == [
-        "# default FEOL    = false", "FEOL    = true", "BEOL    = false", "threads(1)"]
+        "# default FEOL    = false", "FEOL    = true", "BEOL    = false", "threads(1)",
+        "licon.not(poly.and(rpm)).not_interacting(opposite1).output(\"licon.7\")"]
 
 
 def test_deck_without_a_switch_is_refused(tmp_path):
     source = tmp_path / "kit.lydrc"
-    source.write_text("FEOL    = false\nthreads(4)\n")
+    source.write_text("FEOL    = false\nthreads(4)\nlicon.not_interacting(opposite1)\n")
 
     with pytest.raises(FeolError, match="BEOL    = true.*found 0"):
         feol.write_deck(source, tmp_path / "run")

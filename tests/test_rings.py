@@ -331,6 +331,33 @@ def test_two_labels_on_one_net_are_a_short():
     assert "labels GND and VSS on one net, a short" in report.problems
 
 
+def guarded_resistor(body=True):
+    """A poly strip from one labelled li pad to another, its middle under poly.res when body is set."""
+    layout, cell = new_layout("r2r_units")
+    ring(cell)
+    draw(cell, "poly", (4500, 1500, 5500, 6500))
+    if body:
+        draw(cell, "polyres", (4500, 2500, 5500, 5500))
+    for y in (1800, 6000):
+        draw(cell, "licon1", (4915, y, 5085, y + 170))
+        draw(cell, "li1", (4800, y - 100, 5200, y + 270))
+    label(cell, "li1.pin", "A", 5000, 1885)
+    label(cell, "li1.pin", "B", 5000, 6085)
+    return layout
+
+
+def test_resistor_body_parts_its_two_ends():
+    report = rings.analyse("r2r_units", guarded_resistor(), [("guard", "VSS")], LIMIT)
+
+    assert report.passed, report.lines()
+
+
+def test_poly_strip_without_a_body_is_a_short():
+    report = rings.analyse("r2r_units", guarded_resistor(body=False), [("guard", "VSS")], LIMIT)
+
+    assert report.problems == ["labels A and B on one net, a short"]
+
+
 def test_non_rectangular_ring_fails():
     report = rings.analyse("pair_n", guarded_nmos(tap=band() + [(10000, 0, 11000, 1000)]), [("guard", "VSS")],
                            LIMIT)

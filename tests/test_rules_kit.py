@@ -61,6 +61,9 @@ ELSEWHERE = {
     ("m3.4", "magic"): (
         "Magic measures met3 enclosure from its via2 contact, which already holds the met2 enclosure via2.4",
         [Source("magic", "met3.4", "m3.4 - via2.4")]),
+    ("licon.1c", "magic"): (
+        "Magic measures the head of a poly resistor from its own body edge, which lies li.5 inside poly.res",
+        [Source("magic", "licon.1c + li.5", "licon.1c + 2 * li.5")]),
     ("capm.11", "magic"): (
         "Magic's capm.11 is the bottom plate to met3 spacing capm.2b_a measured from the capm, 1340 nm",
         [Source("magic", "capm.11", "capm.2b_a + capm.3")]),

@@ -5,6 +5,7 @@ import pytest
 
 from spicetiles import tech, tiles
 from spicetiles.cell import Cell
+from spicetiles.devices import resistor
 from spicetiles.devices.mos import Mos
 from spicetiles.geometry import Rect
 from spicetiles.writers import gds, lef, spice
@@ -138,7 +139,10 @@ def test_spice_devices_equal_the_cell(name, tmp_path):
         assert line["nets"] == tuple(net for _, net in device.nets)
         assert line["model"] == device.model
         assert nm(line["L"]) == device.l
-        assert nm(line["W"]) == device.w
+        if device.model.startswith(resistor.MODEL + "_"):
+            assert "W" not in line and device.model == resistor.model(device.w)
+        else:
+            assert nm(line["W"]) == device.w
         assert ("nf" in line) == (device.kind == "mos")
         assert int(line.get("nf", 1)) == 1
 

@@ -15,10 +15,16 @@ DECK = Path("libs.tech/klayout/drc/sky130A.lydrc")
 # The kit ships this deck with its front-end rules off and four threads. Each
 # switch must be found exactly once, so that a changed deck fails here instead
 # of running with the wrong rules.
+#
+# The deck's licon.7, the tap enclosure of a licon, flags every licon wider than
+# 0.17 um wherever it lies, so every 0.19 um slot on a poly resistor head fails it,
+# the kit's own res_high_po included. The last switch takes the slots on poly under
+# rpm out of that one rule; licon.1b/c, licon.2b to 2d and licon.8 still judge them.
 SWITCHES = (
     ("FEOL    = false", "FEOL    = true"),
     ("BEOL    = true", "BEOL    = false"),
     ("threads(4)", "threads(1)"),
+    ("licon.not_interacting(opposite1)", "licon.not(poly.and(rpm)).not_interacting(opposite1)"),
 )
 
 

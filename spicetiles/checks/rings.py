@@ -11,7 +11,7 @@ from spicetiles.checks.configs import ConfigError, layouts
 
 METALS = ("li1", "met1", "met2", "met3")
 CUTS = (("li1", "mcon", "met1"), ("met1", "via", "met2"), ("met2", "via2", "met3"))
-DRAWN = ("nwell", "diff", "tap", "poly", "nsdm", "psdm", "licon1", "mcon", "via", "via2")
+DRAWN = ("nwell", "diff", "tap", "poly", "polyres", "nsdm", "psdm", "licon1", "mcon", "via", "via2")
 CONTACTS = {"licon": "licon1", "mcon": "mcon"}
 RAILS = ("li1", "met1")
 KEYS = {"cell", "rings"}
@@ -171,8 +171,9 @@ class Nets:
         self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
         load = {name: self.l2n.make_polygon_layer(index[name], name) for name in DRAWN}
         nwell, tap = load["nwell"], load["tap"]
+        # the body of a poly resistor, under poly.res, parts the nets of its two heads
         self.layers = {
-            "nwell": nwell, "poly": load["poly"], "licon1": load["licon1"],
+            "nwell": nwell, "poly": load["poly"] - load["polyres"], "licon1": load["licon1"],
             "sd": load["diff"] - load["poly"],
             "ptap": (tap & load["psdm"]) - nwell, "ntap": tap & load["nsdm"] & nwell,
         }

@@ -85,9 +85,9 @@ The rule, ring and sign-off checks of `make test` run only on the cells that a c
 | spicetiles/tech/ | layer map (layers.toml), design rules in nm under the kit's rule names (rules.toml), the kit's model sections and corners |
 | spicetiles/geometry.py, cell.py | integer-nm rectangles on the 5 nm grid, pins, instances, devices, the Cell |
 | spicetiles/writers/ | GDS, SPICE and LEF writers |
-| spicetiles/devices/ | multi-finger MOS, tap strips, contacts and vias |
-| spicetiles/primitives/ | DiffPair, CascodeMirror, MimCapacitor, GuardRing, and BesideWell, an NMOS beside a PMOS well |
-| spicetiles/blocks/ | the amplifier block, built from the sizing object and the primitives' devices |
+| spicetiles/devices/ | multi-finger MOS, the res_high_po unit, tap strips, contacts and vias |
+| spicetiles/primitives/ | DiffPair, CascodeMirror, ResistorArray, MimCapacitor, GuardRing, and BesideWell, an NMOS beside a PMOS well |
+| spicetiles/blocks/ | the amplifier block, built from the sizing object and the primitives' devices, and the ladder's resistors and their order in the row |
 | spicetiles/measure/ | the saturation check and the class-AB report of the amplifier's operating point, the coupling table, and the figures of the startup and ring benches |
 | spicetiles/checks/ | the front-end rule check (`make feol`) and the ring check (`make check-rings`) |
 | spicetiles/sizing/ | gm/Id and resistance tables, and the hand analysis that sizes the amplifier and the ladder |
@@ -96,5 +96,5 @@ The rule, ring and sign-off checks of `make test` run only on the cells that a c
 | benches/ | ngspice benches of the tiles and of the amplifier |
 | tests/faults/ | the patches that plant the faults listed in signoff/tiles.toml |
 | signoff/ | signoff configurations, the locked limits copy and the pending list |
-| docs/ | run times, tiles results, guard rings, pair, mirror and capacitor notes, amplifier sizing, the amplifier, corner crossings, known misses |
+| docs/ | run times, tiles results, guard rings, pair, mirror, resistor and capacitor notes, amplifier sizing, the amplifier, corner crossings, known misses |
 | doc/design_review.rst | the design review table, each case with its severity, fix and cover |

@@ -53,7 +53,7 @@ Extraction gives only R and C, so a missing or broken ring does not show in any 
 - Every NMOS gate, poly over diffusion outside n-well, must lie in the hole of a closed p-tap loop (tap under psdm outside n-well) whose net is VSS.
 - Every PMOS gate must lie in the hole of a closed n-tap loop (tap under nsdm) in the same n-well. The loop's net must be VDD, or the net of a p+ diffusion of a PMOS in that well.
 - Along each loop, li and met1 must run unbroken, and licon and mcon must leave no run longer than the rule ring.gap, 1000 nm. The run is measured along the centreline of the ring, edge to edge, with a cut in a corner counted on both sides it touches.
-- Each loop's net comes from the labels, followed from the tap through licon, li, mcon, met1, via, met2, via2 and met3. Two different labels on one net fail as a short.
+- Each loop's net comes from the labels, followed from the tap through licon, li, mcon, met1, via, met2, via2 and met3. Two different labels on one net fail as a short. Poly under poly.res is a resistor's body and joins nothing, so the two heads of a unit are two nets.
 - The manifest gives only names and nets. Loops and entries are paired by net. A loop with no entry and an entry with no loop both fail.
 
 ring.gap is the project's rule. No kit deck checks the contacts of a ring. The check measures rectangular rings only and fails any other loop, including a ring that touches another tap. It fails on a missing or unreadable GDS, a GDS whose top cell has another name, a missing or unreadable manifest, an entry with no name or net, and a missing rule.

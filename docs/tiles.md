@@ -14,8 +14,9 @@ signoff/tiles.toml signs off sample instances of the primitives, each with its G
 | mirror_n | CascodeMirror in a p-tap ring on VSS | nfet, unit 4 um by 2 um, cascode 4 um by 1 um, ratios [1, 1, 2] |
 | mirror_p | CascodeMirror in an n-tap ring on VDD | pfet, unit 4 um by 2 um, cascode 4 um by 1 um, ratios [1, 2, 2] |
 | cap_1p | MimCapacitor | 1 pF as four units of 11.03 um by 11.03 um |
+| r2r_units | ResistorArray in a p-tap ring on VSS | res_high_po, 1.41 um by 42 um, R as one unit between the two units of 2R, a dummy at each end |
 
-Every tile with a MOS device sits in a guard ring, and the body port of a ringed device takes the ring's net. cap_1p has no MOS device and no ring, and keeps parasitics = "c" because Magic's resistance extraction can fail on a cell without one. The rings and the ring check are described in Guard rings.
+Every tile with a MOS device sits in a guard ring, and the body port of a ringed device takes the ring's net. cap_1p has no MOS device and no ring, and keeps parasitics = "c" because Magic's resistance extraction can fail on a cell without one. r2r_units has no MOS device either and keeps parasitics = "c", and its ring ties the substrate under the resistors to VSS. The rings and the ring check are described in Guard rings.
 
 The minimum-size devices carry no bench. They hold the tightest pitches of the MOS generator to DRC and LVS.
 
@@ -25,7 +26,7 @@ signoff's DRC leaves out two groups of rules on these cells, and says so in its 
 
 ## Results
 
-The figures below are from `signoff run signoff/tiles.toml` on the change that added mirror_n, mirror_p and cap_1p, which ended SIGNOFF PASS with both ring faults caught. The benches, their limits and their hand calculations are described in Differential pair benches, Cascoded mirrors and MIM capacitors.
+The figures below are from `signoff run signoff/tiles.toml` on the change that added mirror_n, mirror_p and cap_1p, which ended SIGNOFF PASS with both ring faults caught. The r2r_units row is from the change that added it. The benches, their limits and their hand calculations are described in Differential pair benches, Cascoded mirrors, MIM capacitors and Resistor arrays.
 
 | Cell | Area | Wiring capacitance | Bench rows, worst case against the limit |
 |---|---|---|---|
@@ -39,6 +40,7 @@ The figures below are from `signoff run signoff/tiles.toml` on the change that a
 | mirror_n | 671.49 um2 | 76.10 fF | ratio error 0.094 % (0.2 %), sigma of OUT1 1.81 % (3.23 %), sigma of OUT2 1.89 % (2.79 %) |
 | mirror_p | 560.79 um2 | 136.49 fF | ratio error 0.087 % (0.17 %), sigma of OUT1 1.55 % (2.45 %), sigma of OUT2 1.93 % (2.45 %) |
 | cap_1p | 560.49 um2 | 60.23 fF | capacitance 0.921 to 1.180 pF (0.85 to 1.25 pF) |
+| r2r_units | 567.75 um2 | 6.25 fF | ratio error 0.0 % (0.035 %), ratio sigma 0.423 % (0.49 %) |
 
 The change that added the guard rings moved the sigma of offset_mv from 1.37 mV to 1.53 mV for pair_n and from 2.35 mV to 3.09 mV for pair_p, against printed hand values of 1.75 mV and 2.56 mV. The extracted netlists before and after the rings hold the same devices with the same sizes, numbered in another order, in both pairs. Each mismatch sample therefore puts its draws on other devices, and a sample sigma over 40 samples spreads by about 13 percent. The mirrors and the capacitor left the pair figures unchanged.
 
