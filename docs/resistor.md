@@ -35,7 +35,7 @@ Construction refuses a width that is not one of the kit's, a body under 0.51 um 
 
 Each head carries li over its slots, an mcon grid and a met1 pad. Each pad reaches the track of its net by a met1 stub and a via, with one met2 track a net on each side of the row. A net with heads on both sides, such as a ladder node between an arm and a leg, is joined by a met1 strap beyond the right-hand end of the row. A dummy's top pad is strapped over its own body to its bottom pad, so only the bottom heads of the dummies are routed.
 
-r2r_units has no net on both sides of the row. In a scratch configuration that is not committed and that CI does not run, three further arrays in p-tap rings passed signoff's drc and lvs and make feol on this change: the 4-bit ladder's array of 1.41 um by 42 um units, a 6-bit one of 10 um units, and four 0.35 um by 0.51 um units, two in parallel and two in series on a shared net, with two dummies at each end.
+r2r_units has no net on both sides of the row. In a scratch configuration that is not committed and that CI does not run, three further arrays in p-tap rings passed signoff's drc and lvs and make feol on the code of commit c0e80d3: the 4-bit ladder's array of 1.41 um by 42 um units, a 6-bit one of 10 um units, and four 0.35 um by 0.51 um units, two in parallel and two in series on a shared net, with two dummies at each end.
 
 spicetiles/blocks/ladder.py gives the ladder's resistors and their order. For 4 bits the row is, from the left, a dummy, A1, LT, L0, L1, L2, L3, A2, L3, L2, L1, L0, LT, A0 and a dummy, where Lk is the 2R leg of bit k, LT the terminating 2R and Ak the arm from node k to node k + 1. A2, the arm into OUT, sits at the centre, and each leg's two units are mirrored about it, the MSB leg innermost, so a linear gradient along the row leaves every leg's value unchanged.
 
@@ -68,7 +68,7 @@ The kit's model at tt gives a unit of width w and length l, both in um, a body o
 
 ## Results
 
-The figures are from `signoff run signoff/tiles.toml` on the change that added the array, which ended SIGNOFF PASS with r2r_units through drc, lvs, pex, lef, spec and rebuilt.
+The figures are from `signoff run signoff/tiles.toml` on commit c0e80d3, which ended SIGNOFF PASS with r2r_units through drc, lvs, pex, lef, spec and rebuilt.
 
 | Figure | Value | Limit |
 |---|---|---|
@@ -77,7 +77,7 @@ The figures are from `signoff run signoff/tiles.toml` on the change that added t
 | area | 567.75 um2 | |
 | wiring capacitance | 6.25 fF | |
 
-The 40 samples of the extracted cell read 0.423 %, 1.20 times the hand value. The same seeds on the schematic read 0.323 %, and 160 samples read 0.349 % on the schematic and 0.370 % on the extracted cell. The extracted netlist lists the units in another order, so each sample draws other values for each unit.
+The 40 samples of the extracted cell read 0.423 %, 1.20 times the hand value. In a scratch run of the bench through run_bench of tests/test_pair_mismatch.py at tt on the same commit, seeds 1 to 40 read 0.323 % on the schematic, and seeds 1 to 160 read 0.349 % on the schematic and 0.370 % on the extracted cell. The extracted netlist lists the units in another order, so each sample draws other values for each unit.
 
 | Test | What it holds |
 |---|---|

@@ -15,6 +15,8 @@ The table gives the wall time of each step of .ci/run on a fresh clone of commit
 
 On commit 99fde57 .ci/run passed in 313 s on 8 cores, and in 338 s with the system's python3.13 (3.13.5) first on the PATH, so that .venv was made with it.
 
+r2r_units was added on commit c0e80d3, after the runs above. Its bench ran 43 times in `signoff run signoff/tiles.toml` on 8 cores, 10.4 core-seconds in all from the times of each run's deck and log, against 14.8 to 17.5 for each of the pair and mirror benches, and the whole command took 52 s. It also adds one cell to make feol, which checked it in 6.2 s on one core.
+
 make views takes 4 to 5 s, most of it in sizing the amplifier and building its cell. make feol runs one KLayout process at a time, so its time does not fall with more cores, and it has ranged from 35 s to 84 s over these and earlier runs of the same ten cells.
 
 ## Benches

@@ -26,7 +26,7 @@ signoff's DRC leaves out two groups of rules on these cells, and says so in its 
 
 ## Results
 
-The figures below are from `signoff run signoff/tiles.toml` on the change that added mirror_n, mirror_p and cap_1p, which ended SIGNOFF PASS with both ring faults caught. The r2r_units row is from the change that added it. The benches, their limits and their hand calculations are described in Differential pair benches, Cascoded mirrors, MIM capacitors and Resistor arrays.
+The figures below are from `signoff run signoff/tiles.toml` on the change that added mirror_n, mirror_p and cap_1p, which ended SIGNOFF PASS with both ring faults caught. The r2r_units row is from the same command on commit c0e80d3. The benches, their limits and their hand calculations are described in Differential pair benches, Cascoded mirrors, MIM capacitors and Resistor arrays.
 
 | Cell | Area | Wiring capacitance | Bench rows, worst case against the limit |
 |---|---|---|---|
