@@ -21,7 +21,7 @@ def order(bits: int) -> tuple:
     MSB outwards, each leg's two units mirrored about the centre, and the other arms at the ends."""
     legs = [2 * k for k in reversed(range(bits))] + [2 * bits]
     arms = [2 * bits + 2 + k for k in reversed(range(bits - 1))]
-    left = [leg for leg in reversed(legs)]
+    left = legs[::-1]
     right = [leg + 1 for leg in legs]
     outer = arms[1:]
     ends_left = [unit for k, unit in enumerate(outer) if k % 2 == 0][::-1]

@@ -85,8 +85,8 @@ class Join:
 class ResistorArray:
     """A row of equal res_high_po units of width w and body length l in um, joined into named resistors.
 
-    order gives the unit numbers from left to right, and dummies units at each end of the row are
-    tied to dummy_net. The substrate of every unit is the port B.
+    order gives the unit numbers from left to right, and dummies is the number of dummy units at
+    each end of the row, tied to dummy_net. The substrate of every unit is the port B.
     """
     w: float
     l: float
@@ -207,25 +207,23 @@ class ResistorArray:
             bottom, top = pads[position]
             cell.rect("met1", bottom.x0, bottom.y0, bottom.x1, top.y1)
 
-        # tracks
+        # tracks, with a net on both sides joined by a strap beyond the right-hand end of the row
         sides = {"bottom": [], "top": []}
         for position, (_, bottom, top) in enumerate(heads):
             sides["bottom"].append((bottom, pads[position][0]))
             if position not in dummy:
                 sides["top"].append((top, pads[position][1]))
-        tracks = {side: self.route(cell, side, stubs) for side, stubs in sides.items()}
-
-        # nets on both sides, joined beyond the right end of the row
+        both = [net for net, _ in sides["top"] if net in dict(sides["bottom"])]
         right = max(pad.x1 for pair in pads for pad in pair)
         half = r["via.1a_a"] // 2 + r["via.4a"]
-        both = [net for net in tracks["top"] if net in tracks["bottom"]]
-        for k, net in enumerate(both):
-            x = right + r["m1.2"] + half + k * (2 * half + r["m1.2"])
+        straps = {net: right + r["m1.2"] + half + k * (2 * half + r["m1.2"])
+                  for k, net in enumerate(dict.fromkeys(both))}
+        tracks = {side: self.route(cell, side, stubs, straps) for side, stubs in sides.items()}
+        for net, x in straps.items():
             low, high = tracks["bottom"][net], tracks["top"][net]
-            for side, track in (("bottom", low), ("top", high)):
-                stretched = self.reach(cell, track, x)
-                tracks[side][net] = stretched
-            self.strap(cell, x, low.centre[1], high.centre[1])
+            contacts.via1(cell, x, low.y0 + low.height // 2)
+            contacts.via1(cell, x, high.y0 + high.height // 2)
+            cell.rect("met1", x - half, low.y0 + low.height // 2, x + half, high.y0 + high.height // 2)
 
         # pins
         for net in self.ports:
@@ -235,26 +233,22 @@ class ResistorArray:
             cell.pin(net, track)
         return cell
 
-    def route(self, cell: Cell, side: str, stubs: list) -> dict:
-        """A met2 track a net above or below the row, reached from each pad by a met1 stub and a via."""
+    def route(self, cell: Cell, side: str, stubs: list, straps: dict) -> dict:
+        """A met2 track a net above or below the row, reached from each pad by a met1 stub and a via,
+        and stretched to the net's strap where it has one."""
         r = tech.rules()
         size = r["via.1a_a"]
         height = size + 2 * r["m2.4"]
         pitch = height + r["m2.2"]
-        nets = []
-        for net, _ in stubs:
-            if net not in nets:
-                nets.append(net)
         tracks = {}
-        for k, net in enumerate(nets):
-            pads = [pad for other, pad in stubs if other == net]
+        for k, net in enumerate(dict.fromkeys(net for net, _ in stubs)):
             if side == "top":
                 y = max(pad.y1 for _, pad in stubs) + r["m2.2"] + k * pitch
             else:
                 y = min(pad.y0 for _, pad in stubs) - r["m2.2"] - height - k * pitch
             centre = y + height // 2
-            xs = []
-            for pad in pads:
+            xs = [straps[net]] if net in straps else []
+            for pad in (pad for other, pad in stubs if other == net):
                 x = snap(pad.x0 + pad.width // 2)
                 contacts.via1(cell, x, centre)
                 half = size // 2 + r["via.4a"]
@@ -263,18 +257,3 @@ class ResistorArray:
             reach = size // 2 + r["via.5a"]
             tracks[net] = once(cell, Rect("met2", min(xs) - reach, y, max(xs) + reach, y + height))
         return tracks
-
-    @staticmethod
-    def reach(cell: Cell, track: Rect, x: int) -> Rect:
-        reach = tech.rules()["via.1a_a"] // 2 + tech.rules()["via.5a"]
-        cell.shapes.remove(track)
-        return cell.rect("met2", track.x0, track.y0, max(track.x1, x + reach), track.y1)
-
-    @staticmethod
-    def strap(cell: Cell, x: int, y0: float, y1: float):
-        r = tech.rules()
-        low, high = snap(int(y0)), snap(int(y1))
-        contacts.via1(cell, x, low)
-        contacts.via1(cell, x, high)
-        half = r["via.1a_a"] // 2 + r["via.4a"]
-        cell.rect("met1", x - half, low, x + half, high)
