@@ -212,3 +212,8 @@ Each row is a case from the project's design review, in the project's own words,
      - medium
      - Poly under poly.res is no conductor in the ring check.
      - tests/test_rings.py (a guarded resistor passes, the same strip without poly.res is a short); r2r_units in make check-rings
+   * - R43
+     - Magic measures a res_high_po body 80 nm inside each end of poly.res and asks it to be 0.35 um long (P+ poly.1a), so a 0.5 um body, the least that the kit's Magic generator draws, fails signoff's drc. Four 0.35 um by 0.5 um units in a scratch tile failed it eight times.
+     - low
+     - ResistorArray refuses a body under 0.51 um, the longer of the generator's least and P+ poly.1a with li.5 at each end.
+     - tests/test_resistor.py (0.51 um accepted, 0.505 um refused); the same scratch tile at 0.51 um passed signoff's drc and lvs (Resistor arrays)
