@@ -1,4 +1,3 @@
-import re
 import tempfile
 from pathlib import Path
 
@@ -7,6 +6,7 @@ import pytest
 
 from spicetiles import tech
 from spicetiles.blocks import ladder
+from spicetiles.cell import Device
 from spicetiles.checks import rings
 from spicetiles.devices import resistor
 from spicetiles.primitives.guardring import guard
@@ -144,7 +144,6 @@ def test_spice_view_joins_the_units():
 
 
 def test_the_generic_resistor_keeps_its_width():
-    from spicetiles.cell import Device
     line = spice.device_lines(Device("RD", resistor.MODEL, (("r0", "A"), ("r1", "B"), ("b", "VSS")), 1410, 30000,
                                      kind="res"))
 
