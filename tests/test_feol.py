@@ -183,6 +183,15 @@ def test_deck_without_a_switch_is_refused(tmp_path):
         feol.write_deck(source, tmp_path / "run")
 
 
+@pytest.mark.parametrize("licon_7, found", [("", 0), ("licon.not_interacting(opposite1)\n" * 2, 2)])
+def test_deck_without_exactly_one_licon_7_line_is_refused(tmp_path, licon_7, found):
+    source = tmp_path / "kit.lydrc"
+    source.write_text("FEOL    = false\nBEOL    = true\nthreads(4)\n" + licon_7)
+
+    with pytest.raises(FeolError, match=rf"licon.not_interacting\(opposite1\).*found {found}"):
+        feol.write_deck(source, tmp_path / "run")
+
+
 def test_missing_deck_is_refused(tmp_path):
     with pytest.raises(FeolError, match="not found"):
         feol.write_deck(tmp_path / "absent.lydrc", tmp_path / "run")

@@ -1,14 +1,13 @@
 from dataclasses import dataclass, replace
 
 from spicetiles.cell import Cell, Device
+from spicetiles.devices import resistor
 from spicetiles.devices.mos import Mos
 from spicetiles.primitives.capacitor import MimCapacitor
 from spicetiles.primitives.diffpair import DiffPair
 from spicetiles.primitives.mirror import CascodeMirror
 from spicetiles.geometry import um
 from spicetiles.sizing.opamp import INSTANCES, MILLER, OpampSizing, summing_units
-
-RESISTOR = "sky130_fd_pr__res_high_po"
 
 PORTS = ("VDD", "VSS", "INP", "INN", "OUT", "IBIAS")
 
@@ -66,7 +65,7 @@ class Opamp:
     def damping_resistor(self) -> Device:
         """RD, one res_high_po unit from GN to DN, its body on VSS."""
         damping = self.sizing.damping
-        return Device("RD", RESISTOR, (("r0", "GN"), ("r1", "DN"), ("b", "VSS")), um(damping.w, "w"),
+        return Device("RD", resistor.MODEL, (("r0", "GN"), ("r1", "DN"), ("b", "VSS")), um(damping.w, "w"),
                       um(damping.l, "l"), kind="res")
 
     def mos(self, name: str) -> Mos:

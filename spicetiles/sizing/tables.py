@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from spicetiles import tech
+from spicetiles.devices.resistor import MODEL as RESISTOR
 from spicetiles.tech import TechError
 from spicetiles.tech import spice as kit
 
@@ -38,7 +39,6 @@ SATURATED_ROW = 1.65
 # Below this density the kit's current is leakage and its gm/Id means nothing, so no search starts there.
 FLOOR = 1e-15
 
-RESISTOR = "sky130_fd_pr__res_high_po"
 RESISTOR_WIDTHS_UM = (1.41, 2.85)
 RESISTOR_LENGTHS_UM = (5.0, 10.0, 20.0, 40.0, 80.0)
 RESISTOR_COLUMNS = ("corner", "w_um", "l_um", "ohms")
