@@ -7,6 +7,8 @@ from spicetiles.blocks.opamp import Opamp
 from spicetiles.sizing.opamp import size_opamp
 from spicetiles.writers import gds, lef, spice
 
+COMMAND = "make views (python -m spicetiles.build)"
+
 
 def schematics() -> list:
     """Blocks that have a schematic and no layout yet."""
@@ -17,11 +19,11 @@ def build(out: Path) -> list:
     written = []
     for cell in tiles.cells():
         written.append(gds.write(cell, out / "gds" / f"{cell.name}.gds"))
-        written.append(spice.write(cell, out / "spice" / f"{cell.name}.spice"))
-        written.append(lef.write(cell, out / "lef" / f"{cell.name}.lef"))
+        written.append(spice.write(cell, out / "spice" / f"{cell.name}.spice", by=COMMAND))
+        written.append(lef.write(cell, out / "lef" / f"{cell.name}.lef", by=COMMAND))
         written.append(write_rings(cell, out / "rings" / f"{cell.name}.json"))
     for cell in schematics():
-        written.append(spice.write(cell, out / "spice" / f"{cell.name}.spice"))
+        written.append(spice.write(cell, out / "spice" / f"{cell.name}.spice", by=COMMAND))
     return written
 
 

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from spicetiles import tech
+from spicetiles import build, tech
 from spicetiles.blocks.opamp import Opamp, OpampError, adopt
 from spicetiles.cell import Cell, Device
 from spicetiles.devices.mos import MosError
@@ -95,7 +95,7 @@ def test_every_other_device_is_off_with_gate_and_body_on_its_rail(cell):
 
 
 def test_written_netlist_is_the_committed_one_with_a_line_a_finger(cell):
-    text = spice.text(cell)
+    text = spice.text(cell, by=build.COMMAND)
     lines = text.splitlines()
     instances = [line for line in lines if line.startswith("X")]
 
