@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import shutil
@@ -203,6 +204,31 @@ def test_current_density_outside_table_is_refused(id_w):
     with pytest.raises(TableError) as error:
         nfet.bias(1, 1.65, 0, id_w)
     assert str(nfet.path) in str(error.value)
+
+
+LEAST_GM_ID = [
+    ("n", "tt", 1, 0),
+    ("p", "ss_hot", 4, 1.0),
+]
+
+
+@pytest.mark.parametrize("flavour, corner, l_um, vsb", LEAST_GM_ID)
+def test_efficiency_at_the_least_tabulated_gm_id_is_the_last_row(flavour, corner, l_um, vsb):
+    row = committed_row(flavour, corner, l_um, 1.65, vsb, 3.3)
+    point = table(flavour, corner).efficiency(l_um, 1.65, vsb, row[5])
+
+    assert point.vgs == 3.3
+    assert point.id_w == pytest.approx(row[4], rel=1e-12)
+    assert figures(point)[1:] == row[5:]
+
+
+@pytest.mark.parametrize("flavour, corner, l_um, vsb", LEAST_GM_ID)
+def test_efficiency_just_under_the_least_tabulated_gm_id_is_refused(flavour, corner, l_um, vsb):
+    least = committed_row(flavour, corner, l_um, 1.65, vsb, 3.3)[5]
+    device = table(flavour, corner)
+    with pytest.raises(TableError, match="outside the tabulated") as error:
+        device.efficiency(l_um, 1.65, vsb, math.nextafter(least, 0))
+    assert str(device.path) in str(error.value)
 
 
 def test_resistor_follows_its_table():
