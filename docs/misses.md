@@ -75,3 +75,11 @@ The fifth draw left one survivor. Its catch was shown on commit 6414905 by apply
 | Mutant | Outcome | Evidence |
 |---|---|---|
 | contacts.py, via2(), met3 pad's left edge at `cx + half - m3` | caught | tests/test_drawn.py, `test_via2_alone_is_enclosed_on_both_metals`, which draws one via2 alone and holds its met3 pad to m3.4 on every side. In the cells of today the mutant is equivalent, because every via2 lands on a met3 strap of the via's width plus m3.4 each side, centred on the via. A klayout Region XOR of the merged met3 of the ten tiles written from a clean copy and from the mutant copy found no difference in pair_p, mirror_n and mirror_p, the tiles with via2, nor in the others. The amplifier has no layout yet. A via2 of the router's via stacks, with no strap, would lose its met3 enclosure on the left. |
+
+## Sixth mutation draw
+
+The sixth draw took 12 mutants with seed 20261227. Each changed one line in its own copy, the views were rebuilt from it, and the unit tests, the ring check, `make feol`'s check and `signoff run` of signoff/tiles.toml and signoff/dac.toml were run on it. 11 were caught. The catch of the survivor below was shown on commit 80abbd1 by applying the mutant to spicetiles/sizing/tables.py and running the two named tests, where both cases of the first failed, and running them again without the mutant, when all four cases passed.
+
+| Mutant | Outcome | Evidence |
+|---|---|---|
+| tables.py, efficiency(), `falling[-1] < gm_id` in place of `falling[-1] <= gm_id` | caught | tests/test_sizing_tables.py, `test_efficiency_at_the_least_tabulated_gm_id_is_the_last_row`, which asks an nfet at tt and a pfet at ss_hot for the gm/Id of the last row of their curve, at 3.3 V on the gate, and holds the point to that row. The mutant refuses both. `test_efficiency_just_under_the_least_tabulated_gm_id_is_refused` holds the refusal one float step under that gm/Id and passes with and without the mutant. |
