@@ -67,10 +67,12 @@ def test_unknown_corner_fails(tmp_path):
         coupling.measure((("BL", "GN"),), corner_name="nokit", runs=tmp_path)
 
 
-# The cost of the coupling that matters most, by Tian's probe and by the loop broken with an inductor.
-def test_cost_agrees_between_two_ways_of_opening_the_loop(tmp_path):
+# The costs of the couplings that matter most, by Tian's probe and by the loop broken with an inductor.
+# DN carries most of GN's swing near the inner loop's ring, so it is held as GN is.
+@pytest.mark.parametrize("net", ["GN", "DN"])
+def test_cost_agrees_between_two_ways_of_opening_the_loop(net, tmp_path):
     require_kit()
-    placements = (("BL", "GN"), ("GN", coupling.GROUND))
+    placements = (("BL", net), (net, coupling.GROUND))
     _, tian = coupling.measure(placements, bench=TIAN, runs=tmp_path / "tian")
     _, broken = coupling.measure(placements, bench=OPEN_LOOP, runs=tmp_path / "broken")
     for placement in placements:

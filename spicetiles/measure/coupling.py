@@ -17,10 +17,10 @@ COMMON_MODE = 1.65
 CAPACITANCE = 10e-15
 GROUND = "VSS"
 
-# summing nodes to ground, then the neighbours of the two branches
+# summing and damping nodes to ground, then the neighbours of the two branches
 PLACEMENTS = (
-    *((node, GROUND) for node in ("STL", "STR", "SBL", "SBR", "TL", "BL", "GP", "GN")),
-    ("BL", "GN"), ("TL", "GP"), ("STL", "STR"),
+    *((node, GROUND) for node in ("STL", "STR", "SBL", "SBR", "TL", "BL", "GP", "GN", "DN")),
+    ("BL", "GN"), ("BL", "DN"), ("TL", "GP"), ("STL", "STR"),
 )
 
 
