@@ -168,24 +168,32 @@ The falling edge is slower than the rising one because the PMOS pair, with its 3
 
 ## Phase margin and coupling
 
-`python -m spicetiles.measure.coupling` runs loop_ladder at ff_hot and 1.65 V, the least point, on cells/opamp.spice with one 10 fF capacitor added at a time to a node of the summing circuit. The layout can budget its wiring by this table. It is the module's output on commit 318b8b2.
+`python -m spicetiles.measure.coupling` runs loop_ladder at ff_hot and 1.65 V, the least point, on cells/opamp.spice with one 10 fF capacitor added at a time to a node of the summing circuit or to DN, the middle node of the damping network. The layout can budget its wiring by this table. It is the module's output on commit 1876739.
 
 | Capacitor of 10 fF | Phase margin (deg) | Cost (deg) |
 |---|---|---|
-| none | 62.41 | |
-| STL to ground | 62.31 | 0.10 |
-| STR to ground | 62.44 | -0.03 |
-| SBL to ground | 62.41 | 0.00 |
-| SBR to ground | 62.36 | 0.05 |
-| TL to ground | 62.25 | 0.16 |
-| BL to ground | 62.18 | 0.23 |
-| GP to ground | 62.40 | 0.01 |
-| GN to ground | 62.11 | 0.30 |
-| BL to GN | 61.35 | 1.06 |
-| TL to GP | 61.84 | 0.57 |
-| STL to STR | 62.17 | 0.24 |
+| none | 62.79 | |
+| STL to ground | 62.72 | 0.07 |
+| STR to ground | 62.83 | -0.04 |
+| SBL to ground | 62.80 | -0.01 |
+| SBR to ground | 62.73 | 0.06 |
+| TL to ground | 62.68 | 0.11 |
+| BL to ground | 62.61 | 0.18 |
+| GP to ground | 62.72 | 0.07 |
+| GN to ground | 62.53 | 0.26 |
+| DN to ground | 62.53 | 0.26 |
+| BL to GN | 61.92 | 0.87 |
+| BL to DN | 61.92 | 0.88 |
+| TL to GP | 62.31 | 0.48 |
+| STL to STR | 62.65 | 0.14 |
 
-Coupling between the two branches costs three to five times what the same capacitance to ground costs, so the layout keeps a supply track between BL and GN and between TL and GP. STR and SBR carry the Miller capacitors, so small capacitance on them does not move the margin. tests/test_coupling.py holds the cost of BL to GN and of GN to ground by the loop bench's Tian probe to that of the loop broken with an inductor, tests/cases/open_loop.sp, within 0.3 deg. On commit 318b8b2 they read 1.20 and 1.15 deg for BL to GN, and 0.35 and 0.32 deg for GN to ground.
+A capacitor from BL to GN, from BL to DN or from TL to GP costs three to five times what the same capacitor to ground costs on the costlier of its two nets, so the layout keeps a supply track between each of these pairs. STL to STR costs twice what STL to ground does. STR and SBR carry the Miller capacitors, so small capacitance on them does not move the margin.
+
+DN costs what GN costs, 0.26 deg to ground and 0.88 deg from BL against 0.87 deg, so the layout treats it as a second GN. On commit 1876739 a scratch copy of loop_ladder at the same point, which prints the magnitude of v(DN) / v(GN) in its voltage-injection run, read 1.00 to 1.01 from 10 to 50 MHz and 0.90 at 100 MHz, with the loop's unity gain at 20.5 MHz.
+
+Against the table of commit 318b8b2, whose schematic had no damping network, the margin without coupling rose from 62.41 to 62.79 deg. Every cost that was 0.1 deg or more fell. BL to GN went from 1.06 to 0.87 deg, TL to GP from 0.57 to 0.48 deg, STL to STR from 0.24 to 0.14 deg and GN to ground from 0.30 to 0.26 deg, while GP to ground rose from 0.01 to 0.07 deg. No cost moved by 0.2 deg or more. Between the two runs commit 7bb84e3 added the damping network, raised the top sources to 35 uA and resized the summing mirror, the class-AB devices and the output devices, and commit 58b3858 set the output's quiescent current to 90 uA. These runs do not separate the effects of those changes.
+
+tests/test_coupling.py holds the costs of BL to GN, GN to ground, BL to DN and DN to ground by the loop bench's Tian probe to those of the loop broken with an inductor, tests/cases/open_loop.sp, within 0.3 deg. On commit 1876739 a script that calls `spicetiles.measure.coupling.measure` with the test's placements and benches read 0.95 and 0.91 deg for BL to GN, 0.96 and 0.92 deg for BL to DN, 0.30 and 0.27 deg for GN to ground and 0.31 and 0.28 deg for DN to ground, by the probe and by the broken loop. On commit 318b8b2 BL to GN read 1.20 and 1.15 deg, and GN to ground 0.35 and 0.32 deg.
 
 ## Junctions
 
@@ -205,23 +213,25 @@ The junctions moved the rows' least figures as below. Both runs are `signoff run
 
 ## Class-AB bias
 
-The translinear loops through MABN and MABP set the quiescent current of MON and MOP. The floating source MFN and MFP carries the left summing branch from TL to BL. It was planned as a replica of the class-AB pair with about 5 uA in each device, but BL sits above GN, so MFN is nearly off and MFP carries almost the whole branch. `python -m spicetiles.measure.classab` runs the follower at 1.65 V with no load at every corner and over 40 mismatch samples at tt, seeds 1 to 40, and sums the drain current of every finger. The tables are its output on commit 318b8b2.
+The translinear loops through MABN and MABP set the quiescent current of MON and MOP. The floating source MFN and MFP carries the left summing branch from TL to BL. It was planned as a replica of the class-AB pair with half the branch in each device, but BL sits above GN, so MFN is nearly off and MFP carries almost the whole branch. `python -m spicetiles.measure.classab` runs the follower at 1.65 V with no load at every corner and over 40 mismatch samples at tt, seeds 1 to 40, and sums the drain current of every finger. The tables are its output on commit 1876739, with MON and MOP in one row.
 
 | Figure | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---:|---:|---:|---:|---:|---:|---:|
-| MON and MOP (uA) | 97.87 | 96.70 | 99.64 | 94.39 | 97.23 | 100.05 | 102.64 |
-| MFN (uA) | 0.08 | 0.05 | 0.14 | 0.08 | 0.20 | 0.02 | 0.09 |
-| MFP (uA) | 9.78 | 9.63 | 9.85 | 9.60 | 9.80 | 9.66 | 9.90 |
-| MFN share of the branch (%) | 0.82 | 0.47 | 1.44 | 0.83 | 1.98 | 0.21 | 0.92 |
+| MON and MOP (uA) | 89.04 | 88.00 | 90.69 | 86.08 | 88.44 | 82.45 | 92.41 |
+| MFN (uA) | 0.15 | 0.09 | 0.24 | 0.19 | 0.36 | 0.04 | 0.14 |
+| MFP (uA) | 14.58 | 14.41 | 14.65 | 14.32 | 14.52 | 14.47 | 14.76 |
+| MFN share of the branch (%) | 0.99 | 0.64 | 1.58 | 1.31 | 2.44 | 0.26 | 0.93 |
 
 | Figure over the samples | Least | Seed | Mean | Greatest | Seed |
 |---|---:|---:|---:|---:|---:|
-| MON and MOP (uA) | 88.13 | 8 | 96.74 | 103.30 | 12 |
-| MFN (uA) | 0.05 | 21 | 0.08 | 0.12 | 22 |
-| MFP (uA) | 8.80 | 13 | 9.76 | 10.71 | 7 |
-| MFN share of the branch (%) | 0.48 | 21 | 0.84 | 1.34 | 22 |
+| MON and MOP (uA) | 80.17 | 11 | 89.40 | 104.43 | 13 |
+| MFN (uA) | 0.09 | 39 | 0.14 | 0.20 | 19 |
+| MFP (uA) | 13.26 | 1 | 14.58 | 15.85 | 7 |
+| MFN share of the branch (%) | 0.63 | 39 | 0.98 | 1.44 | 13 |
 
-With no load MON and MOP carry one current, and MFN and MFP together carry M7's. The lopsided split is acceptable at every corner because the floating source sets no current of the output stage. It only has to pass the left branch with M7 and M11 saturated, which the saturation check shows at all seven corners, while the output quiescent current stays within 5 percent of its tt value over the corners and within 10 percent over the samples. The gain and phase-margin rows above are met with this split.
+With no load MON and MOP carry one current, and MFN and MFP together carry M7's. The lopsided split is acceptable at every corner because the floating source sets no current of the output stage. It only has to pass the left branch with M7 and M11 saturated, which the saturation check shows at all seven corners. The output quiescent current stays within 8 percent of its tt value over the corners, least at ff_cold, and lies between 10 percent below and 18 percent above it over the samples. The gain and phase-margin rows above are met with this split.
+
+Between these tables and those of commit 318b8b2 the sizing lowered the output's quiescent current from 100 to 90 uA and raised the top sources from 30 to 35 uA (The mend). MON and MOP now carry 8.3 to 10.2 uA less at six corners and 17.6 uA less at ff_cold, which went from 2 percent above tt to 7 percent below it. MFP carries 4.7 to 4.9 uA more at every corner. MFN's share rose at every corner and is greatest at ss_hot, 2.44 percent against 1.98 percent before. Over the samples MON and MOP spread from 80.17 to 104.43 uA about a mean of 89.40 uA, where they spread from 88.13 to 103.30 uA about 96.74 uA before. These runs do not show why ff_cold and the greatest sample moved more than the rest.
 
 ## Compensation
 
@@ -308,15 +318,17 @@ The sizing script prints the least gain of the three points. With 30 uA top sour
 
 `python -m spicetiles.measure.saturation` runs an operating point of the follower with no load at ss_cold and ss_hot (or the corners given) at the three common-mode points. It prints each device's saturation margin, |vds| - |vdsat| of finger 0, beside the sizing script's headroom figure of the same device, and exits non-zero when a device that must stay in saturation is short. A pair that is off at a common mode and its tail are not judged there. The output devices are judged at 1.65 V alone, because each leaves saturation as OUT nears its own rail, and the gain rows measure what that costs. The class-AB stacks' headroom is the margin of the source or sink that feeds each stack, MSNS and MSPS.
 
-On commit 318b8b2 every judged margin was positive at all seven corners. The least margins of the summing circuit and the tails, in mV, were these.
+`python -m spicetiles.measure.saturation tt tt_cold tt_hot ss_cold ss_hot ff_cold ff_hot` on commit 1876739 found every judged margin positive at all seven corners. The least margins of the summing circuit and the tails over the three common-mode points, in mV, were these.
 
 | Device or stack | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
 | NMOS tail, MTN | 269 | 271 | 271 | 252 | 251 | 289 | 292 |
-| PMOS tail, MTP | 236 | 182 | 318 | 147 | 281 | 218 | 355 |
-| M5 and M6 | 85 | 72 | 99 | 69 | 97 | 74 | 101 |
-| M9 and M10 | 94 | 79 | 117 | 67 | 106 | 90 | 127 |
-| M11 | 396 | 562 | 151 | 595 | 183 | 528 | 118 |
-| M12 | 328 | 495 | 84 | 556 | 143 | 435 | 26 |
+| PMOS tail, MTP | 233 | 180 | 314 | 144 | 277 | 215 | 352 |
+| M5 and M6 | 87 | 74 | 102 | 72 | 99 | 76 | 104 |
+| M9 and M10 | 95 | 81 | 118 | 71 | 109 | 90 | 126 |
+| M11 | 445 | 601 | 215 | 632 | 246 | 569 | 185 |
+| M12 | 351 | 514 | 113 | 575 | 173 | 451 | 53 |
 
-The cascode bias diodes hold the mirror devices 0.08 V above their saturation voltage at tt. With 0.15 V, on commit b9dad69, M12 was 26 mV short of saturation at ff_hot with the follower at 3.0 V, because GN, the gate of MON, falls with temperature while M12's source follows VCN. The sizing's tables hold no hot corner but ss_hot, so the hand headroom did not see it. A trial of the resized amplifier with the NMOS cascodes at gm/Id 14 and 0.10 V, built from an uncommitted working tree and run with the saturation script, left M12 40 mV short at ff_hot and 3.0 V. The NMOS cascodes are therefore sized at gm/Id 16 with 0.08 V, which lowers VCN. The least margins are then 26 mV for M12 at ff_hot and 3.0 V, 67 mV for M10 and 69 mV for M5 at ss_cold and 0.3 V. tests/test_saturation.py runs the check at every corner.
+The cascode bias diodes hold the mirror devices 0.08 V above their saturation voltage at tt. With 0.15 V, on commit b9dad69, M12 was 26 mV short of saturation at ff_hot with the follower at 3.0 V, because GN, the gate of MON, falls with temperature while M12's source follows VCN. The sizing's tables hold no hot corner but ss_hot, so the hand headroom did not see it. A trial of the resized amplifier with the NMOS cascodes at gm/Id 14 and 0.10 V, built from an uncommitted working tree and run with the saturation script, left M12 40 mV short at ff_hot and 3.0 V. The NMOS cascodes are therefore sized at gm/Id 16 with 0.08 V, which lowers VCN. The least margins are then 53 mV for M12 at ff_hot and 3.0 V, 71 mV for M10 and 72 mV for M5 at ss_cold and 0.3 V. tests/test_saturation.py runs the check at every corner.
+
+Against the table of commit 318b8b2, M11 gained 37 to 67 mV and M12 16 to 30 mV at every corner, M12 from 26 to 53 mV at ff_hot. The PMOS tail lost 2 to 4 mV, M5, M6, M9 and M10 moved by 4 mV or less, and the NMOS tail did not move. Between the two runs commit 7bb84e3 resized, among other devices, the summing mirror, its cascodes and MBCN, the diode that sets VCN.
