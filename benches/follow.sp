@@ -3,14 +3,15 @@ follow: tracking of the opamp follower over the whole input range, 10 kOhm to 1.
 
 .param vdd=3.3
 
-* INP ramps at 100 V/s in steps of 10 us at most, 1 mV apart. A DC sweep of this amplifier falls back on
-* gmin stepping at every point under ngbehavior=hsa, and the slow ramp reads the same errors (R34).
-.param rate=100
+* INP ramps from 0 V to VDD in 13 ms, in steps of 10 us at most, 2.5 mV apart. A DC sweep of this amplifier
+* falls back on gmin stepping at every point under ngbehavior=hsa, and the slow ramp reads the same errors
+* (R34, R44).
+.param ramp=13m
 
 * supply, reference current and input
 vsupply vdd 0 {vdd}
 ireference vdd ibias 5u
-vinp inp 0 pwl(0 0 {vdd / rate} {vdd})
+vinp inp 0 pwl(0 0 {ramp} {vdd})
 
 * load
 vmiddle middle 0 {vdd / 2}
@@ -20,7 +21,9 @@ xdut vdd 0 inp out out ibias opamp
 
 .control
 * INP from 0 V to VDD
-tran 10u 33m
+let ramp = @vinp[pwl]
+let stop = ramp[2]
+tran 10u $&stop
 let top = v(vdd)[0]
 let code_15 = top * 15 / 16
 let error = abs(v(out) - v(inp))

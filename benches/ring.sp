@@ -24,8 +24,11 @@ xdut vdd 0 inp out out ibias opamp
 .option klu
 
 .control
-* 0.05 ns steps resolve a ring up to 250 MHz, and 200 ns hold a ring at damping 0.03 down to 1 percent.
-tran 0.05n 200n 0 0.05n
+* 0.05 ns steps resolve a ring up to 250 MHz. The run ends 60 ns after the pulse, long enough to fit a
+* ring of damping 0.03, and reads the damping of a 200 ns run within 3 percent (R44).
+let pulse = @vkick[pulse]
+let stop = pulse[2] + pulse[3] + pulse[4] + pulse[5] + 60n
+tran 0.05n $&stop 0 0.05n
 wrdata ring.txt v(out) v(kick)
 .endc
 

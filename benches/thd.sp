@@ -18,11 +18,11 @@ cload out middle 2p
 xdut vdd 0 inp out out ibias opamp
 
 .control
-* lead-in of 0.1 ms, then one period
+* lead-in of 0.1 ms, then one period. Steps of 3.2 us read the figure of 1 us steps within 0.05 dB (R44).
 let frequency = @vinp[sin][2]
 let amplitude = @vinp[sin][1]
 let stop = 0.1m + 1 / frequency
-let step = 1u
+let step = 3.2u
 tran $&step $&stop 0 $&step
 
 * harmonics 0 to 9 over the last period

@@ -9,11 +9,11 @@ from test_pair_mismatch import CASES, ROOT, require_kit, run_bench, spec_rows
 BENCH = ROOT / "benches" / "follow.sp"
 NETLIST = ROOT / "cells" / "opamp.spice"
 DUT = "xdut vdd 0 inp out out ibias opamp"
-SWEEP = "tran 10u 33m"
+SWEEP = "tran 10u $&stop"
 FIGURES = ("err_mv", "end_mv")
 CODE_15 = 3.3 * 15 / 16
 
-# The ramp's time steps are 10 us or shorter, 1 mV of INP, so a peak flat over 4 mV holds at least one
+# The ramp's time steps are 10 us or shorter, 2.5 mV of INP, so a peak flat over 4 mV holds at least one
 # sample inside the range even when it straddles an edge.
 PLATEAU = 0.002
 FALL = 0.01
@@ -79,7 +79,7 @@ def test_a_negative_error_counts_by_its_magnitude(tmp_path):
     assert (found["err_mv"], found["end_mv"]) == (pytest.approx(25, abs=0.01), pytest.approx(35, abs=0.01))
 
 
-@pytest.mark.parametrize("stop", ["30m", "31.4m"])
+@pytest.mark.parametrize("stop", ["12m", "12.3m"])
 def test_ramp_that_stops_short_of_code_15_or_of_the_range_fails(stop, tmp_path):
     with pytest.raises(AssertionError, match="short of the range and of code 15"):
         follow(tmp_path, (0.2, 0.030), sweep=f"tran 10u {stop}")

@@ -20,6 +20,9 @@ FREQUENCY = 188e6
 PULSE_END = 4.2e-9
 STEP = 0.05e-9
 STOP = 200e-9
+LONG_RUN = "tran 0.05n 200n 0 0.05n"
+SHORT_RUN = "tran 0.05n $&stop 0 0.05n"
+LIMIT_CYCLE = ROOT / "tests" / "cases" / "opamp_limit_cycle.spice"
 LOAD_FARADS = 2e-12
 LOAD_OHMS = 10e3
 
@@ -173,12 +176,12 @@ def simulate(folder, stand_in: str) -> Path:
     return run_stand_in(folder, "ring_stand_in.sp", text.replace(DUT, stand_in))
 
 
-def run_stand_in(folder, name: str, text: str) -> Path:
-    """A bench deck of text, written to name in folder, run through ngspice at tt."""
+def run_stand_in(folder, name: str, text: str, corner="tt", netlist=NETLIST, parameters=None) -> Path:
+    """A bench deck of text, written to name in folder, run through ngspice at tt or the corner given."""
     source = Path(folder) / name
     source.write_text(text)
     (Path(folder) / ".spiceinit").write_text(kit.SPICEINIT)
-    (Path(folder) / "run.sp").write_text(deck(source, "tt", None, NETLIST))
+    (Path(folder) / "run.sp").write_text(deck(source, corner, None, netlist, parameters))
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
@@ -208,3 +211,32 @@ def test_model_ring_agrees_with_the_bench(tmp_path):
 
     assert model.damping == pytest.approx(found.damping, rel=MODEL_SHARE)
     assert model.frequency == pytest.approx(found.frequency, rel=MODEL_SHARE)
+
+
+def bench_damping(folder, text: str, corner: str, vcm: float, netlist=NETLIST) -> tuple:
+    """Damping ratio read by the bench of text at a corner and common mode, and the run's last time."""
+    require_kit()
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    at = kit.read_corners()[corner]
+    run_stand_in(folder, "ring_bench.sp", text, at, netlist, {"vcm": vcm})
+    times, out, kick = waveform.read(Path(folder) / ring.FILE, 2)
+    return ring.measure(times, out, kick).damping, times[-1]
+
+
+# The run ends 60 ns after the pulse, and the 200 ns run it replaced must read the same ring (R44).
+@pytest.mark.parametrize("vcm", [1.65, 2.5])
+@pytest.mark.parametrize("corner", ["tt", "ss_cold", "ff_hot"])
+def test_short_run_reads_the_damping_of_the_long_run(corner, vcm, tmp_path):
+    text = BENCH.read_text()
+    assert text.count(SHORT_RUN) == 1, f"{BENCH} no longer has the line {SHORT_RUN!r}"
+    short, short_end = bench_damping(tmp_path / "short", text, corner, vcm)
+    long, long_end = bench_damping(tmp_path / "long", text.replace(SHORT_RUN, LONG_RUN), corner, vcm)
+    assert short_end == pytest.approx(PULSE_END + 60e-9, abs=STEP)
+    assert long_end == pytest.approx(STOP, abs=STEP)
+    assert short == pytest.approx(long, rel=0.03), (short, long)
+
+
+# The amplifier of commit 6e7729c, before the damping network, must still read as almost undamped.
+def test_limit_cycle_netlist_reads_its_ring(tmp_path):
+    found, _ = bench_damping(tmp_path, BENCH.read_text(), "tt", 1.65, LIMIT_CYCLE)
+    assert 0.030 <= found <= 0.040, found

@@ -8,7 +8,7 @@ import pytest
 from spicetiles.measure import startup
 from spicetiles.measure.saturation import MeasureError
 from test_pair_mismatch import ROOT, require_kit, spec_rows
-from test_ring import run_stand_in
+from test_ring import LIMIT_CYCLE, run_stand_in
 
 BENCH = ROOT / "benches" / "startup.sp"
 DUT = "xdut vdd 0 inp out out ibias opamp"
@@ -160,3 +160,12 @@ def test_bench_reads_a_known_ripple(tmp_path, capsys):
 def test_bench_cut_short_fails(tmp_path, capsys):
     status, figures, error = printed(simulate(tmp_path, STAND_IN, stop="3.4u"), capsys)
     assert status == 1 and not figures and "not the whole window" in error
+
+
+# The amplifier of commit 6e7729c, before the damping network, locks into its limit cycle.
+def test_limit_cycle_netlist_fails_the_row(tmp_path, capsys):
+    require_kit()
+    folder = run_stand_in(tmp_path, "startup_bench.sp", BENCH.read_text(), "tt", LIMIT_CYCLE, {"vcm": VCM})
+    status, figures, error = printed(folder, capsys)
+    assert status == 0, error
+    assert figures["ripple_mv"] > row_maximum("startup_ripple"), figures

@@ -8,10 +8,11 @@ from test_pair_mismatch import ROOT, require_kit, run_bench
 BENCH = ROOT / "benches" / "thd.sp"
 NETLIST = ROOT / "cells" / "opamp.spice"
 DUT = "xdut vdd 0 inp out out ibias opamp"
-STEP = "let step = 1u"
+STEP = "let step = 3.2u"
+FINE_STEP = "let step = 1u"
 AMPLITUDE = 1.4
 AGREEMENT_DB = 0.5
-HALVING_DB = 1.0
+STEP_AGREEMENT_DB = 0.05
 
 
 def copy(folder, name: str, *replacements) -> Path:
@@ -82,10 +83,11 @@ def test_fundamental_just_inside_and_just_past_its_band(gain, printed, tmp_path)
         no_figure(tmp_path, bench)
 
 
-# nominal and the worst of the 40 samples in the run of the schematic recorded in docs/opamp.md
-def test_halving_the_time_step_moves_the_figure_by_less_than_1_db(tmp_path):
-    seeds = (None, 1)
-    plain = thd_db(tmp_path, copy(tmp_path, "step", (STEP, STEP)), seeds)
-    halved = thd_db(tmp_path, copy(tmp_path, "halved", (STEP, "let step = 0.5u")), seeds)
-    for first, second in zip(plain, halved):
-        assert abs(first - second) < HALVING_DB, (plain, halved)
+# The bench's 3.2 us steps against the 1 us steps they replaced (R44), without mismatch and on sample 13,
+# the worst of the 40 in the sign-off of the schematic that Amplifier records.
+def test_the_bench_step_reads_the_figure_of_1_us_steps(tmp_path):
+    seeds = (None, 13)
+    coarse = thd_db(tmp_path, copy(tmp_path, "step", (STEP, STEP)), seeds)
+    fine = thd_db(tmp_path, copy(tmp_path, "fine", (STEP, FINE_STEP)), seeds)
+    for first, second in zip(coarse, fine):
+        assert abs(first - second) < STEP_AGREEMENT_DB, (coarse, fine)
