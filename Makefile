@@ -3,6 +3,7 @@ SHELL := bash
 VENV ?= .venv
 PYTHON ?= $(VENV)/bin/python
 SIGNOFF ?= signoff
+JOBS ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 export TIMEFORMAT := took %0R s
 
@@ -14,7 +15,7 @@ views: $(VENV)/ready
 test: views unit feol check-rings tiles dac
 
 unit: views
-	time $(PYTHON) -m pytest -q tests
+	time $(PYTHON) -m pytest -q -n $(JOBS) --dist worksteal tests
 
 feol: views
 	time $(PYTHON) -m spicetiles.checks.feol

@@ -51,12 +51,27 @@ def require_kit():
     assert library.is_file(), f"{library} does not exist"
 
 
+def worker() -> str:
+    """The name of this pytest-xdist worker, or main when the tests run in one process."""
+    return os.environ.get("PYTEST_XDIST_WORKER", "main")
+
+
+def threads() -> int:
+    """ngspice runs at once in this worker, its share of the cores."""
+    workers = int(os.environ.get("PYTEST_XDIST_WORKER_COUNT", "1"))
+    return max(1, len(os.sched_getaffinity(0)) // workers)
+
+
 def extracted(cell, config="signoff/tiles.toml"):
-    """The netlist that `signoff extract` writes for a cell, made afresh."""
+    """The netlist that `signoff extract` writes for a cell, made afresh in a folder of this worker's own."""
     assert shutil.which("signoff"), "signoff is not on PATH"
-    netlist = ROOT / "build" / "extracted" / f"{cell}.spice"
+
+    # signoff empties its log folder first, so workers extracting at once each need their own
+    folder = ROOT / "build" / "tests" / worker() / "extract" / cell
+    netlist = folder / f"{cell}.spice"
     netlist.unlink(missing_ok=True)
-    done = subprocess.run(["signoff", "extract", config, cell], cwd=ROOT, capture_output=True, text=True)
+    done = subprocess.run(["signoff", "extract", config, cell, "--out", str(folder / "logs"), "--to", str(folder)],
+                          cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
     assert netlist.is_file(), f"signoff extract wrote no {netlist}"
     return netlist
@@ -102,7 +117,7 @@ def run_bench(folder, bench, corner, seeds, netlist, figures, parameters=None, i
             f"ngspice failed on {path}:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
         return found
 
-    with ThreadPoolExecutor(len(os.sched_getaffinity(0))) as pool:
+    with ThreadPoolExecutor(threads()) as pool:
         return list(pool.map(run, seeds))
 
 
