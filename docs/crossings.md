@@ -11,19 +11,19 @@ The specification's corners pair the slow process with high R and C and the fast
 
 ## Amplifier
 
-The run was made on commit 58b3858, after the repair of R33, and took 49 s on 8 cores. It ended SIGNOFF OPEN. The six rows are open only because the amplifier has no layout yet, and their schematic items passed at every corner and common-mode point. The R and C pairing reaches the amplifier through the MIM Miller capacitors and the damping network's res_high_po unit and MIM capacitor.
+The run was made on commit db910f3, with the ring and start-up rows at 2.5 V as well (R46), and took 74 s on 4 cores. It ended SIGNOFF OPEN. The six rows are open only because the amplifier has no layout yet, and their schematic items passed at every corner and common-mode point. The R and C pairing reaches the amplifier through the MIM Miller capacitors and the damping network's res_high_po unit and MIM capacitor.
 
 | Corner | Least DC gain (dB) | Least phase margin (deg) | Greatest supply current (uA) | Greatest start-up ripple (mV) | Greatest start-up error (mV) | Least ring damping |
 |---|---|---|---|---|---|---|
-| tt | 87.3 at 0.3 V | 68.6 at 1.65 V | 278.3 at 1.65 V | 0.0040 at 1.3 V | 0.016 at 2.0 V | 0.315 at 2.0 V |
-| ss_cold_low_rc | 91.6 at 0.3 V | 64.8 at 1.65 V | 276.4 at 1.65 V | 0.0033 at 2.0 V | 0.009 at 2.0 V | 0.287 at 1.3 V |
-| ff_hot_high_rc | 74.7 at 0.3 V | 69.2 at 1.65 V | 283.1 at 1.65 V | 0.0039 at 2.0 V | 0.057 at 2.0 V | 0.341 at 2.0 V |
-| ss_hot_low_rc | 80.5 at 0.3 V | 64.1 at 1.65 V | 279.9 at 1.65 V | 0.0039 at 2.0 V | 0.036 at 2.0 V | 0.286 at 1.3 V |
-| ff_cold_high_rc | 91.0 at 0.3 V | 71.0 at 1.65 V | 271.0 at 1.65 V | 0.0040 at 2.0 V | 0.013 at 2.0 V | 0.282 at 2.0 V |
+| tt | 87.3 at 0.3 V | 68.6 at 1.65 V | 278.3 at 1.65 V | 0.0040 at 1.3 V | 0.026 at 2.5 V | 0.222 at 2.5 V |
+| ss_cold_low_rc | 91.6 at 0.3 V | 64.8 at 1.65 V | 276.4 at 1.65 V | 0.0033 at 2.0 V | 0.017 at 2.5 V | 0.218 at 2.5 V |
+| ff_hot_high_rc | 74.7 at 0.3 V | 69.2 at 1.65 V | 283.1 at 1.65 V | 0.0087 at 2.5 V | 0.069 at 2.5 V | 0.242 at 2.5 V |
+| ss_hot_low_rc | 80.5 at 0.3 V | 64.1 at 1.65 V | 279.9 at 1.65 V | 0.0039 at 2.0 V | 0.041 at 2.5 V | 0.222 at 2.5 V |
+| ff_cold_high_rc | 91.0 at 0.3 V | 71.0 at 1.65 V | 271.0 at 1.65 V | 0.0040 at 2.0 V | 0.024 at 2.5 V | 0.218 at 2.5 V |
 
-The least phase margin of the crossings, 64.1 deg at ss_hot_low_rc, lies above the least of the specification's corners, 63.5 deg at ff_hot, where the Miller capacitors are also at their low end. No crossing starts a limit cycle, and the least ring damping of the crossings, 0.282 at ff_cold_high_rc, is close to the 0.283 of ff_cold. No crossing stops the amplifier or misses a row, so none is kept as a corner of the sign-off.
+The least phase margin of the crossings, 64.1 deg at ss_hot_low_rc, lies above the least of the specification's corners, 63.5 deg at ff_hot, where the Miller capacitors are also at their low end. No crossing starts a limit cycle. At every crossing the ring is least damped at 2.5 V, where the PMOS pair turns off, and the least, 0.218 at ff_cold_high_rc, is close to the 0.216 of ff_cold at 2.5 V (Amplifier, Inner loop and start-up). No crossing stops the amplifier or misses a row, so none is kept as a corner of the sign-off.
 
-The run before the repair, on commit 903e1f0, held only the loop and iq rows. Its least phase margin was 64.5 deg at ss_hot_low_rc and its greatest supply current 283.5 uA at ff_hot_high_rc.
+The run on commit 58b3858, before the 2.5 V points, read the same gain, phase margin and supply current, and its least ring damping was 0.282 at ff_cold_high_rc and 2.0 V. The run before the repair of R33, on commit 903e1f0, held only the loop and iq rows. Its least phase margin was 64.5 deg at ss_hot_low_rc and its greatest supply current 283.5 uA at ff_hot_high_rc.
 
 ## DAC
 

@@ -75,28 +75,30 @@ The benches are plain ngspice decks in benches/. Each names the cell opamp, feed
 | iq | the follower with no load, operating point | iq_ua, all current from VDD |
 | step_ladder | the follower behind the same unit and INP capacitor, with 10 kOhm parallel 2 pF to 1.65 V on OUT. The ladder's output steps from 0 V to VDD x 15/16 and back, two 400 ns halves with 0.1 ns edges. The final values come from operating points at the two levels. | settle_ns and settle_fall_ns, the time from each edge to the first sample after the last one outside 0.5 LSB (VDD / 32) of the final value, or the whole half when the output ends the half outside |
 | slew | the follower with 2 pF, INP stepped from 0.3 V to 3.0 V | slew_both_vus from 0.6 to 1.6 V, slew_nmos_vus from 2.4 to 2.8 V |
-| thd | the follower with 10 kOhm parallel 2 pF to 1.65 V, driven by a 1 kHz sine of 2.8 Vpp about 1.65 V that starts at its mean from the operating point. After a 0.1 ms lead-in, ngspice's fourier command takes harmonics 0 to 9 of OUT over the one period that follows, with a time step of 1 us. | thd_db, from harmonics 2 to 9, left out when the fundamental at OUT is more than 10 % from the input's |
+| thd | the follower with 10 kOhm parallel 2 pF to 1.65 V, driven by a 1 kHz sine of 2.8 Vpp about 1.65 V that starts at its mean from the operating point. After a 0.1 ms lead-in, ngspice's fourier command takes harmonics 0 to 9 of OUT over the one period that follows, with a time step of 3.2 us. | thd_db, from harmonics 2 to 9, left out when the fundamental at OUT is more than 10 % from the input's |
 | offset | the follower at vcm, 1.65 V unless set, no load, operating point | vos_mv, OUT minus INP, signed |
 | swing | open loop, INN at 1.65 V and INP 0.5 V below and above it, 10 kOhm to 1.65 V | vol_mv, OUT with INP low; voh_drop_mv, VDD minus OUT with INP high |
-| follow | the follower with 10 kOhm to 1.65 V, INP ramped from 0 V to VDD at 100 V/s in a transient with steps of 10 us at most, 1 mV of INP | err_mv, the largest \|OUT - INP\| from 0.15 V to VDD - 0.15 V; end_mv, the larger \|OUT - INP\| at 0 V and at VDD x 15/16 |
+| follow | the follower with 10 kOhm to 1.65 V, INP ramped from 0 V to VDD in 13 ms in a transient with steps of 10 us at most, 2.5 mV of INP | err_mv, the largest \|OUT - INP\| from 0.15 V to VDD - 0.15 V; end_mv, the larger \|OUT - INP\| at 0 V and at VDD x 15/16 |
 | startup | the follower at vcm with 10 kOhm parallel 2 pF to 1.65 V, three transients of 3.5 us with steps of 5 ns at most. The first steps the supply from 0 V to VDD in 1 ns with every node at 0 V, the second dips it to 2.0 V for 100 ns from the operating point, and the third drives 3 mA for 3 ns into OUT from the operating point. spicetiles.measure.startup reads OUT and INP from 2.5 to 3.5 us after each event. | ripple_mv, OUT's peak to peak, and error_mv, the mean \|OUT - INP\| weighted by time, each the largest of the three events |
-| ring | the follower at vcm with 10 kOhm parallel 2 pF to 1.65 V, 20 uA for 3 ns into OUT from the operating point, a transient of 200 ns with steps of 0.05 ns at most | damping, the damping ratio of the ring after the pulse, fitted by spicetiles.measure.ring |
+| ring | the follower at vcm with 10 kOhm parallel 2 pF to 1.65 V, 20 uA for 3 ns into OUT from the operating point, a transient that ends 60 ns after the pulse, with steps of 0.05 ns at most | damping, the damping ratio of the ring after the pulse, fitted by spicetiles.measure.ring |
 
 The ladder's output resistance is one unit at every code, and the unit, the INP capacitor and their sizes come from the ladder's sizing object (R12, R22). The INP capacitor belongs to the ladder. settle_ns is defined as the dac4 step bench will define it, and the row settling_follower, the project's own, holds it at 200 ns or less at every corner. slew is not a bench of the sign-off, and the comparison with the hand analysis below runs it. The rows follow_error, at most 10 mV, and follow_end, at most 51.6 mV or a quarter LSB, are the project's own. At ss_cold the ramp is the check that the two pairs leave no common-mode gap (R4). follow reads end_mv at VDD x 15/16 by linear interpolation between the two time points beside it, and prints nothing when the ramp stops short of VDD - 0.15 V.
 
-The follow bench was a DC sweep of INP in 10 mV steps until commit 3a3d12c. Under `ngbehavior=hsa`, which signoff sets in the .spiceinit of every run, each point of that sweep restarted from gmin stepping, and a run took 253 s at tt on one core (R34). The ramp computes one operating point, at INP = 0 V, and follows from there. Its lag behind INP is the ramp rate over the loop's unity-gain angular frequency, under 2 uV. tests/test_follow.py runs the ramp as signoff does and the DC sweep of tests/cases/follow_dc.sp without `ngbehavior=hsa`, and holds err_mv within 0.02 mV and end_mv within 0.1 mV of each other at tt, ss_cold and ff_hot. The table gives the ramp from `signoff sim signoff/dac.toml follow --schematic --samples 0 --corner C` and the sweep from the deck that the test writes, both on commit ea2307f.
+The follow bench was a DC sweep of INP in 10 mV steps until commit 3a3d12c. Under `ngbehavior=hsa`, which signoff sets in the .spiceinit of every run, each point of that sweep restarted from gmin stepping, and a run took 253 s at tt on one core (R34). The ramp computes one operating point, at INP = 0 V, and follows from there. It took 33 ms until commit f823bf8 and takes 13 ms since, in the same 10 us steps (R44). Its lag behind INP is the ramp rate over the loop's unity-gain angular frequency, under 5 uV. tests/test_follow.py runs the ramp as signoff does and the DC sweep of tests/cases/follow_dc.sp without `ngbehavior=hsa`, and holds err_mv within 0.02 mV and end_mv within 0.1 mV of each other at tt, ss_cold and ff_hot. The table gives the ramps from `signoff sim signoff/dac.toml follow --schematic --samples 0 --corner C`, the 33 ms ramp on commit ea2307f and the 13 ms ramp on commit db910f3, and the sweep from the deck that the test writes on commit ea2307f. The amplifier's netlist is the same on both commits.
 
-| Corner | err_mv, ramp | err_mv, sweep | end_mv, ramp | end_mv, sweep |
-|---|---|---|---|---|
-| tt | 0.0934 | 0.0917 | 24.973 | 24.973 |
-| ss_cold | 0.0611 | 0.0573 | 20.560 | 20.563 |
-| ff_hot | 0.2997 | 0.3031 | 32.413 | 32.412 |
+| Corner | err_mv, 33 ms | err_mv, 13 ms | err_mv, sweep | end_mv, 33 ms | end_mv, 13 ms | end_mv, sweep |
+|---|---|---|---|---|---|---|
+| tt | 0.0934 | 0.0997 | 0.0917 | 24.973 | 24.973 | 24.973 |
+| ss_cold | 0.0611 | 0.0695 | 0.0573 | 20.560 | 20.560 | 20.563 |
+| ff_hot | 0.2997 | 0.2991 | 0.3031 | 32.413 | 32.413 | 32.412 |
 
-In scratch runs under the same setting at tt, ramps of 254 V/s and 1,000 V/s in steps of 10 us, 2.5 and 10 mV of INP, read 0.0997 and 0.1857 mV. The largest differences from the sweep fell near 2.5 V, where the PMOS pair turns off, and came down as the steps grew shorter, so the coarser ramps' gap is the time step's and not the loop's.
+The largest differences from the sweep fall near 2.5 V, where the PMOS pair turns off. In scratch runs under the same setting at tt, a ramp of 1,000 V/s in steps of 10 us, 10 mV of INP, read 0.1857 mV, and the differences came down as the steps grew shorter, so the coarser ramps' gap is the time step's and not the loop's. The 13 ms ramp keeps the gap within 0.013 mV at the three corners.
 
-The rows startup_ripple and startup_error, the project's own, hold the follower after a supply step, a supply dip and a kick into OUT to 1 mV of ripple and 10 mV of mean error at 1.3, 1.65 and 2.0 V (R33). The window begins at twice the latest onset of the limit cycle on the schematic of commit 6e7729c, 1.26 us after the supply step at ss_cold, so a cycle that starts late still fills it. Each figure comes from the files that the deck writes with wrdata, and a run whose file is missing, garbled or ends before the window prints no figure and fails. tests/test_startup.py holds both figures to canned waveforms just over and just under each limit, and runs the bench through ngspice with a behavioural source in place of the amplifier.
+The rows startup_ripple and startup_error, the project's own, hold the follower after a supply step, a supply dip and a kick into OUT to 1 mV of ripple and 10 mV of mean error at 1.3, 1.65, 2.0 and 2.5 V (R33, R46). The window begins at twice the latest onset of the limit cycle on the schematic of commit 6e7729c, 1.26 us after the supply step at ss_cold, so a cycle that starts late still fills it. Each figure comes from the files that the deck writes with wrdata, and a run whose file is missing, garbled or ends before the window prints no figure and fails. tests/test_startup.py holds both figures to canned waveforms just over and just under each limit, and runs the bench through ngspice with a behavioural source in place of the amplifier. It also runs the bench on tests/cases/opamp_limit_cycle.spice, the amplifier of commit 6e7729c before the damping network, at tt and 1.65 V, and expects a ripple over the row's 1 mV.
 
-The row ring_damping, the project's own, holds the damping ratio of the follower's ring at 0.15 or more at five common modes (R36, R37). spicetiles.measure.ring takes the part of OUT after the pulse, since the peaks during the pulse are the forced response. It subtracts OUT's running mean over one period of the ring, which removes the slow recovery of the main loop and leaves the ring's decay and frequency as they are. It then fits the logarithm of the ring's maxima down to 1 % of the first against time, and takes the ring's frequency from their spacing. When no second maximum is above 1 % of the first, it prints 0.591, the damping ratio of a ring that falls to 1 % in one period, as a bound. On the schematic of commit 6e7729c, `signoff sim signoff/dac.toml ring --schematic --samples 0 --corner tt --at vcm=1.65` read 0.0345, from 22 maxima at 187.7 MHz. tests/test_ring.py holds the fit to rings of known damping ratio on a slow recovery within 3 %, and runs the bench through ngspice with an inductor and a resistor in place of the amplifier.
+The row ring_damping, the project's own, holds the damping ratio of the follower's ring at 0.15 or more at six common modes, 2.5 V among them, where the PMOS pair turns off and the ring is least damped (R36, R37, R46). spicetiles.measure.ring takes the part of OUT after the pulse, since the peaks during the pulse are the forced response. It subtracts OUT's running mean over one period of the ring, which removes the slow recovery of the main loop and leaves the ring's decay and frequency as they are. It then fits the logarithm of the ring's maxima down to 1 % of the first against time, and takes the ring's frequency from their spacing. When no second maximum is above 1 % of the first, it prints 0.591, the damping ratio of a ring that falls to 1 % in one period, as a bound. On the schematic of commit 6e7729c, `signoff sim signoff/dac.toml ring --schematic --samples 0 --corner tt --at vcm=1.65` read 0.0345, from 22 maxima at 187.7 MHz, with the 200 ns run of that commit. tests/test_ring.py holds the fit to rings of known damping ratio on a slow recovery within 3 %, and runs the bench through ngspice with an inductor and a resistor in place of the amplifier.
+
+The ring bench's transient ran to 200 ns until commit f823bf8 and ends 60 ns after the pulse since (R44). tests/test_ring.py holds the two to 3 % of each other at tt, ss_cold and ff_hot, at 1.65 and 2.5 V, and runs the short bench on tests/cases/opamp_limit_cycle.spice at tt and 1.65 V, where it expects 0.030 to 0.040. On commit db910f3 the two runs read the same damping to four digits at all six points, 0.2213 at ss_cold and 2.5 V the least, and 0.0342 for the short run against 0.0345 for the long one on the limit-cycle netlist, from a script that calls the test's runner.
 
 ## Results on the schematic
 
@@ -124,13 +126,15 @@ The figures after the repair of R33 are from `signoff run signoff/dac.toml` on c
 | swing_high, a stretch row | at most 150 mV | 109.4 mV | 110.8 mV | ss_hot |
 | offset, a stretch row | 3-sigma at most 5 mV | 3.49 mV | 3.11 mV | 40 samples |
 
+`signoff run signoff/dac.toml` on commit db910f3, with the shortened benches of R44 and the 2.5 V points of R46, ended SIGNOFF OPEN with every item on the schematic met. It read every row of the table as after the repair, except two rows that now reach 2.5 V. The least ring damping is 0.216, at ff_cold and 2.5 V, and the greatest start-up error 0.069 mV, at ff_hot and 2.5 V. Inner loop and start-up gives both rows at every corner and point.
+
 The phase margin is least at mid-supply, where both pairs conduct and the unity-gain frequency doubles, and at the fast corners. The DC gain is least at the common-mode extremes, where one pair is off and an output device nears its rail.
 
 The follower's error at 0 V is its low output level while it sinks 165 uA from the load, and it sets follow_end at every corner. At VDD x 15/16 the error is under 0.2 mV. These two rows come from the follow bench's DC sweep. With the ramp of Benches, `signoff run signoff/dac.toml` on commit ea2307f read 0.2997 mV at ff_hot and 35.82 mV at ss_hot, and every other row as in the table.
 
 ## Distortion and offset
 
-The follower's distortion comes from the step in input offset between the two pairs, because loop gain does not act on an offset (R1). Without mismatch THD is -88.8 dB or lower at every corner, and over the 40 samples at tt it ranges from -86.8 to -62.4 dB. Halving the thd bench's time step from 1 us to 0.5 us moved the figure by less than 0.01 dB at tt, both without mismatch (-91.69 dB) and on sample 1, the worst (-62.40 dB). In runs of the bench on the netlist of commit 903e1f0, steps from 3.2 us down to 0.025 us gave the same figures within 0.01 dB. tests/test_thd.py repeats the halving and holds the bench's control script to the closed form for a sine with known second and third harmonics within 0.5 dB.
+The follower's distortion comes from the step in input offset between the two pairs, because loop gain does not act on an offset (R1). In `signoff run signoff/dac.toml` on commit db910f3, THD without mismatch is -89.1 dB or lower at every corner, and over the 40 samples at tt it ranges from -87.8 to -62.2 dB, sample 13 the worst. The bench's time step is 3.2 us since commit f823bf8 and was 1 us before it (R44). tests/test_thd.py holds the two within 0.05 dB at tt, without mismatch and on sample 13. On commit db910f3 they read -92.149 and -92.137 dB without mismatch, and -62.213 and -62.212 dB on sample 13. On the netlist of commit 903e1f0, steps from 3.2 us down to 0.025 us gave the same figures within 0.01 dB. tests/test_thd.py also holds the bench's control script to the closed form for a sine with known second and third harmonics within 0.5 dB.
 
 The offset of the NMOS pair alone, with the follower at 3.0 V, minus that of the PMOS pair alone, at 0.3 V, was taken over the 40 samples at tt by `python tests/test_offset_difference.py` on commit 903e1f0. Its sigma is 1.647 mV against the sizing's 1.496 mV, 10 % over, and tests/test_offset_difference.py holds the two within 30 % (R13). The largest difference is 3.86 mV, at sample 11.
 
@@ -287,6 +291,48 @@ A series RC across M12, RD from GN to DN and CD from DN to SBR, gives the Miller
 The NMOS side alone needs the network. In scratch runs with 30 uA top sources, 5 kOhm and 100 fF across M12 left 61.8 deg behind the ladder at ff_hot, with a least damping of 0.20 at 1.3 and 2.0 V. A second network of 10 kOhm and 50 fF across M8 raised that to 0.29 and cost a further 0.2 deg, while 35 uA top sources raised it to 0.26 and gave back 0.7 deg.
 
 Three simpler cures were run on scratch copies of commit 6e7729c and left aside. An RC from GN to VSS damps the ring as well, but at the main loop's unity-gain frequency its capacitor loads GN, and 5 kOhm with 300 fF left 54.4 deg behind the ladder at ff_hot. A capacitor of 100 fF from GN to VSS left 0.095 at tt and 1.3 V and 59.4 deg. An RC from GN to OUT, plain Miller with a nulling resistor beside the cascoded capacitors, left 56.9 deg with 5 kOhm and 150 fF.
+
+### Ring and start-up at every point
+
+The tables come from `signoff run signoff/dac.toml` on commit db910f3, with the ring run ending 60 ns after the pulse (R44) and the 2.5 V points of R46. The ring is least damped at 2.5 V at every corner, where the PMOS pair turns off, and most damped at 0.3 and 3.0 V. Every point meets the row's 0.15.
+
+Damping ratio of the ring.
+
+| Corner | 0.3 V | 1.3 V | 1.65 V | 2.0 V | 2.5 V | 3.0 V |
+|---|---|---|---|---|---|---|
+| tt | 0.421 | 0.333 | 0.338 | 0.315 | 0.222 | 0.454 |
+| tt_cold | 0.448 | 0.340 | 0.329 | 0.300 | 0.224 | 0.392 |
+| tt_hot | 0.413 | 0.356 | 0.371 | 0.325 | 0.232 | 0.541 |
+| ss_cold | 0.509 | 0.360 | 0.346 | 0.299 | 0.221 | 0.394 |
+| ss_hot | 0.485 | 0.399 | 0.393 | 0.330 | 0.225 | 0.542 |
+| ff_cold | 0.360 | 0.296 | 0.319 | 0.283 | 0.216 | 0.384 |
+| ff_hot | 0.356 | 0.340 | 0.368 | 0.325 | 0.242 | 0.540 |
+
+Start-up ripple, the largest of the three events, in uV. The row's limit is 1 mV.
+
+| Corner | 1.3 V | 1.65 V | 2.0 V | 2.5 V |
+|---|---|---|---|---|
+| tt | 4.0 | 1.4 | 3.7 | 1.7 |
+| tt_cold | 1.7 | 2.2 | 3.0 | 0.4 |
+| tt_hot | 1.7 | 1.6 | 1.7 | 5.6 |
+| ss_cold | 1.3 | 2.9 | 1.4 | 0.6 |
+| ss_hot | 4.0 | 3.9 | 3.7 | 6.0 |
+| ff_cold | 7.4 | 4.3 | 3.7 | 0.2 |
+| ff_hot | 3.6 | 6.2 | 6.3 | 5.4 |
+
+Start-up error, the largest of the three events, in uV. The row's limit is 10 mV.
+
+| Corner | 1.3 V | 1.65 V | 2.0 V | 2.5 V |
+|---|---|---|---|---|
+| tt | 10 | 12 | 16 | 26 |
+| tt_cold | 7 | 8 | 10 | 19 |
+| tt_hot | 20 | 27 | 38 | 50 |
+| ss_cold | 7 | 8 | 9 | 17 |
+| ss_hot | 19 | 26 | 36 | 41 |
+| ff_cold | 9 | 11 | 13 | 24 |
+| ff_hot | 29 | 40 | 57 | 69 |
+
+The start-up error grows with INP at every corner and is greatest at 2.5 V, 69 uV at ff_hot. The ripple stays under 8 uV everywhere, so no event leaves a cycle at any point.
 
 ## Output devices
 
