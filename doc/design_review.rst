@@ -217,3 +217,28 @@ Each row is a case from the project's design review, in the project's own words,
      - low
      - ResistorArray refuses a body under 0.51 um, the longer of the generator's least and P+ poly.1a with li.5 at each end.
      - tests/test_resistor.py (0.51 um accepted, 0.505 um refused); the same scratch tile at 0.51 um passed signoff's drc and lvs (Resistor arrays)
+   * - R44
+     - The plan's CI table understated the transients, and its projection for the extracted sign-off was about 8,450 core-seconds of benches, about 95 minutes of .ci/run on two cores against the project's budget of 60. The thd, ring and follow benches ran longer than their figures need.
+     - medium
+     - The thd bench steps 3.2 us in place of 1 us, the ring run ends 60 ns after the pulse in place of 200 ns after the start, and the follow ramp takes 13 ms in place of 33 ms, in the same 10 us steps. The unit tests spread over the cores with pytest-xdist. AC and transient factors of extraction are measured on the first extracted amplifier.
+     - tests/test_thd.py (3.2 us against 1 us within 0.05 dB at tt and on sample 13); tests/test_ring.py (60 ns against 200 ns within 3 % at tt, ss_cold and ff_hot, at 1.65 and 2.5 V, and 0.030 to 0.040 on the limit-cycle netlist of commit 6e7729c); tests/test_startup.py (a ripple over 1 mV on the same netlist); tests/test_follow.py (the ramp against the DC sweep within 0.02 mV); Run times
+   * - R45
+     - The output_shrunk fault as planned misses settling but breaks THD. MON and MOP cut from 3 fingers to 1 read THD -37.5 dB at ss_hot against -89.0 dB unpatched, by clipping, while the follower's settling behind one ladder unit moved from 146.7 to 147.1 ns at ss_cold.
+     - low
+     - The fault divides the finger count of both output devices by 3 and must fail spec:thd.
+     - not built yet (the output_shrunk fault in signoff/dac.toml, with the amplifier's post-layout rows)
+   * - R46
+     - The ring and start-up rows left out the PMOS side's weak region. The ring is least damped between 2.4 and 2.6 V at every corner tried, and neither row had a point between 2.0 and 3.0 V.
+     - medium
+     - A 2.5 V point in ring_damping, six points in all, and in startup_ripple and startup_error, four points each, in signoff/dac.toml and signoff/crossings.toml. No point is removed, and the shortenings of R44 pay for the new runs.
+     - ring_damping, startup_ripple and startup_error at every corner and point, least damping 0.216 at ff_cold and 2.5 V on commit db910f3 (Amplifier, Ring and start-up at every point); the same rows at the corner crossings (Corner crossings)
+   * - R47
+     - DN, the middle node of the damping network, is as sensitive to coupling as GN, and the floorplan put RD beside the summing mirror, far from CD. 10 fF from BL to DN costs 0.88 deg at ff_hot and 1.65 V behind the ladder, against 0.87 deg from BL to GN.
+     - medium
+     - The coupling measure places 10 fF from DN to ground and from BL to DN. The floorplan puts RD at the GN end beside MON and CD beside CM2 and RD, so that DN is short, and keeps DN apart from BL as it does GN.
+     - tests/test_coupling.py (BL to DN and DN to ground by the Tian probe against the loop broken with an inductor, within 0.3 deg); the coupling table (Amplifier, Phase margin and coupling); not built yet (the amplifier's extracted net table)
+   * - R48
+     - A stair bench of 16 operating points costs 16 gmin steppings a run, because ngspice starts every `op` from nothing. 16 `op` runs with `alter` on the follower at tt made 32 lines of gmin stepping and took 29.4 s, against 2 and 4.6 s for one.
+     - medium
+     - The stair bench holds each code in one transient for long enough to settle and reads the output at the end of each hold. A test holds it to the 16 operating points within 0.01 LSB at tt.
+     - not built yet (the stair bench with the ladder and DAC schematics, and its gmin steppings in Run times)
