@@ -34,7 +34,7 @@ PHASE_MARGIN_TARGET = 68.0
 # so it is held to 145 ns for the 150 ns that leaves the layout 50 ns (R29).
 SETTLING_TARGET = 145e-9
 # M12's margin falls with temperature at 3.0 V common mode while M10's falls with cold. With the NMOS
-# cascodes at gm/Id 16, 0.08 V at tt leaves M12 26 mV at ff_hot and M10 67 mV at ss_cold on the schematic.
+# cascodes at gm/Id 16, 0.08 V at tt leaves M12 53 mV at ff_hot and M10 71 mV at ss_cold on the schematic.
 CASCODE_MARGIN = 0.08
 FINGER_MAX = 5.0
 

@@ -17,10 +17,12 @@ The project needs these tools on the PATH, with the sky130A kit in PDK_ROOT (def
 
 | Tool | Used for |
 |---|---|
-| python3 (3.11 or later) | the library, with gdstk, klayout, numpy and pytest installed into .venv |
+| python3 (3.11 or later) | the library, with gdstk, klayout, numpy, pytest and pytest-xdist installed into .venv |
 | ngspice | benches, the sizing tables, and the unit tests of the tables, the pair and mirror mismatch and the extracted capacitance |
 | magic, netgen, klayout | DRC, LVS and extraction, called by signoff, and klayout for `make feol` |
 | signoff | the project's sign-off |
+
+`make unit` spreads the unit tests over one pytest-xdist worker a core, and `make unit JOBS=N` sets the number of workers. Each worker runs its ngspice runs in its own folders and takes an equal share of the cores for them.
 
 `make feol` runs the kit's older KLayout deck, sky130A.lydrc, with its front-end rules switched on, on every cell that a configuration in signoff/ gives a layout. Neither deck that signoff runs checks implant and thick-oxide enclosures or the MV well spacings, so this check stands in for them and keeps its row in signoff/pending. It writes its copy of the deck and one report a cell into build/feol/, and fails on any violation, a missing GDS or deck, and a report it cannot read.
 
