@@ -1,45 +1,49 @@
 # Run times
 
-The table gives the wall time of each step of .ci/run on a fresh clone of commit faefa13 under `taskset -c 0,1`, with an empty HOME, a read-only copy of the shared folder beside it and the machine's default python3, 3.11.7. It passed in 1,030 s, with tiles at SIGNOFF PASS and dac at SIGNOFF OPEN.
+The project's budget is the whole .ci/run within 60 minutes on two cores, the smallest machine that the project can be given, so that a noisy or smaller machine still lands. CI stops a run at 120 minutes.
+
+## .ci/run
+
+The table gives the wall time of each step of .ci/run under `taskset -c 0,1` on a fresh clone of commit 7632ab6, with an empty HOME, a read-only copy of the shared folder beside it and the machine's default python3, 3.11.7. It passed, with tiles at SIGNOFF PASS and dac at SIGNOFF OPEN.
 
 | Step | 2 cores |
 |---|---|
-| make venv (fresh virtual environment, packages from PyPI) | 11 s |
-| make views | 5 s |
-| make unit (1141 unit tests and 3 strict expected failures, with the mismatch, extraction, sizing and amplifier tests and their ngspice runs) | 327 s |
-| make feol (sky130A.lydrc with front-end rules on, ten cells, one thread each) | 43 s |
+| make venv (fresh virtual environment, packages from PyPI) | 13 s |
+| make views | 7 s |
+| make unit (1238 unit tests and 3 strict expected failures, two pytest-xdist workers) | 341 s |
+| make feol (sky130A.lydrc with front-end rules on, ten cells, one thread each) | 40 s |
 | make check-rings (the ring check, ten cells) | under 1 s |
-| make tiles (`signoff run signoff/tiles.toml`, two ring faults included) | 52 s |
-| make dac (`signoff run signoff/dac.toml`, the amplifier's schematic) | 589 s |
-| whole .ci/run | 1,030 s |
+| make tiles (`signoff run signoff/tiles.toml`, two ring faults included) | 58 s |
+| make dac (`signoff run signoff/dac.toml`, the amplifier's schematic) | 489 s |
+| whole .ci/run | 951 s |
 
-On commit 99fde57 .ci/run passed in 313 s on 8 cores, and in 338 s with the system's python3.13 (3.13.5) first on the PATH, so that .venv was made with it.
+The same run on commit faefa13, before the startup and ring benches, took 1,030 s, with 589 s for make dac and 327 s for make unit.
 
-r2r_units was added on commit c0e80d3, after the runs above. Its bench ran 43 times in `signoff run signoff/tiles.toml` on 8 cores, 10.4 core-seconds in all from the times of each run's deck and log, against 14.8 to 17.5 for each of the pair and mirror benches, and the whole command took 52 s. It also adds one cell to make feol, which checked it in 6.2 s on one core.
+Since commit db910f3 make unit spreads the tests over one pytest-xdist worker a core, `make unit JOBS=N` for another count. Each worker runs ngspice in folders of its own, and run_bench of the tests gives each worker an equal share of the cores. On commit faefa13 the unit tests ran in one process, 1141 of them, with ngspice runs two at a time on two cores. On commit db910f3, in the main checkout, the unit step took 363 s under `taskset -c 0,1` and 132 s on eight cores, for 1238 tests. On two cores most of the time is in ngspice, which already ran two at a time, so the workers save little there. The tests added by this change, the shortened benches held to their long forms and the limit-cycle netlist, cost about 100 core-seconds, and the startup bench on the limit-cycle netlist, 38 s on one core, is the longest of them.
 
-make views takes 4 to 5 s, most of it in sizing the amplifier and building its cell. make feol runs one KLayout process at a time, so its time does not fall with more cores, and it has ranged from 35 s to 84 s over these and earlier runs of the same ten cells.
+make views takes 5 to 9 s, most of it in sizing the amplifier and building its cell. make feol runs one KLayout process at a time, so its time does not fall with more cores, and it has ranged from 35 s to 84 s over these and earlier runs of the same ten cells.
 
 ## Benches
 
-`taskset -c 0,1 make dac` on commit ea2307f, in the main checkout, took 601 s for `signoff run signoff/dac.toml` and 5 s for make views, with 1,105 s of user time. The table gives each bench's core-seconds in that run, summed over its runs from the times of each run's deck, log and post log. Two runs went at once on the two cores, so a run's wall time is close to its core time.
+`taskset -c 0,1 make dac` on commit a2bc1fe, before the shortenings of R44 and the 2.5 V points of R46, and `taskset -c 2,3 make dac` on commit db910f3, after them, ran at the same time in two clones of their own, so that both saw the same load. `signoff run signoff/dac.toml` took 568 s before and 494 s after, with 1,050 and 899 s of user time. The table gives each bench's core-seconds in those runs, summed over its runs from the times of each run's deck, log and post log. Two runs went at once on the two cores, so a run's wall time is close to its core time.
 
-| Bench | Runs in the sign-off | Core-seconds | Mean a run (s) |
-|---|---|---|---|
-| loop | 21 at the corners and 120 over the samples | 301 | 2.14 |
-| loop_ladder | 21 at the corners | 39 | 1.86 |
-| iq | 21 at the corners and 120 over the samples | 169 | 1.20 |
-| step_ladder | 7 at the corners | 33 | 4.78 |
-| thd | 7 at the corners and 40 over the samples | 168 | 3.57 |
-| offset | 40 over the samples | 52 | 1.31 |
-| swing | 7 at the corners | 8 | 1.15 |
-| follow | 7 at the corners | 46 | 6.51 |
-| startup | 21 at the corners | 115 | 5.47 |
-| ring | 35 at the corners | 239 | 6.83 |
-| Total | 467 | 1,171 | |
+| Bench | Runs before | Runs after | Core-seconds before | Core-seconds after | Mean a run after (s) |
+|---|---|---|---|---|---|
+| loop | 141 | 141 | 265 | 272 | 1.93 |
+| loop_ladder | 21 | 21 | 37 | 36 | 1.70 |
+| iq | 141 | 141 | 176 | 174 | 1.23 |
+| step_ladder | 7 | 7 | 38 | 33 | 4.70 |
+| thd | 47 | 47 | 154 | 90 | 1.91 |
+| offset | 40 | 40 | 49 | 51 | 1.27 |
+| swing | 7 | 7 | 8 | 8 | 1.18 |
+| follow | 7 | 7 | 42 | 22 | 3.19 |
+| startup | 21 | 28 | 113 | 148 | 5.29 |
+| ring | 35 | 42 | 227 | 127 | 3.01 |
+| Total | 467 | 481 | 1,110 | 960 | |
 
-Until commit 3a3d12c the follow bench was a DC sweep of INP in 10 mV steps. On commit 903e1f0 it took 253 s a run at tt on one core, 1,771 core-seconds of the sign-off. signoff starts ngspice with `ngbehavior=hsa` in the run's .spiceinit, and under that setting each of the sweep's 331 points restarted from gmin stepping. The sweep of tests/cases/follow_dc.sp, in the deck that tests/test_follow.py writes, took 4.64 s at tt on one core without the setting on commit ea2307f, with five gmin steppings, the middle of three runs. The cost lay in the simulator's setting and not in the circuit (R34). The bench is now a transient ramp of INP, and three runs of `taskset -c 7 signoff sim signoff/dac.toml follow --schematic --samples 0 --corner tt` took 6.71 to 7.06 s, 6.81 s in the middle. Amplifier, Benches holds the ramp against the sweep.
+The thd bench's 3.2 us steps, the ring run ending 60 ns after the pulse and the 13 ms follow ramp, with the 14 new runs at 2.5 V, cut the benches by 150 core-seconds, 14 %. A run of the loop, iq and offset benches moved by up to 5 % between the two runs with no change to those benches, which is the spread of timing on this machine.
 
-Under the same setting every bench falls back on gmin stepping once for each operating point it computes from nothing, and a DC sweep may do so at each point. The table counts the lines `Starting dynamic gmin stepping` in each run.log of `signoff sim signoff/dac.toml BENCH --corner tt --schematic --samples 0` on commit ea2307f, at every common-mode point of the bench.
+The follow bench was a DC sweep of INP in 10 mV steps until commit 3a3d12c. On commit 903e1f0 it took 253 s a run at tt on one core, because signoff starts ngspice with `ngbehavior=hsa` in the run's .spiceinit, and under that setting each of the sweep's 331 points restarted from gmin stepping (R34). Under the same setting every bench falls back on gmin stepping once for each operating point it computes from nothing. The table counts the lines `Starting dynamic gmin stepping` in each run.log of the tt runs of the run of commit db910f3 above, at every common-mode point of the bench. They are the same as on commit ea2307f, before the shortenings.
 
 | Bench | Analyses | Gmin steppings a run |
 |---|---|---|
@@ -48,13 +52,29 @@ Under the same setting every bench falls back on gmin stepping once for each ope
 | step_ladder | an operating point, a DC sweep of two points and a transient | 4, one for each point of the sweep |
 | swing | an operating point and a DC sweep of two points | 2 |
 | thd, ring | one transient from its operating point | 1 |
-| follow | one transient from its operating point | 1, against 329 for the DC sweep |
+| follow | one transient from its operating point | 1 |
 | startup | three transients, the first from 0 V with uic | 2 |
 
-The DC sweep's count comes from a scratch run of the same sweep as tests/cases/follow_dc.sp, under the same setting at tt, on the schematic of commit ea2307f, which took 212 s on one core and 285,449 iterations. step_ladder's two-point sweep is the only other sweep that restarts at each point, and it costs two operating points a run.
+The offset bench has no run at tt without mismatch, and its count comes from commit ea2307f. step_ladder's two-point sweep is the only sweep that restarts at each point, and it costs two operating points a run.
 
 ## Extracted netlists
 
-On the extracted netlists every bench will run slower, and the plan's CI section gives a factor of 6.5 with KLU for a 1.1 ms transient on an RC-extracted stand-in of the amplifier's primitives. The factor for AC and DC analyses is not measured yet and comes with the amplifier's layout. Applied to every bench, it puts the 1,171 core-seconds above at about 7,600, 63 minutes on two cores, if the extracted runs take the place of the schematic's. With the other steps of .ci/run on two cores, 441 s in the run of commit faefa13, the projection is about 70 minutes, over CI's 60. With the DC sweep, on the bench times of commit 903e1f0, the same factor gave 154 minutes. loop over the samples, ring and iq are the largest parts left.
+Once the amplifier and dac4 are extracted, every bench runs on an RC netlist and slows down. The plan's CI section gives a factor of 6.5 with KLU for a 1.1 ms transient on an RC-extracted stand-in of the amplifier's primitives. The design review's stand-in, every MOS and MIM terminal of the schematic reached through 12 resistors of 5 Ohm, measured 2.7 for loop, 2.8 for iq, 4.3 for thd, 5.6 for ring and 4.2 for step_ladder (R44). The table projects each bench from its mean run after the change, with the stair and step benches of dac4 at the plan's schematic targets of 3 and 5 s a run, since neither exists yet. The stand-in's column takes loop's factor for loop_ladder, iq's for offset and swing, step_ladder's for step, and 6.5 for follow, startup and stair, which it did not measure.
 
-On commit e8a30e6, before the startup and ring benches, a fresh clone ran .ci/run under `taskset -c 0,1` in 1,475 s, within CI's 60 minutes. make dac took 1,059 s of it, make unit 289 s for 1069 unit tests, make tiles 57 s, make feol 50 s, make venv 14 s and make views 4 s.
+| Bench | Runs | Schematic core-seconds | At 6.5 | At the stand-in's factors |
+|---|---|---|---|---|
+| loop | 141 | 272 | 1,769 | 735 |
+| loop_ladder | 21 | 36 | 232 | 96 |
+| iq | 141 | 173 | 1,127 | 486 |
+| offset | 40 | 51 | 330 | 142 |
+| swing | 7 | 8 | 54 | 23 |
+| step_ladder | 7 | 33 | 214 | 138 |
+| thd | 47 | 90 | 584 | 386 |
+| follow | 7 | 22 | 145 | 145 |
+| startup | 28 | 148 | 963 | 963 |
+| ring | 42 | 126 | 822 | 708 |
+| stair, target | 47 | 141 | 916 | 916 |
+| step, target | 47 | 235 | 1,528 | 987 |
+| Total | 575 | 1,336 | 8,683 | 5,726 |
+
+On two cores the benches alone take about 72 minutes at 6.5 and about 48 minutes at the stand-in's factors. With the other steps of the two-core .ci/run above, 462 s, and the plan's estimate of about 10 minutes for DRC, LVS and extraction of both configurations and 5 for the faults, the whole run is projected at about 95 minutes at 6.5 and 70 minutes at the stand-in's factors. Both are over the budget of 60 minutes. The next measures, in the plan's order, are the real factor of each analysis on the first extracted amplifier, and then the largest bench shortened where a second run shows its figure unmoved. Until the two-core run is under 60 minutes, signoff/pending holds ci:two_core_minutes with the measured time, from the first extracted amplifier on.
