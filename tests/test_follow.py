@@ -9,7 +9,7 @@ from test_pair_mismatch import CASES, ROOT, require_kit, run_bench, spec_rows
 BENCH = ROOT / "benches" / "follow.sp"
 NETLIST = ROOT / "cells" / "opamp.spice"
 DUT = "xdut vdd 0 inp out out ibias opamp"
-SWEEP = "tran 10u $&stop"
+RAMP = "tran 10u $&stop"
 FIGURES = ("err_mv", "end_mv")
 CODE_15 = 3.3 * 15 / 16
 
@@ -29,24 +29,24 @@ def error_at(*points) -> str:
     return ", ".join(pairs + ["5", "0"])
 
 
-def synthetic(folder, *points, sweep=SWEEP) -> Path:
+def synthetic(folder, *points, ramp=RAMP) -> Path:
     """The bench with the amplifier replaced by a source that copies INP and adds the error."""
     text = BENCH.read_text()
-    for old in (DUT, SWEEP):
+    for old in (DUT, RAMP):
         assert text.count(old) == 1, f"{BENCH} no longer has the line {old!r} once"
 
     # Newton's default tolerance, 1e-3 of OUT, can stop a step up to a millivolt off a kink of the
     # source's piecewise-linear error, so the copy solves to 1e-7.
     source = f"bout out 0 v = v(inp) + pwl(v(inp), {error_at(*points)})\n.option reltol=1e-7"
-    text = text.replace(DUT, source).replace(SWEEP, sweep)
+    text = text.replace(DUT, source).replace(RAMP, ramp)
     path = Path(folder) / "follow_synthetic.sp"
     path.write_text(text)
     return path
 
 
-def follow(folder, *points, sweep=SWEEP) -> dict:
+def follow(folder, *points, ramp=RAMP) -> dict:
     require_kit()
-    [found] = run_bench(folder, synthetic(folder, *points, sweep=sweep), "tt", [None], NETLIST, FIGURES)
+    [found] = run_bench(folder, synthetic(folder, *points, ramp=ramp), "tt", [None], NETLIST, FIGURES)
     return found
 
 
@@ -82,7 +82,7 @@ def test_a_negative_error_counts_by_its_magnitude(tmp_path):
 @pytest.mark.parametrize("stop", ["12m", "12.3m"])
 def test_ramp_that_stops_short_of_code_15_or_of_the_range_fails(stop, tmp_path):
     with pytest.raises(AssertionError, match="short of the range and of code 15"):
-        follow(tmp_path, (0.2, 0.030), sweep=f"tran 10u {stop}")
+        follow(tmp_path, (0.2, 0.030), ramp=f"tran 10u {stop}")
 
 
 @pytest.mark.parametrize("over, fails", [(-0.01, False), (0.01, True)])
