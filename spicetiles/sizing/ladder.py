@@ -5,6 +5,7 @@ from functools import lru_cache
 import numpy as np
 
 from spicetiles import tech
+from spicetiles.measure.linearity import errors, largest
 from spicetiles.sizing import opamp, tables
 from spicetiles.sizing.opamp import Device, SizingError
 
@@ -136,16 +137,10 @@ def linearity(levels, vref: float) -> tuple:
     levels = np.asarray(levels, dtype=float)
     if levels.ndim != 1 or len(levels) < 2 or not np.all(np.isfinite(levels)):
         raise SizingError(f"levels of shape {levels.shape}, expected a finite level for each of two or more codes")
-    lsb = vref / len(levels)
-    ideal = lsb * np.arange(len(levels))
-    inl = float(np.max(np.abs(levels - ideal)) / lsb)
-    dnl = float(np.max(np.abs(np.diff(levels) / lsb - 1)))
-    return inl, dnl
+    return largest(levels, vref)
 
 
 def carry_dnl(levels, vref: float) -> float:
     """DNL at the MSB carry, from code 2^(bits-1) - 1 to 2^(bits-1), in LSB."""
-    levels = np.asarray(levels, dtype=float)
-    lsb = vref / len(levels)
-    middle = len(levels) // 2
-    return float((levels[middle] - levels[middle - 1]) / lsb - 1)
+    _, dnl = errors(levels, vref)
+    return float(dnl[len(dnl) // 2])
