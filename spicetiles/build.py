@@ -3,7 +3,10 @@ import sys
 from pathlib import Path
 
 from spicetiles import tiles
+from spicetiles.blocks.dac import Dac
+from spicetiles.blocks.ladder import Ladder
 from spicetiles.blocks.opamp import Opamp
+from spicetiles.sizing.ladder import size_ladder
 from spicetiles.sizing.opamp import size_opamp
 from spicetiles.writers import gds, lef, spice
 
@@ -12,7 +15,9 @@ COMMAND = "make views (python -m spicetiles.build)"
 
 def schematics() -> list:
     """Blocks that have a schematic and no layout yet."""
-    return [Opamp(size_opamp()).cell("opamp")]
+    opamp = Opamp(size_opamp())
+    ladder = Ladder(size_ladder(size_opamp()))
+    return [opamp.cell("opamp"), ladder.cell("ladder4"), Dac(ladder, opamp).cell("dac4")]
 
 
 def build(out: Path) -> list:

@@ -5,7 +5,8 @@ from pathlib import Path
 import pytest
 
 from spicetiles import build, tech
-from spicetiles.blocks.opamp import Opamp, OpampError, adopt
+from spicetiles.blocks import BlockError, adopt
+from spicetiles.blocks.opamp import Opamp, OpampError
 from spicetiles.cell import Cell, Device
 from spicetiles.devices.mos import MosError
 from spicetiles.primitives.capacitor import CapacitorError
@@ -151,9 +152,9 @@ def test_other_objects_unmapped_nets_and_unlike_devices_of_one_name_are_refused(
 
     with pytest.raises(OpampError, match="OpampSizing"):
         Opamp(sizing.devices)
-    with pytest.raises(OpampError, match="net G of device M0 is given no block net"):
+    with pytest.raises(BlockError, match="net G of device M0 is given no block net"):
         adopt(Cell("block", ()), part, {}, "P_", {"D": "OUT", "S": "VSS"})
-    with pytest.raises(OpampError, match="devices named MX differ in more than their fingers"):
+    with pytest.raises(BlockError, match="devices named MX differ in more than their fingers"):
         adopt(Cell("block", ()), unlike, joined, "P_", block)
 
     merged = Cell("block", ())

@@ -1,4 +1,14 @@
+from dataclasses import dataclass
+
+from spicetiles.blocks import BlockError, adopt
+from spicetiles.cell import Cell
+from spicetiles.devices.mos import Mos
+from spicetiles.primitives.capacitor import MimCapacitor
 from spicetiles.primitives.resistor import Join, ResistorArray
+from spicetiles.sizing.ladder import BITS, LadderSizing
+
+BITS_LEAST = 4
+BITS_MOST = 8
 
 
 def joins(bits: int) -> tuple:
@@ -31,3 +41,63 @@ def order(bits: int) -> tuple:
 
 def array(w: float, l: float, bits: int, dummy_net: str = "VSS") -> ResistorArray:
     return ResistorArray(w, l, 3 * bits + 1, joins(bits), order(bits), dummy_net=dummy_net)
+
+
+class LadderError(BlockError):
+    pass
+
+
+@dataclass(frozen=True)
+class Ladder:
+    """The R-2R ladder of the sizing object's unit, leg drivers and INP capacitor, for 4 to 8 bits.
+
+    A high bit connects its leg to VREF, because each leg driver is fed from the bit's complement (R2).
+    """
+    sizing: LadderSizing
+    bits: int = BITS
+
+    def __post_init__(self):
+        if not isinstance(self.sizing, LadderSizing):
+            raise LadderError(f"sizing = {self.sizing!r}; give the LadderSizing of the sizing script")
+        if isinstance(self.bits, bool) or not isinstance(self.bits, int) or not BITS_LEAST <= self.bits <= BITS_MOST:
+            raise LadderError(f"bits = {self.bits!r}; the ladder takes {BITS_LEAST} to {BITS_MOST} bits")
+        self.primitives()
+
+    @property
+    def code_ports(self) -> tuple:
+        return tuple(f"B{k}" for k in reversed(range(self.bits)))
+
+    @property
+    def ports(self) -> tuple:
+        return ("VDD", "VSS", "VREF", *self.code_ports, "OUT")
+
+    def primitives(self) -> dict:
+        device = {name: getattr(self.sizing, name) for name in ("switch_n", "switch_p", "complement_n", "complement_p")}
+        found = {name: Mos(d.flavour, d.finger_w, d.l, d.fingers, kit=self.sizing.kit) for name, d in device.items()}
+        found["array"] = array(self.sizing.unit_w, self.sizing.unit_l, self.bits)
+        found["shunt"] = MimCapacitor(capacitance=self.sizing.shunt * 1e12, units=1, kit=self.sizing.kit)
+        return found
+
+    def cell(self, name: str = None) -> Cell:
+        primitives = self.primitives()
+        cell = Cell(name or f"ladder{self.bits}", self.ports)
+
+        # units, dummies and body on VSS
+        units = primitives["array"].cell("array")
+        nets = {net: net for device in units.devices for _, net in device.nets}
+        adopt(cell, units, {}, "R", nets | {"B": "VSS"})
+
+        # leg drivers, each fed from its bit's complement
+        for k in range(self.bits):
+            bit, complement, leg = f"B{k}", f"B{k}N", f"D{k}"
+            cell.device(primitives["complement_n"].device(f"MCN{k}", complement, bit, "VSS", "VSS"))
+            cell.device(primitives["complement_p"].device(f"MCP{k}", complement, bit, "VDD", "VDD"))
+            cell.device(primitives["switch_n"].device(f"MLN{k}", leg, complement, "VSS", "VSS"))
+            cell.device(primitives["switch_p"].device(f"MLP{k}", leg, complement, "VREF", "VDD"))
+
+        # terminating leg, always on
+        cell.device(primitives["switch_n"].device("MLT", "DT", "VDD", "VSS", "VSS"))
+
+        # INP capacitor of the amplifier behind the ladder
+        adopt(cell, primitives["shunt"].cell("shunt"), {"C0": "CS"}, "CS_", {"TOP": "OUT", "BOTTOM": "VSS"})
+        return cell

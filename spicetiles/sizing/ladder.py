@@ -18,6 +18,11 @@ SWITCH_SHARE = 0.01
 SHUNT_STEP = 0.25e-12
 SHUNT_MAX = 4e-12
 
+# The inverter that makes each bit's complement drives only the leg driver's gates, about 0.1 pF, in well
+# under a nanosecond, so it is near the kit's smallest.
+COMPLEMENT_N = Device("MCN", "n", 1.0, SWITCH_L, 1, "bit complement, pull-down")
+COMPLEMENT_P = Device("MCP", "p", 2.0, SWITCH_L, 1, "bit complement, pull-up")
+
 # The hand model reads the margin behind the ladder up to 7 deg high against the schematic at ff_hot, a
 # corner the tables do not cover, so the INP capacitor is chosen for 68 deg, 6 over the 62 that the
 # schematic is to keep for the layout (R30).
@@ -33,6 +38,8 @@ class LadderSizing:
     switch_p: Device
     bits: int = BITS
     kit: str = "sky130"
+    complement_n: Device = COMPLEMENT_N
+    complement_p: Device = COMPLEMENT_P
 
     def __post_init__(self):
         tech.check_kit(self.kit)

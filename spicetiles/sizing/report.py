@@ -20,7 +20,7 @@ def devices(sizing, lad) -> list:
         rows.append([device.name, device.flavour, f"{device.w:g}", f"{device.l:g}", device.fingers, f"{device.finger_w:g}",
                      "source" if device.body == "source" else "rail", f"{current * 1e6:.1f}" if current else "",
                      device.role])
-    for device in (lad.switch_n, lad.switch_p):
+    for device in (lad.switch_n, lad.switch_p, lad.complement_n, lad.complement_p):
         rows.append([device.name, device.flavour, f"{device.w:g}", f"{device.l:g}", device.fingers, f"{device.finger_w:g}",
                      "rail", "", device.role])
     header = ["Device", "Type", "W (um)", "L (um)", "Fingers", "Finger W (um)", "Body", "Current at tt (uA)", "Role"]
@@ -165,7 +165,8 @@ def ladder_figures(sizing, lad) -> list:
                      f"{ladder.ladder_current(unit, on_n, on_p, vdd) * 1e6:.0f}"])
     lines = [f"Ladder unit: res_high_po {lad.unit_w:g} um wide and {lad.unit_l:g} um long; "
              "R is one unit and 2R two in series.",
-             f"Leg switches {lad.switch_n.name} and {lad.switch_p.name} are in the device table. "
+             f"Leg switches {lad.switch_n.name} and {lad.switch_p.name} and the bit complement inverter "
+             f"{lad.complement_n.name} and {lad.complement_p.name} are in the device table. "
              f"INP capacitor to VSS: {lad.shunt * 1e12:.2f} pF.", ""]
     return lines + table(["Corner", "R (kOhm)", "NMOS switch (Ohm)", "PMOS switch (Ohm)", "Switch share of 2R (%)",
                           "DNL at 7 to 8 (LSB)", "INL (LSB)", "DNL (LSB)", "Pole of R and INP gates (MHz)",
