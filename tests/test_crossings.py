@@ -9,7 +9,7 @@ CROSSINGS = ROOT / "signoff" / "crossings.toml"
 LIMITS = ROOT / "signoff" / "dac.limits.toml"
 CONFIG = ROOT / "signoff" / "dac.toml"
 KEYS = ("min", "max", "figure", "unit", "at")
-LOCKED = ("dc_gain", "phase_margin", "quiescent_current")
+LOCKED = ("dc_gain", "phase_margin", "quiescent_current", "inl", "dnl")
 
 
 def differences(crossings, limits, config) -> list:
