@@ -99,18 +99,21 @@ def spec_rows(path=ROOT / "signoff" / "dac.toml") -> dict:
     return {row["name"]: row for row in tomllib.loads(Path(path).read_text())["spec"]}
 
 
-def run_bench(folder, bench, corner, seeds, netlist, figures, parameters=None, init=kit.SPICEINIT):
+def run_bench(folder, bench, corner, seeds, netlist, figures, parameters=None, init=kit.SPICEINIT, apart=False):
     """Figures printed by one bench over the seeds, a run a thread, with None for no mismatch.
-    Each run's output is kept beside its deck."""
+    Each run's output is kept beside its deck. With apart, each run has a folder of its own named by its
+    seed, 0 for none, so that the files the bench writes are not overwritten by the next run."""
     folder = Path(folder)
     (folder / ".spiceinit").write_text(init)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
 
     def run(seed):
+        place = folder / str(seed or 0) if apart else folder
+        place.mkdir(exist_ok=True)
         suffix = "".join(f"_{name}{value}" for name, value in (parameters or {}).items())
-        path = folder / f"{Path(bench).stem}_{getattr(corner, 'name', corner)}_{seed or 0}{suffix}.sp"
+        path = place / f"{Path(bench).stem}_{getattr(corner, 'name', corner)}_{seed or 0}{suffix}.sp"
         path.write_text(deck(bench, corner, seed, netlist, parameters))
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment, capture_output=True, text=True)
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=place, env=environment, capture_output=True, text=True)
         path.with_suffix(".out").write_text(done.stdout + done.stderr)
         found = {name: float(value) for name, value in re.findall(rf"(?m)^({'|'.join(figures)}) = (\S+)$", done.stdout)}
         assert done.returncode == 0 and len(found) == len(figures), (
