@@ -32,7 +32,7 @@ A lookup interpolates the logarithm of the current and every other figure linear
 | Output | MON, MOP | |
 | Compensation | CM1 from OUT to STR, CM2 from OUT to SBR | cascoded Miller compensation |
 | Damping network | RD from GN to DN, CD from DN to SBR | a series RC across the cascode M12 that damps the compensation's inner loop |
-| Ladder | MLN, MLP, res_high_po units, and a capacitor from INP to VSS | leg switches to VSS and VREF |
+| Ladder | MCN and MCP, MLN and MLP for each bit, MLT, res_high_po units, and a capacitor from INP to VSS | leg drivers, MLN to VSS and MLP to VREF, fed from the bit's complement that MCN and MCP make, and MLT, the size of MLN, always on in the terminating leg |
 
 INSTANCES in spicetiles/sizing/opamp.py lists every instance with its drain, gate, source and body. MABP, MFP, MSP1 and MSP2 sit in n-wells tied to their sources, so the PMOS translinear loop has no body effect and the PMOS stack keeps its headroom at ss_cold (R5). Every other body is on its rail.
 
@@ -127,7 +127,7 @@ The ngspice figures come from the decks of tests/test_sizing_simulated.py run on
 
 ## Report
 
-Printed by `python -m spicetiles.sizing` on commit 58b3858.
+Printed by `python -m spicetiles.sizing` on commit 59bbefd.
 
 Devices, sized at tt. Currents at 1.65 V common mode; the pairs' current is one side's.
 
@@ -166,6 +166,8 @@ Devices, sized at tt. Currents at 1.65 V common mode; the pairs' current is one 
 | MIP | p | 170 | 2 | 34 | 5 | rail | 15.0 | PMOS input pair, each side |
 | MLN | n | 12.93 | 0.5 | 3 | 4.31 | rail |  | leg switch to VSS |
 | MLP | p | 38.8 | 0.5 | 8 | 4.85 | rail |  | leg switch to VREF |
+| MCN | n | 1 | 0.5 | 1 | 1 | rail |  | bit complement, pull-down |
+| MCP | p | 2 | 0.5 | 1 | 2 | rail |  | bit complement, pull-up |
 
 Miller capacitors CM1 and CM2: 1.24 pF each.
 
@@ -268,7 +270,7 @@ Output devices sized for the 6-bit end codes as well as the 4-bit ones.
 | 1 | 102.9 | 73.05 | least phase margin 65.8 deg |
 
 Ladder unit: res_high_po 1.41 um wide and 42 um long; R is one unit and 2R two in series.
-Leg switches MLN and MLP are in the device table. INP capacitor to VSS: 1.00 pF.
+Leg switches MLN and MLP and the bit complement inverter MCN and MCP are in the device table. INP capacitor to VSS: 1.00 pF.
 
 | Corner | R (kOhm) | NMOS switch (Ohm) | PMOS switch (Ohm) | Switch share of 2R (%) | DNL at 7 to 8 (LSB) | INL (LSB) | DNL (LSB) | Pole of R and INP gates (MHz) | VREF current, greatest (uA) |
 |---|---|---|---|---|---|---|---|---|---|
