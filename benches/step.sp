@@ -16,8 +16,9 @@ cload out middle 2p
 xdut vdd 0 vdd code code code code ibias out dac4
 
 .control
-* code 0 from the transient's operating point, and code 15 from an operating point of its own
-tran 0.5n 800n
+* Code 0 comes from the transient's operating point and code 15 from an operating point of its own. Steps
+* of 1 ns read the settling within 1 ns of 0.5 ns steps at ss_cold in half the time.
+tran 1n 800n
 set stepplot = $curplot
 let top = v(vdd)[0]
 dc vcode $&top $&top $&top

@@ -9,6 +9,7 @@ import numpy as np
 import pytest
 
 from spicetiles.measure import linearity
+from spicetiles.tech import spice as kit
 from test_pair_mismatch import ROOT, require_kit, run_bench
 from test_resistor_values import unit_sigma
 from test_sizing import lad, sizing  # noqa: F401, fixtures
@@ -27,6 +28,13 @@ GMIN_STEPPING = "Starting dynamic gmin stepping"
 # Over 40 samples the sample sigma spreads by about 11 percent, so a factor of 1.5 is clear of chance.
 SAMPLES = 40
 SIGMA_FACTOR = 1.5
+
+# The bench's hold and step against a hold twice as long in steps a fifth as long. At the four extreme corners
+# the levels agreed within 0.00015 LSB, and steps of 20 ns moved them by up to 0.0036 LSB.
+HOLD = ".param hold=500n"
+STEP = "tran 10n $&stop"
+LONG = (".param hold=1u", "tran 2n $&stop")
+HOLD_AGREEMENT_LSB = 0.001
 
 # Four times the 0.5 LSB rows of INL and DNL, which a planted fault must clear by far.
 FAULT_LSB = 2.0
@@ -152,6 +160,22 @@ def test_unit_mismatch_matches_hand_calculation(samples, lad):
         f"INL sigma {inl.max():.4f} LSB at code {inl.argmax()}, hand {hand_inl.max():.4f} LSB")
     assert 1 / SIGMA_FACTOR < dnl.max() / hand_dnl.max() < SIGMA_FACTOR, (
         f"DNL sigma {dnl.max():.4f} LSB at step {dnl.argmax()}, hand {hand_dnl.max():.4f} LSB")
+
+
+def test_hold_reads_the_levels_of_a_longer_hold(tmp_path):
+    require_kit()
+    text = BENCH.read_text()
+    for line in (HOLD, STEP):
+        assert text.count(line) == 1, f"{BENCH} no longer has the line {line!r}"
+    long = tmp_path / "stair_long.sp"
+    long.write_text(text.replace(HOLD, LONG[0]).replace(STEP, LONG[1]))
+    corner = kit.read_corners()["ff_cold"]
+    run_bench(tmp_path, BENCH, corner, [None], NETLIST, linearity.FIGURES)
+    levels, vref = linearity.read(tmp_path)
+    run_bench(tmp_path, long, corner, [None], NETLIST, linearity.FIGURES)
+    longer, _ = linearity.read(tmp_path)
+    difference = np.abs(levels - longer) / (vref / CODES)
+    assert difference.max() < HOLD_AGREEMENT_LSB, f"code {difference.argmax()} differs by {difference.max():.5f} LSB"
 
 
 # R2

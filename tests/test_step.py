@@ -1,14 +1,21 @@
+from pathlib import Path
+
 import pytest
 
 from spicetiles.sizing import opamp
+from spicetiles.tech import spice as kit
 from test_pair_mismatch import ROOT, require_kit, run_bench
 from test_sizing import sizing  # noqa: F401, fixture
 from test_step_ladder import AGREEMENT_NS, HALF, SLEW_SHARE, entry, read_waveform
 
+BENCH = ROOT / "benches" / "step.sp"
 NETLIST = ROOT / "cells" / "dac4.spice"
 FIGURES = ("settle_ns", "settle_fall_ns", "slew_vus")
 WAVEFORM = "step.txt"
 BAND = 3.3 / 32
+STEP = "tran 1n 800n"
+FINE = "tran 0.5n 800n"
+FINE_AGREEMENT_NS = 1.5
 
 
 @pytest.fixture(scope="module")
@@ -30,3 +37,17 @@ def test_settling_agrees_with_the_waveform(tt, figure, start):
 def test_slew_rate_is_the_sizings_nmos_pair_alone(sizing, tt):
     found, _ = tt
     assert found["slew_vus"] * 1e6 == pytest.approx(opamp.slew(sizing, "tt").single, rel=SLEW_SHARE), found
+
+
+def test_bench_step_reads_the_settling_of_half_its_step(tmp_path):
+    require_kit()
+    text = BENCH.read_text()
+    assert text.count(STEP) == 1, f"{BENCH} no longer has the line {STEP!r}"
+    fine = tmp_path / "step_fine.sp"
+    fine.write_text(text.replace(STEP, FINE))
+    corner = kit.read_corners()["ss_cold"]
+    found, finer = run_bench(tmp_path, BENCH, corner, [None], NETLIST, FIGURES) + run_bench(
+        tmp_path, fine, corner, [None], NETLIST, FIGURES)
+    for figure in ("settle_ns", "settle_fall_ns"):
+        assert found[figure] == pytest.approx(finer[figure], abs=FINE_AGREEMENT_NS), (found, finer)
+    assert found["slew_vus"] == pytest.approx(finer["slew_vus"], rel=0.02), (found, finer)
