@@ -21,12 +21,12 @@ Each row is a case from the project's design review, in the project's own words,
      - A leg driver fed by the bit itself sends a high bit to VSS, so the ladder counts down and INL is 15 LSB at code 0.
      - high
      - Feed each leg driver from the complement of its bit.
-     - not built yet (stair bench monotonic figure and a code 1 sign test)
+     - the stair bench's monotonic figure; tests/test_stair.py, code 1 0.886 LSB above code 0 and code 8 0.025 LSB under VREF / 2 at tt, and the ladder fed from its bits, a patch applied to a copy, reading monotonic 0 and INL 14.99 LSB (DAC)
    * - R3
      - Switch resistance does not cancel in an R-2R ladder. A 2.5 kOhm switch at ss_hot with R = 10 kOhm gives 0.51 LSB DNL at the 7 to 8 carry.
      - high
      - Size both switch devices for at most 1 percent of 2R at ss_hot, and compute the ladder's INL and DNL from the on-resistance at every corner.
-     - the sizing script's ladder table, switch share of 2R at ss_hot and DNL at the 7 to 8 carry at every tabulated corner, with the carry DNL held to a nodal hand value by tests/test_sizing.py; not built yet (the same figures against the stair bench at ss_hot)
+     - the sizing script's ladder table, switch share of 2R at ss_hot and DNL at the 7 to 8 carry at every tabulated corner, with the carry DNL held to a nodal hand value by tests/test_sizing.py; tests/test_ladder_figures.py, the same figures against the stair bench on ladder4 alone behind an ideal buffer at tt and ss_hot, every level within 0.002 LSB, DNL 0.0433 LSB from the sizing against 0.0430 LSB at ss_hot (DAC, Ladder figures)
    * - R4
      - Slew rate and bandwidth are tied through gm/Id. A low gm/Id for 10 MHz opens a common-mode gap between the pairs at ss_cold, so codes 7 and 8 fail.
      - high
@@ -41,7 +41,7 @@ Each row is a case from the project's design review, in the project's own words,
      - At code 0 the follower sinks 165 uA from the load. A VOL of 120 mV at ss_hot gives 0.58 LSB INL.
      - high
      - Budget VOL at most 50 mV sinking 165 uA and 3.094 V sourcing 144 uA at ss_hot.
-     - the sizing script's end-code table at ss_hot, which sizes the output devices; the swing bench at every corner, 33.5 mV low and 109.4 mV below VDD at ss_hot with 10 kOhm to 1.65 V, and the project's row follow_end, 35.6 mV at ss_hot (Amplifier)
+     - the sizing script's end-code table at ss_hot, which sizes the output devices; the swing bench at every corner, 33.5 mV low and 109.4 mV below VDD at ss_hot with 10 kOhm to 1.65 V, and the project's row follow_end, 35.6 mV at ss_hot (Amplifier); inl and dnl of dac4 on the schematic, 0.174 and 0.165 LSB at ss_hot at worst, both set by code 0 (DAC)
    * - R7
      - The output_shrunk fault named two rows, divided widths off grid, and could time out in a THD run, which is no catch.
      - medium
@@ -126,12 +126,12 @@ Each row is a case from the project's design review, in the project's own words,
      - At tt the NMOS pair alone slews at about half the rate of both pairs, so one slew figure cannot be held to one transient slope.
      - low
      - Every slew figure names its window. The sizing script prints the rate of both pairs, below the takeover voltage, and of the NMOS pair alone, above it.
-     - the sizing script's figures at each corner and its settling table, which print both rates with the takeover voltage between their windows; tests/test_opamp_hand.py, both rates of the follower's transient at tt within 30 % of the sizing, each over its own window (Amplifier); not built yet (the step bench of dac4)
+     - the sizing script's figures at each corner and its settling table, which print both rates with the takeover voltage between their windows; tests/test_opamp_hand.py, both rates of the follower's transient at tt within 30 % of the sizing, each over its own window (Amplifier); the step bench's slew_vus from 2.4 to 2.8 V, where the NMOS pair slews alone, 17.13 V/us at tt against the sizing's 16.13 V/us, held within 30 % by tests/test_step.py (DAC)
    * - R24
      - The sizing's tables hold no ff_hot corner, and its loop model reads the phase margin 5 to 8 deg high at the fast corners. With CM1 and CM2 set for 14 MHz the schematic read 54.5 deg at ff_hot and 1.65 V, under the row, and 52.8 deg behind the ladder.
      - high
      - CM1 and CM2 set for 12 MHz with the NMOS pair alone at ss_hot, 0.886 pF each, and the INP capacitor chosen for 64 deg on the model, 0.75 pF. The schematic now reads 60.0 deg and 58.5 deg at ff_hot. The hand settling at ss_hot rises from 153 ns to 178 ns.
-     - phase_margin and phase_margin_ladder at all seven corners on the schematic (Amplifier, Compensation); not built yet (settling on the step bench of dac4)
+     - phase_margin and phase_margin_ladder at all seven corners on the schematic (Amplifier, Compensation); settling on the step bench of dac4, 146.7 ns at ss_cold at worst (DAC)
    * - R25
      - With the cascode bias 0.15 V above the mirrors' saturation, M12 sat 26 mV short of saturation at ff_hot with the follower at 3.0 V, and 30 mV above it at tt_hot. GN falls with temperature while M12's source follows VCN, and the tables hold no hot corner but ss_hot.
      - medium
@@ -201,7 +201,7 @@ Each row is a case from the project's design review, in the project's own words,
      - The plan's body mismatch coefficient of res_high_po, 3.55 % um, is the kit's older value. The kit's model draws the body with 2.06 % um and each head with 6.3 % um^0.5 of its own value.
      - low
      - The ratio limits of r2r_units come from a hand calculation with both of the kit's coefficients, 0.352 % of ratio sigma for the 1.41 um by 42 um unit, against 0.46 % of unit sigma in the plan.
-     - tests/test_resistor_values.py, the sigma over 160 samples on the schematic, 0.349 %, within 30 % of the hand value (Resistor arrays)
+     - tests/test_resistor_values.py, the sigma over 160 samples on the schematic, 0.349 %, within 30 % of the hand value (Resistor arrays); tests/test_stair.py, the sigma of the stair bench's INL and DNL over 40 samples, greatest 0.0126 and 0.0186 LSB, against 0.0103 and 0.0195 LSB from the unit's sigma through a nodal solve, held within a factor of 1.5 (DAC, Mismatch)
    * - R41
      - The kit's sky130A.lydrc codes licon.7, the tap enclosure of a licon, for every licon wider than 0.17 um, so every 0.19 um slot of a res_high_po head fails make feol.
      - medium
@@ -241,4 +241,4 @@ Each row is a case from the project's design review, in the project's own words,
      - A stair bench of 16 operating points costs 16 gmin steppings a run, because ngspice starts every `op` from nothing. 16 `op` runs with `alter` on the follower at tt made 32 lines of gmin stepping and took 29.4 s, against 2 and 4.6 s for one.
      - medium
      - The stair bench holds each code in one transient for long enough to settle and reads the output at the end of each hold. A test holds it to the 16 operating points within 0.01 LSB at tt.
-     - not built yet (the stair bench with the ladder and DAC schematics, and its gmin steppings in Run times)
+     - the stair bench, one transient of 4.41 s a run with at most one gmin stepping; tests/test_stair.py, one gmin stepping in its run.log under `signoff sim` against 16 for the 16 operating points, and its levels within 0.01 LSB of them at tt (DAC, Run times)

@@ -30,7 +30,9 @@ The project needs these tools on the PATH, with the sky130A kit in PDK_ROOT (def
 
 The amplifier and the ladder are sized as code before they are drawn. `.venv/bin/python -m spicetiles.sizing` prints every device size and the predicted figures at four corners, from gm/Id tables of the two devices that `.venv/bin/python -m spicetiles.sizing.tables` sweeps in ngspice and writes into spicetiles/sizing/tables/. Amplifier sizing describes both.
 
-The amplifier's schematic, cells/opamp.spice, is built by `make views` from the sizing object, and signoff/dac.toml holds it to the gain, phase-margin, supply-current, settling, distortion, tracking, start-up and ring rows with the loop, loop_ladder, step_ladder, iq, thd, follow, startup and ring benches until it has a layout. The startup and ring benches leave their waveforms to spicetiles.measure.startup and spicetiles.measure.ring, which signoff runs after each run of the deck. The offset and swing benches measure the stretch rows. `signoff run signoff/crossings.toml` runs the loop and iq benches at the four corner crossings that the specification's ranges allow, outside CI, and Corner crossings records the run. `.venv/bin/python -m spicetiles.measure.saturation` prints the saturation margin of every device that must stay saturated, from an operating point of the schematic at ss_cold and ss_hot, and fails when one is short. `.venv/bin/python -m spicetiles.measure.classab` prints the quiescent current of the output devices and the split of the floating source at every corner and over 40 mismatch samples. `.venv/bin/python -m spicetiles.measure.coupling` prints what 10 fF on each summing node, on the damping network's DN and between the two branches costs of the phase margin behind the ladder at ff_hot. Amplifier describes the block and its results.
+The amplifier's schematic, cells/opamp.spice, is built by `make views` from the sizing object, and signoff/dac.toml holds it to the gain, phase-margin, supply-current, settling, distortion, tracking, start-up and ring rows with the loop, loop_ladder, step_ladder, iq, thd, follow, startup and ring benches until it has a layout. The startup and ring benches leave their waveforms to spicetiles.measure.startup and spicetiles.measure.ring, which signoff runs after each run of the deck. The offset and swing benches measure the stretch rows. `signoff run signoff/crossings.toml` runs the loop, iq, startup, ring and stair benches at the four corner crossings that the specification's ranges allow, outside CI, and Corner crossings records the run. `.venv/bin/python -m spicetiles.measure.saturation` prints the saturation margin of every device that must stay saturated, from an operating point of the schematic at ss_cold and ss_hot, and fails when one is short. `.venv/bin/python -m spicetiles.measure.classab` prints the quiescent current of the output devices and the split of the floating source at every corner and over 40 mismatch samples. `.venv/bin/python -m spicetiles.measure.coupling` prints what 10 fF on each summing node, on the damping network's DN and between the two branches costs of the phase margin behind the ladder at ff_hot. Amplifier describes the block and its results.
+
+`make views` also builds the ladder's schematic, cells/ladder4.spice, and the whole DAC's, cells/dac4.spice, from the Ladder and Dac generators, and signoff/dac.toml holds dac4 to the INL, DNL and settling rows with the stair and step benches. The stair bench writes its 16 levels to a file, and spicetiles.measure.linearity, which signoff runs after each run, recomputes INL and DNL from them and fails when the bench's own figures differ. DAC describes the ladder, the DAC and their results.
 
 Only a signoff run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every row of the specification not met yet and, under the key prefix `unbuilt:`, every part of the plan not built yet.
 

@@ -1,6 +1,6 @@
 # Corner crossings
 
-The specification's corners pair the slow process with high R and C and the fast process with low R and C. Its ranges also allow the other pairings, and signoff/crossings.toml holds the four that they allow, all at 3.3 V. It runs the amplifier's two shortest benches, loop and iq, with the rows dc_gain, phase_margin and quiescent_current and their limits, and the startup and ring benches with the project's rows startup_ripple, startup_error and ring_damping, on the schematic. signoff needs a typical corner in every configuration, so tt stands beside the crossings. The file repeats those rows, because including the locked limits would bring their seven corners and every row with them. tests/test_crossings.py holds the min, max, figure, unit and common-mode points of each repeated row to the locked limits, and those of the project's rows to signoff/dac.toml. The file is run outside CI with `signoff run signoff/crossings.toml`.
+The specification's corners pair the slow process with high R and C and the fast process with low R and C. Its ranges also allow the other pairings, and signoff/crossings.toml holds the four that they allow, all at 3.3 V. It runs the amplifier's two shortest benches, loop and iq, with the rows dc_gain, phase_margin and quiescent_current and their limits, the startup and ring benches with the project's rows startup_ripple, startup_error and ring_damping, and dac4's stair bench with the rows inl and dnl, on the schematic. signoff needs a typical corner in every configuration, so tt stands beside the crossings. The file repeats those rows, because including the locked limits would bring their seven corners and every row with them. tests/test_crossings.py holds the min, max, figure, unit and common-mode points of each repeated row to the locked limits, and those of the project's rows to signoff/dac.toml. The file is run outside CI with `signoff run signoff/crossings.toml`.
 
 | Corner | Process | Temperature | R and C |
 |---|---|---|---|
@@ -27,4 +27,14 @@ The run on commit 58b3858, before the 2.5 V points, read the same gain, phase ma
 
 ## DAC
 
-dac4 and its stair bench are not built yet, and their crossings stand in signoff/pending.
+The stair bench of dac4 ran at the crossings on commit e05c29c, in the same `signoff run signoff/crossings.toml` as the amplifier's benches, which took 37 s on 8 cores and ended SIGNOFF OPEN. inl and dnl are open only because dac4 has no layout yet, and their schematic items passed at every corner.
+
+| Corner | INL (LSB) | DNL (LSB) |
+|---|---|---|
+| tt | 0.121 | 0.114 |
+| ss_cold_low_rc | 0.100 | 0.093 |
+| ff_hot_high_rc | 0.157 | 0.150 |
+| ss_hot_low_rc | 0.174 | 0.162 |
+| ff_cold_high_rc | 0.092 | 0.088 |
+
+INL is the same at each crossing as at the specification's corner of the same process and temperature, because it is set by the follower's output at code 0, where it sinks 165 uA (DAC, Results on the schematic). The R and C pairing moves only the ladder's part of DNL, by 0.003 LSB at most. No crossing misses a row, so none is kept as a corner of the sign-off.

@@ -82,7 +82,7 @@ The benches are plain ngspice decks in benches/. Each names the cell opamp, feed
 | startup | the follower at vcm with 10 kOhm parallel 2 pF to 1.65 V, three transients of 3.5 us with steps of 5 ns at most. The first steps the supply from 0 V to VDD in 1 ns with every node at 0 V, the second dips it to 2.0 V for 100 ns from the operating point, and the third drives 3 mA for 3 ns into OUT from the operating point. spicetiles.measure.startup reads OUT and INP from 2.5 to 3.5 us after each event. | ripple_mv, OUT's peak to peak, and error_mv, the mean \|OUT - INP\| weighted by time, each the largest of the three events |
 | ring | the follower at vcm with 10 kOhm parallel 2 pF to 1.65 V, 20 uA for 3 ns into OUT from the operating point, a transient that ends 60 ns after the pulse, with steps of 0.05 ns at most | damping, the damping ratio of the ring after the pulse, fitted by spicetiles.measure.ring |
 
-The ladder's output resistance is one unit at every code, and the unit, the INP capacitor and their sizes come from the ladder's sizing object (R12, R22). The INP capacitor belongs to the ladder. settle_ns is defined as the dac4 step bench will define it, and the row settling_follower, the project's own, holds it at 200 ns or less at every corner. slew is not a bench of the sign-off, and the comparison with the hand analysis below runs it. The rows follow_error, at most 10 mV, and follow_end, at most 51.6 mV or a quarter LSB, are the project's own. At ss_cold the ramp is the check that the two pairs leave no common-mode gap (R4). follow reads end_mv at VDD x 15/16 by linear interpolation between the two time points beside it, and prints nothing when the ramp stops short of VDD - 0.15 V.
+The ladder's output resistance is one unit at every code, and the unit, the INP capacitor and their sizes come from the ladder's sizing object (R12, R22). The INP capacitor belongs to the ladder. settle_ns is defined as the dac4 step bench defines it (DAC), and the row settling_follower, the project's own, holds it at 200 ns or less at every corner. slew is not a bench of the sign-off, and the comparison with the hand analysis below runs it. The rows follow_error, at most 10 mV, and follow_end, at most 51.6 mV or a quarter LSB, are the project's own. At ss_cold the ramp is the check that the two pairs leave no common-mode gap (R4). follow reads end_mv at VDD x 15/16 by linear interpolation between the two time points beside it, and prints nothing when the ramp stops short of VDD - 0.15 V.
 
 The follow bench was a DC sweep of INP in 10 mV steps until commit 3a3d12c. Under `ngbehavior=hsa`, which signoff sets in the .spiceinit of every run, each point of that sweep restarted from gmin stepping, and a run took 253 s at tt on one core (R34). The ramp computes one operating point, at INP = 0 V, and follows from there. It took 33 ms until commit f823bf8 and takes 13 ms since, in the same 10 us steps (R44). Its lag behind INP is the ramp rate over the loop's unity-gain angular frequency, under 5 uV. tests/test_follow.py runs the ramp as signoff does and the DC sweep of tests/cases/follow_dc.sp without `ngbehavior=hsa`, and holds err_mv within 0.02 mV and end_mv within 0.1 mV of each other at tt, ss_cold and ff_hot. The table gives the ramps from `signoff sim signoff/dac.toml follow --schematic --samples 0 --corner C`, the 33 ms ramp on commit ea2307f and the 13 ms ramp on commit db910f3, and the sweep from the deck that the test writes on commit ea2307f. The amplifier's netlist is the same on both commits.
 

@@ -54,12 +54,25 @@ The follow bench was a DC sweep of INP in 10 mV steps until commit 3a3d12c. On c
 | thd, ring | one transient from its operating point | 1 |
 | follow | one transient from its operating point | 1 |
 | startup | three transients, the first from 0 V with uic | 2 |
+| stair | one transient from its operating point | 0 or 1 |
+| step | a transient from its operating point and an operating point at code 15 | 1 or 2 |
 
-The offset bench has no run at tt without mismatch, and its count comes from commit ea2307f. step_ladder's two-point sweep is the only sweep that restarts at each point, and it costs two operating points a run.
+The stair and step counts come from every run of the two benches on commit 535a3f2 below, where the operating point of 14 of the 47 stair runs and of one of the step's two in 13 runs converged without it. The offset bench has no run at tt without mismatch, and its count comes from commit ea2307f. step_ladder's two-point sweep is the only sweep that restarts at each point, and it costs two operating points a run.
+
+## Stair and step
+
+`taskset -c 0,1 signoff sim signoff/dac.toml stair step --schematic -j 2` on commit 535a3f2 ran both benches of dac4 at the seven corners and over the 40 samples, 94 runs, in 190 s with nothing else on the two cores.
+
+| Bench | Runs | Core-seconds | Mean a run (s) | Plan's target (s) |
+|---|---|---|---|---|
+| stair | 47 | 207 | 4.41 | 3 |
+| step | 47 | 166 | 3.54 | 5 |
+
+The stair misses its target by 1.4 s. Its operating point takes 1.2 s at tt and its 8 us transient the rest. Holds of 400 ns read levels up to 0.0007 LSB off at ff_cold, and steps of 20 ns up to 0.0036 LSB, against the 0.0002 LSB of the bench's 500 ns in 10 ns steps (DAC, Checks). The step bench ran in 0.5 ns steps until commit a1721db and took 5.7 s at ss_cold, and in 1 ns steps it takes 3.1 s there and reads the settling within 1 ns.
 
 ## Extracted netlists
 
-Once the amplifier and dac4 are extracted, every bench runs on an RC netlist and slows down. The plan's CI section gives a factor of 6.5 with KLU for a 1.1 ms transient on an RC-extracted stand-in of the amplifier's primitives. The design review's stand-in, every MOS and MIM terminal of the schematic reached through 12 resistors of 5 Ohm, measured 2.7 for loop, 2.8 for iq, 4.3 for thd, 5.6 for ring and 4.2 for step_ladder (R44). The table projects each bench from its mean run after the change, with the stair and step benches of dac4 at the plan's schematic targets of 3 and 5 s a run, since neither exists yet. The stand-in's column takes loop's factor for loop_ladder, iq's for offset and swing, step_ladder's for step, and 6.5 for follow, startup and stair, which it did not measure.
+Once the amplifier and dac4 are extracted, every bench runs on an RC netlist and slows down. The plan's CI section gives a factor of 6.5 with KLU for a 1.1 ms transient on an RC-extracted stand-in of the amplifier's primitives. The design review's stand-in, every MOS and MIM terminal of the schematic reached through 12 resistors of 5 Ohm, measured 2.7 for loop, 2.8 for iq, 4.3 for thd, 5.6 for ring and 4.2 for step_ladder (R44). The table projects each bench from its mean run after the change, and the stair and step benches of dac4 from their mean runs on commit 535a3f2 above. The stand-in's column takes loop's factor for loop_ladder, iq's for offset and swing, step_ladder's for step, and 6.5 for follow, startup and stair, which it did not measure.
 
 | Bench | Runs | Schematic core-seconds | At 6.5 | At the stand-in's factors |
 |---|---|---|---|---|
@@ -73,8 +86,8 @@ Once the amplifier and dac4 are extracted, every bench runs on an RC netlist and
 | follow | 7 | 22 | 145 | 145 |
 | startup | 28 | 148 | 963 | 963 |
 | ring | 42 | 126 | 822 | 708 |
-| stair, target | 47 | 141 | 916 | 916 |
-| step, target | 47 | 235 | 1,528 | 987 |
-| Total | 575 | 1,336 | 8,683 | 5,726 |
+| stair | 47 | 207 | 1,346 | 1,346 |
+| step | 47 | 166 | 1,079 | 697 |
+| Total | 575 | 1,333 | 8,664 | 5,866 |
 
 On two cores the benches alone take about 72 minutes at 6.5 and about 48 minutes at the stand-in's factors. With the other steps of the two-core .ci/run above, 462 s, and the plan's estimate of about 10 minutes for DRC, LVS and extraction of both configurations and 5 for the faults, the whole run is projected at about 95 minutes at 6.5 and 70 minutes at the stand-in's factors. Both are over the budget of 60 minutes. The next measures, in the plan's order, are the real factor of each analysis on the first extracted amplifier, and then the largest bench shortened where a second run shows its figure unmoved. Until the two-core run is under 60 minutes, signoff/pending holds ci:two_core_minutes with the measured time, from the first extracted amplifier on.
