@@ -18,8 +18,8 @@ SWITCH_SHARE = 0.01
 SHUNT_STEP = 0.25e-12
 SHUNT_MAX = 4e-12
 
-# The inverter that makes each bit's complement drives only the leg driver's gates, about 0.1 pF, in well
-# under a nanosecond, so it is near the kit's smallest.
+# The inverter that makes each bit's complement drives only the leg driver's gates, about 0.1 pF, in about
+# a nanosecond, small beside the 200 ns of settling, so it is near the kit's smallest.
 COMPLEMENT_N = Device("MCN", "n", 1.0, SWITCH_L, 1, "bit complement, pull-down")
 COMPLEMENT_P = Device("MCP", "p", 2.0, SWITCH_L, 1, "bit complement, pull-up")
 
