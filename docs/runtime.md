@@ -4,18 +4,20 @@ The project's budget is the whole .ci/run within 60 minutes on two cores, the sm
 
 ## .ci/run
 
-The table gives the wall time of each step of .ci/run under `taskset -c 0,1` on a fresh clone of commit 7632ab6, with an empty HOME, a read-only copy of the shared folder beside it and the machine's default python3, 3.11.7. It passed, with tiles at SIGNOFF PASS and dac at SIGNOFF OPEN.
+The table gives the wall time of each step of .ci/run under `taskset -c 0,1` on a fresh clone of commit 64de4dd, with an empty HOME, a read-only copy of the shared folder beside it and the machine's default python3, 3.11.7. It passed, with tiles at SIGNOFF PASS and dac at SIGNOFF OPEN. The column before is the same run on commit 7632ab6, before the ladder and dac4.
 
-| Step | 2 cores |
-|---|---|
-| make venv (fresh virtual environment, packages from PyPI) | 13 s |
-| make views | 7 s |
-| make unit (1238 unit tests and 3 strict expected failures, two pytest-xdist workers) | 341 s |
-| make feol (sky130A.lydrc with front-end rules on, ten cells, one thread each) | 40 s |
-| make check-rings (the ring check, ten cells) | under 1 s |
-| make tiles (`signoff run signoff/tiles.toml`, two ring faults included) | 58 s |
-| make dac (`signoff run signoff/dac.toml`, the amplifier's schematic) | 489 s |
-| whole .ci/run | 951 s |
+| Step | 2 cores, before | 2 cores |
+|---|---|---|
+| make venv (fresh virtual environment, packages from PyPI) | 13 s | 13 s |
+| make views | 7 s | 7 s |
+| make unit (1311 unit tests and 3 strict expected failures, two pytest-xdist workers) | 341 s | 444 s |
+| make feol (sky130A.lydrc with front-end rules on, ten cells, one thread each) | 40 s | 43 s |
+| make check-rings (the ring check, ten cells) | under 1 s | under 1 s |
+| make tiles (`signoff run signoff/tiles.toml`, two ring faults included) | 58 s | 63 s |
+| make dac (`signoff run signoff/dac.toml`, the schematics of the amplifier and dac4) | 489 s | 676 s |
+| whole .ci/run | 951 s | 1,248 s |
+
+The stair and step benches add 94 runs to make dac. The tests of the ladder and dac4 add about 100 s to make unit on two cores, most of it the 40 mismatch samples of the stair bench, which run one after another on one worker.
 
 The same run on commit faefa13, before the startup and ring benches, took 1,030 s, with 589 s for make dac and 327 s for make unit.
 
@@ -90,4 +92,4 @@ Once the amplifier and dac4 are extracted, every bench runs on an RC netlist and
 | step | 47 | 166 | 1,079 | 697 |
 | Total | 575 | 1,333 | 8,664 | 5,866 |
 
-On two cores the benches alone take about 72 minutes at 6.5 and about 48 minutes at the stand-in's factors. With the other steps of the two-core .ci/run above, 462 s, and the plan's estimate of about 10 minutes for DRC, LVS and extraction of both configurations and 5 for the faults, the whole run is projected at about 95 minutes at 6.5 and 70 minutes at the stand-in's factors. Both are over the budget of 60 minutes. The next measures, in the plan's order, are the real factor of each analysis on the first extracted amplifier, and then the largest bench shortened where a second run shows its figure unmoved. Until the two-core run is under 60 minutes, signoff/pending holds ci:two_core_minutes with the measured time, from the first extracted amplifier on.
+On two cores the benches alone take about 72 minutes at 6.5 and about 49 minutes at the stand-in's factors. With the other steps of the two-core .ci/run on commit 64de4dd above, 570 s, and the plan's estimate of about 10 minutes for DRC, LVS and extraction of both configurations and 5 for the faults, the whole run is projected at about 97 minutes at 6.5 and 73 minutes at the stand-in's factors. Both are over the budget of 60 minutes. The next measures, in the plan's order, are the real factor of each analysis on the first extracted amplifier, and then the largest bench shortened where a second run shows its figure unmoved. Until the two-core run is under 60 minutes, signoff/pending holds ci:two_core_minutes with the measured time, from the first extracted amplifier on.
