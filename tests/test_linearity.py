@@ -10,32 +10,28 @@ VREF = 3.3
 BITS = 4
 CODES = 2 ** BITS
 LSB = VREF / CODES
-UNIT = 10e3
+UNITS = 3 * BITS + 1
 
 
-def ladder_levels(legs=(1.0,) * BITS, vref=VREF) -> np.ndarray:
-    """OUT of a voltage-mode R-2R ladder for every code from a nodal solve, each leg's 2R scaled by its
-    entry in legs, leg 0 the LSB and the top node the output."""
-    levels = []
-    for code in range(CODES):
-        conductance = np.zeros((BITS, BITS))
-        drive = np.zeros(BITS)
+def ladder_levels(units=(1.0,) * UNITS, vref=VREF) -> np.ndarray:
+    """OUT for every code from a nodal solve of the ladder with ideal drivers, given its 13 units: the two of
+    each leg from the LSB to the MSB, the two of the terminating leg, then the arms from N0 up."""
+    units = np.asarray(units, dtype=float)
+    legs = units[:2 * BITS + 2:2] + units[1:2 * BITS + 2:2]
+    arms = units[2 * BITS + 2:]
+    conductance = np.diag(1 / legs[:BITS])
+    conductance[0, 0] += 1 / legs[BITS]
+    for node, arm in enumerate(arms):
+        conductance[node:node + 2, node:node + 2] += np.array([[1, -1], [-1, 1]]) / arm
+    bits = np.arange(CODES)[:, None] >> np.arange(BITS) & 1
+    return np.linalg.solve(conductance, (vref * bits / legs[:BITS]).T)[-1]
 
-        # terminating leg
-        conductance[0, 0] += 1 / (2 * UNIT)
 
-        for node in range(BITS):
-            leg = 1 / (2 * UNIT * legs[node])
-            conductance[node, node] += leg
-            if code >> node & 1:
-                drive[node] += leg * vref
-            if node + 1 < BITS:
-                conductance[node, node] += 1 / UNIT
-                conductance[node + 1, node + 1] += 1 / UNIT
-                conductance[node, node + 1] -= 1 / UNIT
-                conductance[node + 1, node] -= 1 / UNIT
-        levels.append(np.linalg.solve(conductance, drive)[-1])
-    return np.array(levels)
+def leg_levels(legs=(1.0,) * BITS) -> np.ndarray:
+    """The levels with each leg's two units scaled by its entry in legs, leg 0 the LSB."""
+    units = np.ones(UNITS)
+    units[:2 * BITS] = np.repeat(legs, 2)
+    return ladder_levels(units)
 
 
 def plain_figures(levels, vref=VREF) -> tuple:
@@ -103,7 +99,7 @@ def test_ideal_ladder_reads_zero():
 def test_one_leg_high_matches_plain_loop(leg):
     legs = [1.0] * BITS
     legs[leg] = 1.01
-    levels = ladder_levels(legs)
+    levels = leg_levels(legs)
     inl, dnl, rising = plain_figures(levels)
     assert inl > 1e-3 and dnl > 1e-3
     assert linearity.largest(levels, VREF) == pytest.approx((inl, dnl), abs=1e-9)
@@ -137,7 +133,7 @@ def test_dnl_just_over_and_just_under_half_lsb(width, above, tmp_path, capsys):
 
 def test_end_to_end(tmp_path, capsys):
     legs = [1.0, 1.0, 1.0, 1.01]
-    levels = ladder_levels(legs)
+    levels = leg_levels(legs)
     inl, dnl, _ = plain_figures(levels)
     status, figures, error = printed(capsys, [str(write(tmp_path, levels))])
     assert status == 0 and not error
@@ -176,7 +172,7 @@ def test_six_bits(tmp_path, capsys):
 @pytest.mark.parametrize("name", ["inl_lsb", "dnl_lsb"])
 @pytest.mark.parametrize("offset, agrees", [(0.011, False), (0.009, True), (-0.011, False), (-0.009, True)])
 def test_bench_figures_within_a_hundredth(name, offset, agrees, tmp_path, capsys):
-    levels = ladder_levels([1.0, 1.0, 1.01, 1.0])
+    levels = leg_levels([1.0, 1.0, 1.01, 1.0])
     inl, dnl, rising = plain_figures(levels)
     log = bench_log(inl + offset * (name == "inl_lsb"), dnl + offset * (name == "dnl_lsb"), rising)
     status, figures, error = printed(capsys, [str(write(tmp_path, levels, log=log))])

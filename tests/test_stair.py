@@ -11,6 +11,7 @@ import pytest
 from spicetiles.measure import linearity
 from spicetiles.tech import spice as kit
 from test_pair_mismatch import ROOT, require_kit, run_bench
+from test_linearity import ladder_levels
 from test_resistor_values import unit_sigma
 from test_sizing import lad, sizing  # noqa: F401, fixtures
 
@@ -72,20 +73,6 @@ def patched_dac(folder, patch: str) -> Path:
         done = subprocess.run(command, cwd=copy, env=environment, capture_output=True, text=True)
         assert done.returncode == 0, f"{' '.join(command)} failed:\n{done.stdout[-2000:]}{done.stderr[-2000:]}"
     return copy / "out" / "spice" / "dac4.spice"
-
-
-def ladder_levels(units, vref=SUPPLY) -> np.ndarray:
-    """OUT for every code from a nodal solve of the ladder with ideal drivers, given its 13 units: the two of
-    each leg from the LSB to the MSB, the two of the terminating leg, then the arms from N0 up."""
-    units = np.asarray(units, dtype=float)
-    legs = units[:2 * BITS + 2:2] + units[1:2 * BITS + 2:2]
-    arms = units[2 * BITS + 2:]
-    conductance = np.diag(1 / legs[:BITS])
-    conductance[0, 0] += 1 / legs[BITS]
-    for node, arm in enumerate(arms):
-        conductance[node:node + 2, node:node + 2] += np.array([[1, -1], [-1, 1]]) / arm
-    bits = np.arange(CODES)[:, None] >> np.arange(BITS) & 1
-    return np.linalg.solve(conductance, (vref * bits / legs[:BITS]).T)[-1]
 
 
 def hand_sigmas(sigma: float) -> tuple:
