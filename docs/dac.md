@@ -117,6 +117,7 @@ The samples' INL includes the amplifier's offset, which the hand figure leaves o
 | settle_ns and settle_fall_ns against the band crossing found in Python from step.txt at tt | tests/test_step.py | 127.69 and 147.64 ns on both sides, held within 2 ns |
 | The step bench's 1 ns steps against 0.5 ns steps at ss_cold | tests/test_step.py | 146.67 against 146.05 ns rising, held within 1.5 ns |
 | slew_vus against the sizing's slew of the NMOS pair alone at tt | tests/test_step.py | 17.13 against 16.13 V/us, held within 30 % |
+| The step bench with dac4 replaced by a source that never enters the band, stays below the slew window, or leaves the band for 10 ns by just over and just under half an LSB | tests/test_step.py | 400 ns, slew 0, 60.0 ns and 0.1 ns |
 | The linearity script against a nodal solve of an ideal ladder written in the test | tests/test_linearity.py | zero for ideal codes, the solved figures for one leg 1 % high |
 
 The figures of the stair and step tests come from their runs on commit a1721db, with the step bench still in 0.5 ns steps, except the two rows of the step's time step and the stair's hold, which come from commit 535a3f2. The MSB leg of one unit previews the msb_2r_as_r fault, which patches the ladder's layout and is added with it.
